@@ -1,0 +1,33 @@
+# dorow: two commands do all the set-up (README).
+#   make library   builds both templates' libraries from source and signs them off
+#   make test      the test ladder (what .ci/run calls); prints GAPS.md at the end
+PYTHON311 ?= python3.11
+VENV      := .venv
+PY        := $(VENV)/bin/python
+export PYTHONHASHSEED := 0
+export OMP_NUM_THREADS := 1
+
+.PHONY: venv library test corners clean
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	$(PYTHON311) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+library: venv
+	$(PY) -m dorow build
+
+test: venv
+	@start=$$(date +%s); \
+	$(PY) -m pytest -v tests; status=$$?; \
+	echo "== test ladder took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	echo "== GAPS.md (figures not yet met)"; cat GAPS.md; \
+	exit $$status
+
+# every remaining corner (CI runs tt and ss only; R7)
+corners: venv
+	$(PY) -m dorow build --corners all
+
+clean:
+	rm -rf build

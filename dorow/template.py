@@ -1,0 +1,196 @@
+"""Row templates (R1): one YAML rule table per template, values with the kit's rule names.
+
+Loaded with line numbers so that every complaint names the file and line (R2.8).
+"""
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from .errors import InputError
+from .paths import TEMPLATES
+
+RULE_KINDS = {"width", "exact", "spacing", "enclosure", "enclosure_directional", "area"}
+GRID_UNITS_PER_UM = 1000  # internal integer unit: 1 nm (grids are multiples of it)
+
+
+def _construct(node):
+    """YAML node -> python, each mapping remembers its line as '_line' (1-based)."""
+    if isinstance(node, yaml.MappingNode):
+        out = {"_line": node.start_mark.line + 1}
+        for k, v in node.value:
+            out[k.value] = _construct(v)
+        return out
+    if isinstance(node, yaml.SequenceNode):
+        return [_construct(v) for v in node.value]
+    return _SCALARS.construct_object(node)
+
+
+_SCALARS = yaml.SafeLoader("")
+
+
+def _load_yaml(path):
+    text = Path(path).read_text()
+    try:
+        node = yaml.compose(text, Loader=yaml.SafeLoader)
+    except yaml.YAMLError as e:
+        line = getattr(getattr(e, "problem_mark", None), "line", -1) + 1
+        raise InputError(path, line or None, f"malformed YAML: {getattr(e, 'problem', e)}") from None
+    if node is None:
+        raise InputError(path, 1, "empty template")
+    return _construct(node)
+
+
+def um(v):
+    """um -> integer nm."""
+    return int(round(float(v) * GRID_UNITS_PER_UM))
+
+
+@dataclass
+class Rule:
+    rule: str
+    kind: str
+    value: float
+    line: int
+    group: str = ""
+    groups: tuple = ()
+    outer: str = ""
+    inner: str = ""
+
+    @property
+    def nm(self):
+        return um(self.value)
+
+    def where(self, path):
+        return f"{path}:{self.line} ({self.rule})"
+
+
+@dataclass
+class Template:
+    path: Path
+    data: dict
+    rules: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return self.data["name"]
+
+    def get(self, *keys):
+        d = self.data
+        for k in keys:
+            d = d[k]
+        if isinstance(d, dict) and "value" in d:
+            return d["value"]
+        return d
+
+    def line(self, *keys):
+        d = self.data
+        line = d.get("_line")
+        for k in keys:
+            d = d[k]
+            if isinstance(d, dict):
+                line = d.get("_line", line)
+        return line
+
+    @property
+    def grid_nm(self):
+        return um(self.get("grid"))
+
+    @property
+    def site_w(self):
+        return self.data["site"]["width"]
+
+    @property
+    def row_h(self):
+        return self.data["site"]["height"]
+
+    @property
+    def layers(self):
+        return {k: v for k, v in self.data["layers"].items() if k != "_line"}
+
+    def groups_of(self, layer):
+        return tuple(self.layers[layer].get("groups", ()))
+
+    def rules_of(self, kind):
+        return [r for r in self.rules if r.kind == kind]
+
+
+def deck_minima(*decks):
+    """Rule name -> smallest value the kit's decks give for it.
+
+    Reads the KLayout deck (`... .output("difftap.3", "difftap.3 : ... : 0.27um")`) and the
+    Magic tech file's drc section (`spacing a b 270 ... "... (difftap.3)"`, values in nm).
+    """
+    out = {}
+
+    def keep(name, value):
+        out[name] = min(value, out.get(name, value))
+
+    for deck in decks:
+        text = Path(deck).read_text(errors="replace")
+        if deck.suffix == ".tech":
+            text = text[text.find("\ndrc"):]
+            text = re.sub(r"\\\n", " ", text)
+            for m in re.finditer(r"\s(\d+)\s[^\n\"]*\"[^\"]*\(([a-zA-Z0-9]+\.[0-9a-z]+)[^\"]*\)\"", text):
+                keep(m.group(2), int(m.group(1)) / 1000.0)
+        else:
+            for m in re.finditer(r'\.output\(\s*"([A-Za-z0-9_.]+)"\s*,\s*"[^"]*:\s*([0-9]*\.[0-9]+)\s*um', text):
+                keep(m.group(1), float(m.group(2)))
+    return out
+
+
+def kit_decks():
+    from .paths import kit_file
+    return (kit_file("libs.tech", "klayout", "drc", "sky130A_mr.drc"),
+            kit_file("libs.tech", "magic", "sky130A.tech"))
+
+
+def load(name_or_path, check_deck=True):
+    """Load and validate a template; with `check_deck`, compare every value with the kit's decks."""
+    path = Path(name_or_path)
+    if not path.suffix:
+        path = TEMPLATES / f"{name_or_path}.yaml"
+    if not path.is_file():
+        raise InputError(path, None, "template file not found")
+    data = _load_yaml(path)
+    for key in ("name", "grid", "site", "rails", "tracks", "wells", "implants", "anchors", "abutment", "layers", "rules"):
+        if key not in data:
+            raise InputError(path, data.get("_line", 1), f"missing section '{key}'")
+    groups = set()
+    for lname, spec in data["layers"].items():
+        if lname == "_line":
+            continue
+        if not isinstance(spec, dict):
+            raise InputError(path, data["layers"]["_line"], f"layer {lname}: expected a mapping")
+        groups.update(spec.get("groups", ()))
+    rules = []
+    for r in data["rules"]:
+        line = r.get("_line")
+        if not isinstance(r, dict) or "rule" not in r or "kind" not in r or "value" not in r:
+            raise InputError(path, line, "a rule needs 'rule', 'kind' and 'value'")
+        if r["kind"] not in RULE_KINDS:
+            raise InputError(path, line, f"unknown rule kind '{r['kind']}' (known: {', '.join(sorted(RULE_KINDS))})")
+        try:
+            value = float(r["value"])
+        except (TypeError, ValueError):
+            raise InputError(path, line, f"rule {r['rule']}: value {r['value']!r} is not a number") from None
+        if value < 0:
+            raise InputError(path, line, f"rule {r['rule']}: negative value {value}")
+        rule = Rule(rule=str(r["rule"]), kind=r["kind"], value=value, line=line,
+                    group=r.get("group", ""), groups=tuple(r.get("groups", ())),
+                    outer=r.get("outer", ""), inner=r.get("inner", ""))
+        for g in (rule.group, *rule.groups, rule.outer, rule.inner):
+            if g and g not in groups:
+                raise InputError(path, line, f"rule {rule.rule}: unknown layer group '{g}'")
+        if um(value) % um(data["grid"]["value"]) and rule.kind != "area":
+            raise InputError(path, line, f"rule {rule.rule}: {value} is off the {data['grid']['value']} um grid")
+        rules.append(rule)
+    tpl = Template(path=path, data=data, rules=rules)
+    if check_deck:
+        minima = deck_minima(*kit_decks())
+        for rule in rules:
+            deck = minima.get(rule.rule)
+            if deck is not None and rule.value + 1e-9 < deck:
+                raise InputError(path, rule.line, f"rule {rule.rule}: {rule.value} is below the kit deck's {deck}")
+    return tpl
