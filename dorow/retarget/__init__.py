@@ -1,0 +1,85 @@
+"""The retargeter: read -> constrain -> solve -> write, each stage chosen by name (R2).
+
+    retarget(src_mag, "hd272", "hs333", out_dir)   writes out_dir/<cell>.mag and .lef
+
+Nothing is written unless every stage succeeds, and the input file is never opened for writing.
+"""
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import template as templates
+from ..magfile import write_all
+from . import constrain, read, solve, write, ymap
+
+
+@dataclass
+class Result:
+    cell: str
+    src_sites: int
+    sites: int
+    lower_bound_sites: int
+    z3: str
+    z3_at_width: str
+    forced: list = field(default_factory=list)
+    snapped: list = field(default_factory=list)
+    constraints: int = 0
+    shapes: int = 0
+    seconds: float = 0.0
+    files: dict = field(default_factory=dict)
+
+    @property
+    def width_um(self):
+        return None
+
+
+def stage_read(ctx):
+    ctx["source"] = read.read_source(ctx["src_mag"], ctx["src_tpl"], kind=ctx["kind"])
+
+
+def stage_constrain(ctx):
+    src = ctx["source"]
+    label_rects = [lb.rect.moved(lb.rect.x1, lb.rect.y1, lb.rect.x2, lb.rect.y2) for lb in src.pins]
+    label_rects = [r.__class__("label:" + r.layer, r.x1, r.y1, r.x2, r.y2, r.line) for r in label_rects]
+    cuts = ymap.plan_cuts(ctx["src_tpl"], ctx["dst_tpl"], src.rects + label_rects)
+    ctx["cuts"] = cuts
+    ctx["problem"] = constrain.build(src.name, ctx["src_tpl"], ctx["dst_tpl"], src.rects, src.pins,
+                                     ymap.mapper(cuts), src.width_nm, src_path=ctx["src_mag"])
+
+
+def stage_solve(ctx):
+    sol = solve.minimise(ctx["problem"])
+    ctx["solution"] = solve.prove(ctx["problem"], sol) if ctx["prove"] else sol
+
+
+def stage_write(ctx):
+    cell = write.build_cell(ctx["source"], ctx["problem"], ctx["solution"], ctx["dst_tpl"])
+    ctx["cell"] = cell
+    texts = write.texts(cell, ctx["dst_tpl"])
+    ctx["texts"] = {Path(ctx["out_dir"]) / f"{cell.name}{suffix}": text for suffix, text in texts.items()}
+    if ctx["out_dir"] is not None:
+        write_all(ctx["texts"])
+
+
+STAGES = {"read": stage_read, "constrain": stage_constrain, "solve": stage_solve, "write": stage_write}
+Z3_DEVICE_LIMIT = 40  # R2.4: z3 re-proves every cell under 40 devices
+
+
+def retarget(src_mag, src, dst, out_dir=None, kind="logic", stages=tuple(STAGES), prove=None, check_deck=True):
+    t0 = time.perf_counter()
+    src_tpl = src if isinstance(src, templates.Template) else templates.load(src, check_deck=check_deck)
+    dst_tpl = dst if isinstance(dst, templates.Template) else templates.load(dst, check_deck=check_deck)
+    ctx = {"src_mag": Path(src_mag), "src_tpl": src_tpl, "dst_tpl": dst_tpl, "kind": kind,
+           "out_dir": out_dir, "prove": prove}
+    for name in stages:
+        if name == "solve" and ctx["prove"] is None:
+            devices = sum(1 for r in ctx["source"].rects if "gate" in src_tpl.groups_of(r.layer))
+            ctx["prove"] = devices < Z3_DEVICE_LIMIT
+        STAGES[name](ctx)
+    if "solution" not in ctx:
+        return ctx
+    p, s = ctx["problem"], ctx["solution"]
+    return Result(cell=ctx["source"].name, src_sites=p.src_sites, sites=s.sites, lower_bound_sites=s.lower_bound_sites,
+                  z3=s.z3, z3_at_width=s.z3_at_width, forced=p.forced, snapped=p.snapped,
+                  constraints=p.graph.number_of_edges(), shapes=len(p.shapes),
+                  seconds=time.perf_counter() - t0, files={str(k): v for k, v in ctx.get("texts", {}).items()})

@@ -1,0 +1,1 @@
+"""Views of a cell: LEF, technology LEF, Liberty, Verilog, datasheet."""

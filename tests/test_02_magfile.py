@@ -1,0 +1,66 @@
+"""Rung 2: reading .mag input (R2.1, R2.8). Bad input gets an error naming file and line;
+the input is never edited and nothing is written half."""
+import hashlib
+
+import pytest
+
+from conftest import REPO, case_from
+from dorow import magfile, template
+from dorow.errors import InputError
+from dorow.retarget import retarget
+
+CASE = REPO / "tests" / "cases" / "mag" / "case_pad.mag"
+
+
+def lineno(path, text):
+    return next(i for i, t in enumerate(path.read_text().splitlines(), 1) if text in t)
+
+
+def test_case_reads():
+    cell = magfile.read(CASE, known_layers=set(template.load("hd272").layers))
+    assert cell.prop("FIXED_BBOX") == "0 0 184 544"
+    assert [p.text for p in cell.ports()] == ["A", "VGND", "VNB", "VPB", "VPWR"]
+    assert magfile.format_mag(cell) == CASE.read_text()   # the writer reproduces what it read
+
+
+BAD = [  # (replace, with, expected message); the error must name the replaced line
+    ("<< poly >>", "<< polysilicon >>", "unknown layer 'polysilicon'"),
+    ("rect 29 216 80 250", "rect 29 216 80", "malformed rect line"),
+    ("rect 29 216 80 250", "rect 29 216 2x0 250", "expected 4 integers"),
+    ("rect 29 216 80 250", "rect 80 216 29 250", "empty or inverted rect"),
+    ("flabel locali s 29 216 63 250 0 FreeSans 340 0 0 0 A",
+     "flabel locali s 29 216 63 250 0 FreeSans 340 0 0 0 A\nport 1 nsew signal input\n"
+     "flabel locali s 40 220 70 240 0 FreeSans 340 0 0 0 B", "port B overlaps port A"),
+    ("flabel locali s 29 216 63 250 0 FreeSans 340 0 0 0 A", "flabel metal7 s 29 216 63 250 0 FreeSans 340 0 0 0 A",
+     "unknown layer 'metal7' in label"),
+    ("<< end >>", "<< end >>\nrect 0 0 1 1", "text after '<< end >>'"),
+    ("string LEFclass CORE", "string GDS_FILE /x.gds", "our cells must carry no GDS_"),
+    ("rect 29 216 80 250", "use sky130_fd_sc_hd__inv_1 x1", "subcell 'use'"),
+]
+
+
+@pytest.mark.parametrize("old,new,message", BAD, ids=[m for _, _, m in BAD])
+def test_bad_mag_names_file_and_line(run_dir, old, new, message):
+    bad = case_from(CASE, [(old, new)], run_dir / "case_pad.mag")
+    before = hashlib.sha256(bad.read_bytes()).hexdigest()
+    out = run_dir / "out"
+    with pytest.raises(InputError) as err:
+        retarget(bad, "hd272", "hs333", out)
+    text = str(err.value)
+    assert message in text
+    if "GDS_" not in message and "FIXED_BBOX" not in message:
+        marker = new.splitlines()[-1]
+        assert f"case_pad.mag:{lineno(bad, marker)}:" in text, text
+    assert hashlib.sha256(bad.read_bytes()).hexdigest() == before, "input was edited"
+    assert not out.exists() or not any(out.iterdir()), "something was written"
+
+
+def test_missing_end_is_named(run_dir):
+    bad = case_from(CASE, [("<< end >>", "")], run_dir / "case_pad.mag")
+    with pytest.raises(InputError, match=r"case_pad.mag:\d+: missing '<< end >>'"):
+        magfile.read(bad)
+
+
+def test_missing_file_is_named(run_dir):
+    with pytest.raises(InputError, match=r"nothere.mag: cannot read"):
+        magfile.read(run_dir / "nothere.mag")
