@@ -8,6 +8,9 @@ from ..errors import InputError
 from ..template import um
 
 
+RAIL_BELOW, RAIL_ABOVE, ROW_TOP = "rail_bottom_inner", "rail_top_inner", "row_top"
+
+
 def _fixed_height(tpl, layer):
     spec = tpl.layers.get(layer, {})
     return spec.get("fixed", False) or "diff" in spec.get("groups", ()) or layer.startswith("label:")
@@ -20,9 +23,17 @@ def plan_cuts(src_tpl, dst_tpl, rects):
     if set(names) != {k for k in dst if k != "_line"}:
         raise InputError(dst_tpl.path, dst_tpl.line("anchors"), "anchors differ from the source template's")
     fixed = [r for r in rects if _fixed_height(src_tpl, r.layer)]
+    shifts = {name: um(dst[name]) - um(src[name]) for name in names}
+    # A rail edge only bounds the shapes next to it: shapes above the VGND rail need not move
+    # down with a narrower rail, and shapes in the VPWR rail band move with the row top even
+    # if the rail's inner edge moves further (a narrower rail): either only widens spacing.
+    if RAIL_BELOW in shifts:
+        shifts[RAIL_BELOW] = max(0, shifts[RAIL_BELOW])
+    if RAIL_ABOVE in shifts:
+        shifts[RAIL_ABOVE] = min(shifts[RAIL_ABOVE], shifts[ROW_TOP])
     cuts, prev_y, prev_shift = [], 0, 0
     for name in names:
-        a, shift = um(src[name]), um(dst[name]) - um(src[name])
+        a, shift = um(src[name]), shifts[name]
         if shift < prev_shift:
             raise InputError(dst_tpl.path, dst_tpl.line("anchors"),
                              f"anchor {name} moves less than the one below it: rows can only stretch")

@@ -1,0 +1,271 @@
+"""Build and sign off the library: the main job (`make library`, `python -m dorow build`).
+
+Stages, in the order CI climbs them (R9): prepare (source cells / retarget, LEF) ->
+physical (GDS, Magic + KLayout DRC in context, LVS, extraction) -> timing (ngspice per cell
+per corner) -> views (Liberty, Verilog, datasheet) -> block. Each job runs in its own run
+folder; jobs run side by side on the cores this session has.
+"""
+import json
+import shutil
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, is_dataclass
+from pathlib import Path
+
+from . import cells as cell_table
+from . import magfile
+from . import template as templates
+from .paths import BUILD, CI_CORNERS, CORNERS, LIB, run_dir, threads
+from .retarget import retarget
+from .views import lef as lef_view
+
+SOURCE = "hd272"
+TARGETS = ("hs333",)
+TEMPLATES = (SOURCE,) + TARGETS
+
+
+def lib_dir(tpl_name):
+    return BUILD / "lib" / tpl_name
+
+
+def mag_dir(tpl_name):
+    return lib_dir(tpl_name) / "mag"
+
+
+def library_name(tpl_name):
+    return f"dorow_{tpl_name}"
+
+
+def pool_map(fn, jobs):
+    """Run fn(*job) for every job on the cores we have; results in job order."""
+    jobs = list(jobs)
+    with ThreadPoolExecutor(max_workers=max(1, min(threads(), len(jobs) or 1))) as ex:
+        return list(ex.map(lambda j: fn(*j), jobs))
+
+
+# -- stage 1: prepare ---------------------------------------------------------------------
+
+def prepare(tpl_name, cells=None):
+    """Cell .mag and LEF for one template; for a target, the retargeter makes them.
+    Returns {cell: retarget Result or None}."""
+    cells = cells or cell_table.load()
+    tpl = templates.load(tpl_name)
+    out = mag_dir(tpl_name)
+    out.mkdir(parents=True, exist_ok=True)
+    info = {}
+    lefs = []
+    for c in cells:
+        if tpl_name == SOURCE:
+            shutil.copyfile(c.source_mag, out / f"{c.name}.mag")
+            cell = magfile.read(out / f"{c.name}.mag")
+            (out / f"{c.name}.lef").write_text(lef_view.cell_lef(cell, tpl))
+            info[c.name] = None
+        else:
+            info[c.name] = retarget(c.source_mag, SOURCE, tpl_name, out, kind=c.kind)
+        lefs.append((out / f"{c.name}.lef").read_text())
+    (lib_dir(tpl_name) / f"{library_name(tpl_name)}.lef").write_text(lef_view.library_lef(lefs))
+    from .views import techlef
+    techlef.write_tech_lef(tpl, lib_dir(tpl_name))
+    if tpl_name != SOURCE:
+        (lib_dir(tpl_name) / "retarget_report.md").write_text(retarget_report(tpl_name, info))
+    # GDS of every cell, each job writing only its own file
+    from .tools import magic
+    gds_dir = lib_dir(tpl_name) / "gds"
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    pool_map(lambda name: magic.write_gds([out], name, gds_dir / f"{name}.gds", run_dir(f"{tpl_name}-{name}-gds")),
+             [(c.name,) for c in cells])
+    return info
+
+
+def retarget_report(tpl_name, info):
+    """R2.6: every forced change (cell, device, old, new, rule), and each cell's widths."""
+    lines = [f"# Retarget report: {SOURCE} -> {tpl_name}", "",
+             "Forced changes to devices (R2.6): a device keeps W and L unless a rule forces a change.", "",
+             "| cell | device | size | old um | new um | rule |", "|---|---|---|---|---|---|"]
+    forced = [(name, f) for name, r in info.items() for f in r.forced]
+    for name, (shape, what, old, new, rule) in forced:
+        lines.append(f"| {name} | {shape.layer} line {shape.line} | {what} | {old / 1000:.3f} | {new / 1000:.3f} | {rule} |")
+    if not forced:
+        lines.append("| (none) | | | | | |")
+    lines += ["", "Widths (CP-SAT minimum, z3 proof of width - 1 site):", "",
+              "| cell | source sites | target sites | graph lower bound | z3 at width - 1 | z3 at width | grid snaps |",
+              "|---|---|---|---|---|---|---|"]
+    for name, r in info.items():
+        lines.append(f"| {name} | {r.src_sites} | {r.sites} | {r.lower_bound_sites} | {r.z3} | {r.z3_at_width} | {len(r.snapped)} |")
+    return "\n".join(lines) + "\n"
+
+
+# -- stage 2: physical sign-off -----------------------------------------------------------
+
+def physical(tpl_name, cell_name, tap_cell="dorow_tap_1"):
+    """GDS; Magic full DRC and the KLayout deck on the cell alone, tapped and in an array;
+    LVS against the hand CDL; PEX netlist for simulation."""
+    from .tools import klayout_drc, magic, netgen
+    rd = run_dir(f"{tpl_name}-{cell_name}-physical")
+    mags = [mag_dir(tpl_name)]
+    gds_dir = lib_dir(tpl_name) / "gds"
+    gds = gds_dir / f"{cell_name}.gds"
+    out = {"drc_magic": {}, "drc_klayout": {}, "drc_magic_rules": {}, "drc_klayout_rules": {}}
+    for context in magic.CONTEXTS:
+        res = magic.drc(mags, cell_name, rd / f"magic-{context}", context, tap_cell=tap_cell)
+        out["drc_magic"][context] = res.count
+        out["drc_magic_rules"][context] = res.by_rule
+        ctx_gds = rd / f"{cell_name}__{context}.gds"
+        top = klayout_drc.build_context(gds, cell_name, context, ctx_gds, tap_cell=tap_cell,
+                                        tap_gds=gds_dir / f"{tap_cell}.gds", mag_dirs=mags)
+        kres = klayout_drc.drc(ctx_gds, top, rd / f"klayout-{context}")
+        out["drc_klayout"][context] = kres.count
+        out["drc_klayout_rules"][context] = kres.by_rule
+    c = cell_table.by_name(cell_name)
+    lvs_spice = magic.extract_lvs(mags, cell_name, rd / "lvs")
+    lvs = netgen.lvs(lvs_spice, cell_name, c.cdl, cell_name, rd / "netgen")
+    out["lvs_match"] = lvs.match
+    out["lvs_summary"] = lvs.summary
+    spice_dir = lib_dir(tpl_name) / "spice"
+    spice_dir.mkdir(parents=True, exist_ok=True)
+    pex = magic.extract_pex(mags, cell_name, rd / "pex")
+    shutil.copyfile(pex, spice_dir / f"{cell_name}.pex.spice")
+    out["pex"] = str(spice_dir / f"{cell_name}.pex.spice")
+    out["gds"] = str(gds)
+    return out
+
+
+def jsonable(obj):
+    if is_dataclass(obj):
+        return jsonable(asdict(obj))
+    if isinstance(obj, dict):
+        return {str(k): jsonable(v) for k, v in obj.items()}
+    if isinstance(obj, (list, tuple)):
+        return [jsonable(v) for v in obj]
+    if isinstance(obj, Path):
+        return str(obj)
+    return obj
+
+
+# -- stage 3: timing ----------------------------------------------------------------------
+
+def timing(tpl_name, cell_name, corner):
+    """ngspice on the extracted netlist: NLDM tables (logic cells), the function check
+    against the Verilog model (done in `views`, which owns the Verilog), tap DC test."""
+    from . import charz, functional
+    c = cell_table.by_name(cell_name)
+    pex = lib_dir(tpl_name) / "spice" / f"{cell_name}.pex.spice"
+    rd = run_dir(f"{tpl_name}-{cell_name}-{corner}-timing")
+    if c.kind == "tap":
+        return {"tap_dc": functional.tap_dc_test(pex, corner, rd)}
+    result = charz.characterize(c, pex, corner, rd)
+    result.width_um = cell_width_um(tpl_name, cell_name)
+    return {"timing": result}
+
+
+def cell_width_um(tpl_name, cell_name):
+    cell = magfile.read(mag_dir(tpl_name) / f"{cell_name}.mag")
+    return int(cell.prop("FIXED_BBOX").split()[2]) * 5 / 1000.0
+
+
+# -- stage 4: views -----------------------------------------------------------------------
+
+def views(tpl_name, timings, corners):
+    """Liberty per corner, Verilog (delays from the tt Liberty), datasheets."""
+    from .views import liberty, verilog
+    tpl = templates.load(tpl_name)
+    cells = cell_table.load()
+    out = {}
+    for corner in corners:
+        results = [timings[(c.name, corner)]["timing"] for c in cells if (c.name, corner) in timings
+                   and "timing" in timings[(c.name, corner)]]
+        widths = {c.name: cell_width_um(tpl_name, c.name) for c in cells}
+        # cells without arcs (tap) still belong in the Liberty: area and power pins
+        for c in cells:
+            if c.kind == "tap":
+                from .charz import CellTiming
+                first = results[0]
+                results.append(CellTiming(cell=c.name, corner=corner, vdd=first.vdd, temperature=first.temperature,
+                                          functions={}, inputs=[], width_um=widths[c.name]))
+        path = lib_dir(tpl_name) / liberty.liberty_filename(tpl_name, corner)
+        path.write_text(liberty.write_liberty(liberty.library_name(tpl_name, corner), corner, tpl, results, widths=widths))
+        out[corner] = path
+    tt = out.get("tt_025C_1v80") or next(iter(out.values()))
+    v = lib_dir(tpl_name) / f"{library_name(tpl_name)}.v"
+    v.write_text(verilog.write_verilog(liberty.library_name(tpl_name, "tt_025C_1v80"), cells, tt))
+    out["verilog"] = v
+    return out
+
+
+def function_checks(tpl_name, corners):
+    """R9: ngspice on the extracted netlist matches the Verilog model for every input value."""
+    from . import functional
+    verilog = lib_dir(tpl_name) / f"{library_name(tpl_name)}.v"
+    jobs = [(c, corner) for c in cell_table.load() if c.has_logic for corner in corners]
+
+    def one(c, corner):
+        pex = lib_dir(tpl_name) / "spice" / f"{c.name}.pex.spice"
+        return (c.name, corner), functional.check_function(c, pex, corner, verilog,
+                                                           run_dir(f"{tpl_name}-{c.name}-{corner}-function"))
+    return dict(pool_map(one, jobs))
+
+
+# -- the main job -------------------------------------------------------------------------
+
+COMMITTED_VIEWS = ("{lib}.lef", "{lib}__tt_025C_1v80.lib", "{lib}__ss_100C_1v60.lib", "{lib}.v", "retarget_report.md")
+
+
+def committed_views(tpl_name):
+    lib = library_name(tpl_name)
+    names = [n.format(lib=lib) for n in COMMITTED_VIEWS]
+    names += [f"datasheet/{c.name}.md" for c in cell_table.load()]
+    return [n for n in names if (lib_dir(tpl_name) / n).exists() or (LIB / tpl_name / n).exists()]
+
+
+def update_committed(tpl_name):
+    for name in committed_views(tpl_name):
+        src = lib_dir(tpl_name) / name
+        if src.exists():
+            dst = LIB / tpl_name / name
+            dst.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(src, dst)
+
+
+def build_all(tpl_names=TEMPLATES, corners=CI_CORNERS, with_block=True, log=print):
+    t0 = time.perf_counter()
+    summary = {"templates": {}, "cores": threads()}
+    cells = cell_table.load()
+    for t in tpl_names:
+        info = prepare(t, cells)
+        phys = dict(zip([c.name for c in cells], pool_map(physical, [(t, c.name) for c in cells])))
+        jobs = [(t, c.name, corner) for c in cells for corner in corners]
+        tim = dict(zip([(c, k) for _, c, k in jobs], pool_map(timing, jobs)))
+        paths = views(t, tim, corners)
+        func = function_checks(t, corners)
+        from .views import datasheet
+        datasheet.write_all(t, cells, tim, phys, info, lib_dir(t))
+        summary["templates"][t] = {"retarget": info, "physical": phys, "timing": tim, "function": func,
+                                   "views": paths}
+        for c in cells:
+            p = phys[c.name]
+            r = info.get(c.name)
+            log(f"{t} {c.name}: DRC magic {p['drc_magic']} klayout {p['drc_klayout']}; "
+                f"LVS {'match' if p['lvs_match'] else 'MISMATCH'}"
+                + (f"; {r.src_sites}->{r.sites} sites, z3 width-1 {r.z3}" if r else ""))
+    if with_block:
+        from .block import build_block
+        for t in TARGETS:
+            if t in tpl_names:
+                b = build_block(t, lib_dir(t), run_dir(f"{t}-block"))
+                summary["block"] = b
+                log(f"block {t}: {b.cells_placed}; DRC magic {b.drc_magic} klayout {b.drc_klayout}; "
+                    f"LVS {'match' if b.lvs_match else 'MISMATCH'}; worst slack {b.worst_slack_ns} ns")
+    summary["seconds"] = time.perf_counter() - t0
+    (BUILD / "results.json").write_text(json.dumps(jsonable(summary), indent=1, default=str))
+    return summary
+
+
+def main(args):
+    tpls = tuple(args.templates.split(","))
+    corners = CI_CORNERS if args.corners == "ci" else tuple(CORNERS)
+    summary = build_all(tpls, corners, with_block=not args.no_block)
+    if args.update:
+        for t in tpls:
+            update_committed(t)
+    print(f"built {', '.join(tpls)} in {summary['seconds']:.0f} s on {summary['cores']} cores")
+    return 0

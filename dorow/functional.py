@@ -1,0 +1,304 @@
+"""Function checks (R9): the extracted netlist in ngspice against the Verilog model in Icarus.
+
+Also the Liberty function strings of the cell table: parsed once here, evaluated for the
+checks and the characterization arcs, and written as Verilog expressions.
+"""
+import itertools
+import math
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from .paths import CORNERS, tool
+from .tools import ngspice
+
+PLAN_PATH = Path(__file__).with_name("charz_plan.yaml")
+
+
+def load_plan(path=PLAN_PATH):
+    return yaml.safe_load(Path(path).read_text())
+
+
+# ---- Liberty function strings ---------------------------------------------------------
+# Liberty precedence, high to low: ! and postfix ', then ^, then & (or *), then | (or +).
+# Parsed to tuples: ("var", name) | ("const", 0/1) | ("not", x) | (op, a, b), op in xor/and/or.
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
+
+
+def parse_function(text):
+    tokens = []
+    pos = 0
+    text = text.strip()
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            break
+        name, const, op = m.groups()
+        if name:
+            tokens.append(("var", name))
+        elif const:
+            tokens.append(("const", int(const)))
+        elif op is not None and op.strip():
+            if op not in "!'^&*|+()":
+                raise ValueError(f"function {text!r}: unknown operator {op!r}")
+            tokens.append(("op", op))
+        pos = m.end()
+    tokens.append(("end", None))
+    i = 0
+
+    def peek():
+        return tokens[i]
+
+    def take(kind=None, value=None):
+        nonlocal i
+        t = tokens[i]
+        if (kind and t[0] != kind) or (value and t[1] != value):
+            raise ValueError(f"function {text!r}: expected {value or kind}, found {t[1]!r}")
+        i += 1
+        return t
+
+    def unary():
+        t = peek()
+        if t == ("op", "!"):
+            take()
+            node = ("not", unary())
+        elif t == ("op", "("):
+            take()
+            node = binary(0)
+            take("op", ")")
+        elif t[0] in ("var", "const"):
+            node = take()
+        else:
+            raise ValueError(f"function {text!r}: unexpected {t[1]!r}")
+        while peek() == ("op", "'"):
+            take()
+            node = ("not", node)
+        return node
+
+    levels = [("or", "|+"), ("and", "&*"), ("xor", "^")]
+
+    def binary(level):
+        if level == len(levels):
+            return unary()
+        name, ops = levels[level]
+        node = binary(level + 1)
+        while peek()[0] == "op" and peek()[1] in ops:
+            take()
+            node = (name, node, binary(level + 1))
+        return node
+
+    tree = binary(0)
+    take("end")
+    return tree
+
+
+def evaluate(tree, values):
+    kind = tree[0]
+    if kind == "var":
+        return int(values[tree[1]])
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return 1 - evaluate(tree[1], values)
+    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
+
+
+def to_verilog(tree):
+    """Fully parenthesized, so Verilog's own precedence (& above ^) cannot change it."""
+    kind = tree[0]
+    if kind == "var":
+        return tree[1]
+    if kind == "const":
+        return f"1'b{tree[1]}"
+    if kind == "not":
+        return f"!{to_verilog(tree[1])}"
+    op = {"and": "&", "or": "|", "xor": "^"}[kind]
+    return f"({to_verilog(tree[1])} {op} {to_verilog(tree[2])})"
+
+
+def combinations(inputs):
+    """Every input combination, in binary counting order (first input is the MSB)."""
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+# ---- netlist instance ------------------------------------------------------------------
+
+def instance_line(cell, pex_netlist, nodes, name="Xdut"):
+    """`Xdut n1 n2 ... SUBCKT` with each port connected by name through `nodes`."""
+    sub, ports = ngspice.subckt(pex_netlist)
+    unknown = [p for p in ports if p not in nodes]
+    if unknown:
+        raise ValueError(f"{pex_netlist}: ports {unknown} are not pins of {cell.name}")
+    missing = [p for p in [*cell.inputs, *cell.outputs] if p not in ports]
+    if missing:
+        raise ValueError(f"{pex_netlist}: .subckt {sub} lacks signal ports {missing}")
+    return f"{name} {' '.join(nodes[p] for p in ports)} {sub}", ports
+
+
+def supply_nodes():
+    """Supplies for logic benches: the wells tied to their rails."""
+    return {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
+
+def header(corner, title):
+    section, temp, vdd = CORNERS[corner]
+    lib = ngspice.model_lib(section)
+    return (f"* dorow {title}, corner {corner}\n"
+            f'.lib "{lib}" {section}\n'
+            f".temp {temp}\n"), vdd
+
+
+# ---- function check ------------------------------------------------------------------
+
+@dataclass
+class FunctionResult:
+    cell: str
+    corner: str
+    vdd: float
+    high_min_v: float
+    low_max_v: float
+    rows: list = field(default_factory=list)   # {inputs, volts, spice, verilog}
+    mismatches: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return bool(self.rows) and not self.mismatches
+
+
+def check_function(cell, pex_netlist, corner, verilog_path, run_dir, plan=None):
+    """Every input combination: ngspice logic levels on the extracted netlist == Icarus."""
+    plan = plan or load_plan()
+    fc = plan["function_check"]
+    if not cell.outputs:
+        raise ValueError(f"{cell.name} has no outputs; use tap_dc_test")
+    run_dir = Path(run_dir)
+    head, vdd = header(corner, f"function check of {cell.name}")
+    combos = combinations(cell.inputs)
+    ramp, hold = fc["ramp_ns"] * 1e-9, fc["hold_ns"] * 1e-9
+    nodes = supply_nodes()
+    nodes.update({p: f"in_{p}" for p in cell.inputs})
+    nodes.update({p: f"out_{p}" for p in cell.outputs})
+    xline, _ = instance_line(cell, pex_netlist, nodes)
+    lines = [head, f'.include "{Path(pex_netlist).resolve()}"',
+             f"Vvpwr vpwr 0 {vdd}", xline]
+    for pin in cell.inputs:
+        pts = []
+        for k, combo in enumerate(combos):
+            level = vdd * combo[pin]
+            start = k * hold
+            pts += [f"{start + (ramp if k else 0):.6e}", f"{level}"]
+            pts += [f"{start + hold:.6e}", f"{level}"]
+        lines.append(f"V{pin} in_{pin} 0 PWL({' '.join(pts)})")
+    for pin in cell.outputs:
+        lines.append(f"Cl_{pin} out_{pin} 0 {fc['output_load_pf']}p")
+    ctrl = [".control", "set num_threads=1",
+            f"tran {ramp / 10:.4e} {len(combos) * hold:.6e}"]
+    for k in range(len(combos)):
+        at = (k + 1) * hold - ramp / 2   # end of the hold, before the next ramp starts
+        for pin in cell.outputs:
+            m = f"v_{pin}_{k}"
+            ctrl += [f"meas tran {m} FIND v(out_{pin}) AT={at:.6e}", f"echo DOROW {m} $&{m}"]
+    ctrl += ["quit", ".endc", ".end"]
+    out = ngspice.results(ngspice.run("\n".join(lines + ctrl) + "\n", run_dir, f"func_{cell.name}_{corner}"))
+
+    expected = run_verilog(cell, verilog_path, combos, fc["hold_ns"], run_dir)
+    res = FunctionResult(cell.name, corner, vdd, fc["high_fraction"] * vdd, fc["low_fraction"] * vdd)
+    for k, combo in enumerate(combos):
+        volts, spice = {}, {}
+        for pin in cell.outputs:
+            v = out.get(f"v_{pin}_{k}", math.nan)
+            volts[pin] = v
+            spice[pin] = "1" if v >= res.high_min_v else "0" if v <= res.low_max_v else "X"
+        res.rows.append({"inputs": combo, "volts": volts, "spice": spice, "verilog": expected[k]})
+        for pin in cell.outputs:
+            if spice[pin] != expected[k][pin]:
+                res.mismatches.append(f"{cell.name} {corner} inputs {combo}: {pin} = {volts[pin]:.3f} V "
+                                      f"({spice[pin]}) in ngspice, {expected[k][pin]} in Verilog")
+    return res
+
+
+def run_verilog(cell, verilog_path, combos, hold_ns, run_dir):
+    """Apply each combination to the Verilog model in Icarus; outputs after hold_ns each."""
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    run_dir = Path(run_dir)
+    ins, outs = cell.inputs, list(cell.outputs)
+    tb = ["`timescale 1ns/1ps", "module tb;"]
+    tb += [f"  reg {p};" for p in ins] + [f"  wire {p};" for p in outs]
+    conns = ", ".join(f".{p}({p})" for p in [*ins, *outs])
+    tb += [f"  {cell.name} dut ({conns});", "  initial begin"]
+    for k, combo in enumerate(combos):
+        tb += [f"    {p} = 1'b{combo[p]};" for p in ins]
+        tb += [f"    #{hold_ns};", f'    $display("DOROW {k}' + "".join(f" %b" for _ in outs) + '"'
+               + "".join(f", {p}" for p in outs) + ");"]
+    tb += ["    $finish;", "  end", "endmodule"]
+    tb_path = run_dir / f"tb_{cell.name}.v"
+    tb_path.write_text("\n".join(tb) + "\n")
+    exe = run_dir / f"tb_{cell.name}.vvp"
+    # -gspecify: apply the specify delays (the model as STA-facing users see it).
+    subprocess.run([iverilog, "-g2012", "-gspecify", "-o", str(exe), str(tb_path), str(verilog_path)],
+                   check=True, capture_output=True, text=True)
+    proc = subprocess.run([vvp, "-n", str(exe)], check=True, capture_output=True, text=True)
+    got = {}
+    for line in proc.stdout.splitlines():
+        parts = line.split()
+        if parts and parts[0] == "DOROW":
+            got[int(parts[1])] = dict(zip(outs, [b.upper() for b in parts[2:]]))
+    if len(got) != len(combos):
+        raise RuntimeError(f"Icarus printed {len(got)} of {len(combos)} rows for {cell.name}:\n{proc.stdout}{proc.stderr}")
+    return [got[k] for k in range(len(combos))]
+
+
+# ---- tap DC test ---------------------------------------------------------------------
+
+@dataclass
+class TapResult:
+    corner: str
+    vdd: float
+    v_vpb: float
+    v_vnb: float
+    vpb_offset_mv: float          # VPWR - V(VPB) while bias_current_ua is drawn from VPB
+    vnb_offset_mv: float          # V(VNB) - VGND while bias_current_ua is pushed into VNB
+    supply_current_na: float      # VPWR to VGND current besides the bias currents
+    max_offset_mv: float
+    max_supply_current_na: float
+
+    @property
+    def passed(self):
+        return (abs(self.vpb_offset_mv) <= self.max_offset_mv
+                and abs(self.vnb_offset_mv) <= self.max_offset_mv
+                and abs(self.supply_current_na) <= self.max_supply_current_na)
+
+
+def tap_dc_test(pex_netlist, corner, run_dir, plan=None):
+    """DC test of a tap cell (no logic): do VPB and VNB hold their rails under a load?"""
+    plan = plan or load_plan()
+    tp = plan["tap_dc"]
+    head, vdd = header(corner, "tap DC test")
+    sub, ports = ngspice.subckt(pex_netlist)
+    need = {"VPWR", "VGND", "VPB", "VNB"}
+    if set(ports) != need:
+        raise ValueError(f"{pex_netlist}: tap .subckt {sub} ports {ports}, expected {sorted(need)} "
+                         f"(shorted ports must stay ports: ext2spice short voltage)")
+    nodes = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
+    ibias = tp["bias_current_ua"] * 1e-6
+    deck = [head, f'.include "{Path(pex_netlist).resolve()}"',
+            f"Xtap {' '.join(nodes[p] for p in ports)} {sub}",
+            f"Vvpwr vpwr 0 {vdd}", "Vvgnd vgnd 0 0",
+            f"Ivpb vpb 0 {ibias}", f"Ivnb 0 vnb {ibias}",
+            f"Rbleed_vpb vpb 0 {tp['bleed_ohm']}", f"Rbleed_vnb vnb 0 {tp['bleed_ohm']}",
+            ".control", "set num_threads=1", "op",
+            "let v_vpb = v(vpb)", "let v_vnb = v(vnb)", "let i_vpwr = vvpwr#branch",
+            "echo DOROW v_vpb $&v_vpb", "echo DOROW v_vnb $&v_vnb", "echo DOROW i_vpwr $&i_vpwr",
+            "quit", ".endc", ".end"]
+    out = ngspice.results(ngspice.run("\n".join(deck) + "\n", run_dir, f"tapdc_{corner}"))
+    v_vpb, v_vnb = out.get("v_vpb", math.nan), out.get("v_vnb", math.nan)
+    # VPWR delivers the VPB bias current (and bleed current) through the tap; the rest is leakage.
+    bias_from_vpwr = ibias + v_vpb / tp["bleed_ohm"]
+    leak = -out.get("i_vpwr", math.nan) - bias_from_vpwr
+    return TapResult(corner, vdd, v_vpb, v_vnb, (vdd - v_vpb) * 1e3, v_vnb * 1e3, leak * 1e9,
+                     tp["max_offset_mv"], tp["max_supply_current_na"])

@@ -1,0 +1,87 @@
+"""One-page datasheet per cell and template: function, pins, area, sign-off, timing and
+energy at stated points, beside the kit's own cell (R4, R5.2)."""
+from ..charz import interpolate
+from ..functional import load_plan
+from ..kitref import kit_area, kit_cell
+from ..paths import CI_CORNERS
+from .liberty import liberty_filename, read_liberty
+
+COMPARE_SLEW_NS = 0.05            # the kit reference figures' input slew (RECIPES)
+COMPARE_LOADS_PF = (0.005, 0.020)  # 5 fF and 20 fF
+
+
+def _at(table, slew, load):
+    return interpolate(table["index_1"], table["index_2"], table["values"], slew, load)
+
+
+def figures(cell_data, slew=COMPARE_SLEW_NS, loads=COMPARE_LOADS_PF):
+    """Worst propagation delay (ns) per load, internal energy per cycle (pJ) at the first load,
+    pin capacitances (pF), leakage (nW), area (um2) of one Liberty cell."""
+    out = {"area": cell_data["area"], "leakage_nw": cell_data["cell_leakage_power"], "tpd": {}, "energy": None,
+           "caps": {}}
+    for name, pin in cell_data["pins"].items():
+        if pin["direction"] == "input":
+            out["caps"][name] = pin.get("capacitance")
+        for related, t in pin.get("timing", {}).items():
+            for load in loads:
+                worst = max(_at(t[k], slew, load) for k in ("cell_rise", "cell_fall") if k in t)
+                out["tpd"][load] = max(out["tpd"].get(load, 0.0), worst)
+        for related, p in pin.get("internal_power", {}).items():
+            if "rise_power" in p and "fall_power" in p:
+                e = _at(p["rise_power"], slew, loads[0]) + _at(p["fall_power"], slew, loads[0])
+                out["energy"] = max(out["energy"] or 0.0, e)
+    return out
+
+
+def render(tpl_name, cell, lib_dir, phys, retarget_info):
+    plan = load_plan()
+    libs = {c: read_liberty(lib_dir / liberty_filename(tpl_name, c))["cells"][cell.name] for c in CI_CORNERS
+            if (lib_dir / liberty_filename(tpl_name, c)).is_file()}
+    family = "hd" if tpl_name.startswith("hd") else "hs"
+    kit_name = cell.area_kit_hd if family == "hd" else cell.area_kit_hs
+    ours = {c: figures(d) for c, d in libs.items()}
+    kit = figures(kit_cell(family, kit_name)) if kit_name and cell.has_logic else None
+    tt = ours.get("tt_025C_1v80")
+    lines = [f"# {cell.name} ({tpl_name})", "", cell.description, ""]
+    if cell.outputs:
+        lines += ["Function: " + ", ".join(f"{o} = {f}" for o, f in cell.outputs.items()), ""]
+    lines += ["| pin | direction | capacitance tt (pF) |", "|---|---|---|"]
+    for name in cell.inputs:
+        lines.append(f"| {name} | input | {tt['caps'].get(name, 0):.5f} |" if tt else f"| {name} | input | |")
+    for name in cell.outputs:
+        lines.append(f"| {name} | output | |")
+    lines += ["| VPWR, VGND | power, ground (met1 rails) | |", "| VPB, VNB | n-well, p-substrate | |", ""]
+    p = phys or {}
+    lines += ["## Sign-off", "",
+              f"- Magic DRC (full) errors, alone / tapped / array: {p.get('drc_magic')}",
+              f"- KLayout kit deck items, alone / tapped / array: {p.get('drc_klayout')}",
+              f"- netgen LVS against cells/cdl/{cell.name}.cdl: {'match' if p.get('lvs_match') else 'MISMATCH'}"]
+    if retarget_info is not None:
+        lines.append(f"- retargeted from hd272: {retarget_info.src_sites} -> {retarget_info.sites} sites "
+                     f"(CP-SAT minimum; z3 at one site less: {retarget_info.z3})")
+    lines.append("")
+    if tt and cell.has_logic:
+        slew_ps = COMPARE_SLEW_NS * 1000
+        lines += [f"## Beside the kit (Liberty figures, {slew_ps:.0f} ps input slew)", "",
+                  f"| | area um2 | worst tpd @{COMPARE_LOADS_PF[0] * 1000:.0f} fF ps | @{COMPARE_LOADS_PF[1] * 1000:.0f} fF ps "
+                  f"| internal energy/cycle @{COMPARE_LOADS_PF[0] * 1000:.0f} fF fJ | leakage nW |", "|---|---|---|---|---|---|"]
+        for label, f in [(f"{cell.name} tt", tt)] + [(f"{cell.name} ss", ours[c]) for c in ours if c != "tt_025C_1v80"] + \
+                        ([(f"kit {kit_name} tt", kit)] if kit else []):
+            e = f"{f['energy'] * 1000:.2f}" if f["energy"] is not None else "-"
+            lines.append(f"| {label} | {f['area']:.3f} | {f['tpd'][COMPARE_LOADS_PF[0]] * 1000:.1f} | "
+                         f"{f['tpd'][COMPARE_LOADS_PF[1]] * 1000:.1f} | {e} | {f['leakage_nw']:.4f} |")
+        lines += ["", f"Thresholds: delay {plan['thresholds']['input_threshold_pct']}%-{plan['thresholds']['output_threshold_pct']}%, "
+                  f"slew {plan['thresholds']['slew_lower_threshold_pct']}-{plan['thresholds']['slew_upper_threshold_pct']}%; "
+                  "internal energy excludes the load's C*V^2.", ""]
+    elif kit_name:
+        area = libs[next(iter(libs))]["area"] if libs else float("nan")
+        lines += ["## Beside the kit", "", "| | area um2 |", "|---|---|",
+                  f"| {cell.name} | {area:.3f} |", f"| kit {kit_name} (LEF) | {kit_area(family, kit_name):.3f} |", ""]
+    return "\n".join(lines)
+
+
+def write_all(tpl_name, cells, timings, phys, info, lib_dir):
+    out = lib_dir / "datasheet"
+    out.mkdir(parents=True, exist_ok=True)
+    for c in cells:
+        (out / f"{c.name}.md").write_text(render(tpl_name, c, lib_dir, phys.get(c.name), (info or {}).get(c.name)))

@@ -1,0 +1,208 @@
+"""Liberty (NLDM) view from our ngspice characterization; a reader for tests and Verilog.
+
+Units as in the kit's sky130_fd_sc_hd Liberty: time ns, capacitance pF, voltage V,
+leakage nW, current mA; internal energy in pF * V^2 = pJ. Thresholds and grid: the plan
+(dorow/charz_plan.yaml). File name dorow_<template>__<corner>.lib, library name the stem.
+"""
+import re
+from pathlib import Path
+
+from ..functional import load_plan
+from ..paths import CELLS
+
+SUPPLY_PINS = (  # pg_pin, pg_type, related bias / physical connection
+    ("VGND", "primary_ground", "VNB"),
+    ("VNB", "pwell", None),
+    ("VPB", "nwell", None),
+    ("VPWR", "primary_power", "VPB"),
+)
+MAX_TRANSITION_NS = 1.5   # the kit's default_max_transition: the top of our slew index too
+
+
+def library_name(template, corner):
+    return f"dorow_{template}__{corner}"
+
+
+def liberty_filename(template, corner):
+    return f"{library_name(template, corner)}.lib"
+
+
+def mag_width_um(mag_path):
+    """Cell width from the .mag FIXED_BBOX (in .mag units; magscale 1 2 -> 5 nm units)."""
+    text = Path(mag_path).read_text()
+    m = re.search(r"^string FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)", text, re.M)
+    if not m:
+        raise ValueError(f"{mag_path}: no FIXED_BBOX property")
+    scale = re.search(r"^magscale\s+(\d+)\s+(\d+)", text, re.M)
+    nm_per_unit = 10 * int(scale.group(1)) / int(scale.group(2)) if scale else 10
+    x1, _, x2, _ = (int(v) for v in m.groups())
+    return (x2 - x1) * nm_per_unit / 1000.0
+
+
+def _num(v):
+    return f"{v:.10f}".rstrip("0").rstrip(".") if v == v else "nan"
+
+
+def _row(values):
+    return '"' + ", ".join(f"{v:.7f}" for v in values) + '"'
+
+
+def _table(name, template, index_1, index_2, table, pad):
+    rows = (", \\\n" + pad + "    ").join(_row(r) for r in table)
+    return (f'{pad}{name} ("{template}") {{\n'
+            f'{pad}  index_1({_row(index_1)});\n'
+            f'{pad}  index_2({_row(index_2)});\n'
+            f'{pad}  values({rows});\n'
+            f'{pad}}}\n')
+
+
+def write_liberty(library_name, corner, template, results, widths=None, plan=None):
+    """Liberty text for `results` (charz.CellTiming list) at `corner` on `template`.
+
+    template: a dorow.template.Template (site height is the row height). Cell width per cell:
+    `widths[cell]` (um), else CellTiming.width_um, else FIXED_BBOX of cells/<template>/<cell>.mag.
+    """
+    plan = plan or load_plan()
+    th, grid = plan["thresholds"], plan["grid"]
+    widths = widths or {}
+    first = results[0]
+    vdd, temp = first.vdd, first.temperature
+    out = [f'library ("{library_name}") {{',
+           '  /* dorow: characterized with ngspice on Magic-extracted netlists with parasitics */',
+           '  technology ("cmos");',
+           '  delay_model : "table_lookup";',
+           '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
+           '  leakage_power_unit : "1nW";', '  pulling_resistance_unit : "1kohm";',
+           '  capacitive_load_unit (1.0, "pf");',
+           f'  default_max_transition : {_num(MAX_TRANSITION_NS)};',
+           '  default_input_pin_cap : 0.0;', '  default_output_pin_cap : 0.0;',
+           '  default_inout_pin_cap : 0.0;', '  default_cell_leakage_power : 0.0;',
+           '  default_leakage_power_density : 0.0;', '  default_fanout_load : 1.0;',
+           f'  default_operating_conditions : "{corner}";',
+           f'  nom_process : 1.0;', f'  nom_temperature : {_num(temp)};', f'  nom_voltage : {_num(vdd)};',
+           f'  operating_conditions ("{corner}") {{',
+           f'    process : 1.0;', f'    temperature : {_num(temp)};', f'    voltage : {_num(vdd)};',
+           '    tree_type : "balanced_tree";', '  }']
+    for name, _, _ in SUPPLY_PINS:
+        level = 0.0 if name in ("VGND", "VNB") else vdd
+        out.append(f'  voltage_map ("{name}", {_num(level)});')
+    for pct in ("input_threshold_pct", "output_threshold_pct"):
+        for edge in ("rise", "fall"):
+            out.append(f"  {pct}_{edge} : {_num(th[pct])};")
+    for edge in ("rise", "fall"):
+        out.append(f"  slew_lower_threshold_pct_{edge} : {_num(th['slew_lower_threshold_pct'])};")
+        out.append(f"  slew_upper_threshold_pct_{edge} : {_num(th['slew_upper_threshold_pct'])};")
+    out.append(f"  slew_derate_from_library : {_num(th['slew_derate_from_library'])};")
+    n1, n2 = len(grid["input_transition_ns"]), len(grid["output_load_pf"])
+    for kind, tname in (("lu_table_template", grid["template_name"]),
+                        ("power_lut_template", grid["power_template_name"])):
+        out += [f'  {kind} ("{tname}") {{',
+                '    variable_1 : "input_net_transition";' if kind == "lu_table_template"
+                else '    variable_1 : "input_transition_time";',
+                '    variable_2 : "total_output_net_capacitance";',
+                f'    index_1 ({_row(range(1, n1 + 1))});', f'    index_2 ({_row(range(1, n2 + 1))});', '  }']
+    site_h = template.row_h
+    for res in results:
+        w = widths.get(res.cell) or res.width_um or mag_width_um(CELLS / template.name / f"{res.cell}.mag")
+        out += _cell(res, w * site_h, grid)
+    out.append("}")
+    return "\n".join(out) + "\n"
+
+
+def _cell(res, area, grid):
+    p = "    "
+    out = [f'  cell ("{res.cell}") {{', f"{p}area : {_num(area)};"]
+    if not res.functions:
+        # taps: placed by the flow, never chosen by synthesis
+        out += [f"{p}dont_touch : true;", f"{p}dont_use : true;"]
+    out.append(f"{p}cell_leakage_power : {_num(res.cell_leakage_nw)};")
+    for when, nw in res.leakage:
+        out += [f"{p}leakage_power () {{", f'{p}  when : "{when}";', f"{p}  value : {_num(nw)};", f"{p}}}"]
+    for name, kind, bias in SUPPLY_PINS:
+        out += [f'{p}pg_pin ("{name}") {{', f'{p}  pg_type : "{kind}";', f'{p}  voltage_name : "{name}";']
+        if bias:
+            out.append(f'{p}  related_bias_pin : "{bias}";')
+        else:
+            out.append(f'{p}  physical_connection : "device_layer";')
+        out.append(f"{p}}}")
+    for pin in res.inputs:
+        rise, fall = res.pin_capacitance.get(pin, (0.0, 0.0))
+        out += [f'{p}pin ("{pin}") {{', f'{p}  direction : "input";',
+                f"{p}  capacitance : {_num((rise + fall) / 2)};",
+                f"{p}  rise_capacitance : {_num(rise)};", f"{p}  fall_capacitance : {_num(fall)};",
+                f"{p}  max_transition : {_num(MAX_TRANSITION_NS)};",
+                f'{p}  related_power_pin : "VPWR";', f'{p}  related_ground_pin : "VGND";', f"{p}}}"]
+    for pin, func in res.functions.items():
+        out += [f'{p}pin ("{pin}") {{', f'{p}  direction : "output";', f'{p}  function : "({func})";',
+                f"{p}  max_capacitance : {_num(grid['output_load_pf'][-1])};",
+                f"{p}  max_transition : {_num(MAX_TRANSITION_NS)};",
+                f'{p}  related_power_pin : "VPWR";', f'{p}  related_ground_pin : "VGND";',
+                f'{p}  power_down_function : "(!VPWR + VGND)";']
+        pad = p + "    "
+        for arc in (a for a in res.arcs if a.pin == pin):
+            out += [f"{p}  timing () {{", f'{p}    related_pin : "{arc.related_pin}";',
+                    f'{p}    timing_sense : "{arc.sense}";', f'{p}    timing_type : "combinational";']
+            for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                out.append(_table(q, grid["template_name"], arc.index_1, arc.index_2, arc.tables[q], pad).rstrip("\n"))
+            out.append(f"{p}  }}")
+            out += [f"{p}  internal_power () {{", f'{p}    related_pin : "{arc.related_pin}";']
+            for q, tab in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+                out.append(_table(q, grid["power_template_name"], arc.index_1, arc.index_2,
+                                  arc.tables[tab], pad).rstrip("\n"))
+            out.append(f"{p}  }}")
+        out.append(f"{p}}}")
+    out.append("  }")
+    return out
+
+
+def _text(v):
+    return v.value if hasattr(v, "value") else v
+
+
+def read_liberty(path):
+    """Liberty file -> plain dict (liberty-parser underneath):
+
+    {"name", "attributes": {...}, "cells": {cell: {"area", "leakage": {when: nW},
+     "cell_leakage_power", "pg_pins": {name: pg_type}, "pins": {pin: {"direction",
+     "function", "capacitance", "rise_capacitance", "fall_capacitance",
+     "timing": {related: {"sense", table: {"index_1", "index_2", "values"}}},
+     "internal_power": {related: {...same tables...}}}}}}}
+    Tables are lists of lists (values[slew][load]).
+    """
+    from liberty.parser import parse_liberty
+    lib = parse_liberty(Path(path).read_text())
+
+    def tables(group, names):
+        d = {}
+        for name in names:
+            for g in group.get_groups(name):
+                d[name] = {"index_1": [float(x) for x in g.get_array("index_1")[0]],
+                           "index_2": [float(x) for x in g.get_array("index_2")[0]],
+                           "values": [[float(x) for x in row] for row in g.get_array("values")]}
+        return d
+
+    out = {"name": _text(lib.args[0]),
+           "attributes": {a.name: _text(a.value) for a in lib.attributes}, "cells": {}}
+    for cell in lib.get_groups("cell"):
+        c = {"area": float(cell["area"]), "cell_leakage_power": float(cell["cell_leakage_power"] or 0),
+             "leakage": {}, "pg_pins": {}, "pins": {}}
+        for lp in cell.get_groups("leakage_power"):
+            c["leakage"][_text(lp["when"])] = float(lp["value"])
+        for pg in cell.get_groups("pg_pin"):
+            c["pg_pins"][_text(pg.args[0])] = _text(pg["pg_type"])
+        for pin in cell.get_groups("pin"):
+            d = {"direction": _text(pin["direction"]), "timing": {}, "internal_power": {}}
+            if pin["function"] is not None:
+                d["function"] = _text(pin["function"])
+            for cap in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if pin[cap] is not None:
+                    d[cap] = float(pin[cap])
+            for t in pin.get_groups("timing"):
+                d["timing"][_text(t["related_pin"])] = {
+                    "sense": _text(t["timing_sense"]),
+                    **tables(t, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))}
+            for ip in pin.get_groups("internal_power"):
+                d["internal_power"][_text(ip["related_pin"])] = tables(ip, ("rise_power", "fall_power"))
+            c["pins"][_text(pin.args[0])] = d
+        out["cells"][_text(cell.args[0])] = c
+    return out

@@ -1,0 +1,77 @@
+"""R6/R9 spine: a block of our cells placed and routed by OpenROAD on hs333 rows, signed off.
+
+One fixture builds the block (a chain of dorow_inv_1, taps by OpenROAD) and merges it with
+Magic; the tests read its result. A planted open (one via/wire of an inner net removed
+from a copy of the routed DEF before the merge) must make LVS fail.
+"""
+import pytest
+
+from dorow import block, cells
+from dorow.errors import DorowError, NoKitError
+from dorow.paths import BUILD, pdk_root, tool
+
+TEMPLATE = "hs333"
+
+
+def _nokit_check():
+    try:
+        pdk_root()
+        for t in ("openroad", "magic", "netgen", "klayout"):
+            tool(t)
+    except NoKitError as e:
+        pytest.fail(str(e) if str(e).startswith("nokit") else f"nokit: {e}", pytrace=False)
+
+
+@pytest.fixture(scope="module")
+def built():
+    _nokit_check()
+    run_dir = BUILD / "run" / "test08-block"
+    try:
+        result = block.build_block(TEMPLATE, BUILD / "lib" / TEMPLATE, run_dir)
+    except NoKitError as e:
+        pytest.fail(str(e) if str(e).startswith("nokit") else f"nokit: {e}", pytrace=False)
+    print(f"block {TEMPLATE}: {result.runtime_s:.1f} s on {result.threads} threads, "
+          f"Magic DRC {result.drc_magic}, KLayout {result.drc_klayout}, LVS {result.lvs_match}, "
+          f"slack {result.slack_by_corner}, cells {result.cells_placed}, core {result.area_um2:.1f} um2")
+    return result
+
+
+def test_magic_drc_clean(built):
+    assert built.drc_magic == 0, f"Magic DRC (full) on the merged block: {built.drc_magic_by_rule}"
+
+
+def test_klayout_drc_clean(built):
+    assert built.drc_klayout == 0, f"KLayout kit deck on the merged block: {built.drc_klayout_by_rule}"
+
+
+def test_router_clean(built):
+    assert built.drt_violations == 0
+
+
+def test_lvs_match(built):
+    assert built.lvs_match, built.lvs_report
+
+
+def test_slack_met(built):
+    assert isinstance(built.worst_slack_ns, float)
+    assert "tt_025C_1v80" in built.slack_by_corner
+    assert built.worst_slack_ns >= 0.0, f"worst slack by corner: {built.slack_by_corner}"
+
+
+def test_every_cell_used(built):
+    table = {c.name for c in cells.load()}
+    missing = table - set(built.cells_placed)
+    assert not missing, f"cells of the cell table not in the block: {sorted(missing)}"
+
+
+def test_planted_open_fails_lvs(built):
+    fault = built.run_dir / "fault"
+    fault.mkdir(exist_ok=True)
+    bad_def = fault / "planted_open.def"
+    net = block.plant_open(built.def_path, bad_def)
+    lib = block.LibView(TEMPLATE, BUILD / "lib" / TEMPLATE)
+    try:
+        _, _, lvs = block.signoff(lib, bad_def, block.BLOCK_DIR / f"{block.TOP}.v", fault)
+    except DorowError as e:          # a tool refusing the damaged layout also counts as caught
+        pytest.fail(f"signoff of the damaged copy raised instead of reporting: {e}")
+    assert not lvs.match, f"LVS matched although net {net} was cut"

@@ -10,7 +10,7 @@ Every value is in um and carries the kit's rule name where a rule sets it.
 | SITE name | dorow_hd272_site | dorow_hs333_site |
 | site width x row height | 0.46 x 2.72 | 0.48 x 3.33 |
 | grid (x.1b) | 0.005 | 0.005 |
-| met1 rail width (m1.1) | 0.49 | 0.49 |
+| met1 rail width (m1.1) | 0.49 | 0.48 |
 | li1 rail height (li.1) | 0.17 | 0.17 |
 | rail mcon pitch (ct.2) / offset | 0.46 / 0.23 | 0.48 / 0.24 |
 | li1 tracks x pitch/offset, y pitch/offset (pins) | 0.46/0.23, 0.34/0.17 | 0.48/0.24, 0.37/0.185 |
@@ -29,14 +29,14 @@ Every value is in um and carries the kit's rule name where a rule sets it.
 | logic cells nsdm y | -0.19 .. 1.305 | -0.19 .. 1.66 |
 | logic cells psdm y | 1.305 .. 2.91 | 1.66 .. 3.52 |
 | logic cells hvtp y | 1.305 .. 2.72 | 1.66 .. 3.33 |
-| tap cells nsdm y | -0.19 .. 0.19, 1.305 .. 2.53 | -0.19 .. 0.19, 1.66 .. 3.14 |
-| tap cells psdm y | 0.19 .. 1.305, 2.53 .. 2.91 | 0.19 .. 1.66, 3.14 .. 3.52 |
+| tap cells nsdm y | -0.19 .. 0.19, 0.925 .. 2.53 | -0.19 .. 0.19, 1.28 .. 3.14 |
+| tap cells psdm y | 0.19 .. 0.925, 2.53 .. 2.91 | 0.19 .. 1.28, 3.14 .. 3.52 |
 | tap cells hvtp y | - | - |
 | max diffusion to tap (LU.2) | 15 | 15 |
 | tapcell distance | 14 | 14 |
-| anchor rail_bottom_inner | 0.245 | 0.245 |
+| anchor rail_bottom_inner | 0.245 | 0.24 |
 | anchor nwell_bottom | 1.305 | 1.66 |
-| anchor rail_top_inner | 2.475 | 3.085 |
+| anchor rail_top_inner | 2.475 | 3.09 |
 | anchor row_top | 2.72 | 3.33 |
 
 ## Abutment (half spacing kept from the left and right cell edge)

@@ -1,0 +1,44 @@
+# dorow
+
+A SKY130 standard-cell library and the retargeter that makes it. Each cell is drawn once, in
+Magic, on our own 2.72 um source row (`hd272`, 0.46 um site). dorow compacts it onto our
+3.33 um high-speed-style row (`hs333`, 0.48 um site, 0.37 um met1 pitch, 9 tracks, SITE
+`dorow_hs333_site`) and signs off both libraries with the open tools.
+
+## The two commands
+
+On a fresh machine with the kit ($PDK_ROOT/sky130A) and the tools on PATH (Magic, netgen,
+KLayout, ngspice, OpenROAD/OpenSTA, Icarus Verilog), each command makes its own virtual
+environment (`.venv`, from the pinned `requirements.txt`, Python 3.11) the first time:
+
+    make library    # build both templates' libraries from source and sign them off
+    make test       # the test ladder; this is what CI (.ci/run) runs; prints GAPS.md last
+
+`make library` writes everything under `build/` (never committed): retargeted .mag, GDS,
+extracted netlists, Liberty, LEF, Verilog, datasheets, the routed block, and
+`build/results.json`. `make library UPDATE=1` also copies the small views (LEF, Liberty,
+Verilog, datasheets, reports) into `lib/`, which is committed; the tests check that the
+committed views equal the regenerated ones. `make corners` characterizes every remaining
+process corner (CI runs tt and ss).
+
+## What is where
+
+| path | what |
+|---|---|
+| `templates/hd272.yaml`, `templates/hs333.yaml` | the row templates (rule tables), every value with the kit's rule name; side by side in `docs/templates.md` |
+| `cells/cells.yaml` | the cell table: one row per cell drives every per-cell check |
+| `cells/hd272/*.mag` | the source drawings (drawn by `cells/draw_cells.py`) |
+| `cells/cdl/*.cdl` | hand-written schematics (LVS reference for both templates) |
+| `dorow/retarget/` | the compactor: `read` -> `constrain` (per-layer constraint graphs, networkx) -> `solve` (CP-SAT minimum width, z3 proof) -> `write` (.mag, LEF) |
+| `dorow/tools/` | one module per tool and task: magic (DRC, extraction, GDS), klayout_drc, netgen, ngspice, openroad |
+| `dorow/views/` | LEF, technology LEF, Liberty, Verilog, datasheet writers |
+| `block/` | the routed block (spine: an inverter chain) |
+| `lib/<template>/` | committed views: LEF, Liberty (tt, ss), Verilog, datasheets, retarget report |
+| `tests/` | the ladder: kit, templates, .mag input, source cells, retarget, target cells, characterization, views, block, kit XOR, planted faults |
+| `GAPS.md` | the one list of figures not yet met |
+
+## Packages
+
+All Python packages come from PyPI, pinned in `requirements.txt`: z3-solver, ortools, klayout,
+gdstk, networkx, numpy, pytest, Jinja2, liberty-parser, PyYAML. Every named package was
+served; none was replaced.
