@@ -16,12 +16,12 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 library: venv
-	$(PY) -m dorow build
+	$(PY) -m dorow build $(if $(UPDATE),--update)
 
 test: venv
 	@start=$$(date +%s); \
 	$(PY) -m pytest -v tests; status=$$?; \
-	echo "== test ladder took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	echo "== test ladder took $$(( $$(date +%s) - start )) s on $$( -c 'import os; print(len(os.sched_getaffinity(0)))') cores"; \
 	echo "== GAPS.md (figures not yet met)"; cat GAPS.md; \
 	exit $$status
 

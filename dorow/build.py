@@ -260,12 +260,49 @@ def build_all(tpl_names=TEMPLATES, corners=CI_CORNERS, with_block=True, log=prin
     return summary
 
 
+SIGNOFF_CONTEXTS = ("tapped", "array")
+
+
+def failures(summary):
+    """Every sign-off miss of a build: the main job fails on any of them."""
+    out = []
+    for t, s in summary["templates"].items():
+        for name, p in s["physical"].items():
+            for ctx in SIGNOFF_CONTEXTS:
+                if p["drc_magic"][ctx]:
+                    out.append(f"{t} {name}: Magic DRC {ctx} {p['drc_magic_rules'][ctx]}")
+            for ctx, n in p["drc_klayout"].items():
+                if n:
+                    out.append(f"{t} {name}: KLayout DRC {ctx} {p['drc_klayout_rules'][ctx]}")
+            if not p["lvs_match"]:
+                out.append(f"{t} {name}: LVS {p['lvs_summary']}")
+        for (name, corner), r in s["function"].items():
+            if not r.passed:
+                out.append(f"{t} {name} {corner}: function check {r.mismatches}")
+        for (name, corner), r in s["timing"].items():
+            if "tap_dc" in r and not r["tap_dc"].passed:
+                out.append(f"{t} {name} {corner}: tap DC test {r['tap_dc']}")
+        tpl = templates.load(t)
+        lef_text = (lib_dir(t) / f"{library_name(t)}.lef").read_text()
+        for name in s["physical"]:
+            out += lef_view.pin_problems(lef_text, magfile.read(mag_dir(t) / f"{name}.mag"), tpl)
+    b = summary.get("block")
+    if b is not None and (b.drc_magic or b.drc_klayout or not b.lvs_match or b.worst_slack_ns < 0):
+        out.append(f"block: DRC Magic {b.drc_magic}, KLayout {b.drc_klayout}, LVS {b.lvs_match}, slack {b.worst_slack_ns}")
+    return out
+
+
 def main(args):
     tpls = tuple(args.templates.split(","))
     corners = CI_CORNERS if args.corners == "ci" else tuple(CORNERS)
     summary = build_all(tpls, corners, with_block=not args.no_block)
+    print(f"built {', '.join(tpls)} in {summary['seconds']:.0f} s on {summary['cores']} cores")
+    bad = failures(summary)
+    for line in bad:
+        print(f"SIGN-OFF FAILED: {line}")
+    if bad:
+        return 1
     if args.update:
         for t in tpls:
             update_committed(t)
-    print(f"built {', '.join(tpls)} in {summary['seconds']:.0f} s on {summary['cores']} cores")
     return 0

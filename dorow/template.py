@@ -189,6 +189,14 @@ def load(name_or_path, check_deck=True):
     tpl = Template(path=path, data=data, rules=rules)
     if check_deck:
         minima = deck_minima(*kit_decks())
+        for group, spec in data["abutment"].items():
+            # two abutting cells put their half spaces side by side: together at least the rule
+            if group == "_line" or not isinstance(spec, dict):
+                continue
+            deck = minima.get(spec.get("rule"))
+            if deck is not None and 2 * float(spec["half_space"]) + 1e-9 < deck:
+                raise InputError(path, spec["_line"], f"abutment {group}: twice the half space "
+                                 f"{spec['half_space']} is below the kit deck's {spec['rule']} {deck}")
         for rule in rules:
             deck = minima.get(rule.rule)
             if deck is not None and rule.value + 1e-9 < deck:

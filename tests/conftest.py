@@ -57,3 +57,131 @@ def case_from(base, replacements, out):
         text = text.replace(old, new, 1)
     Path(out).write_text(text)
     return Path(out)
+
+
+# -- the library, built stage by stage, once per session ----------------------------------
+# Each rung asks for the stage it checks; a stage runs its jobs side by side on the cores we
+# have (dorow.build.pool_map), each in its own run folder.
+
+class Stages:
+    def __init__(self):
+        self.memo = {}
+
+    def _once(self, key, fn):
+        if key not in self.memo:
+            self.memo[key] = fn()
+        return self.memo[key]
+
+    def prepare(self, tpl):
+        from dorow import build
+        return self._once(("prepare", tpl), lambda: build.prepare(tpl))
+
+    def physical(self, tpl):
+        from dorow import build, cells
+        self.prepare(tpl)
+        names = [c.name for c in cells.load()]
+        return self._once(("physical", tpl), lambda: dict(zip(names, build.pool_map(build.physical, [(tpl, n) for n in names]))))
+
+    def timing(self, tpl):
+        from dorow import build, cells
+        from dorow.paths import CI_CORNERS
+        self.physical(tpl)
+        jobs = [(tpl, c.name, k) for c in cells.load() for k in CI_CORNERS]
+        return self._once(("timing", tpl), lambda: dict(zip([(c, k) for _, c, k in jobs], build.pool_map(build.timing, jobs))))
+
+    def views(self, tpl):
+        from dorow import build
+        from dorow.paths import CI_CORNERS
+        return self._once(("views", tpl), lambda: build.views(tpl, self.timing(tpl), CI_CORNERS))
+
+    def functions(self, tpl):
+        from dorow import build
+        from dorow.paths import CI_CORNERS
+        self.views(tpl)
+        return self._once(("functions", tpl), lambda: build.function_checks(tpl, CI_CORNERS))
+
+    def datasheets(self, tpl):
+        from dorow import build, cells
+        from dorow.views import datasheet
+
+        def make():
+            datasheet.write_all(tpl, cells.load(), self.timing(tpl), self.physical(tpl),
+                                self.prepare(tpl), build.lib_dir(tpl))
+            return build.lib_dir(tpl) / "datasheet"
+        self.views(tpl)
+        return self._once(("datasheets", tpl), make)
+
+    def block(self, tpl):
+        from dorow import build
+        from dorow.block import build_block
+        from dorow.paths import run_dir
+        self.views(tpl)
+        return self._once(("block", tpl), lambda: build_block(tpl, build.lib_dir(tpl), run_dir(f"{tpl}-block")))
+
+
+STAGES = Stages()
+FAULTS = []  # (planted fault, check, caught?) for the summary
+
+
+@pytest.fixture(scope="session")
+def stages():
+    from dorow.errors import NoKitError
+    from dorow.paths import pdk_root
+    try:
+        pdk_root()
+    except NoKitError as e:
+        pytest.fail(str(e), pytrace=False)
+    return STAGES
+
+
+@pytest.fixture
+def planted():
+    """Record a planted fault and whether its check caught it (printed in the summary)."""
+    def record(fault, check, caught):
+        FAULTS.append((fault, check, caught))
+        return caught
+    return record
+
+
+def pytest_terminal_summary(terminalreporter):
+    tr = terminalreporter
+    memo = STAGES.memo
+    if not memo and not FAULTS:
+        return
+    tr.section("dorow sign-off summary")
+    from dorow import cells
+    from dorow.paths import CI_CORNERS
+    for tpl in ("hd272", "hs333"):
+        phys = memo.get(("physical", tpl))
+        if not phys:
+            continue
+        prep = memo.get(("prepare", tpl)) or {}
+        tim = memo.get(("timing", tpl)) or {}
+        for c in cells.load():
+            p = phys.get(c.name, {})
+            r = prep.get(c.name)
+            line = (f"{tpl} {c.name}: DRC Magic {p.get('drc_magic')}, KLayout {p.get('drc_klayout')}; "
+                    f"LVS {'match' if p.get('lvs_match') else 'MISMATCH'}")
+            if r is not None:
+                line += f"; CP-SAT {r.sites} sites (from {r.src_sites}), z3 width-1 {r.z3}"
+            for k in CI_CORNERS:
+                t = (tim.get((c.name, k)) or {}).get("timing")
+                if t and t.arcs:
+                    from dorow.views.verilog import specify_delays  # noqa: F401 (same point as the Verilog)
+                    from dorow.charz import interpolate
+                    from dorow.functional import load_plan
+                    nom = load_plan()["nominal"]
+                    a = t.arcs[0]
+                    rise, fall = (interpolate(a.index_1, a.index_2, a.tables[q], nom["input_transition_ns"], nom["output_load_pf"])
+                                  for q in ("cell_rise", "cell_fall"))
+                    line += f"; {k.split('_')[0]} {a.related_pin}->{a.pin} rise {rise * 1e3:.1f} ps fall {fall * 1e3:.1f} ps"
+                td = (tim.get((c.name, k)) or {}).get("tap_dc")
+                if td:
+                    line += f"; {k.split('_')[0]} tap DC {'pass' if td.passed else 'FAIL'}"
+            tr.write_line(line)
+    b = memo.get(("block", "hs333"))
+    if b:
+        tr.write_line(f"block hs333 ({sum(b.cells_placed.values())} cells): DRC Magic {b.drc_magic}, KLayout {b.drc_klayout}; "
+                      f"LVS {'match' if b.lvs_match else 'MISMATCH'}; worst slack {b.worst_slack_ns:.3f} ns {b.slack_by_corner}")
+    for fault, check, caught in FAULTS:
+        tr.write_line(f"planted fault: {fault} -> {check}: {'caught' if caught else 'NOT CAUGHT'}")

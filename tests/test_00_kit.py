@@ -20,8 +20,8 @@ def test_tool_on_path(tool):
     assert paths.tool(tool)
 
 
-def test_missing_kit_reports_nokit(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+def test_missing_kit_reports_nokit(monkeypatch, run_dir):
+    monkeypatch.setenv("PDK_ROOT", str(run_dir))
     with pytest.raises(NoKitError, match="^nokit"):
         paths.pdk_root()
 

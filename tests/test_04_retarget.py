@@ -17,10 +17,11 @@ GATE_LAYERS = ("scnmos", "scpmos", "scpmoshvt")
 
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
-    from dorow.paths import run_dir
-    out = run_dir("test-04-retarget")
-    return {c.name: (retarget(c.source_mag, "hd272", "hs333", out / c.name, kind=c.kind), out / c.name) for c in CELLS}
+def results(stages):
+    """cell -> (retarget Result, folder of the written .mag/.lef): the library's own build."""
+    from dorow import build
+    info = stages.prepare("hs333")
+    return {c.name: (info[c.name], build.mag_dir("hs333")) for c in CELLS}
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)

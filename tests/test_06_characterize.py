@@ -11,22 +11,17 @@ import re
 
 import pytest
 
-from dorow import cells, charz, functional, template
+from dorow import build, cells, charz, functional, template
 from dorow.errors import NoKitError
-from dorow.paths import BUILD, CI_CORNERS, CELLS, pdk_root, tool
-from dorow.tools import magic
+from dorow.paths import BUILD, CI_CORNERS, tool
 from dorow.views import liberty, verilog
 
-SOURCE_TEMPLATE = "hd272"
+TEMPLATES = ("hd272", "hs333")
 CELL_TABLE = cells.load()
 LOGIC = [c for c in CELL_TABLE if c.has_logic]
 NO_LOGIC = [c for c in CELL_TABLE if not c.has_logic]
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
-def _nokit(e):
-    msg = str(e)
-    pytest.fail(msg if msg.startswith("nokit") else f"nokit: {msg}", pytrace=False)
+TT = "tt_025C_1v80"
 
 
 def _run(name):
@@ -35,44 +30,36 @@ def _run(name):
     return d
 
 
-@pytest.fixture(scope="module")
-def pex():
-    """cell name -> extracted netlist with parasitics (Magic, from cells/hd272)."""
-    try:
-        pdk_root()
-        for t in ("magic", "ngspice", "iverilog", "vvp"):
+@pytest.fixture(params=TEMPLATES)
+def tpl(request, stages):
+    for t in ("ngspice", "iverilog", "vvp"):
+        try:
             tool(t)
-        return {c.name: magic.extract_pex([CELLS / SOURCE_TEMPLATE], c.name, _run(f"pex-{c.name}"))
-                for c in CELL_TABLE}
-    except NoKitError as e:
-        _nokit(e)
-
-
-_VIEWS = {}
+        except NoKitError as e:
+            pytest.fail(str(e), pytrace=False)
+    return request.param
 
 
 @pytest.fixture
-def views(pex):
-    """corner -> (CellTiming per cell, Liberty path, Verilog path); built once per corner."""
+def pex(tpl, stages):
+    stages.physical(tpl)
+    return {c.name: build.lib_dir(tpl) / "spice" / f"{c.name}.pex.spice" for c in CELL_TABLE}
+
+
+@pytest.fixture
+def views(tpl, stages):
+    """corner -> (CellTiming per cell, Liberty path, Verilog path) of the library build."""
     def get(corner):
-        if corner not in _VIEWS:
-            try:
-                results = [charz.characterize(c, pex[c.name], corner, _run(f"charz-{c.name}-{corner}"))
-                           for c in CELL_TABLE]
-                for r in results:
-                    print(f"{r.cell} {corner}: characterized in {r.wall_seconds:.1f} s")
-                tpl = template.load(SOURCE_TEMPLATE, check_deck=False)
-                name = liberty.library_name(SOURCE_TEMPLATE, corner)
-                d = _run(f"views-{corner}")
-                lib_path = d / liberty.liberty_filename(SOURCE_TEMPLATE, corner)
-                lib_path.write_text(liberty.write_liberty(name, corner, tpl, results))
-                v_path = d / f"{name}.v"
-                v_path.write_text(verilog.write_verilog(name, CELL_TABLE, lib_path))
-            except NoKitError as e:
-                _nokit(e)
-            _VIEWS[corner] = ({r.cell: r for r in results}, lib_path, v_path)
-        return _VIEWS[corner]
+        timing = stages.timing(tpl)
+        stages.views(tpl)
+        results = {c.name: (timing[(c.name, corner)].get("timing") or _empty(c, corner)) for c in CELL_TABLE}
+        return (results, build.lib_dir(tpl) / liberty.liberty_filename(tpl, corner),
+                build.lib_dir(tpl) / f"{build.library_name(tpl)}.v")
     return get
+
+
+def _empty(cell, corner):
+    return charz.CellTiming(cell=cell.name, corner=corner, vdd=0, temperature=0, functions={}, inputs=[])
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
@@ -111,18 +98,17 @@ def test_measured_figures(cell, corner, views):
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", CELL_TABLE, ids=lambda c: c.name)
-def test_area_from_template_site(cell, corner, views):
+def test_area_from_template_site(cell, corner, views, tpl):
     _, lib_path, _ = views(corner)
-    tpl = template.load(SOURCE_TEMPLATE, check_deck=False)
-    width = liberty.mag_width_um(cell.source_mag)
-    assert width > 0 and abs(width / tpl.site_w - round(width / tpl.site_w)) < 1e-6, f"{cell.name}: width {width} um off the site"
-    assert liberty.read_liberty(lib_path)["cells"][cell.name]["area"] == pytest.approx(width * tpl.row_h)
+    t = template.load(tpl)
+    width = liberty.mag_width_um(build.mag_dir(tpl) / f"{cell.name}.mag")
+    assert width > 0 and abs(width / t.site_w - round(width / t.site_w)) < 1e-6, f"{cell.name}: width {width} um off the site"
+    assert liberty.read_liberty(lib_path)["cells"][cell.name]["area"] == pytest.approx(width * t.row_h)
 
 
-@pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
-def test_verilog_delays_come_from_liberty(cell, corner, views):
-    _, lib_path, v_path = views(corner)
+def test_verilog_delays_come_from_liberty(cell, views):
+    _, lib_path, v_path = views(TT)
     delays = verilog.specify_delays(liberty.read_liberty(lib_path), cell.name)
     text = v_path.read_text()
     module = text[text.index(f"module {cell.name} "):]
@@ -134,36 +120,35 @@ def test_verilog_delays_come_from_liberty(cell, corner, views):
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
-def test_function_matches_verilog(cell, corner, views, pex):
-    _, _, v_path = views(corner)
-    res = functional.check_function(cell, pex[cell.name], corner, v_path, _run(f"func-{cell.name}-{corner}"))
+def test_function_matches_verilog(cell, corner, tpl, stages):
+    res = stages.functions(tpl)[(cell.name, corner)]
     for row in res.rows:
-        print(f"{cell.name} {corner} {row['inputs']} -> {row['volts']} V; Verilog {row['verilog']}")
+        print(f"{tpl} {cell.name} {corner} {row['inputs']} -> {row['volts']} V; Verilog {row['verilog']}")
     assert len(res.rows) == 2 ** len(cell.inputs)
     assert res.passed, "\n".join(res.mismatches)
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", NO_LOGIC, ids=lambda c: c.name)
-def test_tap_dc(cell, corner, pex):
-    r = functional.tap_dc_test(pex[cell.name], corner, _run(f"tapdc-{cell.name}-{corner}"))
-    print(f"{cell.name} {corner}: V(VPB) {r.v_vpb:.4f} V, V(VNB) {r.v_vnb:.4f} V, "
+def test_tap_dc(cell, corner, tpl, stages):
+    r = stages.timing(tpl)[(cell.name, corner)]["tap_dc"]
+    print(f"{tpl} {cell.name} {corner}: V(VPB) {r.v_vpb:.4f} V, V(VNB) {r.v_vnb:.4f} V, "
           f"offsets {r.vpb_offset_mv:.3f} / {r.vnb_offset_mv:.3f} mV, supply {r.supply_current_na:.3f} nA")
     assert r.passed, r
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", NO_LOGIC, ids=lambda c: c.name)
-def test_planted_untied_well_fails_tap_dc(cell, corner, pex, tmp_path):
+def test_planted_untied_well_fails_tap_dc(cell, corner, pex, run_dir, planted, tpl):
     """A copy of the tap whose VPB port reaches nothing inside must fail the DC test."""
     text = pex[cell.name].read_text()
     lines = text.splitlines()
     k = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt"))
     cut = [lines[k]] + [re.sub(r"\bVPB\b", "vpb_cut", line) for line in lines[k + 1:]]
-    broken = tmp_path / f"{cell.name}_untied.spice"
+    broken = run_dir / f"{cell.name}_untied.spice"
     broken.write_text("\n".join(lines[:k] + cut) + "\n")
-    r = functional.tap_dc_test(broken, corner, _run(f"tapcut-{cell.name}-{corner}"))
-    assert not r.passed, f"untied VPB not caught: {r}"
+    r = functional.tap_dc_test(broken, corner, _run(f"tapcut-{tpl}-{cell.name}-{corner}"))
+    assert planted(f"{tpl} tap: VPB untied in the netlist", f"tap DC test {corner}", not r.passed), f"untied VPB not caught: {r}"
 
 
 def _resim_point():
@@ -178,7 +163,7 @@ def test_resimulated_arc_within_tolerance(cell, corner, views, pex):
     rel, pin = cell.inputs[0], next(iter(cell.outputs))
     for q in ("cell_rise", "cell_fall"):
         sim, tab = charz.resimulate_arc(cell, pex[cell.name], corner, lib_path, (rel, pin, q), slew, load,
-                                        _run(f"resim-{cell.name}-{corner}"))
+                                        _run(f"resim-{tpl}-{cell.name}-{corner}"))
         print(f"{cell.name} {corner} {rel}->{pin} {q} at {slew:.4f} ns, {load:.5f} pF: "
               f"simulated {sim * 1e3:.2f} ps, table {tab * 1e3:.2f} ps")
         assert charz.resim_agrees(sim, tab), f"{q}: simulated {sim} ns vs table {tab} ns"
@@ -202,19 +187,20 @@ def _halve_table(text, cell_name, pin, related, quantity):
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
-def test_planted_halved_delay_is_caught(cell, corner, views, pex, tmp_path):
+def test_planted_halved_delay_is_caught(cell, corner, views, pex, run_dir, planted, tpl):
     _, lib_path, _ = views(corner)
     slew, load = _resim_point()
     rel, pin = cell.inputs[0], next(iter(cell.outputs))
-    bad = tmp_path / lib_path.name
+    bad = run_dir / lib_path.name
     bad.write_text(_halve_table(lib_path.read_text(), cell.name, pin, rel, "cell_fall"))
     sim, tab = charz.resimulate_arc(cell, pex[cell.name], corner, bad, (rel, pin, "cell_fall"), slew, load,
-                                    _run(f"resim-halved-{cell.name}-{corner}"))
-    assert not charz.resim_agrees(sim, tab), f"halved cell_fall not caught: simulated {sim} ns, table {tab} ns"
+                                    _run(f"resim-halved-{tpl}-{cell.name}-{corner}"))
+    assert planted(f"{tpl} {cell.name}: Liberty cell_fall halved", f"re-simulation {corner}",
+                   not charz.resim_agrees(sim, tab)), f"halved cell_fall not caught: simulated {sim} ns, table {tab} ns"
 
 
-def test_missing_kit_reports_nokit(monkeypatch, tmp_path):
+def test_missing_kit_reports_nokit(monkeypatch, run_dir):
     from dorow.tools import ngspice
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(run_dir))
     with pytest.raises(NoKitError, match="^nokit"):
         ngspice.model_lib("tt")

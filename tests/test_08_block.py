@@ -8,28 +8,19 @@ import pytest
 
 from dorow import block, cells
 from dorow.errors import DorowError, NoKitError
-from dorow.paths import BUILD, pdk_root, tool
+from dorow.paths import BUILD, tool
 
 TEMPLATE = "hs333"
 
 
-def _nokit_check():
-    try:
-        pdk_root()
-        for t in ("openroad", "magic", "netgen", "klayout"):
-            tool(t)
-    except NoKitError as e:
-        pytest.fail(str(e) if str(e).startswith("nokit") else f"nokit: {e}", pytrace=False)
-
-
 @pytest.fixture(scope="module")
-def built():
-    _nokit_check()
-    run_dir = BUILD / "run" / "test08-block"
-    try:
-        result = block.build_block(TEMPLATE, BUILD / "lib" / TEMPLATE, run_dir)
-    except NoKitError as e:
-        pytest.fail(str(e) if str(e).startswith("nokit") else f"nokit: {e}", pytrace=False)
+def built(stages):
+    for t in ("openroad", "magic", "netgen", "klayout"):
+        try:
+            tool(t)
+        except NoKitError as e:
+            pytest.fail(str(e), pytrace=False)
+    result = stages.block(TEMPLATE)
     print(f"block {TEMPLATE}: {result.runtime_s:.1f} s on {result.threads} threads, "
           f"Magic DRC {result.drc_magic}, KLayout {result.drc_klayout}, LVS {result.lvs_match}, "
           f"slack {result.slack_by_corner}, cells {result.cells_placed}, core {result.area_um2:.1f} um2")
@@ -64,7 +55,7 @@ def test_every_cell_used(built):
     assert not missing, f"cells of the cell table not in the block: {sorted(missing)}"
 
 
-def test_planted_open_fails_lvs(built):
+def test_planted_open_fails_lvs(built, planted):
     fault = built.run_dir / "fault"
     fault.mkdir(exist_ok=True)
     bad_def = fault / "planted_open.def"
@@ -74,4 +65,5 @@ def test_planted_open_fails_lvs(built):
         _, _, lvs = block.signoff(lib, bad_def, block.BLOCK_DIR / f"{block.TOP}.v", fault)
     except DorowError as e:          # a tool refusing the damaged layout also counts as caught
         pytest.fail(f"signoff of the damaged copy raised instead of reporting: {e}")
-    assert not lvs.match, f"LVS matched although net {net} was cut"
+    assert planted(f"block: one routed segment of net {net} removed", "netgen LVS", not lvs.match), \
+        f"LVS matched although net {net} was cut"

@@ -27,10 +27,7 @@ class Result:
     shapes: int = 0
     seconds: float = 0.0
     files: dict = field(default_factory=dict)
-
-    @property
-    def width_um(self):
-        return None
+    stages: dict = field(default_factory=dict, repr=False)   # every stage's output, for inspection
 
 
 def stage_read(ctx):
@@ -82,4 +79,5 @@ def retarget(src_mag, src, dst, out_dir=None, kind="logic", stages=tuple(STAGES)
     return Result(cell=ctx["source"].name, src_sites=p.src_sites, sites=s.sites, lower_bound_sites=s.lower_bound_sites,
                   z3=s.z3, z3_at_width=s.z3_at_width, forced=p.forced, snapped=p.snapped,
                   constraints=p.graph.number_of_edges(), shapes=len(p.shapes),
-                  seconds=time.perf_counter() - t0, files={str(k): v for k, v in ctx.get("texts", {}).items()})
+                  seconds=time.perf_counter() - t0, files={str(k): v for k, v in ctx.get("texts", {}).items()},
+                  stages=ctx)

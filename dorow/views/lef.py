@@ -105,3 +105,42 @@ def cell_lef(cell, tpl):
 def library_lef(cell_lefs):
     head = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", ""]
     return "\n".join(head) + "\n".join(cell_lefs) + "\nEND LIBRARY\n"
+
+
+def parse_pins(lef_text, macro):
+    """{pin: [(layer, x1, y1, x2, y2) in nm]} of one MACRO of a LEF text."""
+    import re
+    m = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$", lef_text, re.M | re.S)
+    if not m:
+        raise KeyError(macro)
+    pins = {}
+    for pm in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", m.group(1), re.M | re.S):
+        layer, rects = None, []
+        for line in pm.group(2).splitlines():
+            words = line.replace(";", " ").split()
+            if words[:1] == ["LAYER"]:
+                layer = words[1]
+            elif words[:1] == ["RECT"]:
+                rects.append((layer, *(round(float(v) * 1000) for v in words[1:5])))
+        pins[pm.group(1)] = rects
+    return pins
+
+
+def pin_problems(lef_text, cell, tpl):
+    """Every LEF port shape of a signal pin must lie on the li1 shapes its label sits on (R2.5)."""
+    want = pin_shapes(cell, tpl)
+    problems = []
+    for name, rects in parse_pins(lef_text, cell.name).items():
+        if name not in want:
+            continue
+        region = kdb.Region()
+        for r in want[name]:
+            region.insert(kdb.Box(*r))
+        for layer, *box in rects:
+            if layer != "li1":
+                problems.append(f"{cell.name} pin {name}: port on {layer}, not li1")
+            elif not (kdb.Region(kdb.Box(*box)) - region).is_empty():
+                problems.append(f"{cell.name} pin {name}: LEF rect {[b / 1000 for b in box]} is off its li1 shape")
+        if not rects:
+            problems.append(f"{cell.name} pin {name}: no port shapes")
+    return problems

@@ -1,0 +1,47 @@
+"""Rung 5: the retargeted cells on hs333, signed off exactly as the source cells are
+(tests/cellchecks.py), and the planted fault of a rule table below the deck (R9)."""
+import shutil
+
+import pytest
+
+from cellchecks import *  # noqa: F401,F403  (the per-cell checks, for this rung's template)
+from conftest import REPO, case_from
+from dorow import build, template
+from dorow.errors import InputError
+from dorow.retarget import retarget
+from dorow.tools import klayout_drc, magic
+
+TEMPLATE = "hs333"
+# difftap.3 (0.27 um) is kept across abutting cells as 0.135 um from each cell edge; the
+# fault lowers it to 0.05 um, so two abutting cells' diffusions may come 0.10 um apart
+LOWERED = ("diff:  {rule: difftap.3, half_space: 0.135}", "diff:  {rule: difftap.3, half_space: 0.05}")
+
+
+@pytest.fixture(scope="module")
+def template_name():
+    return TEMPLATE
+
+
+def test_loader_refuses_the_lowered_table(run_dir):
+    bad = case_from(REPO / "templates" / "hs333.yaml", [LOWERED], run_dir / "hs333.yaml")
+    line = next(i for i, t in enumerate(bad.read_text().splitlines(), 1) if LOWERED[1] in t)
+    with pytest.raises(InputError, match=rf"hs333.yaml:{line}: abutment diff: twice the half space 0.05 is below"):
+        template.load(bad)
+
+
+def test_planted_spacing_below_deck_fails_drc(stages, run_dir, planted):
+    """The same lowered table, let past the loader, makes cells that DRC must reject."""
+    stages.physical(TEMPLATE)          # the good library (its tap and GDS) is built
+    bad = template.load(case_from(REPO / "templates" / "hs333.yaml", [LOWERED], run_dir / "hs333.yaml"),
+                        check_deck=False)
+    mags = run_dir / "mag"
+    retarget(REPO / "cells" / "hd272" / "dorow_inv_1.mag", "hd272", bad, mags)
+    shutil.copyfile(build.mag_dir(TEMPLATE) / "dorow_tap_1.mag", mags / "dorow_tap_1.mag")
+    m = magic.drc([mags], "dorow_inv_1", run_dir / "magic", "array")
+    gds = magic.write_gds([mags], "dorow_inv_1", run_dir / "dorow_inv_1.gds", run_dir / "gds")
+    tap = magic.write_gds([mags], "dorow_tap_1", run_dir / "dorow_tap_1.gds", run_dir / "gds")
+    top = klayout_drc.build_context(gds, "dorow_inv_1", "array", run_dir / "array.gds", tap_gds=tap, mag_dirs=[mags])
+    k = klayout_drc.drc(run_dir / "array.gds", top, run_dir / "klayout")
+    print(f"difftap.3 half space 0.05: Magic {m.count} {m.by_rule}; KLayout {k.count} {k.by_rule}")
+    assert planted("hs333 table: difftap.3 half space 0.135 -> 0.05", "Magic DRC (array)", m.count > 0), m.by_rule
+    assert planted("hs333 table: difftap.3 half space 0.135 -> 0.05", "KLayout DRC (array)", k.count > 0), k.by_rule

@@ -1,0 +1,21 @@
+# dorow_tap_1 (hd272)
+
+Well tap. Ties VPB (n-well) to VPWR and VNB (p-substrate) to VGND; no logic.
+
+| pin | direction | capacitance tt (pF) |
+|---|---|---|
+| VPWR, VGND | power, ground (met1 rails) | |
+| VPB, VNB | n-well, p-substrate | |
+
+## Sign-off
+
+- Magic DRC (full) errors, alone / tapped / array: {'alone': 0, 'tapped': 0, 'array': 0}
+- KLayout kit deck items, alone / tapped / array: {'alone': 0, 'tapped': 0, 'array': 0}
+- netgen LVS against cells/cdl/dorow_tap_1.cdl: match
+
+## Beside the kit
+
+| | area um2 |
+|---|---|
+| dorow_tap_1 | 1.251 |
+| kit sky130_fd_sc_hd__tapvpwrvgnd_1 (LEF) | 1.251 |
