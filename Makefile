@@ -21,7 +21,7 @@ library: venv
 test: venv
 	@start=$$(date +%s); \
 	$(PY) -m pytest -v tests; status=$$?; \
-	echo "== test ladder took $$(( $$(date +%s) - start )) s on $$( -c 'import os; print(len(os.sched_getaffinity(0)))') cores"; \
+	echo "== test ladder took $$(( $$(date +%s) - start )) s on $$($(PY) -c 'import os; print(len(os.sched_getaffinity(0)))') cores"; \
 	echo "== GAPS.md (figures not yet met)"; cat GAPS.md; \
 	exit $$status
 
