@@ -229,6 +229,9 @@ def format_mag(cell, timestamp=0):
 
 def write_all(files):
     """Write {path: text} all or nothing: every file goes to a temp name first (R2.8)."""
+    for path in files:
+        if Path(path).is_dir():
+            raise OSError(f"{path} is a folder: nothing written")
     staged = []
     try:
         for path, text in files.items():

@@ -4,13 +4,13 @@ The deck checks nothing unless feol/beol/offgrid are switched on, exits 0 with v
 and resolves a relative report path against the GDS folder (RECIPES 'KLayout DRC'): so all
 paths are absolute and the verdict is the number of <item> elements in the .lyrdb.
 """
-import subprocess
 import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from ..errors import DorowError, NoKitError
+from ..errors import DorowError
 from ..paths import kit_file, tool
+from . import run_tool
 from .results import DrcResult
 
 DECK = ("libs.tech", "klayout", "drc", "sky130A_mr.drc")
@@ -31,12 +31,7 @@ def drc(gds, top_cell, run_dir, threads=1):
     for k, v in DECK_SWITCHES.items():
         cmd += ["-rd", f"{k}={v}"]
     start = time.monotonic()
-    try:
-        proc = subprocess.run(cmd, cwd=run_dir, stdin=subprocess.DEVNULL, capture_output=True,
-                              text=True, timeout=900)
-    except FileNotFoundError as e:
-        raise NoKitError(f"nokit: klayout cannot start: {e}") from None
-    (run_dir / f"{top_cell}.klayout.log").write_text(proc.stdout + proc.stderr)
+    proc = run_tool(cmd, run_dir, f"{top_cell}.klayout.log")
     if proc.returncode or not report.is_file():
         raise DorowError(f"klayout DRC of {gds}:{top_cell} failed (exit {proc.returncode}): {proc.stderr[-500:]}")
     result = parse_lyrdb(report)

@@ -3,12 +3,12 @@
 Pass only if the report says "Circuits match uniquely." and has no "Property errors were
 found." (a W mismatch still prints "match uniquely").
 """
-import subprocess
 import time
 from pathlib import Path
 
-from ..errors import DorowError, NoKitError
+from ..errors import DorowError
 from ..paths import kit_file, tool
+from . import run_tool
 from .results import LvsResult
 
 SETUP = ("libs.tech", "netgen", "sky130A_setup.tcl")
@@ -27,12 +27,7 @@ def lvs(layout_spice, layout_cell, schematic_spice, schematic_cell, run_dir):
     cmd = [netgen, "-batch", "lvs", f"{Path(layout_spice).resolve()} {layout_cell}",
            f"{Path(schematic_spice).resolve()} {schematic_cell}", str(setup), str(report), "-json"]
     start = time.monotonic()
-    try:
-        proc = subprocess.run(cmd, cwd=run_dir, stdin=subprocess.DEVNULL, capture_output=True,
-                              text=True, timeout=900)
-    except FileNotFoundError as e:
-        raise NoKitError(f"nokit: netgen cannot start: {e}") from None
-    (run_dir / f"lvs_{layout_cell}.log").write_text(proc.stdout + proc.stderr)
+    proc = run_tool(cmd, run_dir, f"lvs_{layout_cell}.log")
     if not report.is_file():
         raise DorowError(f"netgen wrote no report {report} (exit {proc.returncode}): {proc.stdout[-500:]}")
     return parse(report, time.monotonic() - start)

@@ -21,6 +21,16 @@ Verilog, datasheets, reports) into `lib/`, which is committed; the tests check t
 committed views equal the regenerated ones. `make corners` characterizes every remaining
 process corner (CI runs tt and ss).
 
+CI (`.ci/run` = `make test`) on a clean clone: about 2 minutes in all, 88 s of it the
+ladder, on 2 cores (`taskset -c 0,1`), and the same on 8. `make library` takes about a
+minute; `make corners` (tt, ss, ff, sf, fs) about 75 s on 2 cores.
+
+The ladder climbs as the flow does: 00 kit and tools, 01 templates, 02 .mag input, 03 source
+cells (DRC, LVS), 04 retarget, 05 target cells (DRC, LVS), 06 characterization (Liberty,
+Verilog, function, tap DC), 07 views against the committed ones, 08 the routed block,
+09 XOR against the kit's cells. Planted faults sit in the rung whose check they prove; the
+run ends with a summary of every cell's figures, the block and each fault as caught, then GAPS.md.
+
 ## What is where
 
 | path | what |
