@@ -164,10 +164,9 @@ def pytest_terminal_summary(terminalreporter):
                     f"LVS {'match' if p.get('lvs_match') else 'MISMATCH'}")
             if r is not None:
                 line += f"; CP-SAT {r.sites} sites (from {r.src_sites}), z3 width-1 {r.z3}"
-            for k in CI_CORNERS:
+            for k in CI_CORNERS:  # delays at the plan's nominal point, as in the Verilog
                 t = (tim.get((c.name, k)) or {}).get("timing")
                 if t and t.arcs:
-                    from dorow.views.verilog import specify_delays  # noqa: F401 (same point as the Verilog)
                     from dorow.charz import interpolate
                     from dorow.functional import load_plan
                     nom = load_plan()["nominal"]

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import template as templates
-from ..magfile import write_all
+from ..magfile import Rect, write_all
 from . import constrain, read, solve, write, ymap
 
 
@@ -36,8 +36,8 @@ def stage_read(ctx):
 
 def stage_constrain(ctx):
     src = ctx["source"]
-    label_rects = [lb.rect.moved(lb.rect.x1, lb.rect.y1, lb.rect.x2, lb.rect.y2) for lb in src.pins]
-    label_rects = [r.__class__("label:" + r.layer, r.x1, r.y1, r.x2, r.y2, r.line) for r in label_rects]
+    # pin labels are fixed-height shapes too: no stretch line may cut one
+    label_rects = [Rect("label:" + lb.layer, lb.rect.x1, lb.rect.y1, lb.rect.x2, lb.rect.y2, lb.line) for lb in src.pins]
     cuts = ymap.plan_cuts(ctx["src_tpl"], ctx["dst_tpl"], src.rects + label_rects)
     ctx["cuts"] = cuts
     ctx["problem"] = constrain.build(src.name, ctx["src_tpl"], ctx["dst_tpl"], src.rects, src.pins,
