@@ -45,17 +45,26 @@ def test_devices_keep_w_and_l(results, cell):
     assert gates(dst) == gates(src) or res.forced, "a device changed size with no forced change logged"
 
 
+def pins_off_track(mag):
+    """Signal pin labels whose centre is off the hs333 li1 x tracks."""
+    tr = template.load("hs333").data["tracks"]["li1"]
+    pitch, offset = round(tr["x_pitch"] * 1000), round(tr["x_offset"] * 1000)
+    return [(lb.text, (lb.rect.x1 + lb.rect.x2) // 2) for lb in mag.labels
+            if lb.port and lb.layer == "locali" and ((lb.rect.x1 + lb.rect.x2) // 2 - offset) % pitch]
+
+
 @pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
 def test_pins_on_li1_tracks(results, cell):
     _, out = results[cell.name]
-    tpl = template.load("hs333")
-    tr = tpl.data["tracks"]["li1"]
-    pitch, offset = round(tr["x_pitch"] * 1000), round(tr["x_offset"] * 1000)
-    dst = magfile.read(out / f"{cell.name}.mag")
-    for lb in dst.labels:
-        if lb.port and lb.layer == "locali":
-            centre = (lb.rect.x1 + lb.rect.x2) // 2
-            assert (centre - offset) % pitch == 0, f"pin {lb.text} at x={centre} nm is off the li1 tracks"
+    assert not pins_off_track(magfile.read(out / f"{cell.name}.mag"))
+
+
+def test_planted_pin_off_track_is_caught(results, planted):
+    _, out = results["dorow_inv_1"]
+    mag = magfile.read(out / "dorow_inv_1.mag")
+    lb = next(lb for lb in mag.labels if lb.text == "A")
+    lb.rect = lb.rect.moved(lb.rect.x1 + 50, lb.rect.y1, lb.rect.x2 + 50, lb.rect.y2)
+    assert planted("hs333 inverter: pin A label moved 50 nm", "li1 track check", bool(pins_off_track(mag)))
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
