@@ -18,6 +18,9 @@ class Cell:
     outputs: dict = field(default_factory=dict)
     area_kit_hd: str = ""
     area_kit_hs: str = ""
+    complements: dict = field(default_factory=dict)      # pin -> partner it is the inverse of
+    diffusion_inputs: list = field(default_factory=list)  # inputs on pass-device diffusions
+    kit_compare: list = field(default_factory=list)       # kit hd cells for the R5.2 bench
 
     @property
     def source_mag(self):
@@ -31,15 +34,37 @@ class Cell:
     def has_logic(self):
         return bool(self.outputs)
 
+    @property
+    def independent_inputs(self):
+        """Inputs that are not the complement of another: the variables of the functions."""
+        return [p for p in self.inputs if p not in self.complements]
+
+    def partner(self, pin):
+        """The pin driven as the inverse of `pin` (None for a single-rail input)."""
+        for p, q in self.complements.items():
+            if pin == p:
+                return q
+            if pin == q:
+                return p
+        return None
+
 
 def load(path=CELLS / "cells.yaml"):
     data = yaml.safe_load(path.read_text())
     cells = []
     for row in data.get("cells", []):
         try:
-            cells.append(Cell(**row))
+            cell = Cell(**row)
         except TypeError as e:
             raise InputError(path, None, f"cell row {row.get('name')}: {e}") from None
+        for pin, partner in cell.complements.items():
+            if pin not in cell.inputs or partner not in cell.inputs or partner in cell.complements:
+                raise InputError(path, None, f"cell {cell.name}: complements {pin}: {partner} must pair an "
+                                             f"input with an independent input")
+        for pin in cell.diffusion_inputs:
+            if pin not in cell.inputs:
+                raise InputError(path, None, f"cell {cell.name}: diffusion input {pin} is not an input")
+        cells.append(cell)
     return cells
 
 
