@@ -19,13 +19,19 @@ from dorow.magfile import Label, MagCell, Rect, format_mag
 OUT = Path(__file__).resolve().parent / "hd272"
 
 # Magic planes: a paint replaces what lies under it on every plane it sits on.
+# scpmoshvt (pfet_01v8_hvt) is a locked standard-cell device type like scpmos (RECIPES).
 PLANES = {
-    "active": {"ndiff", "pdiff", "nsubdiff", "psubdiff", "scnmos", "scpmos", "poly",
+    "active": {"ndiff", "pdiff", "nsubdiff", "psubdiff", "scnmos", "scpmos", "scpmoshvt", "poly",
                "ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont"},
     "locali": {"locali", "ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont", "viali"},
     "metal1": {"metal1", "viali"},
     "well": {"nwell", "pwell"},
 }
+
+
+# Contacts Magic stacks: a viali (mcon) painted exactly over a licon keeps both (sky130A.tech
+# "stackable"); the .mag then lists the same rectangle under both layer names.
+STACKS_UNDER_VIALI = {"ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont"}
 
 
 def _planes(layer):
@@ -48,6 +54,12 @@ def paint(rects, layer, x1, y1, x2, y2):
     planes = _planes(layer)
     out = []
     for r in rects:
+        if {layer, r.layer} & {"viali"} and {layer, r.layer} & STACKS_UNDER_VIALI and r.overlaps(new) \
+                and layer != r.layer:
+            if (r.x1, r.y1, r.x2, r.y2) != (x1, y1, x2, y2):
+                raise ValueError(f"viali {new} stacks on {r} but not exactly (Magic stacks whole contacts)")
+            out.append(r)
+            continue
         out += _minus(r, new) if _planes(r.layer) & planes else [r]
     out.append(new)
     return out
@@ -61,7 +73,8 @@ def pin(text, number, use, xc, yc, half):
 
 def compose(tpl, name, width_nm, kind, interior, pins):
     """Frame + interior; interior shapes must not touch the frame's tiles on their planes."""
-    frame_rects, frame_labels, props = rowframe.frame(tpl, width_nm, kind=kind, first_port=len(pins) + 1)
+    hvt = any(shape[0] == "scpmoshvt" for shape in interior)
+    frame_rects, frame_labels, props = rowframe.frame(tpl, width_nm, kind=kind, hvt=hvt, first_port=len(pins) + 1)
     rects = []
     for shape in interior:
         rects = paint(rects, *shape)
@@ -123,6 +136,84 @@ def inv_1(tpl):
     return compose(tpl, "dorow_inv_1", 3 * 460, "logic", interior, pins)
 
 
+def xor2_1(tpl):
+    """PTL XOR2/XNOR2 x1 (cells/cdl/dorow_xor2_1.cdl), 6 sites (2.76 um).
+
+    Pass devices, nfet_01v8 W 0.42 L 0.15, in one diffusion strip at y 0.235..0.655, walking
+    the cycle X -[A_N]- B -[A]- X_N -[A_N]- B_N -[A]- X: contact columns X | B | X_N | B_N | X,
+    gates A_N | A | A_N | A. X sits at both strip ends (it rises at the cell edges), B and B_N
+    in between (pins only, nothing leaves them), X_N in the middle. Gates: the two A_N gates
+    are contacted at level L0 (y 0.86) and joined in li1; the two A gate columns pass under
+    that wire (poly) to level L1 (y 1.20) and are joined there, over the top of the A_N gate
+    between them (gate pitch 0.48 so that an L1 pad clears the L0 pads beside it).
+    X_N, enclosed by both gate joins, leaves through one short met1 jumper (c2 -> the X_N li1
+    wire at level Lp, y 1.54). Pull-ups, pfet_01v8_hvt W 0.42 L 0.15, at y 1.945..2.365:
+    X4 at the left (X outside, gate X_N, VPWR inside), X5 at the right (X_N, gate X, VPWR
+    outside). Cross-coupling at Lp: X4's gate contact sits on the X_N wire that ends in X5's
+    X_N contact; X5's gate contact sits on the right X riser. The two halves of X (left riser
+    into X4, right riser into X5's gate) are joined by a second met1 jumper over the pfets,
+    which is the only way past the two VPWR straps at this width.
+    Pins on the li1 x tracks (0.23 + k 0.46): X 0.23, A_N/B/X_N 0.69, A 1.61, B_N 2.07, each
+    clear of both jumpers. Free stretch lines for the y planner: y 1.200 and 2.475.
+    """
+    gates_n = (435, 915, 1395, 1875)          # g1 A_N, g2 A, g3 A_N, g4 A (x1; L = 150)
+    s = [
+        # pass devices
+        ("ndiff", 135, 235, 2545, 655),
+        *[("scnmos", x, 235, x + 150, 655) for x in gates_n],
+        *[("poly", x, 105, x + 150, 235) for x in gates_n],           # end caps
+        # L0: A_N gates g1, g3 contacted (pads 80 up/down), li1 wire over the A gate g2
+        ("poly", 435, 655, 585, 780), ("poly", 375, 780, 645, 1110),
+        ("poly", 1395, 655, 1545, 780), ("poly", 1335, 780, 1605, 1110),
+        ("locali", 425, 780, 595, 1110), ("locali", 425, 860, 1635, 1030),
+        # L1: A gate columns g2, g4 rise past L0, contacted, li1 wire over g3's top
+        ("poly", 915, 655, 1065, 1120), ("poly", 855, 1120, 1125, 1450),
+        ("poly", 1875, 655, 2025, 1120), ("poly", 1815, 1120, 2085, 1450),
+        ("locali", 825, 1200, 2115, 1370),
+        # contact li1: X left end (riser to X4), B, X_N (jumper), B_N (pin tail), X right end (riser)
+        ("locali", 85, 280, 345, 610), ("locali", 85, 610, 255, 1990), ("locali", 85, 1990, 345, 2320),
+        ("locali", 605, 280, 805, 610),
+        ("locali", 1145, 335, 1315, 665),
+        ("locali", 1595, 280, 2155, 610),
+        ("locali", 2335, 280, 2505, 1790), ("locali", 2345, 1460, 2515, 1790),
+        # Lp: X_N wire from X4's gate contact to X5's X_N contact; X5's gate contact on the riser
+        ("poly", 375, 1460, 645, 1790), ("poly", 395, 1790, 545, 1945),
+        ("poly", 2295, 1460, 2565, 1790), ("poly", 2215, 1620, 2365, 1945),
+        ("locali", 425, 1460, 595, 1790), ("locali", 425, 1540, 2165, 1710),
+        ("locali", 1995, 1540, 2165, 2320),
+        # pull-ups
+        ("pdiff", 135, 1945, 805, 2365), ("scpmoshvt", 395, 1945, 545, 2365),
+        ("pdiff", 1955, 1945, 2625, 2365), ("scpmoshvt", 2215, 1945, 2365, 2365),
+        ("poly", 395, 2365, 545, 2495), ("poly", 2215, 2365, 2365, 2495),
+        ("locali", 595, 1990, 765, 2635), ("locali", 2415, 1990, 2585, 2635),     # VPWR straps
+        # met1 jumpers: X_N (c2 up to the Lp wire); X (X4's drain, over the pfets, down to the riser)
+        ("metal1", 1085, 385, 1375, 615), ("metal1", 1160, 615, 1300, 1510), ("metal1", 1085, 1510, 1375, 1740),
+        ("metal1", 115, 2040, 405, 2270), ("metal1", 405, 2130, 2490, 2270),
+        ("metal1", 2350, 1510, 2490, 2130), ("metal1", 2275, 1280, 2565, 1510),
+    ]
+    licons = [
+        ("ndiffc", 175, 360, 345, 530), ("ndiffc", 635, 360, 805, 530), ("ndiffc", 1145, 415, 1315, 585),
+        ("ndiffc", 1595, 360, 1765, 530), ("ndiffc", 2335, 360, 2505, 530),
+        ("polycont", 425, 860, 595, 1030), ("polycont", 1385, 860, 1555, 1030),
+        ("polycont", 905, 1200, 1075, 1370), ("polycont", 1865, 1200, 2035, 1370),
+        ("polycont", 425, 1540, 595, 1710), ("polycont", 2345, 1540, 2515, 1710),
+        ("pdiffc", 175, 2070, 345, 2240), ("pdiffc", 595, 2070, 765, 2240),
+        ("pdiffc", 1995, 2070, 2165, 2240), ("pdiffc", 2415, 2070, 2585, 2240),
+    ]
+    vias = [("viali", 1145, 415, 1315, 585), ("viali", 1145, 1540, 1315, 1710),     # X_N jumper
+            ("viali", 175, 2070, 345, 2240), ("viali", 2335, 1310, 2505, 1480)]     # X jumper
+    # paint order: shapes, then licons (they cut the diffusion/poly/li around them), then vias
+    interior = s + licons + vias
+    half = 85
+    pins = [pin("A", 1, "nsew signal input", 1610, 1285, half),
+            pin("A_N", 2, "nsew signal input", 690, 945, half),
+            pin("B", 3, "nsew signal input", 690, 500, half),
+            pin("B_N", 4, "nsew signal input", 2070, 500, half),
+            pin("X", 5, "nsew signal output", 230, 500, half),
+            pin("X_N", 6, "nsew signal output", 690, 1625, half)]
+    return compose(tpl, "dorow_xor2_1", 6 * 460, "logic", interior, pins)
+
+
 def tap_1(tpl):
     """Well tap, 1 site (0.46 um): p+ tap (psubdiff) strapped by li1 to VGND, n+ tap
     (nsubdiff) to VPWR, each inside its tap implant band (psd.5b/nsd.5b 0.125 in);
@@ -139,7 +230,7 @@ def tap_1(tpl):
     return compose(tpl, "dorow_tap_1", 460, "tap", interior, [])
 
 
-CELLS = (inv_1, tap_1)
+CELLS = (inv_1, xor2_1, tap_1)
 
 
 def main(argv):

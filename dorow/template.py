@@ -30,7 +30,17 @@ def _construct(node):
 _SCALARS = yaml.SafeLoader("")
 
 
-def _load_yaml(path):
+def _key_lines(node, prefix=()):
+    """{(key, key, ...): line} of every mapping key (1-based), for complaints about list values."""
+    out = {}
+    if isinstance(node, yaml.MappingNode):
+        for k, v in node.value:
+            out[prefix + (k.value,)] = k.start_mark.line + 1
+            out.update(_key_lines(v, prefix + (k.value,)))
+    return out
+
+
+def _load_yaml(path, key_lines=None):
     text = Path(path).read_text()
     try:
         node = yaml.compose(text, Loader=yaml.SafeLoader)
@@ -39,7 +49,60 @@ def _load_yaml(path):
         raise InputError(path, line or None, f"malformed YAML: {getattr(e, 'problem', e)}") from None
     if node is None:
         raise InputError(path, 1, "empty template")
+    if key_lines is not None:
+        key_lines.update(_key_lines(node))
     return _construct(node)
+
+
+IMPLANT_KINDS = ("logic", "tap")
+
+
+def implant_layers(data):
+    """Implant layer names of the band tables (implants.logic / implants.tap): nsdm, psdm, hvtp."""
+    out = set()
+    for kind in IMPLANT_KINDS:
+        bands = data.get("implants", {}).get(kind, {})
+        out.update(k for k in bands if k != "_line")
+    return out
+
+
+def _check_implant_rules(path, data, rules, key_lines):
+    """Rules whose group is an implant layer apply to the implant bands (y) and the site (x).
+
+    width:   every band of that layer is at least the rule high (e.g. hvtp.1).
+    spacing: two bands of one cell, and the bands of two rows abutting at a row edge (the upper
+             row flipped), are at least the rule apart or touch; and the site is at least the rule
+             wide, since a one-site cell without the implant may sit between two cells with it
+             (e.g. hvtp.2: the HVTP band covers the whole cell width and stops at its edges).
+    """
+    row_h = um(data["site"]["height"])
+    site_w = um(data["site"]["width"])
+    for rule in rules:
+        layer = rule.group if rule.kind == "width" else (rule.groups[0] if rule.kind == "spacing"
+                                                          and len(set(rule.groups)) == 1 else "")
+        if layer not in implant_layers(data):
+            continue
+        for kind in IMPLANT_KINDS:
+            bands = [(um(a), um(b)) for a, b in data["implants"].get(kind, {}).get(layer, [])]
+            line = key_lines.get(("implants", kind, layer), rule.line)
+            if rule.kind == "width":
+                for a, b in bands:
+                    if b - a < rule.nm:
+                        raise InputError(path, line, f"implants {kind} {layer} band {a / 1000:g}..{b / 1000:g} is "
+                                         f"{(b - a) / 1000:g} um high, narrower than {rule.rule} {rule.value}")
+            elif rule.kind == "spacing":
+                ys = sorted(bands)
+                gaps = [c - b for (_, b), (c, _) in zip(ys, ys[1:])]
+                # a band short of a row edge faces the flipped neighbour row's band across that edge
+                gaps += [2 * (row_h - b) for _, b in ys[-1:]] + [2 * a for a, _ in ys[:1]]
+                for g in gaps:
+                    if 0 < g < rule.nm:
+                        raise InputError(path, line, f"implants {kind} {layer} bands leave a {g / 1000:g} um gap, "
+                                         f"below {rule.rule} {rule.value}")
+        if rule.kind == "spacing" and site_w < rule.nm:
+            raise InputError(path, key_lines.get(("site",), data["site"].get("_line")),
+                             f"site width {site_w / 1000:g} um is below {rule.rule} {rule.value}: a one-site cell "
+                             f"without {layer} between two cells with it leaves a gap that narrow")
 
 
 def um(v):
@@ -153,7 +216,8 @@ def load(name_or_path, check_deck=True):
         path = TEMPLATES / f"{name_or_path}.yaml"
     if not path.is_file():
         raise InputError(path, None, "template file not found")
-    data = _load_yaml(path)
+    key_lines = {}
+    data = _load_yaml(path, key_lines)
     for key in ("name", "grid", "site", "rails", "tracks", "wells", "implants", "anchors", "abutment", "layers", "rules"):
         if key not in data:
             raise InputError(path, data.get("_line", 1), f"missing section '{key}'")
@@ -164,6 +228,7 @@ def load(name_or_path, check_deck=True):
         if not isinstance(spec, dict):
             raise InputError(path, data["layers"]["_line"], f"layer {lname}: expected a mapping")
         groups.update(spec.get("groups", ()))
+    groups |= implant_layers(data)
     rules = []
     for r in data["rules"]:
         line = r.get("_line")
@@ -186,6 +251,7 @@ def load(name_or_path, check_deck=True):
         if um(value) % um(data["grid"]["value"]) and rule.kind != "area":
             raise InputError(path, line, f"rule {rule.rule}: {value} is off the {data['grid']['value']} um grid")
         rules.append(rule)
+    _check_implant_rules(path, data, rules, key_lines)
     tpl = Template(path=path, data=data, rules=rules)
     if check_deck:
         minima = deck_minima(*kit_decks())

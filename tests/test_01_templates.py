@@ -71,3 +71,87 @@ def test_malformed_yaml_is_named(run_dir):
                     run_dir / "hs333.yaml")
     with pytest.raises(InputError, match=r"hs333.yaml:\d+: malformed YAML"):
         template.load(bad)
+
+
+# -- hvtp (pfet_01v8_hvt pull-ups): table entries and the loader's checks (R1.3, R11.1) --------
+
+HVT_HALF = "pgate_hvt: {rule: hvtp.4, half_space: 0.18}"
+STD_HALF = "pgate:     {rule: hvtp.4, half_space: 0.18}"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_hvtp_rules_carry_the_kit_values(name):
+    tpl = template.load(name)
+    minima = template.deck_minima(*template.kit_decks())
+    by_rule = {r.rule: r for r in tpl.rules}
+    assert (by_rule["hvtp.1"].kind, by_rule["hvtp.1"].value, minima["hvtp.1"]) == ("width", 0.38, 0.38)
+    assert (by_rule["hvtp.2"].kind, by_rule["hvtp.2"].value, minima["hvtp.2"]) == ("spacing", 0.38, 0.38)
+    assert (by_rule["hvtp.4"].groups, by_rule["hvtp.4"].value, minima["hvtp.4"]) == (("pgate_hvt", "pgate"), 0.36, 0.36)
+    assert "pgate_hvt" in tpl.groups_of("scpmoshvt") and "pgate" in tpl.groups_of("scpmos")
+    for group in ("pgate", "pgate_hvt"):   # twice the half space meets the deck exactly (0.36)
+        spec = tpl.data["abutment"][group]
+        assert spec["rule"] == "hvtp.4" and 2 * spec["half_space"] == pytest.approx(minima["hvtp.4"])
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("line,group", [(HVT_HALF, "pgate_hvt"), (STD_HALF, "pgate")])
+def test_hvtp4_half_space_just_below_the_deck_is_refused(run_dir, name, line, group):
+    """R11.1: half space 0.175 (twice it 0.35, 0.01 under hvtp.4 0.36) is refused with file:line;
+    0.18 (the shipped table, exactly the deck) loads (test_hvtp_rules_carry_the_kit_values)."""
+    bad_line = line.replace("0.18", "0.175")
+    bad = case_from(REPO / "templates" / f"{name}.yaml", [(line, bad_line)], run_dir / f"{name}.yaml")
+    lineno = next(i for i, t in enumerate(bad.read_text().splitlines(), 1) if bad_line in t)
+    with pytest.raises(InputError, match=rf"{name}.yaml:{lineno}: abutment {group}: twice the half space 0.175 "
+                                         r"is below the kit deck's hvtp.4 0.36"):
+        template.load(bad)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_hvtp4_rule_just_below_the_deck_is_refused(run_dir, name):
+    old = "{rule: hvtp.4, kind: spacing, groups: [pgate_hvt, pgate], value: 0.36}"
+    new = old.replace("0.36", "0.355")
+    bad = case_from(REPO / "templates" / f"{name}.yaml", [(old, new)], run_dir / f"{name}.yaml")
+    lineno = next(i for i, t in enumerate(bad.read_text().splitlines(), 1) if new in t)
+    with pytest.raises(InputError, match=rf"{name}.yaml:{lineno}: rule hvtp.4: 0.355 is below the kit deck's 0.36"):
+        template.load(bad)
+
+
+def _hvtp_band(tpl_name):
+    tpl = template.load(tpl_name)
+    (y1, y2), = tpl.data["implants"]["logic"]["hvtp"]
+    text = (REPO / "templates" / f"{tpl_name}.yaml").read_text()
+    old = next(t for t in text.splitlines() if t.strip().startswith("hvtp: [["))
+    return y1, y2, old
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("height,refused", [(0.375, True), (0.38, False)])
+def test_hvtp_band_against_hvtp1(run_dir, name, height, refused):
+    """R11.1: an HVTP band 5 nm narrower than hvtp.1 (0.38) is refused with file:line; exactly 0.38 loads.
+    The band is moved to the row top (y2 kept) so that only its height changes."""
+    y1, y2, old = _hvtp_band(name)
+    new = old.replace(f"[[{y1:g}, {y2:g}]]", f"[[{y2 - height:.3f}, {y2:g}]]")
+    assert new != old
+    path = case_from(REPO / "templates" / f"{name}.yaml", [(old, new)], run_dir / f"{name}.yaml")
+    lineno = next(i for i, t in enumerate(path.read_text().splitlines(), 1) if t == new)
+    if refused:
+        with pytest.raises(InputError, match=rf"{name}.yaml:{lineno}: implants logic hvtp band .* is 0.375 um high, "
+                                             r"narrower than hvtp.1 0.38"):
+            template.load(path)
+    else:
+        template.load(path)
+
+
+@pytest.mark.parametrize("width,refused", [(0.375, True), (0.38, False)])
+def test_site_against_hvtp2(run_dir, width, refused):
+    """R11.1: a site 5 nm narrower than hvtp.2 (0.38) is refused with file:line (a one-site cell
+    without HVTP between two hvt cells leaves an HVTP gap one site wide); exactly 0.38 loads."""
+    old = "site: {name: dorow_hs333_site, width: 0.48,"
+    new = old.replace("0.48", f"{width:g}")
+    path = case_from(REPO / "templates" / "hs333.yaml", [(old, new)], run_dir / "hs333.yaml")
+    lineno = next(i for i, t in enumerate(path.read_text().splitlines(), 1) if new in t)
+    if refused:
+        with pytest.raises(InputError, match=rf"hs333.yaml:{lineno}: site width 0.375 um is below hvtp.2 0.38"):
+            template.load(path)
+    else:
+        template.load(path)

@@ -11,6 +11,7 @@ import sys
 import pytest
 
 from cellchecks import *  # noqa: F401,F403  (the per-cell checks, for this rung's template)
+from cellchecks import swap_pin_labels
 from dorow import cells, magfile
 from dorow.paths import CELLS, REPO, run_dir
 from dorow.tools import klayout_drc, magic, netgen
@@ -95,3 +96,97 @@ def test_planted_drc_fault_li_spacing(planted):
     tap_gds = magic.write_gds(MAG_DIRS, TAP, rd / f"{TAP}.gds", rd)
     k = _klayout(cell_gds, name, "tapped", tap_gds, mag_dirs, rd)
     assert planted("hd272 li1 spacing cut to 0.125 um", "KLayout DRC", k.count > 0 and "li.3" in k.by_rule), k.by_rule
+
+
+# -- dorow_xor2_1 (PTL XOR2): planted faults on copies (R9, R11.1) ----------------------------
+
+XOR = "dorow_xor2_1"
+GATE_MOVED = ("X0 X A B_N VNB sky130_fd_pr__nfet_01v8", "X0 X A_N B_N VNB sky130_fd_pr__nfet_01v8")
+
+
+def test_planted_lvs_fault_xor_pins_a_b_swapped(planted):
+    """The A and B pin labels swapped on a copy of the drawing (A drives gates, B diffusions):
+    the extracted netlist must not match the hand CDL."""
+    rd = run_dir("cells-test03-fault-xor-pins")
+    cell = cells.by_name(XOR)
+    copy = swap_pin_labels(cell.source_mag, rd / "mag", "A", "B")
+    spice = magic.extract_lvs([copy], XOR, rd)
+    r = netgen.lvs(spice, XOR, cell.cdl, XOR, rd / "netgen")
+    assert planted("hd272 xor2: pin labels A and B swapped", "netgen LVS", not r.match), r.summary
+
+
+def test_planted_lvs_fault_xor_cdl_gate_moved(planted):
+    """A copy of the hand CDL with pass device X0's gate moved from A to A_N: the drawing must not match it."""
+    rd = run_dir("cells-test03-fault-xor-cdl")
+    cell = cells.by_name(XOR)
+    text = cell.cdl.read_text()
+    assert GATE_MOVED[0] in text
+    bad = rd / cell.cdl.name
+    bad.write_text(text.replace(*GATE_MOVED))
+    spice = magic.extract_lvs(MAG_DIRS, XOR, rd)
+    r = netgen.lvs(spice, XOR, bad, XOR, rd / "netgen")
+    assert planted("xor2 hand CDL: X0 gate A -> A_N", "netgen LVS (hd272)", not r.match), r.summary
+
+
+def _gate_case(draw, tpl, name, layer, gate_x1):
+    """A 2-site test cell with one p-gate (scpmos or scpmoshvt) at x gate_x1 .. +0.15 um; no contacts."""
+    width = 2 * 460
+    dx1, dx2 = (135, gate_x1 + 150 + 40) if gate_x1 < width // 2 else (gate_x1 - 40, width - 135)
+    interior = [("pdiff", dx1, 1945, dx2, 2365), (layer, gate_x1, 1945, gate_x1 + 150, 2365),
+                ("poly", gate_x1, 1815, gate_x1 + 150, 1945), ("poly", gate_x1, 2365, gate_x1 + 150, 2495)]
+    return draw.compose(tpl, name, width, "logic", interior, [])
+
+
+@pytest.mark.parametrize("hvt_space_nm,expect_caught", [(175, True), (180, False)])
+def test_planted_hvtp4_gate_inside_the_half_space(planted, hvt_space_nm, expect_caught):
+    """R11.1 for hvtp.4 (hvt p-gate to non-hvt p-gate 0.36 um, half space 0.18 um per cell edge):
+    an hvt gate drawn 5 nm inside its half space next to a non-hvt neighbour whose gate sits
+    exactly at the half space (0.355 um apart) must be caught by the DRC verdict; at the half
+    space (0.36 um) it must not. Magic's tech applies hvtp.4 to pfethvt only, not to the
+    standard-cell scpfethvt, and the kit's KLayout deck has no hvtp.4, so this is the check
+    klayout_drc adds to the KLayout verdict; the test cells (no contacts) carry other errors,
+    so only the hvtp.4 category is judged."""
+    from dorow import template
+    rd = run_dir(f"cells-test03-hvtp4-{hvt_space_nm}")
+    draw, tpl = _draw_module(), template.load("hd272")
+    half = round(tpl.data["abutment"]["pgate"]["half_space"] * 1000)
+    out = rd / "mag"
+    out.mkdir(parents=True, exist_ok=True)
+    cases = [_gate_case(draw, tpl, "case_hvt_edge", "scpmoshvt", 920 - hvt_space_nm - 150),
+             _gate_case(draw, tpl, "case_std_edge", "scpmos", half)]
+    for c in cases:
+        (out / f"{c.name}.mag").write_text(magfile.format_mag(c))
+    mag_dirs = [out, *MAG_DIRS]
+    gds = {c.name: magic.write_gds(mag_dirs, c.name, rd / f"{c.name}.gds", rd / "gds") for c in cases}
+    tap_gds = magic.write_gds(MAG_DIRS, TAP, rd / f"{TAP}.gds", rd / "gds")
+    ctx = rd / "ctx.gds"   # tapped: tap | std | hvt | std | tap, the hvt cell's right edge on std's left edge
+    top = klayout_drc.build_context(gds["case_hvt_edge"], "case_hvt_edge", "tapped", ctx, tap_cell=TAP,
+                                    tap_gds=tap_gds, mag_dirs=mag_dirs, others=["case_std_edge"])
+    k = klayout_drc.drc(ctx, top, rd / "klayout")
+    caught = k.by_rule.get(klayout_drc.HVTP4, 0) > 0
+    if expect_caught:
+        assert planted(f"hvt gate {half - hvt_space_nm} nm inside the hvtp.4 half space next to a non-hvt gate",
+                       "KLayout DRC (hvtp.4)", caught), k.by_rule
+    else:
+        assert not caught, k.by_rule
+
+
+@pytest.mark.parametrize("closer_nm,expect_caught", [(5, True), (0, False)])
+def test_planted_met1_over_a_pin_landing_spot(planted, closer_nm, expect_caught):
+    """R11.1 for the pin landing check (tests/cellchecks.pin_spots_blocked): a met1 shape added to a copy
+    of the xor2 drawing at m1.4 + m1.2 beside the X_N label (the router's mcon pad turned with its
+    m1.5 sides along y, then met1 spacing) leaves the spot free; 5 nm closer it must be reported."""
+    from cellchecks import pin_spots_blocked
+    from dorow import template
+    tpl = template.load("hd272")
+    rule = {r.rule: r.nm for r in tpl.rules}
+    mag = magfile.read(MAG_DIRS[0] / f"{XOR}.mag")
+    assert not pin_spots_blocked(mag, tpl)
+    lb = next(lb for lb in mag.labels if lb.text == "X_N")
+    x1 = lb.rect.x2 + rule["m1.4"] + rule["m1.2"] - closer_nm
+    mag.rects.append(magfile.Rect("metal1", x1, lb.rect.y1, x1 + 200, lb.rect.y2))
+    blocked = pin_spots_blocked(mag, tpl)
+    if expect_caught:
+        assert planted("met1 5 nm inside X_N's landing clearance", "pin landing check", blocked == ["X_N"]), blocked
+    else:
+        assert not blocked

@@ -109,3 +109,31 @@ def test_forced_change_is_logged(run_dir):
                        run_dir / "hs333.yaml")
     res = retarget(inv.source_mag, "hd272", strict, run_dir / "out")
     assert res.forced and {(f[1], f[2], f[3], f[4]) for f in res.forced} == {("L", 150, 180, "poly.1a")}
+
+
+def test_pgate_groups_reach_the_constraints(results):
+    """The constraint builder takes the p-gate groups from the table (R2.2): every hvt gate gets the
+    hvtp.4 half space from both cell edges (and any non-hvt gate the pgate one), and the retargeted
+    hvt gates keep it."""
+    tpl = template.load("hs333")
+    for c in CELLS:
+        src = magfile.read(c.source_mag)
+        gate_layers = {r.layer for r in src.rects if r.layer in ("scpmos", "scpmoshvt")}
+        if not gate_layers:
+            continue
+        ctx = retarget(c.source_mag, "hd272", tpl, None, kind=c.kind, stages=("read", "constrain"))
+        problem = ctx["problem"]
+        for s in problem.shapes:
+            if s.layer not in gate_layers:
+                continue
+            group = "pgate_hvt" if s.layer == "scpmoshvt" else "pgate"
+            whys = {d["why"] for u, v, d in problem.graph.edges(data=True) if s.L in (u, v) or s.R in (u, v)}
+            assert any(w.startswith("hvtp.4 half space at the cell edge") for w in whys), (c.name, s.layer, group)
+        _, out = results[c.name]
+        dst = magfile.read(out / f"{c.name}.mag")
+        width = int(dst.prop("FIXED_BBOX").split()[2]) * 5
+        for r in dst.rects:
+            if r.layer in gate_layers:
+                group = "pgate_hvt" if r.layer == "scpmoshvt" else "pgate"
+                half = round(tpl.data["abutment"][group]["half_space"] * 1000)
+                assert r.x1 >= half and width - r.x2 >= half, (c.name, r)

@@ -252,7 +252,33 @@ def build(cell_name, src_tpl, dst_tpl, rects, pins, y_map, src_width_nm, src_pat
     for i, a in enumerate(shapes):
         for b in shapes[i + 1:]:
             _pair(a, b, rules, edge, equal, same_component, shapes, dst_tpl, cache)
+    _pin_landing(shapes, rules, edge, dst_tpl)
     return problem
+
+
+def _pin_landing(shapes, rules, edge, dst_tpl):
+    """R2.5: a router reaches a pin by an mcon on its label box; that mcon's met1 pad (m1.5 in x,
+    m1.4 in y) keeps m1.2 from the cell's own met1 (jumpers, reported as OBS), as it did in the
+    source drawing. Without this the compactor may slide internal met1 over a pin's landing spot
+    (met1 and li1 labels share no rule)."""
+    space = rules.spacing.get(("m1", "m1"), [])
+    enc = rules.encl.get(("m1", "mcon"), [])
+    enc_dir = rules.encl_dir.get(("m1", "mcon"), [])
+    if not (space and enc and enc_dir):
+        return
+    (sp, sp_src, sp_rule), (ey, ey_src, _), (ex, ex_src, _) = (max(e, key=lambda t: t[0]) for e in (space, enc, enc_dir))
+    why = f"{sp_rule.rule} from a pin's landing mcon pad ({dst_tpl.path.name}:{sp_rule.line})"
+    for pin in (s for s in shapes if PIN_GROUP in s.groups):
+        for m1 in (s for s in shapes if "m1" in s.groups):
+            gap = max(m1.y1 - (pin.y2 + ey), (pin.y1 - ey) - m1.y2)
+            if gap >= sp:
+                continue
+            need = _needed(sp, gap) + ex
+            need_src = _needed(sp_src, max(m1.y1 - (pin.y2 + ey_src), (pin.y1 - ey_src) - m1.y2)) + ex_src
+            if m1.x2 <= pin.x1 and pin.x1 - m1.x2 >= need_src:
+                edge(m1.R, pin.L, need, why)
+            elif pin.x2 <= m1.x1 and m1.x1 - pin.x2 >= need_src:
+                edge(pin.R, m1.L, need, why)
 
 
 def _related(a, b, rules):

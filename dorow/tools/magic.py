@@ -16,7 +16,7 @@ from .results import DrcResult
 
 CONTEXTS = ("alone", "tapped", "array")
 ARRAY_ROWS = 3          # R0, MX, R0: both rails (VPWR and VGND) shared by abutting rows
-ARRAY_CELLS = 2         # cells per row between the end taps
+ARRAY_CELLS = 2         # cells per row between the end taps (the cell abutting itself)
 ERROR_TAG = "DOROW_TCL_ERROR:"
 RESULT_TAG = "DOROW_RESULT:"
 
@@ -81,36 +81,64 @@ def bbox_units(mag_dirs, cell):
     return x2 - x1, y2 - y1
 
 
-def placements(mag_dirs, cell, context, tap_cell):
+def neighbours(cell):
+    """Cells placed next to `cell` in the tapped and array contexts: every other logic cell of
+    the cell table (so a cell added to the table is checked against all the others for free)."""
+    from .. import cells as cell_table
+    return [c.name for c in cell_table.load() if c.kind == "logic" and c.name != cell]
+
+
+def _rows(cell, context, tap_cell, others):
+    """[(names of one row, flipped)] from the bottom row up (see placements)."""
+    if context == "tapped":
+        rows = [[tap_cell, cell, tap_cell]] + [[tap_cell, n, cell, n, tap_cell] for n in others]
+        return [(row, False) for row in rows]
+    rows = []
+    for n in others:
+        rows += [[tap_cell, n, cell, n, cell, cell, tap_cell]] * 2      # once upright, once flipped
+    rows += [[tap_cell] + [cell] * ARRAY_CELLS + [tap_cell]] * (ARRAY_ROWS if not others else 1)
+    return [(row, i % 2 == 1) for i, row in enumerate(rows)]
+
+
+def placements(mag_dirs, cell, context, tap_cell, others=None):
     """[(cell, x, y, mirror_x)] in .mag units for a context (the lower-left of each row slot).
 
-    tapped: tap | cell | tap. array: ARRAY_ROWS rows of tap | cell x ARRAY_CELLS | tap,
-    every other row flipped about x so abutting rows share a rail, as a placer does.
+    alone: the cell. tapped: the cell between taps, then a row tap | N | cell | N | tap for each
+    other logic cell N of the cell table (`others`, default: neighbours()), rows kept apart by one
+    row height. array: for each N a pair of abutting rows tap | N | cell | N | cell | cell | tap,
+    the upper one flipped about x, then a row tap | cell x ARRAY_CELLS | tap (three such rows when
+    there is no other logic cell); every other row is flipped so abutting rows share a rail, as a
+    placer does. So each cell sits left and right of every other logic cell and of itself, in
+    both row orientations, and under and over other cells across the shared rails.
     """
     if context not in CONTEXTS:
         raise ValueError(f"context {context!r}: one of {', '.join(CONTEXTS)}")
     if context == "alone":
         return [(cell, 0, 0, False)]
-    w_cell, row_h = bbox_units(mag_dirs, cell)
-    w_tap, _ = bbox_units(mag_dirs, tap_cell)
-    row = [(tap_cell, w_tap), *([(cell, w_cell)] * (1 if context == "tapped" else ARRAY_CELLS)), (tap_cell, w_tap)]
+    others = neighbours(cell) if others is None else list(others)
+    sizes = {}
     out = []
-    for r in range(1 if context == "tapped" else ARRAY_ROWS):
+    y = 0
+    for names, flipped in _rows(cell, context, tap_cell, others):
         x = 0
-        for name, w in row:
-            out.append((name, x, r * row_h, r % 2 == 1))
-            x += w
+        for name in names:
+            if name not in sizes:
+                sizes[name] = bbox_units(mag_dirs, name)
+            out.append((name, x, y, flipped))
+            x += sizes[name][0]
+        row_h = sizes[names[0]][1]
+        y += row_h * (2 if context == "tapped" else 1)
     return out
 
 
-def write_assembly(mag_dirs, cell, context, tap_cell, run_dir):
+def write_assembly(mag_dirs, cell, context, tap_cell, run_dir, others=None):
     """A .mag in run_dir/asm placing the cells of `context`; returns its cell name."""
     name = f"{cell}__{context}"
     asm = Path(run_dir) / "asm"
     asm.mkdir(parents=True, exist_ok=True)
     lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
     sizes = {}
-    for i, (child, x, y, mirror) in enumerate(placements(mag_dirs, cell, context, tap_cell)):
+    for i, (child, x, y, mirror) in enumerate(placements(mag_dirs, cell, context, tap_cell, others)):
         if child not in sizes:
             sizes[child] = bbox_units(mag_dirs, child)
         w, h = sizes[child]
@@ -178,14 +206,14 @@ def _parse_drc(stdout):
     return DrcResult(count=len(boxes), by_rule=by_rule, boxes=boxes)
 
 
-def drc(mag_dirs, cell, run_dir, context, tap_cell="dorow_tap_1"):
+def drc(mag_dirs, cell, run_dir, context, tap_cell="dorow_tap_1", others=None):
     """Magic full-style DRC of `cell` in a context: alone | tapped | array (see placements)."""
     run_dir = Path(run_dir).resolve()
     start = time.monotonic()
     if context == "alone":
         top, search = cell, _search(mag_dirs)
     else:
-        top = write_assembly(mag_dirs, cell, context, tap_cell, run_dir)
+        top = write_assembly(mag_dirs, cell, context, tap_cell, run_dir, others)
         search = _search([*mag_dirs, run_dir / "asm"])
     flat = f"{top}_flat"
     out = run(search + _DRC_TCL.format(top=top, flat=flat, tag=RESULT_TAG), run_dir, f"drc_{cell}_{context}")

@@ -49,6 +49,8 @@ Every value is in um and carries the kit's rule name where a rule sets it.
 | m1 (m1.2) | 0.07 | 0.07 |
 | licon (licon.2) | 0.085 | 0.085 |
 | mcon (ct.2) | 0.095 | 0.095 |
+| pgate (hvtp.4) | 0.18 | 0.18 |
+| pgate_hvt (hvtp.4) | 0.18 | 0.18 |
 
 ## Rules the compactor keeps
 
@@ -80,3 +82,6 @@ Every value is in um and carries the kit's rule name where a rule sets it.
 | m1.4 | enclosure | m1 around mcon | 0.03 | 0.03 |
 | m1.5 | enclosure_directional | m1 around mcon | 0.06 | 0.06 |
 | m1.6 | area | m1 | 0.083 | 0.083 |
+| hvtp.1 | width | hvtp | 0.38 | 0.38 |
+| hvtp.2 | spacing | hvtp / hvtp | 0.38 | 0.38 |
+| hvtp.4 | spacing | pgate_hvt / pgate | 0.36 | 0.36 |
