@@ -1,20 +1,26 @@
-// dorow spine block: a chain of 12 of our inverters (dorow_inv_1), A in, Y out.
-// Structural Verilog written by hand; taps and fillers (dorow_tap_1) are added by OpenROAD.
-module inv_chain (A, Y);
-  input A;
-  output Y;
-  wire n1, n2, n3, n4, n5, n6, n7, n8, n9, n10, n11;
+// dorow spine block: every logic cell of the library in one routed netlist (SPEC R6.2, R9).
+// Two layers of the PTL XOR2 as in the thesis's tree (000_16bef7018cd28bbf.txt, Fig. 3.6b):
+// complementary pairs come from an input and our inverter; the first XOR's restored outputs
+// (X, X_N) drive the second XOR's pass gates, C and its inverse its diffusions; an inverter
+// chain buffers the result. Structural Verilog written by hand; taps and fillers are added
+// by OpenROAD.
+module spine (A, B, C, Y, Y_N);
+  input A, B, C;
+  output Y, Y_N;
+  wire an, bn, cn, x1, x1n, x2, x2n, n1, n2, n3, n4, n5, n6, n7;
 
-  dorow_inv_1 u1  (.A(A),   .Y(n1));
-  dorow_inv_1 u2  (.A(n1),  .Y(n2));
-  dorow_inv_1 u3  (.A(n2),  .Y(n3));
-  dorow_inv_1 u4  (.A(n3),  .Y(n4));
-  dorow_inv_1 u5  (.A(n4),  .Y(n5));
-  dorow_inv_1 u6  (.A(n5),  .Y(n6));
-  dorow_inv_1 u7  (.A(n6),  .Y(n7));
-  dorow_inv_1 u8  (.A(n7),  .Y(n8));
-  dorow_inv_1 u9  (.A(n8),  .Y(n9));
-  dorow_inv_1 u10 (.A(n9),  .Y(n10));
-  dorow_inv_1 u11 (.A(n10), .Y(n11));
-  dorow_inv_1 u12 (.A(n11), .Y(Y));
+  dorow_inv_1  ua  (.A(A), .Y(an));
+  dorow_inv_1  ub  (.A(B), .Y(bn));
+  dorow_inv_1  uc  (.A(C), .Y(cn));
+  dorow_xor2_1 ux1 (.A(A), .A_N(an), .B(B), .B_N(bn), .X(x1), .X_N(x1n));
+  dorow_xor2_1 ux2 (.A(x1), .A_N(x1n), .B(C), .B_N(cn), .X(x2), .X_N(x2n));
+  dorow_inv_1  u1  (.A(x2), .Y(n1));
+  dorow_inv_1  u2  (.A(n1), .Y(n2));
+  dorow_inv_1  u3  (.A(n2), .Y(n3));
+  dorow_inv_1  u4  (.A(n3), .Y(n4));
+  dorow_inv_1  u5  (.A(n4), .Y(n5));
+  dorow_inv_1  u6  (.A(n5), .Y(n6));
+  dorow_inv_1  u7  (.A(n6), .Y(n7));
+  dorow_inv_1  u8  (.A(n7), .Y(Y));
+  dorow_inv_1  u9  (.A(x2n), .Y(Y_N));
 endmodule

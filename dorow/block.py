@@ -1,4 +1,4 @@
-"""The routed block (SPEC R6, R9; spine version): a chain of our inverters on target rows.
+"""The routed block (SPEC R6, R9; spine version): every logic cell of the library on target rows.
 
 build_block(template_name, lib_dir, run_dir) runs, in one run folder:
   1. tech LEF (dorow.views.techlef), regenerated into the build tree;
@@ -28,7 +28,7 @@ from .tools.verilog2spice import block_spice, parse_verilog
 from .views import techlef
 
 BLOCK_DIR = REPO / "block"
-TOP = "inv_chain"
+TOP = "spine"
 ROWS = 4                 # rows of the spine block
 UTILISATION = 0.4        # cell area / core area
 MARGIN_SITES = 4         # die margin left and right of the core (IO pins), in sites
@@ -190,6 +190,51 @@ def plant_open(def_in, def_out, net=None):
         Path(def_out).write_text(out)
         return name
     raise DorowError(f"no routed net{' ' + net if net else ''} with three or more elements in {def_in}")
+
+
+def _complementary_pairs(cell):
+    """Pin pairs of `cell` whose nets are always each other's inverse: an input and an output
+    that is its negation (an inverter), or two outputs whose functions are each other's negation."""
+    import itertools
+    from .functional import evaluate, parse_function
+    ins = cell.independent_inputs
+    states = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+    for pin, partner in cell.complements.items():     # the pairs' own inverses, for evaluation
+        for s in states:
+            s[pin] = 1 - s[partner]
+    funcs = {o: parse_function(f) for o, f in cell.outputs.items()}
+    pairs = []
+    for o, f in funcs.items():
+        for p in ins:
+            if all(evaluate(f, s) != s[p] for s in states):
+                pairs.append((p, o))
+    for (o1, f1), (o2, f2) in itertools.combinations(funcs.items(), 2):
+        if all(evaluate(f1, s) != evaluate(f2, s) for s in states):
+            pairs.append((o1, o2))
+    return pairs
+
+
+def complement_problems(verilog, table=None):
+    """Every complementary input pair of a differential cell in the block must be driven by
+    nets that are each other's inverse (an inverter's input and output, or a differential
+    cell's two outputs); returns the instances and pins that are not."""
+    mod = parse_verilog(verilog)
+    cells = {c.name: c for c in (table or _cells.load())}
+    inverse = set()
+    for inst in mod.instances:
+        c = cells.get(inst.cell)
+        for a, b in (_complementary_pairs(c) if c else []):
+            if inst.conns.get(a) and inst.conns.get(b):
+                inverse |= {(inst.conns[a], inst.conns[b]), (inst.conns[b], inst.conns[a])}
+    problems = []
+    for inst in mod.instances:
+        c = cells.get(inst.cell)
+        for pin, partner in (c.complements.items() if c else []):
+            nets = (inst.conns.get(pin), inst.conns.get(partner))
+            if nets not in inverse:
+                problems.append(f"{Path(verilog).name}:{inst.line}: {inst.name}.{pin} ({nets[0]}) is not the "
+                                f"inverse of {inst.name}.{partner} ({nets[1]})")
+    return problems
 
 
 def signoff(lib, def_path, verilog, out_dir, top=TOP, n_threads=None):

@@ -27,7 +27,7 @@ def test_missing_kit_reports_nokit(monkeypatch, run_dir):
 
 
 def test_unknown_kit_reports_nokit(monkeypatch):
-    monkeypatch.setenv("PDK", "sky999Z")
+    monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(NoKitError, match="^nokit"):
         paths.pdk_root()
 

@@ -1,6 +1,6 @@
 """R6/R9 spine: a block of our cells placed and routed by OpenROAD on hs333 rows, signed off.
 
-One fixture builds the block (a chain of dorow_inv_1, taps by OpenROAD) and merges it with
+One fixture builds the block (every logic cell of the table, taps by OpenROAD) and merges it with
 Magic; the tests read its result. A planted open (one via/wire of an inner net removed
 from a copy of the routed DEF before the merge) must make LVS fail.
 """
@@ -53,6 +53,21 @@ def test_every_cell_used(built):
     table = {c.name for c in cells.load()}
     missing = table - set(built.cells_placed)
     assert not missing, f"cells of the cell table not in the block: {sorted(missing)}"
+
+
+def test_complementary_inputs_driven():
+    """Each differential cell's complement pins get a net and its inverse (R3.1, issue part 9)."""
+    assert not block.complement_problems(block.BLOCK_DIR / f"{block.TOP}.v")
+
+
+def test_planted_uncomplemented_pair_is_caught(run_dir, planted):
+    text = (block.BLOCK_DIR / f"{block.TOP}.v").read_text()
+    assert ".B_N(bn)" in text
+    bad = run_dir / f"{block.TOP}.v"
+    bad.write_text(text.replace(".B_N(bn)", ".B_N(cn)", 1))
+    problems = block.complement_problems(bad)
+    assert planted("block netlist: an XOR's B_N tied to another input's inverse", "complement check",
+                   any(".B_N (cn)" in p for p in problems)), problems
 
 
 def test_planted_open_fails_lvs(built, planted):

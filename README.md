@@ -42,7 +42,7 @@ run ends with a summary of every cell's figures, the block and each fault as cau
 | `dorow/retarget/` | the compactor: `read` -> `constrain` (per-layer constraint graphs, networkx) -> `solve` (CP-SAT minimum width, z3 proof) -> `write` (.mag, LEF) |
 | `dorow/tools/` | one module per tool and task: magic (DRC, extraction, GDS), klayout_drc, netgen, ngspice, openroad |
 | `dorow/views/` | LEF, technology LEF, Liberty, Verilog, datasheet writers |
-| `block/` | the routed block (spine: an inverter chain) |
+| `block/` | the routed block (spine: two PTL XOR2 layers and an inverter chain) |
 | `lib/<template>/` | committed views: LEF, Liberty (tt, ss), Verilog, datasheets, retarget report |
 | `tests/` | the ladder: kit, templates, .mag input, source cells, retarget, target cells, characterization, views, block, kit XOR, planted faults |
 | `GAPS.md` | the one list of figures not yet met |
