@@ -1,0 +1,90 @@
+"""Benches of the PTL XOR2 (issue "PTL XOR2" parts 2, 6, 7): our own ngspice benches, sharing no
+measurement code with the characterizer, so that they are the independent simulation R11.2 asks.
+
+  sizing      R5.1: pass-device and pull-up sizes swept on the CDL topology (tt, ss)
+  kitcompare  R5.2: our extracted cell beside the kit's xor2_1 / xnor2_1 (SPICE, extracted
+              layout, Liberty); our bench against our Liberty
+  pathcheck   inv_1 -> xor2 -> xor2 -> inv_1 timed by OpenSTA on our Liberty against ngspice
+  common      the plan (bench_plan.yaml), copies and decks, raw files, measurements, Liberty reading
+
+Entry point: run_all() runs every bench (jobs side by side, one single-threaded ngspice each)
+and writes <lib_root>/reports/dorow_xor2_1_sizing.md and dorow_xor2_1_vs_kit.md.
+"""
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..paths import BUILD, threads
+from ..paths import run_dir as make_run_dir
+from . import common, kitcompare, pathcheck, sizing
+
+TEMPLATES = ("hd272", "hs333")
+REPORTS = ("dorow_xor2_1_sizing.md", "dorow_xor2_1_vs_kit.md")
+
+
+def run_all(templates=TEMPLATES, lib_root=None, run_dir=None, plan=None, xor_netlist=None):
+    """Every bench for the built libraries under lib_root (default build/lib/<template>).
+
+    Returns {"sizing": {corner: [SizeFigures]}, "kit": {tpl: bench}, "liberty_check": {tpl: [LibertyCheck]},
+    "path": {(tpl, corner): PathResult}, "reports": {name: path}, "seconds": s} and writes the two
+    reports into <lib_root>/reports/. xor_netlist replaces the extracted dorow_xor2_1 netlist (before
+    the layout exists: the hand CDL); the reports then say so.
+    """
+    plan = plan or common.load_plan()
+    lib_root = Path(lib_root or BUILD / "lib")
+    run_dir = Path(run_dir or make_run_dir("bench"))
+    t0 = time.perf_counter()
+    jobs = [("sizing", c) for c in plan["sizing"]["corners"]]
+    jobs += [("kit", t) for t in templates]
+    jobs += [("path", (t, c)) for t in templates for c in plan["path"]["corners"]]
+    jobs += [("path_no_skew", (t, plan["path"]["corners"][0])) for t in templates]
+
+    def one(job):
+        kind, arg = job
+        if kind == "sizing":
+            return sizing.simulate(arg, run_dir / f"sizing-{arg}", plan)
+        if kind == "kit":
+            return kitcompare.simulate(arg, lib_root / arg, run_dir / f"kit-{arg}", plan, xor_netlist)
+        tpl, corner = arg
+        spec = pathcheck.MAIN if kind == "path" else pathcheck.NO_SKEW
+        return pathcheck.check(tpl, lib_root / tpl, corner, run_dir / f"{kind}-{tpl}-{corner}", plan=plan,
+                               xor_netlist=xor_netlist, spec=spec)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(threads(), len(jobs)))) as ex:
+        results = dict(zip(jobs, ex.map(one, jobs)))
+    out = {"sizing": {c: results[("sizing", c)] for c in plan["sizing"]["corners"]},
+           "kit": {t: results[("kit", t)] for t in templates},
+           "path": {arg: results[("path", arg)] for kind, arg in jobs if kind == "path"},
+           "path_no_skew": {arg: results[("path_no_skew", arg)] for kind, arg in jobs if kind == "path_no_skew"}}
+    out["liberty_check"] = {
+        t: kitcompare.liberty_check(out["kit"][t], lib_root / t / f"dorow_{t}__{plan['kit_compare']['corner']}.lib",
+                                    plan) for t in templates}
+    reports = lib_root / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    texts = {REPORTS[0]: sizing.report(out["sizing"], plan),
+             REPORTS[1]: kitcompare.report(out["kit"], out["liberty_check"], out["path"], plan, out["path_no_skew"])}
+    out["reports"] = {}
+    for name, text in texts.items():
+        (reports / name).write_text(text)
+        out["reports"][name] = reports / name
+    out["seconds"] = time.perf_counter() - t0
+    return out
+
+
+def datasheet_section(figures, tpl_name, plan=None):
+    """The markdown section for dorow_xor2_1's datasheet of one template, from run_all()'s figures."""
+    return kitcompare.datasheet_section(figures["kit"][tpl_name], figures["liberty_check"].get(tpl_name), plan)
+
+
+def failures(figures):
+    """Every gate of the benches that a build should fail on (the lead decides which to wire)."""
+    out = []
+    for (tpl, corner), r in figures["path"].items():
+        if not r.passed:
+            out.append(f"{tpl} {corner} path check: {r.text()}")
+    for tpl, checks in figures["liberty_check"].items():
+        for c in checks:
+            if not c.passed:
+                out.append(f"{tpl} bench vs Liberty {c.related}->{c.pin} {c.sense} {c.quantity}: "
+                           f"Liberty {c.liberty_ps:.1f} ps, bench {c.bench_ps:.1f} ps")
+    return out

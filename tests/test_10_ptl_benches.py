@@ -1,0 +1,275 @@
+"""Rung 10: the PTL XOR2 benches (issue "PTL XOR2" parts 2, 6, 7; R5.1, R5.2, R11.1, R11.2).
+
+Our own ngspice benches (dorow.bench: no measurement code shared with the characterizer) on the
+built libraries: the sizing sweep, the cell beside the kit's xor2_1 / xnor2_1, our bench against
+our Liberty, and a path inv_1 -> xor2 -> xor2 -> inv_1 timed by OpenSTA on our Liberty against
+ngspice on the extracted netlists. The reports they write must equal the committed ones
+(lib/reports/). Every gate has its planted cases just past its limit on each side and one just
+inside; damaged Liberty copies must be caught.
+"""
+import math
+
+import pytest
+
+import dorow.bench as bench
+from dorow import build, cells
+from dorow.bench import common, kitcompare, pathcheck, plant
+from dorow.paths import LIB
+from dorow.paths import run_dir as make_run_dir
+
+TEMPLATES = ("hd272", "hs333")
+PLAN = common.load_plan()
+PATH_CORNERS = PLAN["path"]["corners"]
+CELL = PLAN["kit_compare"]["cell"]
+
+
+@pytest.fixture(scope="module")
+def figures(stages):
+    for t in TEMPLATES:
+        stages.views(t)
+    return bench.run_all(TEMPLATES, build.lib_dir(TEMPLATES[0]).parent, make_run_dir("test-bench"))
+
+
+# ---- part 1: sizing ------------------------------------------------------------------------------
+
+def test_sizing_chosen_size_is_the_cdl(figures):
+    """The size the report calls chosen is the one the hand CDL carries."""
+    ch = PLAN["sizing"]["chosen"]
+    text = cells.by_name(CELL).cdl.read_text()
+    import re
+    sizes = {(m.group(1), float(m.group(2)), float(m.group(3)))
+             for m in re.finditer(r"(sky130_fd_pr__\S+)\s+w=([\d.]+)\s+l=([\d.]+)", text)}
+    assert sizes == {("sky130_fd_pr__nfet_01v8", ch["pass_w_um"], 0.15),
+                     ("sky130_fd_pr__pfet_01v8_hvt", ch["pullup_w_um"], ch["pullup_l_um"])}, sizes
+
+
+@pytest.mark.parametrize("corner", PLAN["sizing"]["corners"])
+def test_sizing_levels(figures, corner):
+    """R8 on every size of the sweep: each static output within the limit of its rail."""
+    limit_mv = PLAN["sizing"]["max_level_loss_v"] * 1e3
+    rows = figures["sizing"][corner]
+    ch = PLAN["sizing"]["chosen"]
+    for f in rows:
+        s = f.size
+        tag = " (chosen)" if (s.pass_w, s.pullup_w, s.pullup_l) == (ch["pass_w_um"], ch["pullup_w_um"], ch["pullup_l_um"]) else ""
+        print(f"sizing {corner} pass W {s.pass_w} pull-up {s.pullup_w}/{s.pullup_l}{tag}: tpd {f.tpd_ps:.1f} ps, "
+              f"E {f.energy_fj:.1f} fJ, level loss {f.level_loss_mv:.3f} mV, C_A {f.cin_a_ff:.2f} fF, C_B {f.cin_b_ff:.2f} fF")
+    bad = [f for f in rows if not common.level_ok(f.level_loss_mv / 1e3, 0.0, limit_mv / 1e3)]
+    assert not bad, [(f.size, f.level_loss_mv) for f in bad]
+
+
+# ---- part 2: beside the kit ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("tpl", TEMPLATES)
+def test_kit_compare_figures(figures, tpl):
+    b = figures["kit"][tpl]
+    for line in kitcompare.table(b):
+        print(f"{tpl} {line}")
+    ours = b["rows"][0]
+    assert "extracted" in ours.label, "the bench must run on our extracted cell, not a hand netlist"
+    # every simulated row has all its figures
+    for r in b["rows"]:
+        assert all(math.isfinite(v) for v in r.tpd_ps.values()) and math.isfinite(r.energy_fj), r
+        assert math.isfinite(r.area_um2) and r.area_um2 > 0, r
+
+
+@pytest.mark.parametrize("tpl", TEMPLATES)
+def test_leakage_is_not_gmin(figures, tpl):
+    """Each simulated leakage is the cell's, not ngspice's gmin floor: lowering gmin by the plan's
+    step moves it by less than the plan's fraction."""
+    lk = PLAN["leakage"]
+    for r in figures["kit"][tpl]["rows"]:
+        if r.leakage_check_pw is None:
+            continue
+        print(f"{tpl} {r.label}: leakage {r.leakage_pw:.3f} pW at gmin {lk['gmin']:g}, "
+              f"{r.leakage_check_pw:.3f} pW at {lk['gmin_check']:g}")
+        assert common.within(r.leakage_check_pw, r.leakage_pw, lk["gmin_max_relative"]), r
+
+
+@pytest.mark.parametrize("tpl", TEMPLATES)
+def test_bench_matches_liberty(figures, tpl):
+    """R11.2: every delay table of our cell's tt Liberty at 50 ps / 5 fF against this bench."""
+    checks = figures["liberty_check"][tpl]
+    for line in kitcompare.liberty_check_lines(checks):
+        print(f"{tpl} {line}")
+    for c in checks:
+        print(f"{tpl} {c.related}->{c.pin} {c.sense} {c.when or ''} {c.quantity}: Liberty {c.liberty_ps:.1f} ps, "
+              f"bench {c.bench_ps:.1f} ps {'ok' if c.passed else 'MISS'}")
+    assert checks, f"no timing group of {CELL} in the {tpl} Liberty"
+    assert all(c.passed for c in checks)
+
+
+def _liberty_copy(tpl, edit, run_dir, name):
+    src = build.lib_dir(tpl) / f"dorow_{tpl}__{PLAN['kit_compare']['corner']}.lib"
+    out = run_dir / name
+    out.write_text(edit(src.read_text()))
+    return out
+
+
+def _first_group(tpl):
+    lib = common.read_cell(build.lib_dir(tpl) / f"dorow_{tpl}__{PLAN['kit_compare']['corner']}.lib", CELL)
+    g = next(g for g in lib.timing if g.related == "A" and g.pin == "X" and g.sense in ("positive_unate", "negative_unate"))
+    return g
+
+
+@pytest.mark.parametrize("fault", ["halved", "swapped edge", "swapped sense"])
+def test_planted_liberty_fault_caught_by_bench(figures, planted, run_dir, fault):
+    """A Liberty copy with one arc of A -> X halved, its rise and fall tables swapped, or its
+    sense swapped must fail the bench-vs-Liberty check."""
+    tpl = TEMPLATES[0]
+    g = _first_group(tpl)
+    edits = {"halved": lambda t: plant.scale_arc(t, CELL, "X", "A", 0.5, sense=g.sense),
+             "swapped edge": lambda t: plant.swap_edges(t, CELL, "X", "A", sense=g.sense),
+             "swapped sense": lambda t: plant.swap_sense(t, CELL, "X", "A", g.sense)}
+    lib = _liberty_copy(tpl, edits[fault], run_dir, f"planted_{fault.replace(' ', '_')}.lib")
+    checks = kitcompare.liberty_check(figures["kit"][tpl], lib)
+    misses = [c for c in checks if not c.passed]
+    for c in misses:
+        print(f"planted {fault}: {c.related}->{c.pin} {c.sense} {c.quantity}: Liberty {c.liberty_ps:.1f} ps, bench {c.bench_ps:.1f} ps")
+    assert planted(f"{tpl} Liberty A->X {g.sense} {fault}", "bench vs Liberty (R11.2)", bool(misses))
+
+
+# ---- part 3: the path check ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", PATH_CORNERS)
+@pytest.mark.parametrize("tpl", TEMPLATES)
+def test_path_check(figures, tpl, corner):
+    r = figures["path"][(tpl, corner)]
+    print(f"path {tpl} {corner}: {r.text()}")
+    for edge, pts in r.sta_points.items():
+        print(f"  STA path to OUT {edge}: " + ", ".join(f"{pin} {e} {arr:.1f} ps" for net, e, pin, slew, arr in pts))
+    print(f"  ngspice arrivals: " + ", ".join(f"{n} {e} {v:.1f}" for (n, e), v in sorted(r.spice_arrivals_ps.items(), key=lambda x: x[1])))
+    assert r.passed, r.text()
+
+
+@pytest.mark.parametrize("tpl", TEMPLATES)
+def test_planted_halved_xor_arc_fails_path_check(figures, planted, run_dir, tpl):
+    """A Liberty copy with one XOR arc's delays halved must fail the path check at tt on an edge
+    the unplanted Liberty passes: a fault is caught only where the check's verdict flips (a check
+    that already fails shows nothing). The arc: the XOR arc with the largest delay on the worst
+    STA paths, halved for both pins of its complementary pair (STA takes the later of a pair, so
+    halving one pin's tables alone is masked by its partner's; the bench-vs-Liberty check above
+    catches a single pin's table)."""
+    corner = PATH_CORNERS[0]
+    r = figures["path"][(tpl, corner)]
+    arcs = []
+    for edge in ("rise", "fall"):
+        rep = r.sta_report.split(f"-- OUT {edge}")[1].split("-- OUT ")[0]
+        pts = {pin: arr for net, e, pin, slew, arr in pathcheck.sta_points(rep)}
+        for inst, frm, to in pathcheck.sta_path_arcs(rep):
+            if pathcheck.MAIN.instances[inst][0] == CELL:
+                arcs.append((pts.get(f"{inst}/{to}", 0) - _arrival_before(pts, inst, rep), frm, to))
+    delay, related, pin = max(arcs)
+    pair = [related] + ([cells.by_name(CELL).partner(related)] if cells.by_name(CELL).partner(related) else [])
+    src = build.lib_dir(tpl) / f"dorow_{tpl}__{corner}.lib"
+    text = src.read_text()
+    for rel in pair:
+        text = plant.scale_arc(text, CELL, pin, rel, 0.5)
+    lib = run_dir / f"planted_{tpl}_{related}_{pin}_halved.lib"
+    lib.write_text(text)
+    sta_ps, _ = pathcheck.sta(lib, run_dir / "sta")
+    ok = {e: pathcheck.path_agrees(sta_ps[e], r.spice_ps[e], PLAN["path"]["max_relative"]) for e in ("rise", "fall")}
+    print(f"planted {tpl} {'/'.join(pair)}->{pin} halved ({delay:.1f} ps on the path): STA rise {sta_ps['rise']:.1f} "
+          f"fall {sta_ps['fall']:.1f} ps against ngspice {r.spice_ps['rise']:.1f} / {r.spice_ps['fall']:.1f} ps "
+          f"(unplanted STA {r.sta_ps['rise']:.1f} / {r.sta_ps['fall']:.1f}, verdicts {r.passed_edge('rise')} / "
+          f"{r.passed_edge('fall')}; planted {ok['rise']} / {ok['fall']})")
+    flipped = any(r.passed_edge(e) and not ok[e] for e in ("rise", "fall"))
+    assert planted(f"{tpl} Liberty {CELL} {'/'.join(pair)}->{pin} delays halved", "path check STA vs ngspice", flipped), \
+        ("the unplanted Liberty already fails the path check on both edges" if not any(map(r.passed_edge, ("rise", "fall")))
+         else "the halved arc moves STA by less than the tolerance")
+
+
+def _arrival_before(points, inst, report):
+    """Arrival at the input pin of `inst` on the reported path (ps)."""
+    import re
+    for line in report.splitlines():
+        m = re.match(r"^\s*([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+[v^]\s+%s/\w+\s+\(" % inst, line)
+        if m:
+            return float(m.group(3)) * 1e3
+    return 0.0
+
+
+# ---- reports -------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", bench.REPORTS)
+def test_committed_report_matches(figures, name):
+    committed = LIB / "reports" / name
+    regenerated = figures["reports"][name]
+    assert committed.is_file(), f"{committed} missing: make library UPDATE=1"
+    diffs = common.report_differences(committed.read_text(), regenerated.read_text(), PLAN["reports"]["max_relative"])
+    print(f"{name}: {len(diffs)} differences from {committed}")
+    assert not diffs, diffs[:10]
+
+
+def test_datasheet_section(figures):
+    for t in TEMPLATES:
+        text = bench.datasheet_section(figures, t)
+        print(text)
+        assert text.startswith("## Beside the kit") and CELL in text
+
+
+# ---- R11.1: every gate just past its limit on each side, and just inside -------------------------
+
+def test_gate_path_tolerance(planted):
+    tol = PLAN["path"]["max_relative"]
+    spice = 200.0
+    over = pathcheck.path_agrees(spice * (1 + tol + 0.001), spice, tol)
+    under = pathcheck.path_agrees(spice * (1 - tol - 0.001), spice, tol)
+    assert planted(f"STA {100 * (tol + 0.001):.1f} % over ngspice", "path check", not over)
+    assert planted(f"STA {100 * (tol + 0.001):.1f} % under ngspice", "path check", not under)
+    assert pathcheck.path_agrees(spice * (1 + tol - 0.001), spice, tol)
+    assert pathcheck.path_agrees(spice * (1 - tol + 0.001), spice, tol)
+
+
+def test_gate_liberty_check_tolerance(planted):
+    lc = PLAN["liberty_check"]
+    rel, ab = lc["max_relative"], lc["max_abs_ns"] * 1e3
+    big = 100.0                     # relative limit rules (5 ps > 2 ps)
+    assert planted("Liberty 5.1 % over the bench", "bench vs Liberty", not common.within(big * (1 + rel + 0.001), big, rel, ab))
+    assert planted("Liberty 5.1 % under the bench", "bench vs Liberty", not common.within(big * (1 - rel - 0.001), big, rel, ab))
+    assert common.within(big * (1 + rel - 0.001), big, rel, ab)
+    small = 20.0                    # absolute limit rules (2 ps > 1 ps)
+    assert planted("Liberty 2.1 ps over a 20 ps bench delay", "bench vs Liberty", not common.within(small + ab + 0.1, small, rel, ab))
+    assert planted("Liberty 2.1 ps under a 20 ps bench delay", "bench vs Liberty", not common.within(small - ab - 0.1, small, rel, ab))
+    assert common.within(small + ab - 0.1, small, rel, ab)
+
+
+def test_gate_gmin(planted):
+    m = PLAN["leakage"]["gmin_max_relative"]
+    ref = 4.0
+    assert planted(f"leakage {100 * (m + 0.001):.1f} % up at lower gmin", "gmin independence",
+                   not common.within(ref * (1 + m + 0.001), ref, m))
+    assert planted(f"leakage {100 * (m + 0.001):.1f} % down at lower gmin", "gmin independence",
+                   not common.within(ref * (1 - m - 0.001), ref, m))
+    assert common.within(ref * (1 + m - 0.001), ref, m)
+
+
+def test_gate_settled(planted):
+    f, vdd = PLAN["stimulus"]["settled_fraction"], 1.8
+    d = f * vdd
+    assert planted("output 1 mV short of the settle band below VDD", "bench settle check", not common.settled(vdd - d - 0.001, vdd, vdd, f))
+    assert planted("output 1 mV past the settle band above 0 V", "bench settle check", not common.settled(d + 0.001, 0.0, vdd, f))
+    assert common.settled(vdd - d + 0.001, vdd, vdd, f)
+
+
+def test_gate_level(planted):
+    lim = PLAN["sizing"]["max_level_loss_v"]
+    assert planted("static high 101 mV below VDD", "R8 level", not common.level_ok(1.8 - lim - 0.001, 1.8, lim))
+    assert planted("static low 101 mV above 0 V", "R8 level", not common.level_ok(lim + 0.001, 0.0, lim))
+    assert planted("static high 101 mV above VDD", "R8 level", not common.level_ok(1.8 + lim + 0.001, 1.8, lim))
+    assert common.level_ok(1.8 - lim + 0.001, 1.8, lim)
+
+
+def test_gate_report_equality(figures, planted):
+    m = PLAN["reports"]["max_relative"]
+    text = figures["reports"][bench.REPORTS[1]].read_text()
+    import re
+    # a number with enough digits that one unit of its last digit is well under the limit
+    k = next(i for i, n in enumerate(re.findall(r"(?<![\w.])-?\d+\.\d+", text)) if abs(float(n)) >= 100)
+    for sign, word in ((1, "high"), (-1, "low")):
+        bad = plant.scale_number(text, k, 1 + sign * (m + 0.001))
+        assert planted(f"report number {100 * (m + 0.001):.1f} % {word}", "committed report equality",
+                       bool(common.report_differences(text, bad, m)))
+    assert not common.report_differences(text, plant.scale_number(text, k, 1 + m - 0.001), m)
+    assert planted("report word changed", "committed report equality",
+                   bool(common.report_differences(text, text.replace("worst", "best", 1), m)))
