@@ -193,7 +193,8 @@ def views(tpl_name, timings, corners):
 
 
 def function_checks(tpl_name, corners):
-    """R9: ngspice on the extracted netlist matches the Verilog model for every input value."""
+    """R8/R9: ngspice on the extracted netlist matches the Verilog model in every valid input
+    state, and every output sits within the plan's swing limit of its rail."""
     from . import functional
     verilog = lib_dir(tpl_name) / f"{library_name(tpl_name)}.v"
     jobs = [(c, corner) for c in cell_table.load() if c.has_logic for corner in corners]
@@ -278,7 +279,7 @@ def failures(summary):
                 out.append(f"{t} {name}: LVS {p['lvs_summary']}")
         for (name, corner), r in s["function"].items():
             if not r.passed:
-                out.append(f"{t} {name} {corner}: function check {r.mismatches}")
+                out.append(f"{t} {name} {corner}: function/swing check {r.problems}")
         for (name, corner), r in s["timing"].items():
             if "tap_dc" in r and not r["tap_dc"].passed:
                 out.append(f"{t} {name} {corner}: tap DC test {r['tap_dc']}")

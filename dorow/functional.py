@@ -1,7 +1,9 @@
-"""Function checks (R9): the extracted netlist in ngspice against the Verilog model in Icarus.
+"""Function checks (R8, R9): the extracted netlist in ngspice against the Verilog model in
+Icarus in every valid input state, and every output level against the plan's swing limit.
 
 Also the Liberty function strings of the cell table: parsed once here, evaluated for the
-checks and the characterization arcs, and written as Verilog expressions.
+checks and the characterization arcs, and written as Verilog expressions; and the valid
+input states (each complement pair complementary) every bench applies.
 """
 import itertools
 import math
@@ -126,6 +128,23 @@ def combinations(inputs):
     return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
 
 
+def valid_states(cell):
+    """Every input state a cell may see: each complement pair complementary (cells.Cell.complements).
+
+    Binary counting order of the independent inputs (first is the MSB); each state is a dict
+    over all inputs in pin order. A cell without complements gets combinations(cell.inputs).
+    """
+    out = []
+    for free in combinations(cell.independent_inputs):
+        out.append({p: free[p] if p in free else 1 - free[cell.complements[p]] for p in cell.inputs})
+    return out
+
+
+def state_text(state):
+    """A state as a Liberty `when` expression: `!A&A_N&B&!B_N`."""
+    return "&".join(p if v else f"!{p}" for p, v in state.items())
+
+
 # ---- netlist instance ------------------------------------------------------------------
 
 def instance_line(cell, pex_netlist, nodes, name="Xdut"):
@@ -155,30 +174,87 @@ def header(corner, title):
 
 # ---- function check ------------------------------------------------------------------
 
+def within_swing(volts, rail_v, limit_v):
+    """The swing gate (R8): an output level within limit_v of the rail it should sit on.
+
+    Two-sided (an output past its rail by more than the limit fails too); nan fails."""
+    return abs(volts - rail_v) <= limit_v
+
+
+def swing_failures(rows, vdd, limit_v):
+    """Every output sample of `rows` ({"inputs", "volts", "expected"}) off its rail by more than
+    limit_v; the rail is the one the cell's function names (VDD for 1, 0 V for 0)."""
+    bad = []
+    for row in rows:
+        for pin, v in row["volts"].items():
+            rail = vdd if row["expected"][pin] else 0.0
+            if not within_swing(v, rail, limit_v):
+                bad.append(f"inputs {row['inputs']}: {pin} = {v:.4f} V, {abs(v - rail) * 1e3:.1f} mV from "
+                           f"the {rail} V rail (limit {limit_v * 1e3:.1f} mV)")
+    return bad
+
+
 @dataclass
 class FunctionResult:
     cell: str
     corner: str
     vdd: float
-    high_min_v: float
-    low_max_v: float
-    rows: list = field(default_factory=list)   # {inputs, volts, spice, verilog}
-    mismatches: list = field(default_factory=list)
+    high_min_v: float                 # logic 1 at or above this (function check)
+    low_max_v: float                  # logic 0 at or below this
+    swing_limit_v: float = math.nan   # every output within this of its rail (swing check)
+    rows: list = field(default_factory=list)   # {inputs, volts, spice, verilog, expected}
+    mismatches: list = field(default_factory=list)       # ngspice logic level != Icarus
+    swing_failures: list = field(default_factory=list)   # output level off its rail
+
+    def _levels(self, level):
+        return [r["volts"][p] for r in self.rows for p in r["volts"] if r["expected"][p] == level]
+
+    @property
+    def lowest_high_v(self):
+        """The lowest output level of all samples that should be at VDD."""
+        v = self._levels(1)
+        return min(v) if v else math.nan
+
+    @property
+    def highest_low_v(self):
+        """The highest output level of all samples that should be at 0 V."""
+        v = self._levels(0)
+        return max(v) if v else math.nan
+
+    @property
+    def worst_offset_v(self):
+        """The largest distance of any output sample from its rail."""
+        d = [abs(r["volts"][p] - (self.vdd if r["expected"][p] else 0.0)) for r in self.rows for p in r["volts"]]
+        return max(d) if d else math.nan
+
+    def swing_text(self):
+        return (f"lowest high {self.lowest_high_v:.4f} V ({(self.vdd - self.lowest_high_v) * 1e3:.1f} mV below VDD), "
+                f"highest low {self.highest_low_v:.4f} V ({self.highest_low_v * 1e3:.1f} mV above 0); "
+                f"limit {self.swing_limit_v * 1e3:.1f} mV")
+
+    @property
+    def swing_passed(self):
+        return bool(self.rows) and not self.swing_failures
+
+    @property
+    def problems(self):
+        return self.mismatches + self.swing_failures
 
     @property
     def passed(self):
-        return bool(self.rows) and not self.mismatches
+        return bool(self.rows) and not self.problems
 
 
 def check_function(cell, pex_netlist, corner, verilog_path, run_dir, plan=None):
-    """Every input combination: ngspice logic levels on the extracted netlist == Icarus."""
+    """Every valid input state (valid_states): ngspice logic levels on the extracted netlist ==
+    Icarus, and every output within the plan's swing.max_offset_v of its rail."""
     plan = plan or load_plan()
     fc = plan["function_check"]
     if not cell.outputs:
         raise ValueError(f"{cell.name} has no outputs; use tap_dc_test")
     run_dir = Path(run_dir)
     head, vdd = header(corner, f"function check of {cell.name}")
-    combos = combinations(cell.inputs)
+    combos = valid_states(cell)
     ramp, hold = fc["ramp_ns"] * 1e-9, fc["hold_ns"] * 1e-9
     nodes = supply_nodes()
     nodes.update({p: f"in_{p}" for p in cell.inputs})
@@ -207,18 +283,22 @@ def check_function(cell, pex_netlist, corner, verilog_path, run_dir, plan=None):
     out = ngspice.results(ngspice.run("\n".join(lines + ctrl) + "\n", run_dir, f"func_{cell.name}_{corner}"))
 
     expected = run_verilog(cell, verilog_path, combos, fc["hold_ns"], run_dir)
-    res = FunctionResult(cell.name, corner, vdd, fc["high_fraction"] * vdd, fc["low_fraction"] * vdd)
+    res = FunctionResult(cell.name, corner, vdd, fc["high_fraction"] * vdd, fc["low_fraction"] * vdd,
+                         plan["swing"]["max_offset_v"])
+    trees = {pin: parse_function(f) for pin, f in cell.outputs.items()}
     for k, combo in enumerate(combos):
         volts, spice = {}, {}
         for pin in cell.outputs:
             v = out.get(f"v_{pin}_{k}", math.nan)
             volts[pin] = v
             spice[pin] = "1" if v >= res.high_min_v else "0" if v <= res.low_max_v else "X"
-        res.rows.append({"inputs": combo, "volts": volts, "spice": spice, "verilog": expected[k]})
+        res.rows.append({"inputs": combo, "volts": volts, "spice": spice, "verilog": expected[k],
+                         "expected": {pin: evaluate(t, combo) for pin, t in trees.items()}})
         for pin in cell.outputs:
             if spice[pin] != expected[k][pin]:
                 res.mismatches.append(f"{cell.name} {corner} inputs {combo}: {pin} = {volts[pin]:.3f} V "
                                       f"({spice[pin]}) in ngspice, {expected[k][pin]} in Verilog")
+    res.swing_failures = [f"{cell.name} {corner} {m}" for m in swing_failures(res.rows, vdd, res.swing_limit_v)]
     return res
 
 

@@ -29,10 +29,15 @@ def _cell_text(text, cell):
             return text[m.start():i]
 
 
+# The read_liberty form the JSON cache holds: bump when read_liberty's structure changes, so an
+# old cache (v1: timing keyed by related pin, one group each) is never read as the new form.
+CACHE_VERSION = 2
+
+
 def kit_cell(family, cell):
     """The kit cell's Liberty data (dorow.views.liberty.read_liberty form), cached in build/."""
     from .views.liberty import read_liberty
-    cache = BUILD / "kitref" / f"{cell}.json"
+    cache = BUILD / "kitref" / f"{cell}.v{CACHE_VERSION}.json"
     if cache.is_file():
         return json.loads(cache.read_text())
     text = kit_liberty(family).read_text()
@@ -41,7 +46,7 @@ def kit_cell(family, cell):
     # keep the library header (units, templates) and only this cell
     head = head[:head.rfind("}")] if head.rstrip().endswith("}") else head
     cache.parent.mkdir(parents=True, exist_ok=True)
-    tmp = cache.with_suffix(".lib")
+    tmp = cache.with_name(f"{cell}.lib")
     tmp.write_text(head + body + "\n}\n")
     data = read_liberty(tmp)["cells"][cell]
     cache.write_text(json.dumps(data))

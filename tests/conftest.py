@@ -157,6 +157,7 @@ def pytest_terminal_summary(terminalreporter):
             continue
         prep = memo.get(("prepare", tpl)) or {}
         tim = memo.get(("timing", tpl)) or {}
+        func = memo.get(("functions", tpl)) or {}
         for c in cells.load():
             p = phys.get(c.name, {})
             r = prep.get(c.name)
@@ -177,6 +178,11 @@ def pytest_terminal_summary(terminalreporter):
                 td = (tim.get((c.name, k)) or {}).get("tap_dc")
                 if td:
                     line += f"; {k.split('_')[0]} tap DC {'pass' if td.passed else 'FAIL'}"
+                fr = func.get((c.name, k))
+                if fr is not None:  # worst output levels against the swing limit
+                    line += (f"; {k.split('_')[0]} outputs high >= {fr.lowest_high_v:.3f} V, low <= {fr.highest_low_v:.3f} V "
+                             f"(worst {fr.worst_offset_v * 1e3:.1f} mV off a rail, limit {fr.swing_limit_v * 1e3:.0f} mV"
+                             f"{'' if fr.swing_passed else ', FAIL'})")
             tr.write_line(line)
     b = memo.get(("block", "hs333"))
     if b:

@@ -46,8 +46,22 @@ def test_committed_retarget_report_equals_regenerated():
     assert committed("hs333", "retarget_report.md").read_text() == regenerated("hs333", "retarget_report.md").read_text()
 
 
+GROUP_KEYS = {"timing": ("related_pin", "sense", "timing_type", "when", "sdf_cond"),
+              "internal_power": ("related_pin", "when")}
+
+
+def _keyed(groups, keys):
+    """A pin's timing (or internal_power) groups by their identity; a repeated identity -> list."""
+    out = {}
+    for g in groups:
+        out.setdefault(tuple(g.get(k) for k in keys), []).append(g)
+    return out
+
+
 def liberty_differences(old_path, new_path):
-    """Every figure of the committed Liberty against the regenerated one."""
+    """Every figure and every group of the committed Liberty against the regenerated one:
+    cells, area, leakage per state, pins, functions, capacitances, and per pin every timing
+    group (related pin, sense, timing type, when) and internal_power group with all tables."""
     old, new = liberty.read_liberty(old_path), liberty.read_liberty(new_path)
     bad = []
     if set(old["cells"]) != set(new["cells"]):
@@ -57,28 +71,53 @@ def liberty_differences(old_path, new_path):
         for key in ("area", "cell_leakage_power"):
             if not close(oc[key], nc[key], 1e-9):
                 bad.append(f"{cname} {key}: {oc[key]} vs {nc[key]}")
+        if set(oc["leakage"]) != set(nc["leakage"]):
+            bad.append(f"{cname} leakage states: {sorted(oc['leakage'])} vs {sorted(nc['leakage'])}")
+        for when in set(oc["leakage"]) & set(nc["leakage"]):
+            if not close(oc["leakage"][when], nc["leakage"][when], 1e-9):
+                bad.append(f"{cname} leakage {when}: {oc['leakage'][when]} vs {nc['leakage'][when]}")
+        if set(oc["pins"]) != set(nc["pins"]):
+            bad.append(f"{cname} pins: {sorted(oc['pins'])} vs {sorted(nc['pins'])}")
         for pname, op in oc["pins"].items():
             np_ = nc["pins"].get(pname)
             if np_ is None:
-                bad.append(f"{cname} pin {pname} missing")
                 continue
+            for attr in ("direction", "function"):
+                if op.get(attr) != np_.get(attr):
+                    bad.append(f"{cname} {pname} {attr}: {op.get(attr)!r} vs {np_.get(attr)!r}")
             for cap in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if cap in op and not close(op[cap], np_.get(cap, float("nan")), 1e-9):
-                    bad.append(f"{cname} {pname} {cap}: {op[cap]} vs {np_.get(cap)}")
-            for group in ("timing", "internal_power"):
-                for rel, tables in op[group].items():
-                    for q, t in tables.items():
-                        if q == "sense":
-                            continue
-                        nt = np_[group].get(rel, {}).get(q)
-                        if nt is None:
-                            bad.append(f"{cname} {rel}->{pname} {q} missing")
-                            continue
-                        tol = ABS_TIME_NS if q in TIME_TABLES else 1e-9
-                        for row_o, row_n in zip(t["values"], nt["values"]):
-                            for a, b in zip(row_o, row_n):
-                                if not close(a, b, tol):
-                                    bad.append(f"{cname} {rel}->{pname} {q}: {a} vs {b}")
+                if (cap in op) != (cap in np_) or (cap in op and not close(op[cap], np_[cap], 1e-9)):
+                    bad.append(f"{cname} {pname} {cap}: {op.get(cap)} vs {np_.get(cap)}")
+            for group, keys in GROUP_KEYS.items():
+                og, ng = _keyed(op[group], keys), _keyed(np_[group], keys)
+                for ident in sorted(set(og) | set(ng), key=str):
+                    name = f"{cname} {pname} {group} {dict(zip(keys, ident))}"
+                    if len(og.get(ident, [])) != len(ng.get(ident, [])):
+                        bad.append(f"{name}: {len(og.get(ident, []))} vs {len(ng.get(ident, []))} groups")
+                        continue
+                    for ot, nt in zip(og[ident], ng[ident]):
+                        bad += _table_differences(name, ot, nt, keys)
+    return bad
+
+
+def _table_differences(name, old, new, keys):
+    bad = []
+    tables = sorted((set(old) | set(new)) - set(keys))
+    for q in tables:
+        if q not in old or q not in new:
+            bad.append(f"{name} {q}: {'missing' if q not in new else 'added'}")
+            continue
+        o, n = old[q], new[q]
+        if o["index_1"] != n["index_1"] or o["index_2"] != n["index_2"]:
+            bad.append(f"{name} {q}: index differs")
+        if [len(r) for r in o["values"]] != [len(r) for r in n["values"]]:
+            bad.append(f"{name} {q}: table shape differs")
+            continue
+        tol = ABS_TIME_NS if q in TIME_TABLES else 1e-9
+        for row_o, row_n in zip(o["values"], n["values"]):
+            for a, b in zip(row_o, row_n):
+                if not close(a, b, tol):
+                    bad.append(f"{name} {q}: {a} vs {b}")
     return bad
 
 
@@ -98,6 +137,66 @@ def test_planted_halved_liberty_delay_is_caught(tpl, run_dir, planted):
     (run_dir / name).write_text(halved)
     caught = bool(liberty_differences(run_dir / name, regenerated(tpl, name)))
     assert planted(f"{tpl} committed Liberty: one cell_rise table halved", "Liberty regeneration check", caught)
+
+
+def _planted_liberty(tpl, run_dir, edit):
+    """The committed tt Liberty with `edit(text)` applied, through the regeneration comparison
+    against the committed file itself (so the planted edit is the only difference)."""
+    name = liberty.liberty_filename(tpl, "tt_025C_1v80")
+    text = committed(tpl, name).read_text()
+    changed = edit(text)
+    assert changed != text
+    (run_dir / name).write_text(changed)
+    assert liberty_differences(committed(tpl, name), committed(tpl, name)) == []
+    return liberty_differences(run_dir / name, committed(tpl, name))
+
+
+def _last_group_sense_flipped(text):
+    """The sense of the last timing group flipped (of an XOR pin: two groups of one sense)."""
+    m = list(re.finditer(r'timing_sense : "(positive|negative)_unate";', text))[-1]
+    other = "negative" if m.group(1) == "positive" else "positive"
+    return text[:m.start()] + f'timing_sense : "{other}_unate";' + text[m.end():]
+
+
+def test_planted_flipped_sense_is_caught(tpl, run_dir, planted):
+    bad = _planted_liberty(tpl, run_dir, _last_group_sense_flipped)
+    assert planted(f"{tpl} committed Liberty: one timing_sense flipped", "Liberty regeneration check", bool(bad))
+    assert any("groups" in b for b in bad), bad
+
+
+def test_planted_changed_function_is_caught(tpl, run_dir, planted):
+    def negate(text):
+        m = re.search(r'function : "(.*)";', text)
+        return text[:m.start()] + f'function : "!{m.group(1)}";' + text[m.end():]
+    bad = _planted_liberty(tpl, run_dir, negate)
+    assert planted(f"{tpl} committed Liberty: one output function negated", "Liberty regeneration check", bool(bad))
+    assert any(" function: " in b for b in bad), bad
+
+
+def test_liberty_differences_gate(tmp_path, planted):
+    """R11.1 on the 1 % / 0.5 ps comparison: a delay 1.1 % high or low is caught, 0.9 % is not;
+    every group of a pin is compared (a two-group XOR pin, the second group's table off)."""
+    base = REPO / "lib" / "hd272" / liberty.liberty_filename("hd272", "tt_025C_1v80")
+    text = base.read_text()
+    # a second timing group of the same related pin (the other sense), as an XOR pin has
+    start = text.index("      timing () {")
+    end = text.index("      internal_power () {", start)
+    group = text[start:end]
+    other = _last_group_sense_flipped(group)
+    two = text[:end] + other + text[end:]
+    (tmp_path / "two.lib").write_text(two)
+    assert liberty_differences(tmp_path / "two.lib", tmp_path / "two.lib") == []
+    assert liberty_differences(base, tmp_path / "two.lib"), "an added group is not a difference"
+
+    def scaled(factor):
+        i = two.index("values(", end + other.index("cell_rise ("))      # in the second group
+        j = two.index(");", i)
+        body = re.sub(r"\d+\.\d+", lambda m: f"{float(m.group(0)) * factor:.7f}", two[i:j])
+        (tmp_path / "scaled.lib").write_text(two[:i] + body + two[j:])
+        return liberty_differences(tmp_path / "two.lib", tmp_path / "scaled.lib")
+    caught = [bool(scaled(f)) for f in (1.011, 0.989)]
+    assert planted("a second-group cell_rise 1.1 % high / low", "Liberty regeneration check", all(caught)), caught
+    assert not scaled(1.009) and not scaled(0.991)
 
 
 def numbers_differ(old, new, abs_tol):
@@ -158,3 +257,25 @@ def test_tech_lef_has_our_site(tpl):
     layer = re.search(r"LAYER met1\b(.*?)END met1", text, re.S).group(1)
     assert re.search(rf"PITCH\s+{met1['x_pitch']:g}\b|PITCH\s+{met1['x_pitch']:.3f}", layer), layer[:300]
     assert techlef.tech_lef(t) == text
+
+
+def test_read_liberty_keeps_every_group():
+    """The kit's xor2_1 has a timing group per sense for each related pin: all of them are read
+    (and kept in the versioned kitref cache), and the datasheet's worst tpd covers them all."""
+    from dorow import kitref
+    from dorow.charz import interpolate
+    from dorow.views import datasheet
+    data = kitref.kit_cell("hd", "sky130_fd_sc_hd__xor2_1")
+    assert kitref.CACHE_VERSION >= 2
+    x = data["pins"]["X"]
+    assert x["function"] == "(A&!B) | (!A&B)"
+    assert sorted((g["related_pin"], g["sense"]) for g in x["timing"]) == [
+        ("A", "negative_unate"), ("A", "positive_unate"), ("B", "negative_unate"), ("B", "positive_unate")]
+    assert all(g["timing_type"] == "combinational" and g["when"] is None for g in x["timing"])
+    assert sorted(g["related_pin"] for g in x["internal_power"]) == ["A", "B"]
+    worst = max(interpolate(g[q]["index_1"], g[q]["index_2"], g[q]["values"], 0.05, 0.005)
+                for g in x["timing"] for q in ("cell_rise", "cell_fall"))
+    tpd = datasheet.figures(data)["tpd"][0.005]
+    print(f"kit xor2_1 worst tpd at 50 ps / 5 fF: {tpd * 1e3:.1f} ps")
+    assert tpd == worst
+    assert round(tpd * 1e3, 1) == 173.5      # RECIPES: the kit reference figure

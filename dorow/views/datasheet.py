@@ -15,21 +15,24 @@ def _at(table, slew, load):
 
 
 def figures(cell_data, slew=COMPARE_SLEW_NS, loads=COMPARE_LOADS_PF):
-    """Worst propagation delay (ns) per load, internal energy per cycle (pJ) at the first load,
-    pin capacitances (pF), leakage (nW), area (um2) of one Liberty cell."""
+    """Worst propagation delay (ns) per load over every timing group, internal energy per
+    cycle (pJ) at the first load (the largest over the output pins' internal_power groups), pin
+    capacitances (pF), leakage (nW), area (um2) of one Liberty cell (read_liberty form)."""
     out = {"area": cell_data["area"], "leakage_nw": cell_data["cell_leakage_power"], "tpd": {}, "energy": None,
            "caps": {}}
     for name, pin in cell_data["pins"].items():
         if pin["direction"] == "input":
             out["caps"][name] = pin.get("capacitance")
-        for related, t in pin.get("timing", {}).items():
+        for t in pin.get("timing", []):
             for load in loads:
                 worst = max(_at(t[k], slew, load) for k in ("cell_rise", "cell_fall") if k in t)
                 out["tpd"][load] = max(out["tpd"].get(load, 0.0), worst)
-        for related, p in pin.get("internal_power", {}).items():
+        # energy per output transition: output pins only (the kit's hs input-pin power is a
+        # 1-D, load-independent table)
+        for p in pin.get("internal_power", []) if pin["direction"] == "output" else []:
             if "rise_power" in p and "fall_power" in p:
                 e = _at(p["rise_power"], slew, loads[0]) + _at(p["fall_power"], slew, loads[0])
-                out["energy"] = max(out["energy"] or 0.0, e)
+                out["energy"] = e if out["energy"] is None else max(out["energy"], e)
     return out
 
 

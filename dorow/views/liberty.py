@@ -69,6 +69,7 @@ def write_liberty(library_name, corner, template, results, widths=None, plan=Non
     vdd, temp = first.vdd, first.temperature
     out = [f'library ("{library_name}") {{',
            '  /* dorow: characterized with ngspice on Magic-extracted netlists with parasitics */',
+           *header_notes(plan),
            '  technology ("cmos");',
            '  delay_model : "table_lookup";',
            '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
@@ -109,6 +110,12 @@ def write_liberty(library_name, corner, template, results, widths=None, plan=Non
     return "\n".join(out) + "\n"
 
 
+def header_notes(plan):
+    """The plan's method_notes (how inputs were driven, the capacitance and energy conventions)
+    as Liberty comments, plan numbers filled in."""
+    return [f"  /* {line.format(**plan)} */" for line in plan["method_notes"]]
+
+
 def _cell(res, area, grid):
     p = "    "
     out = [f'  cell ("{res.cell}") {{', f"{p}area : {_num(area)};"]
@@ -139,17 +146,19 @@ def _cell(res, area, grid):
                 f'{p}  related_power_pin : "VPWR";', f'{p}  related_ground_pin : "VGND";',
                 f'{p}  power_down_function : "(!VPWR + VGND)";']
         pad = p + "    "
-        for arc in (a for a in res.arcs if a.pin == pin):
-            out += [f"{p}  timing () {{", f'{p}    related_pin : "{arc.related_pin}";',
-                    f'{p}    timing_sense : "{arc.sense}";', f'{p}    timing_type : "combinational";']
-            for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                out.append(_table(q, grid["template_name"], arc.index_1, arc.index_2, arc.tables[q], pad).rstrip("\n"))
-            out.append(f"{p}  }}")
-            out += [f"{p}  internal_power () {{", f'{p}    related_pin : "{arc.related_pin}";']
-            for q, tab in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
-                out.append(_table(q, grid["power_template_name"], arc.index_1, arc.index_2,
-                                  arc.tables[tab], pad).rstrip("\n"))
-            out.append(f"{p}  }}")
+        for rel in res.inputs:
+            for arc in (a for a in res.arcs if a.pin == pin and a.related_pin == rel):
+                out += [f"{p}  timing () {{", f'{p}    related_pin : "{arc.related_pin}";',
+                        f'{p}    timing_sense : "{arc.sense}";', f'{p}    timing_type : "{arc.timing_type}";']
+                for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    out.append(_table(q, grid["template_name"], arc.index_1, arc.index_2, arc.tables[q], pad).rstrip("\n"))
+                out.append(f"{p}  }}")
+            for pg in (g for g in res.power if g.pin == pin and g.related_pin == rel):
+                out += [f"{p}  internal_power () {{", f'{p}    related_pin : "{pg.related_pin}";']
+                for q, tab in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+                    out.append(_table(q, grid["power_template_name"], pg.index_1, pg.index_2,
+                                      pg.tables[tab], pad).rstrip("\n"))
+                out.append(f"{p}  }}")
         out.append(f"{p}}}")
     out.append("  }")
     return out
@@ -160,14 +169,16 @@ def _text(v):
 
 
 def read_liberty(path):
-    """Liberty file -> plain dict (liberty-parser underneath):
+    """Liberty file -> plain dict (liberty-parser underneath), every group kept:
 
     {"name", "attributes": {...}, "cells": {cell: {"area", "leakage": {when: nW},
      "cell_leakage_power", "pg_pins": {name: pg_type}, "pins": {pin: {"direction",
      "function", "capacitance", "rise_capacitance", "fall_capacitance",
-     "timing": {related: {"sense", table: {"index_1", "index_2", "values"}}},
-     "internal_power": {related: {...same tables...}}}}}}}
-    Tables are lists of lists (values[slew][load]).
+     "timing": [{"related_pin", "sense", "timing_type", "when", "sdf_cond",
+                 table: {"index_1", "index_2", "values"}, ...}, ...],
+     "internal_power": [{"related_pin", "when", "rise_power", "fall_power"}, ...]}}}}}
+    in file order; absent attributes are None. Tables are lists of lists (values[slew][load]);
+    a 1-D table has index_2 None and one row.
     """
     from liberty.parser import parse_liberty
     lib = parse_liberty(Path(path).read_text())
@@ -176,10 +187,16 @@ def read_liberty(path):
         d = {}
         for name in names:
             for g in group.get_groups(name):
+                # a 1-D table (the kit hs library's input-pin power) has no index_2: None
+                i2 = g.get_array("index_2") if g["index_2"] is not None else None
                 d[name] = {"index_1": [float(x) for x in g.get_array("index_1")[0]],
-                           "index_2": [float(x) for x in g.get_array("index_2")[0]],
+                           "index_2": [float(x) for x in i2[0]] if i2 is not None else None,
                            "values": [[float(x) for x in row] for row in g.get_array("values")]}
         return d
+
+    def attr(group, name):
+        v = group[name]
+        return None if v is None else _text(v)
 
     out = {"name": _text(lib.args[0]),
            "attributes": {a.name: _text(a.value) for a in lib.attributes}, "cells": {}}
@@ -191,18 +208,20 @@ def read_liberty(path):
         for pg in cell.get_groups("pg_pin"):
             c["pg_pins"][_text(pg.args[0])] = _text(pg["pg_type"])
         for pin in cell.get_groups("pin"):
-            d = {"direction": _text(pin["direction"]), "timing": {}, "internal_power": {}}
+            d = {"direction": _text(pin["direction"]), "timing": [], "internal_power": []}
             if pin["function"] is not None:
                 d["function"] = _text(pin["function"])
             for cap in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if pin[cap] is not None:
                     d[cap] = float(pin[cap])
             for t in pin.get_groups("timing"):
-                d["timing"][_text(t["related_pin"])] = {
-                    "sense": _text(t["timing_sense"]),
-                    **tables(t, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))}
+                d["timing"].append({"related_pin": attr(t, "related_pin"), "sense": attr(t, "timing_sense"),
+                                    "timing_type": attr(t, "timing_type"), "when": attr(t, "when"),
+                                    "sdf_cond": attr(t, "sdf_cond"),
+                                    **tables(t, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))})
             for ip in pin.get_groups("internal_power"):
-                d["internal_power"][_text(ip["related_pin"])] = tables(ip, ("rise_power", "fall_power"))
+                d["internal_power"].append({"related_pin": attr(ip, "related_pin"), "when": attr(ip, "when"),
+                                            **tables(ip, ("rise_power", "fall_power"))})
             c["pins"][_text(pin.args[0])] = d
         out["cells"][_text(cell.args[0])] = c
     return out
