@@ -1,5 +1,5 @@
 # dorow spine block constraint: combinational paths from A, B, C through two PTL XOR2
-# layers to Y (eight inverters) and Y_N, checked against a virtual clock of 2.0 ns with
+# layers to Y (four inverters) and Y_N, checked against a virtual clock of 2.0 ns with
 # 0.5 ns input and output delays (so the logic has 1.0 ns), 50 ps input transition and
 # 5 fF output load. (The registered SEC-DED block and its SPEC R6.3 constraints come later.)
 create_clock -name vclk -period 2.0

@@ -1,13 +1,13 @@
 // dorow spine block: every logic cell of the library in one routed netlist (SPEC R6.2, R9).
 // Two layers of the PTL XOR2 as in the thesis's tree (000_16bef7018cd28bbf.txt, Fig. 3.6b):
 // complementary pairs come from an input and our inverter; the first XOR's restored outputs
-// (X, X_N) drive the second XOR's pass gates, C and its inverse its diffusions; an inverter
-// chain buffers the result. Structural Verilog written by hand; taps and fillers are added
-// by OpenROAD.
+// (X, X_N) drive the second XOR's pass gates, C and its inverse its diffusions; a chain of
+// four inverters buffers the result. Structural Verilog written by hand; taps and fillers are
+// added by OpenROAD.
 module spine (A, B, C, Y, Y_N);
   input A, B, C;
   output Y, Y_N;
-  wire an, bn, cn, x1, x1n, x2, x2n, n1, n2, n3, n4, n5, n6, n7;
+  wire an, bn, cn, x1, x1n, x2, x2n, n1, n2, n3;
 
   dorow_inv_1  ua  (.A(A), .Y(an));
   dorow_inv_1  ub  (.A(B), .Y(bn));
@@ -17,10 +17,6 @@ module spine (A, B, C, Y, Y_N);
   dorow_inv_1  u1  (.A(x2), .Y(n1));
   dorow_inv_1  u2  (.A(n1), .Y(n2));
   dorow_inv_1  u3  (.A(n2), .Y(n3));
-  dorow_inv_1  u4  (.A(n3), .Y(n4));
-  dorow_inv_1  u5  (.A(n4), .Y(n5));
-  dorow_inv_1  u6  (.A(n5), .Y(n6));
-  dorow_inv_1  u7  (.A(n6), .Y(n7));
-  dorow_inv_1  u8  (.A(n7), .Y(Y));
-  dorow_inv_1  u9  (.A(x2n), .Y(Y_N));
+  dorow_inv_1  u4  (.A(n3), .Y(Y));
+  dorow_inv_1  u5  (.A(x2n), .Y(Y_N));
 endmodule

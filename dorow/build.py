@@ -13,7 +13,7 @@ from dataclasses import asdict, is_dataclass
 from pathlib import Path
 
 from . import cells as cell_table
-from . import magfile
+from . import gaps, magfile
 from . import template as templates
 from .paths import BUILD, CI_CORNERS, CORNERS, LIB, run_dir, threads
 from .retarget import retarget
@@ -206,6 +206,34 @@ def function_checks(tpl_name, corners):
     return dict(pool_map(one, jobs))
 
 
+# -- stage 5: the central cells' benches (both templates) ----------------------------------
+
+BENCH_TEMPLATES = ("hd272", "hs333")
+
+
+def reports_dir():
+    return BUILD / "lib" / "reports"
+
+
+def benches():
+    """Sizing, beside the kit, path check (dorow.bench) on the built libraries; reports into
+    build/lib/reports/."""
+    from . import bench
+    return bench.run_all(BENCH_TEMPLATES, reports_dir().parent, run_dir("bench"))
+
+
+def bench_sections(figs):
+    """{template: {cell: datasheet lines}} from the benches' figures."""
+    from . import bench
+    cell = bench.common.load_plan()["kit_compare"]["cell"]
+    return {t: {cell: bench.datasheet_section(figs, t).splitlines()} for t in BENCH_TEMPLATES}
+
+
+def bench_lines(figs):
+    """One line per path check (template, corner): STA against ngspice."""
+    return [f"path check {t} {k}: {r.text()}" for (t, k), r in figs["path"].items()]
+
+
 # -- the main job -------------------------------------------------------------------------
 
 COMMITTED_VIEWS = ("{lib}.lef", "{lib}__tt_025C_1v80.lib", "{lib}__ss_100C_1v60.lib", "{lib}.v", "retarget_report.md")
@@ -216,6 +244,14 @@ def committed_views(tpl_name):
     names = [n.format(lib=lib) for n in COMMITTED_VIEWS]
     names += [f"datasheet/{c.name}.md" for c in cell_table.load()]
     return [n for n in names if (lib_dir(tpl_name) / n).exists() or (LIB / tpl_name / n).exists()]
+
+
+def update_committed_reports():
+    """build/lib/reports/*.md -> lib/reports/ (the central cells' sizing and kit reports)."""
+    for src in sorted(reports_dir().glob("*.md")):
+        dst = LIB / "reports" / src.name
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(src, dst)
 
 
 def update_committed(tpl_name):
@@ -238,8 +274,6 @@ def build_all(tpl_names=TEMPLATES, corners=CI_CORNERS, with_block=True, log=prin
         tim = dict(zip([(c, k) for _, c, k in jobs], pool_map(timing, jobs)))
         paths = views(t, tim, corners)
         func = function_checks(t, corners)
-        from .views import datasheet
-        datasheet.write_all(t, cells, tim, phys, info, lib_dir(t))
         summary["templates"][t] = {"retarget": info, "physical": phys, "timing": tim, "function": func,
                                    "views": paths}
         for c in cells:
@@ -248,6 +282,17 @@ def build_all(tpl_names=TEMPLATES, corners=CI_CORNERS, with_block=True, log=prin
             log(f"{t} {c.name}: DRC magic {p['drc_magic']} klayout {p['drc_klayout']}; "
                 f"LVS {'match' if p['lvs_match'] else 'MISMATCH'}"
                 + (f"; {r.src_sites}->{r.sites} sites, z3 width-1 {r.z3}" if r else ""))
+    extras = {}
+    if all(t in tpl_names for t in BENCH_TEMPLATES):
+        figs = benches()
+        summary["bench"] = figs
+        extras = bench_sections(figs)
+        for line in bench_lines(figs):
+            log(line)
+    from .views import datasheet
+    for t, s in summary["templates"].items():
+        datasheet.write_all(t, cells, s["timing"], s["physical"], s["retarget"], lib_dir(t), s["function"],
+                            extras.get(t))
     if with_block:
         from .block import build_block
         for t in TARGETS:
@@ -287,10 +332,21 @@ def failures(summary):
         lef_text = (lib_dir(t) / f"{library_name(t)}.lef").read_text()
         for name in s["physical"]:
             out += lef_view.pin_problems(lef_text, magfile.read(mag_dir(t) / f"{name}.mag"), tpl)
+    out += [text for check, text in _bench_misses(summary) if not gaps.row_naming(check)]
     b = summary.get("block")
     if b is not None and (b.drc_magic or b.drc_klayout or not b.lvs_match or b.worst_slack_ns < 0):
         out.append(f"block: DRC Magic {b.drc_magic}, KLayout {b.drc_klayout}, LVS {b.lvs_match}, slack {b.worst_slack_ns}")
     return out
+
+
+def _bench_misses(summary):
+    from . import bench
+    return bench.failures(summary["bench"]) if "bench" in summary else []
+
+
+def known_gaps(summary):
+    """The misses a row of GAPS.md names: reported, not failed (no release while one stands)."""
+    return [f"{gaps.row_naming(check)}: {text}" for check, text in _bench_misses(summary) if gaps.row_naming(check)]
 
 
 def main(args):
@@ -298,6 +354,8 @@ def main(args):
     corners = CI_CORNERS if args.corners == "ci" else tuple(CORNERS)
     summary = build_all(tpls, corners, with_block=not args.no_block)
     print(f"built {', '.join(tpls)} in {summary['seconds']:.0f} s on {summary['cores']} cores")
+    for line in known_gaps(summary):
+        print(f"KNOWN GAP (GAPS.md {line})")
     bad = failures(summary)
     for line in bad:
         print(f"SIGN-OFF FAILED: {line}")
@@ -306,4 +364,6 @@ def main(args):
     if args.update:
         for t in tpls:
             update_committed(t)
+        if "bench" in summary:
+            update_committed_reports()
     return 0

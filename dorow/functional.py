@@ -145,6 +145,30 @@ def state_text(state):
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
+def state_sdf_cond(state):
+    """A state as an SDF/Verilog condition (Liberty `sdf_cond`, specify `if`): `A==1'b0 && A_N==1'b1`."""
+    return " && ".join(f"{p}==1'b{v}" for p, v in state.items())
+
+
+def arc_reaches(cell, tree, pin, low, high):
+    """Does input `pin` reach the output of `tree` in the event low -> high (two valid states that
+    differ in pin's pair only)? The output must change in the event, and flipping `pin` with its
+    partner held must change it from at least one end of the event (a pin without a partner: the
+    flip is the event itself). With a function over the pins the circuit has, e.g. the restored
+    form X = (A&!A_N&B_N&!B)|(!A&A_N&B&!B_N), both pins of the switching pair reach X: B_N through
+    the pass device that conducts, B through the other output and X's pull-up; with the mux form
+    (A&B_N)|(A_N&B) only the pin whose device conducts would."""
+    if evaluate(tree, low) == evaluate(tree, high):
+        return False
+    partner = cell.partner(pin)
+    if partner is None:
+        return True
+    for st in (low, high):
+        if evaluate(tree, {**st, pin: 1 - st[pin]}) != evaluate(tree, st):
+            return True
+    return False
+
+
 # ---- netlist instance ------------------------------------------------------------------
 
 def instance_line(cell, pex_netlist, nodes, name="Xdut"):

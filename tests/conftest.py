@@ -10,12 +10,8 @@ GAPS = REPO / "GAPS.md"
 
 
 def gap_rows():
-    rows = {}
-    for line in GAPS.read_text().splitlines():
-        m = re.match(r"\|\s*(G\d+)\s*\|(.*)", line)
-        if m:
-            rows[m.group(1)] = m.group(2).strip(" |")
-    return rows
+    from dorow.gaps import rows
+    return rows(GAPS)
 
 
 def pytest_collection_modifyitems(config, items):
@@ -100,13 +96,22 @@ class Stages:
         self.views(tpl)
         return self._once(("functions", tpl), lambda: build.function_checks(tpl, CI_CORNERS))
 
+    def bench(self):
+        """The central cells' benches (dorow.bench) on both templates' libraries."""
+        from dorow import build
+        for t in build.BENCH_TEMPLATES:
+            self.views(t)
+        return self._once(("bench",), build.benches)
+
     def datasheets(self, tpl):
+        """As the main job writes them: with the function checks and the benches' sections."""
         from dorow import build, cells
         from dorow.views import datasheet
 
         def make():
+            extras = build.bench_sections(self.bench()).get(tpl) if tpl in build.BENCH_TEMPLATES else None
             datasheet.write_all(tpl, cells.load(), self.timing(tpl), self.physical(tpl),
-                                self.prepare(tpl), build.lib_dir(tpl))
+                                self.prepare(tpl), build.lib_dir(tpl), self.functions(tpl), extras)
             return build.lib_dir(tpl) / "datasheet"
         self.views(tpl)
         return self._once(("datasheets", tpl), make)
@@ -143,6 +148,20 @@ def planted():
     return record
 
 
+def _worst_delays(timing, corner):
+    """The worst rise and fall delay over every arc of a cell at the plan's nominal point (the
+    point the Verilog specify delays use), with the arc each comes from."""
+    from dorow.charz import interpolate
+    from dorow.functional import load_plan
+    nom = load_plan()["nominal"]
+    out = []
+    for q in ("cell_rise", "cell_fall"):
+        v, a = max(((interpolate(a.index_1, a.index_2, a.tables[q], nom["input_transition_ns"], nom["output_load_pf"]), a)
+                    for a in timing.arcs), key=lambda va: va[0])
+        out.append(f"{q.split('_')[1]} {v * 1e3:.1f} ps ({a.related_pin}->{a.pin})")
+    return f"{corner.split('_')[0]} worst " + ", ".join(out)
+
+
 def pytest_terminal_summary(terminalreporter):
     tr = terminalreporter
     memo = STAGES.memo
@@ -168,13 +187,7 @@ def pytest_terminal_summary(terminalreporter):
             for k in CI_CORNERS:  # delays at the plan's nominal point, as in the Verilog
                 t = (tim.get((c.name, k)) or {}).get("timing")
                 if t and t.arcs:
-                    from dorow.charz import interpolate
-                    from dorow.functional import load_plan
-                    nom = load_plan()["nominal"]
-                    a = t.arcs[0]
-                    rise, fall = (interpolate(a.index_1, a.index_2, a.tables[q], nom["input_transition_ns"], nom["output_load_pf"])
-                                  for q in ("cell_rise", "cell_fall"))
-                    line += f"; {k.split('_')[0]} {a.related_pin}->{a.pin} rise {rise * 1e3:.1f} ps fall {fall * 1e3:.1f} ps"
+                    line += "; " + _worst_delays(t, k)
                 td = (tim.get((c.name, k)) or {}).get("tap_dc")
                 if td:
                     line += f"; {k.split('_')[0]} tap DC {'pass' if td.passed else 'FAIL'}"
@@ -184,6 +197,11 @@ def pytest_terminal_summary(terminalreporter):
                              f"(worst {fr.worst_offset_v * 1e3:.1f} mV off a rail, limit {fr.swing_limit_v * 1e3:.0f} mV"
                              f"{'' if fr.swing_passed else ', FAIL'})")
             tr.write_line(line)
+    figs = memo.get(("bench",))
+    if figs:
+        for (tpl, k), r in figs["path"].items():
+            tr.write_line(f"path check {tpl} {k} (inv_1 -> xor2 -> xor2 -> inv_1, STA vs ngspice, "
+                          f"limit {r.max_relative * 100:.0f} %): {r.text()}: {'pass' if r.passed else 'FAIL'}")
     b = memo.get(("block", "hs333"))
     if b:
         tr.write_line(f"block hs333 ({sum(b.cells_placed.values())} cells): DRC Magic {b.drc_magic}, KLayout {b.drc_klayout}; "

@@ -39,21 +39,53 @@ def expected_states(cell):
     return out
 
 
-def expected_groups(cell):
-    """{(related, output, sense)}: an input and its partner flipped together from every valid state."""
+def _state_when(held):
+    return "&".join(p if v else f"!{p}" for p, v in held.items())
+
+
+def _state_cond(held):
+    return " && ".join(f"{p}==1'b{v}" for p, v in held.items())
+
+
+def expected_arcs(cell):
+    """{(related, output, sense, held state as a when text)}, by brute force over the functions:
+    from every valid state, an input (with its partner the opposite way) flipped; the output must
+    change, and flipping the input alone (partner held) from either end must change it too."""
     trees = {pin: functional.parse_function(f) for pin, f in cell.outputs.items()}
     out = set()
     for st in expected_states(cell):
         for rel in cell.inputs:
             if st[rel]:
                 continue
+            partner = cell.partner(rel)
             hi = {**st, rel: 1}
-            if cell.partner(rel):
-                hi[cell.partner(rel)] = 0
+            if partner:
+                hi[partner] = 0
+            held = {p: v for p, v in st.items() if p not in (rel, partner)}
             for pin, tree in trees.items():
                 lo_v, hi_v = functional.evaluate(tree, st), functional.evaluate(tree, hi)
-                if lo_v != hi_v:
-                    out.add((rel, pin, SENSES[0] if hi_v else SENSES[1]))
+                if lo_v == hi_v:
+                    continue
+                alone = [functional.evaluate(tree, {**s, rel: 1 - s[rel]}) != functional.evaluate(tree, s)
+                         for s in (st, hi)]
+                if partner is None or any(alone):
+                    out.add((rel, pin, SENSES[0] if hi_v else SENSES[1], _state_when(held)))
+    return out
+
+
+def expected_groups(cell):
+    """{(related, output, sense, when)}: one group without `when` (None) where the arc has that
+    sense in every held state of the other inputs, else one per held state."""
+    arcs = expected_arcs(cell)
+    held_count = {}
+    for st in expected_states(cell):
+        for rel in cell.inputs:
+            held = {p: v for p, v in st.items() if p not in (rel, cell.partner(rel))}
+            held_count.setdefault(rel, set()).add(_state_when(held))
+    out = set()
+    for rel, pin, sense, when in arcs:
+        states = {w for r, p, s, w in arcs if (r, p, s) == (rel, pin, sense)}
+        out.add((rel, pin, sense, None if states == held_count[rel] else when))
     return out
 
 
@@ -112,7 +144,7 @@ def test_events_switch_pairs_together(cell):
     """In every bench event the related pin and its partner switch the opposite ways with the same
     ramp at the same times; the other inputs are held in a valid state; the deck says so."""
     events = charz.events_of(cell)
-    assert {(p, out, ev.sense(p, out)) for ev in events for p in ev.pins for out in ev.senses} == expected_groups(cell)
+    assert {(p, out, ev.sense(p, out), ev.when) for ev in events for p, out in ev.arcs} == expected_arcs(cell)
     bench = charz.Bench(cell, cell.cdl, TT, functional.load_plan())
     for k, ev in enumerate(events):
         assert ev.partner == cell.partner(ev.related_pin)
@@ -139,12 +171,15 @@ def test_measured_figures(cell, corner, views):
     if not cell.has_logic:
         assert r.arcs == [] and r.leakage == [], f"{cell.name} has no outputs: it gets no timing"
         return
-    groups = {(a.related_pin, a.pin, a.sense) for a in r.arcs}
+    groups = {(a.related_pin, a.pin, a.sense, a.when) for a in r.arcs}
     assert groups == expected_groups(cell)
-    assert len(groups) == len(r.arcs), "two timing groups of one related pin and sense"
+    assert len(groups) == len(r.arcs), "two timing groups of one related pin, sense and state"
+    for a in r.arcs:
+        held = a.vectors[0] if a.when else None
+        assert a.sdf_cond == (_state_cond(held) if held else None), (a.when, a.sdf_cond)
     if cell.complements:      # arcs from every input pin to every output
         assert {(a.related_pin, a.pin) for a in r.arcs} == {(i, o) for i in cell.inputs for o in cell.outputs}
-    assert {(g.related_pin, g.pin) for g in r.power} == {(a.related_pin, a.pin) for a in r.arcs}
+    assert {(g.related_pin, g.pin, g.when) for g in r.power} == {(a.related_pin, a.pin, a.when) for a in r.arcs}
     for a in r.arcs:
         for q in DELAY_TABLES:
             for i, row in enumerate(a.tables[q]):
@@ -177,22 +212,22 @@ def test_measured_figures(cell, corner, views):
     assert c["leakage"] == pytest.approx(dict(r.leakage), rel=1e-5, abs=1e-9)
     for pin, func in cell.outputs.items():
         assert c["pins"][pin]["function"] == f"({func})"
-        got = {(g["related_pin"], g["sense"]): g for g in c["pins"][pin]["timing"]}
+        got = {(g["related_pin"], g["sense"], g["when"]): g for g in c["pins"][pin]["timing"]}
         assert len(got) == len(c["pins"][pin]["timing"])
-        assert set(got) == {(a.related_pin, a.sense) for a in r.arcs if a.pin == pin}
+        assert set(got) == {(a.related_pin, a.sense, a.when) for a in r.arcs if a.pin == pin}
         for a in (a for a in r.arcs if a.pin == pin):
-            g = got[(a.related_pin, a.sense)]
-            assert g["timing_type"] == "combinational" and g["when"] is None
+            g = got[(a.related_pin, a.sense, a.when)]
+            assert g["timing_type"] == "combinational" and g["sdf_cond"] == a.sdf_cond
             for q in DELAY_TABLES:
                 flat = [v for row in a.tables[q] for v in row]
                 assert [v for row in g[q]["values"] for v in row] == pytest.approx(flat, rel=1e-5, abs=1e-7), q
-        power = {g["related_pin"]: g for g in c["pins"][pin]["internal_power"]}
+        power = {(g["related_pin"], g["when"]): g for g in c["pins"][pin]["internal_power"]}
         assert len(power) == len(c["pins"][pin]["internal_power"])
         for pg in (g for g in r.power if g.pin == pin):
             for q, tab in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
                 flat = [v for row in pg.tables[tab] for v in row]
-                assert [v for row in power[pg.related_pin][q]["values"] for v in row] == \
-                    pytest.approx(flat, rel=1e-5, abs=1e-7), (pg.related_pin, q)
+                assert [v for row in power[(pg.related_pin, pg.when)][q]["values"] for v in row] == \
+                    pytest.approx(flat, rel=1e-5, abs=1e-7), (pg.related_pin, pg.when, q)
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
@@ -207,26 +242,32 @@ def test_area_from_template_site(cell, corner, views, tpl):
 
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
 def test_verilog_delays_come_from_liberty(cell, views):
+    """One specify path per Liberty (related pin, output, when); conditional (`if (sdf_cond)`) where
+    the group has a `when`; each edge the worse of the groups sharing the path."""
     _, lib_path, v_path = views(TT)
     lib = liberty.read_liberty(lib_path)
     delays = verilog.specify_delays(lib, cell.name)
     text = v_path.read_text()
     module = text[text.index(f"module {cell.name} "):]
     module = module[:module.index("endmodule")]
-    assert set(delays) == {(g["related_pin"], pin) for pin in cell.outputs
-                           for g in lib["cells"][cell.name]["pins"][pin]["timing"]}
+    groups = [(g, pin) for pin in cell.outputs for g in lib["cells"][cell.name]["pins"][pin]["timing"]]
+    assert set(delays) == {(g["related_pin"], pin, g["sdf_cond"] if g["when"] else None) for g, pin in groups}
+    assert all(bool(g["when"]) == bool(g["sdf_cond"]) for g, _ in groups)
     if cell.complements:      # a path from every input to every output
-        assert set(delays) == {(i, o) for i in cell.inputs for o in cell.outputs}
+        assert {(r, p) for r, p, _ in delays} == {(i, o) for i in cell.inputs for o in cell.outputs}
     nom = functional.load_plan()["nominal"]
-    for (rel, pin), (rise, fall) in delays.items():
-        assert f"({rel} => {pin}) = ({rise:.3f}, {fall:.3f});" in module
+    lines = re.findall(r"^\s*((?:if \(.*?\) )?\(\w+ => \w+\) = \([\d.]+, [\d.]+\);)", module, re.M)
+    assert len(lines) == len(delays), lines
+    for (rel, pin, cond), (rise, fall) in delays.items():
+        path = f"({rel} => {pin}) = ({rise:.3f}, {fall:.3f});"
+        assert (f"if ({cond}) {path}" if cond else path) in lines
         assert rise > 0 and fall > 0
-        # each edge: the worse of the groups of this input (both senses of an XOR)
         for q, d in (("cell_rise", rise), ("cell_fall", fall)):
             worst = max(charz.interpolate(g[q]["index_1"], g[q]["index_2"], g[q]["values"],
                                           nom["input_transition_ns"], nom["output_load_pf"])
-                        for g in lib["cells"][cell.name]["pins"][pin]["timing"] if g["related_pin"] == rel)
-            assert d == round(worst, 3), (rel, pin, q)
+                        for g, p in groups if (g["related_pin"], p) == (rel, pin)
+                        and (g["sdf_cond"] if g["when"] else None) == cond)
+            assert d == round(worst, 3), (rel, pin, cond, q)
 
 
 @pytest.mark.parametrize("cell", [c for c in LOGIC if c.complements], ids=lambda c: c.name)
@@ -340,12 +381,12 @@ def _resim_point():
 
 
 def _resim_arcs(cell, lib_path):
-    """(related, pin, sense): the first input and the first diffusion input to the first output,
-    every sense the Liberty has for them."""
+    """(related, pin, sense, when): the first input and the first diffusion input to the first output,
+    every group (sense, state) the Liberty has for them."""
     pin = next(iter(cell.outputs))
     rels = [cell.inputs[0]] + [p for p in cell.diffusion_inputs[:1] if p != cell.inputs[0]]
     groups = liberty.read_liberty(lib_path)["cells"][cell.name]["pins"][pin]["timing"]
-    return [(g["related_pin"], pin, g["sense"]) for g in groups if g["related_pin"] in rels]
+    return [(g["related_pin"], pin, g["sense"], g["when"]) for g in groups if g["related_pin"] in rels]
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
@@ -355,22 +396,24 @@ def test_resimulated_arc_within_tolerance(cell, corner, views, pex, tpl):
     slew, load = _resim_point()
     arcs = _resim_arcs(cell, lib_path)
     assert arcs
-    for rel, pin, sense in arcs:
+    for rel, pin, sense, when in arcs:
         for q in ("cell_rise", "cell_fall"):
-            sim, tab = charz.resimulate_arc(cell, pex[cell.name], corner, lib_path, (rel, pin, q, sense), slew, load,
-                                            _run(f"resim-{tpl}-{cell.name}-{corner}"))
-            print(f"{cell.name} {corner} {rel}->{pin} {sense} {q} at {slew:.4f} ns, {load:.5f} pF: "
+            sim, tab = charz.resimulate_arc(cell, pex[cell.name], corner, lib_path, (rel, pin, q, sense, when), slew,
+                                            load, _run(f"resim-{tpl}-{cell.name}-{corner}"))
+            print(f"{cell.name} {corner} {rel}->{pin} {sense} when {when or '-'} {q} at {slew:.4f} ns, {load:.5f} pF: "
                   f"simulated {sim * 1e3:.2f} ps, table {tab * 1e3:.2f} ps")
-            assert charz.resim_agrees(sim, tab), f"{rel}->{pin} {sense} {q}: simulated {sim} ns vs table {tab} ns"
+            assert charz.resim_agrees(sim, tab), f"{rel}->{pin} {sense} {when} {q}: simulated {sim} ns vs table {tab} ns"
 
 
-def _halve_table(text, cell_name, pin, related, quantity, sense):
-    """A Liberty text with one timing table of one group (related pin, sense) halved."""
+def _halve_table(text, cell_name, pin, related, quantity, sense, when=None):
+    """A Liberty text with one timing table of one group (related pin, sense, when) halved."""
     start = text.index(f'cell ("{cell_name}")')
     p = text.index(f'pin ("{pin}")', start)
     while True:
         t = text.index("timing ()", p)
-        if re.match(rf'timing \(\) \{{\s*related_pin : "{related}";\s*timing_sense : "{sense}";', text[t:]):
+        head = text[t:text.index(f"{quantity} (", t)]
+        if (re.match(rf'timing \(\) \{{\s*related_pin : "{related}";\s*timing_sense : "{sense}";', head)
+                and (re.search(r'when : "(.*?)";', head) or [None, None])[1] == when):
             break
         p = t + 1
     q = text.index(f"{quantity} (", t)
@@ -385,13 +428,14 @@ def _halve_table(text, cell_name, pin, related, quantity, sense):
 def test_planted_halved_delay_is_caught(cell, corner, views, pex, run_dir, planted, tpl):
     _, lib_path, _ = views(corner)
     slew, load = _resim_point()
-    rel, pin, sense = _resim_arcs(cell, lib_path)[-1]
+    rel, pin, sense, when = _resim_arcs(cell, lib_path)[-1]
     bad = run_dir / lib_path.name
-    bad.write_text(_halve_table(lib_path.read_text(), cell.name, pin, rel, "cell_fall", sense))
-    sim, tab = charz.resimulate_arc(cell, pex[cell.name], corner, bad, (rel, pin, "cell_fall", sense), slew, load,
+    bad.write_text(_halve_table(lib_path.read_text(), cell.name, pin, rel, "cell_fall", sense, when))
+    sim, tab = charz.resimulate_arc(cell, pex[cell.name], corner, bad, (rel, pin, "cell_fall", sense, when), slew, load,
                                     _run(f"resim-halved-{tpl}-{cell.name}-{corner}"))
-    assert planted(f"{tpl} {cell.name}: Liberty cell_fall {rel}->{pin} {sense} halved", f"re-simulation {corner}",
-                   not charz.resim_agrees(sim, tab)), f"halved cell_fall not caught: simulated {sim} ns, table {tab} ns"
+    assert planted(f"{tpl} {cell.name}: Liberty cell_fall {rel}->{pin} {sense} when {when or '-'} halved",
+                   f"re-simulation {corner}", not charz.resim_agrees(sim, tab)), \
+        f"halved cell_fall not caught: simulated {sim} ns, table {tab} ns"
 
 
 def test_missing_kit_reports_nokit(monkeypatch, run_dir):
@@ -399,3 +443,105 @@ def test_missing_kit_reports_nokit(monkeypatch, run_dir):
     monkeypatch.setenv("PDK_ROOT", str(run_dir))
     with pytest.raises(NoKitError, match="^nokit"):
         ngspice.model_lib("tt")
+
+
+# ---- OpenSTA reads the state-dependent arcs (R9: OpenSTA reads the Liberty) ------------------------
+
+STA_CELL_TCL = """read_liberty {lib}
+read_verilog {v}
+link_design top
+{constants}
+puts "DOROW_DISABLED_BEGIN"
+report_disabled_edges
+puts "DOROW_DISABLED_END"
+exit
+"""
+
+
+def sta_enabled_arcs(lib_path, cell, constants, run_dir):
+    """{(from pin, to pin, when)} of the cell's timing groups OpenSTA keeps with `constants`
+    ({pin: 0/1} by set_case_analysis) on one instance whose pins are all ports."""
+    import subprocess
+    pins = [*cell.inputs, *cell.outputs]
+    v = run_dir / "sta_top.v"
+    v.write_text(f"module top ({', '.join(pins)});\n  input {', '.join(cell.inputs)};\n  output {', '.join(cell.outputs)};\n"
+                 f"  {cell.name} U ({', '.join(f'.{p}({p})' for p in pins)});\nendmodule\n")
+    tcl = run_dir / "sta_cell.tcl"
+    tcl.write_text(STA_CELL_TCL.format(lib=lib_path, v=v, constants="\n".join(
+        f"set_case_analysis {val} [get_ports {p}]" for p, val in constants.items())))
+    proc = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                          cwd=run_dir, timeout=120)
+    log = proc.stdout + proc.stderr
+    assert proc.returncode == 0 and "DOROW_DISABLED_END" in log, log[-2000:]
+    assert "Warning" not in log and "Error" not in log, log[-2000:]
+    disabled = set()
+    for line in log.split("DOROW_DISABLED_BEGIN")[1].split("DOROW_DISABLED_END")[0].splitlines():
+        f = line.split()
+        if len(f) >= 3 and f[0] == "U":
+            when = f[4].replace("*", "&") if len(f) > 4 and f[3] == "when:" else None
+            disabled.add((f[1], f[2], when))
+    groups = {(g["related_pin"], pin, g["when"]) for pin in cell.outputs
+              for g in liberty.read_liberty(lib_path)["cells"][cell.name]["pins"][pin]["timing"]}
+    return groups - disabled, groups
+
+
+def expected_enabled(cell, constants):
+    """Groups whose related pin is not constant and whose `when` can still be true (brute force over
+    the valid states agreeing with the constants)."""
+    out = set()
+    for rel, pin, sense, when in expected_groups(cell):
+        if rel in constants:
+            continue
+        held_states = [st for st in expected_states(cell) if all(st[p] == v for p, v in constants.items())]
+        if when is None or any(functional.evaluate(functional.parse_function(when), st) for st in held_states):
+            out.add((rel, pin, when))
+    return out
+
+
+def _pair_constants(cell):
+    """Every complement pair held in each of its two states: [{pin: v, partner: 1 - v}]."""
+    return [{q: v, p: 1 - v} for p, q in cell.complements.items() for v in (0, 1)]
+
+
+@pytest.mark.parametrize("cell", [c for c in LOGIC if c.complements], ids=lambda c: c.name)
+def test_sta_when_arcs_under_case_analysis(cell, views, run_dir):
+    """OpenSTA reads every when/sdf_cond group; with no constants it keeps them all (it times an output
+    from the worst of them); with a pair held constant it drops the arcs of the constant pins and those
+    whose `when` is false, and keeps every other arc (the partner arcs included: the function names them)."""
+    _, lib_path, _ = views(TT)
+    enabled, groups = sta_enabled_arcs(lib_path, cell, {}, run_dir)
+    assert enabled == groups, sorted(groups - enabled)
+    for constants in _pair_constants(cell):
+        enabled, _ = sta_enabled_arcs(lib_path, cell, constants, run_dir)
+        print(f"{cell.name} {constants}: {len(enabled)} of {len(groups)} timing groups enabled")
+        assert enabled == expected_enabled(cell, constants), (constants, sorted(enabled ^ expected_enabled(cell, constants)))
+
+
+@pytest.mark.parametrize("fault", ["when of one group swapped", "mux function (partner arcs not named)"])
+@pytest.mark.parametrize("cell", [c for c in LOGIC if c.complements], ids=lambda c: c.name)
+def test_planted_sta_when_faults(cell, fault, views, run_dir, planted):
+    """R11.1 on the check above: a Liberty copy with one group's `when` set to the other state of its
+    pair, or with the output functions written as plain muxes (which do not name the partner pin, so
+    STA drops the partner arcs under constants), must fail it; the unplanted Liberty passes (above)."""
+    _, lib_path, _ = views(TT)
+    text = lib_path.read_text()
+    cell_at = text.index(f'cell ("{cell.name}")')
+    if fault.startswith("when"):
+        m = re.compile(r'when : "(\w+)&(!?)(\w+)";').search(text, cell_at)
+        a, neg, b = m.group(1), m.group(2), m.group(3)
+        swapped = (f"!{a}" if not a.startswith("!") else a[1:]) + "&" + ("" if neg else "!") + b
+        text = text[:m.start()] + f'when : "{swapped}";' + text[m.end():]
+    else:
+        # each output as the mux of the pins its pass devices connect: equal in every valid state
+        for pin, func in cell.outputs.items():
+            mux = {"X": "(A&B_N)|(A_N&B)", "X_N": "(A&B)|(A_N&B_N)"}[pin]
+            text = text.replace(f'function : "({func})";', f'function : "({mux})";', 1)
+    bad = run_dir / f"planted_{lib_path.name}"
+    bad.write_text(text)
+    assert text != lib_path.read_text()
+    caught = False
+    for constants in [{}] + _pair_constants(cell):
+        enabled, groups = sta_enabled_arcs(bad, cell, constants, run_dir)
+        if enabled != (groups if not constants else expected_enabled(cell, constants)):
+            caught = True
+    assert planted(f"{cell.name} Liberty: {fault}", "OpenSTA arcs under case analysis", caught)

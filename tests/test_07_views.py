@@ -152,7 +152,7 @@ def _planted_liberty(tpl, run_dir, edit):
 
 
 def _last_group_sense_flipped(text):
-    """The sense of the last timing group flipped (of an XOR pin: two groups of one sense)."""
+    """The sense of the last timing group flipped (its (related pin, sense, when) then names no group)."""
     m = list(re.finditer(r'timing_sense : "(positive|negative)_unate";', text))[-1]
     other = "negative" if m.group(1) == "positive" else "positive"
     return text[:m.start()] + f'timing_sense : "{other}_unate";' + text[m.end():]
@@ -162,6 +162,23 @@ def test_planted_flipped_sense_is_caught(tpl, run_dir, planted):
     bad = _planted_liberty(tpl, run_dir, _last_group_sense_flipped)
     assert planted(f"{tpl} committed Liberty: one timing_sense flipped", "Liberty regeneration check", bool(bad))
     assert any("groups" in b for b in bad), bad
+
+
+def test_planted_changed_when_is_caught(tpl, run_dir, planted):
+    """Groups are compared by (related pin, sense, timing type, when, sdf_cond): a group whose `when`
+    names the other state of its pair is a difference even with every table equal."""
+    def swap_when(text):
+        m = list(re.finditer(r'when : "(!?)(\w+)&(!?)(\w+)";', text[:text.rindex("internal_power")]))[-1]
+        a = ("" if m.group(1) else "!") + m.group(2)
+        b = ("" if m.group(3) else "!") + m.group(4)
+        return text[:m.start()] + f'when : "{a}&{b}";' + text[m.end():]
+    name = liberty.liberty_filename(tpl, "tt_025C_1v80")
+    text = regenerated(tpl, name).read_text()
+    (run_dir / name).write_text(swap_when(text))
+    assert liberty_differences(regenerated(tpl, name), regenerated(tpl, name)) == []
+    bad = liberty_differences(run_dir / name, regenerated(tpl, name))
+    assert planted(f"{tpl} Liberty: one when set to the other state", "Liberty regeneration check", bool(bad))
+    assert any("when" in b and "groups" in b for b in bad), bad
 
 
 def test_planted_changed_function_is_caught(tpl, run_dir, planted):

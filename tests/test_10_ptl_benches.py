@@ -15,7 +15,6 @@ import dorow.bench as bench
 from dorow import build, cells
 from dorow.bench import common, kitcompare, pathcheck, plant
 from dorow.paths import LIB
-from dorow.paths import run_dir as make_run_dir
 
 TEMPLATES = ("hd272", "hs333")
 PLAN = common.load_plan()
@@ -25,9 +24,8 @@ CELL = PLAN["kit_compare"]["cell"]
 
 @pytest.fixture(scope="module")
 def figures(stages):
-    for t in TEMPLATES:
-        stages.views(t)
-    return bench.run_all(TEMPLATES, build.lib_dir(TEMPLATES[0]).parent, make_run_dir("test-bench"))
+    """The benches as the main job runs them (build.benches), once per session."""
+    return stages.bench()
 
 
 # ---- part 1: sizing ------------------------------------------------------------------------------
@@ -131,6 +129,7 @@ def test_planted_liberty_fault_caught_by_bench(figures, planted, run_dir, fault)
 
 # ---- part 3: the path check ----------------------------------------------------------------------
 
+@pytest.mark.gap("G1")
 @pytest.mark.parametrize("corner", PATH_CORNERS)
 @pytest.mark.parametrize("tpl", TEMPLATES)
 def test_path_check(figures, tpl, corner):
@@ -142,6 +141,7 @@ def test_path_check(figures, tpl, corner):
     assert r.passed, r.text()
 
 
+@pytest.mark.gap("G1")
 @pytest.mark.parametrize("tpl", TEMPLATES)
 def test_planted_halved_xor_arc_fails_path_check(figures, planted, run_dir, tpl):
     """A Liberty copy with one XOR arc's delays halved must fail the path check at tt on an edge

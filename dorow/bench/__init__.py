@@ -77,14 +77,15 @@ def datasheet_section(figures, tpl_name, plan=None):
 
 
 def failures(figures):
-    """Every gate of the benches that a build should fail on (the lead decides which to wire)."""
+    """Every gate of the benches that missed, as (check, text): the check's name is what a
+    GAPS.md row names when the miss is a known gap."""
     out = []
     for (tpl, corner), r in figures["path"].items():
         if not r.passed:
-            out.append(f"{tpl} {corner} path check: {r.text()}")
+            out.append(("path check", f"{tpl} {corner} path check: {r.text()}"))
     for tpl, checks in figures["liberty_check"].items():
         for c in checks:
             if not c.passed:
-                out.append(f"{tpl} bench vs Liberty {c.related}->{c.pin} {c.sense} {c.quantity}: "
-                           f"Liberty {c.liberty_ps:.1f} ps, bench {c.bench_ps:.1f} ps")
+                out.append(("bench vs Liberty", f"{tpl} bench vs Liberty {c.related}->{c.pin} {c.sense} {c.quantity}: "
+                                                f"Liberty {c.liberty_ps:.1f} ps, bench {c.bench_ps:.1f} ps"))
     return out

@@ -104,6 +104,11 @@ class Copy:
     def src(self, pin):
         return f"v{self.tag}_{pin}".lower()
 
+    def pin_state(self, state):
+        """A state of the independent inputs with every driven pin added (a complementary pin the
+        inverse of its input), so an output function over the cell's pins can be evaluated."""
+        return {**state, **{p: (state[n] if pol else 1 - state[n]) for p, (n, pol) in self.sources.items()}}
+
 
 def instance(inst_name, netlist, nodes):
     """`Xname n1 n2 ... subckt` with every port mapped through `nodes` (supplies by role)."""
@@ -383,7 +388,7 @@ def measure_transient(copy, stim, raw, vdd, plan, cycles=None):
         rising = bool(after[name])
         t_in = crossing(t, vec(raw, f"v({copy.node(pin)})"), mid, rising, t0, t1)
         for node, tree in funcs.items():
-            y0, y1 = evaluate(tree, before), evaluate(tree, after)
+            y0, y1 = evaluate(tree, copy.pin_state(before)), evaluate(tree, copy.pin_state(after))
             v = vec(raw, f"v({node})")
             end = value_at(t, v, t1 - 1e-12)
             if not settled(end, vdd * y1, vdd, plan["stimulus"]["settled_fraction"]):
@@ -437,7 +442,7 @@ def static_levels(copy, op, vdd):
     """{output node: (expected bit, volts)} of an operating-point copy."""
     out = {}
     for node, tree in functions(copy.outputs).items():
-        out[node] = (evaluate(tree, copy.state), float(vec(op, f"v({node})")[0]))
+        out[node] = (evaluate(tree, copy.pin_state(copy.state)), float(vec(op, f"v({node})")[0]))
     return out
 
 

@@ -98,6 +98,8 @@ class Bench:
                 y = f"v(out_{out})"
                 out_edge = event.output_edge(out, n)
                 for i, pin in enumerate(event.pins):
+                    if (pin, out) not in event.arcs:
+                        continue
                     in_edge = event.input_edge(pin, n)
                     self._m(f"d{tag}_{i}_{o}_{n}", (tag, "delay", pin, out, n),
                             f"TRIG v(in_{pin}) VAL={vin} TD={t_from:.6e} {in_edge.upper()}=1 "

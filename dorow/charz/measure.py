@@ -2,7 +2,7 @@
 import math
 import time
 
-from ..functional import load_plan, state_text, valid_states
+from ..functional import load_plan, state_sdf_cond, state_text, valid_states
 from ..paths import CORNERS
 from .bench import Bench
 from .events import SENSES, events_of
@@ -16,6 +16,38 @@ def nominal_indices(plan):
     i = min(range(len(slews)), key=lambda i: abs(slews[i] - nominal["input_transition_ns"]))
     j = min(range(len(loads)), key=lambda j: abs(loads[j] - nominal["output_load_pf"]))
     return i, j
+
+
+def held_states(cell, pin):
+    """Every state the inputs other than pin's pair can be held in (valid states, each once)."""
+    pair = {pin, cell.partner(pin)}
+    out = []
+    for st in valid_states(cell):
+        held = {p: v for p, v in st.items() if p not in pair}
+        if held not in out:
+            out.append(held)
+    return out
+
+
+def group_key(cell, events, pin, out, ev):
+    """The timing group of arc pin -> out measured in event ev: (pin, out, sense, held), held None
+    where the arc has one sense in every held state (no `when`), else the held state's items."""
+    sense = ev.sense(pin, out)
+    found = [e.others for e in events if (pin, out) in e.arcs and e.sense(pin, out) == sense]
+    if len(found) == len(held_states(cell, pin)):
+        return (pin, out, sense, None)
+    return (pin, out, sense, tuple(ev.others.items()))
+
+
+def group_states(cell, events):
+    """{group key: (when, sdf_cond, [held states])} of every arc of the cell's events (group_key)."""
+    out = {}
+    for ev in events:
+        for pin, o in ev.arcs:
+            key = group_key(cell, events, pin, o, ev)
+            when, sdf = (None, None) if key[3] is None else (state_text(ev.others), state_sdf_cond(ev.others))
+            out.setdefault(key, (when, sdf, []))[2].append(ev.others)
+    return out
 
 
 def characterize(cell, netlist, corner, run_dir, plan=None):
@@ -54,27 +86,27 @@ def characterize(cell, netlist, corner, run_dir, plan=None):
 
     groups, power, caps = {}, {}, {}
     i_nom, j_nom = nominal_indices(plan)
-    for ev in events:              # the groups and their states first: energy is a mean over them
-        for pin in ev.pins:
-            for out in ev.senses:
-                key = (pin, out, ev.sense(pin, out))
-                g = groups.setdefault(key, ArcTiming(pin, out, key[2], list(slews), list(loads),
-                                                     {q: blank() for q in DELAY_QUANTITIES}))
-                g.vectors.append(ev.others)
-                pg = power.setdefault((pin, out), PowerGroup(pin, out, list(slews), list(loads),
-                                                             {q: blank() for q in ENERGY_QUANTITIES}))
-                pg.vectors.append(ev.others)
+    # the groups and their states first: energy is a mean over them
+    for key, (when, sdf, vectors) in group_states(cell, events).items():
+        pin, out, sense = key[:3]
+        g = ArcTiming(pin, out, sense, list(slews), list(loads), {q: blank() for q in DELAY_QUANTITIES},
+                      when=when, sdf_cond=sdf)
+        g.vectors = vectors
+        groups[key] = g
+        power[key] = PowerGroup(pin, out, list(slews), list(loads), {q: blank() for q in ENERGY_QUANTITIES},
+                                vectors, when=when, sdf_cond=sdf)
     for k, ev in enumerate(events):
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
                 where = f"{cell.name} {corner} {ev.related_pin} event when {ev.when or '-'} slew {s} ns load {c} pF"
                 fig = event_figures(raw, f"a{k}_{i}_{j}", ev, vdd, c, plan, where)
                 for (pin, out), f in fig["arcs"].items():
-                    tabs = groups[(pin, out, ev.sense(pin, out))].tables
-                    for q in DELAY_QUANTITIES:       # worst over the states of this sense
+                    key = group_key(cell, events, pin, out, ev)
+                    tabs = groups[key].tables
+                    for q in DELAY_QUANTITIES:       # worst over the group's states
                         old = tabs[q][i][j]
                         tabs[q][i][j] = f[q] if old is None else max(old, f[q])
-                    pg = power[(pin, out)]
+                    pg = power[key]
                     for q in ENERGY_QUANTITIES:      # mean over the group's states
                         pg.tables[q][i][j] = (pg.tables[q][i][j] or 0.0) + fig["energy"][out][q] / len(pg.vectors)
                 if (i, j) == (i_nom, j_nom):
@@ -92,9 +124,12 @@ def characterize(cell, netlist, corner, run_dir, plan=None):
                 caps[pin] = (max(r0, r), max(f0, f))
 
     def order(key):
-        pin, out = key[0], key[1]
+        pin, out, sense, held = key
         rank = [list(cell.outputs).index(out), cell.inputs.index(pin)]
-        return rank + ([SENSES.index(key[2])] if len(key) > 2 else [])
+        # state order (valid_states), then sense; a group without `when` first
+        first = min((k for k, st in enumerate(states) if held is not None
+                     and all(st[p] == v for p, v in held)), default=-1)
+        return rank + [first, SENSES.index(sense)]
     timing.arcs = [groups[k] for k in sorted(groups, key=order)]
     timing.power = [power[k] for k in sorted(power, key=order)]
     timing.pin_capacitance = {p: caps.get(p, (math.nan, math.nan)) for p in cell.inputs}

@@ -1,8 +1,9 @@
 """One transient's measurements -> figures, and the Liberty groups they fill.
 
-Timing groups: one per (related pin, output, sense), each table entry the worst (largest)
-over the sensitizing states of that sense. Internal power: one group per (related pin,
-output), the mean over its states. Energy convention (plan `method_notes`): the VPWR energy
+Timing groups: one per (related pin, output, sense) where the arc has that sense in every held
+state of the other inputs (no `when`; each table entry the worst over those states), else one per
+(related pin, output, sense, state) with that state as `when` / `sdf_cond`. Internal power: one
+group per timing group (related pin, output, when), the mean over its states. Energy convention (plan `method_notes`): the VPWR energy
 of a window, shared equally by the outputs that switch in it, minus half the output load's
 C * VDD^2 per output; it is negative where the load is charged through a pass device by an
 input's driver rather than from VPWR.
@@ -26,6 +27,8 @@ class ArcTiming:
     tables: dict = field(default_factory=dict)   # DELAY_QUANTITIES -> 2-D list
     vectors: list = field(default_factory=list)  # the sensitizing states (held inputs) of this group
     timing_type: str = "combinational"
+    when: str = None      # Liberty `when` (None: the arc holds in every state of the other inputs)
+    sdf_cond: str = None  # the same state as an SDF / Verilog condition
 
 
 @dataclass
@@ -37,6 +40,8 @@ class PowerGroup:
     index_2: list
     tables: dict = field(default_factory=dict)   # ENERGY_QUANTITIES -> 2-D list
     vectors: list = field(default_factory=list)
+    when: str = None
+    sdf_cond: str = None
 
 
 @dataclass
@@ -58,19 +63,21 @@ class CellTiming:
     def cell_leakage_nw(self):
         return sum(v for _, v in self.leakage) / len(self.leakage) if self.leakage else 0.0
 
-    def arc(self, related_pin, pin, sense=None):
-        """The timing group related_pin -> pin (of `sense`; needed where the pin has two)."""
+    def arc(self, related_pin, pin, sense=None, when=None):
+        """The timing group related_pin -> pin (of `sense` and `when`; needed where the pin has
+        several)."""
         found = [a for a in self.arcs if a.related_pin == related_pin and a.pin == pin
-                 and (sense is None or a.sense == sense)]
+                 and (sense is None or a.sense == sense) and (when is None or a.when == when)]
         if len(found) != 1:
-            raise KeyError((related_pin, pin, sense, [a.sense for a in found]))
+            raise KeyError((related_pin, pin, sense, when, [(a.sense, a.when) for a in found]))
         return found[0]
 
-    def power_group(self, related_pin, pin):
-        for g in self.power:
-            if g.related_pin == related_pin and g.pin == pin:
-                return g
-        raise KeyError((related_pin, pin))
+    def power_group(self, related_pin, pin, when=None):
+        found = [g for g in self.power if g.related_pin == related_pin and g.pin == pin
+                 and (when is None or g.when == when)]
+        if len(found) != 1:
+            raise KeyError((related_pin, pin, when, [g.when for g in found]))
+        return found[0]
 
 
 def event_figures(raw, tag, event, vdd, load_pf, plan, where):
@@ -84,7 +91,7 @@ def event_figures(raw, tag, event, vdd, load_pf, plan, where):
     tol = plan["stimulus"]["settled_fraction"] * vdd
     half_cv2 = 0.5 * load_pf * vdd * vdd            # pF V^2 = pJ
     outs = list(event.senses)
-    arcs = {(pin, out): {} for pin in event.pins for out in outs}
+    arcs = {(pin, out): {} for pin, out in event.arcs}
     energy = {out: {} for out in outs}
     caps = {pin: {} for pin in event.pins}
     for n in (0, 1):
@@ -96,7 +103,7 @@ def event_figures(raw, tag, event, vdd, load_pf, plan, where):
                 raise RuntimeError(f"{where}: output {out} {edge} not settled at the window's end "
                                    f"({v:.3f} V vs rail {rail} V): lengthen stimulus.settle_* in the plan")
             tran = raw.get((tag, "transition", out, n), math.nan) * 1e9
-            for pin in event.pins:
+            for pin in (p for p, o in event.arcs if o == out):
                 arcs[(pin, out)][f"cell_{edge}"] = raw.get((tag, "delay", pin, out, n), math.nan) * 1e9
                 arcs[(pin, out)][f"{edge}_transition"] = tran
             # VPWR energy of the window = VDD * charge delivered (i(vvpwr) < 0 while delivering)

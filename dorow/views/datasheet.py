@@ -36,7 +36,35 @@ def figures(cell_data, slew=COMPARE_SLEW_NS, loads=COMPARE_LOADS_PF):
     return out
 
 
-def render(tpl_name, cell, lib_dir, phys, retarget_info):
+def _inputs_section(cell, plan):
+    """How the characterization drove a differential cell's inputs (the plan's method notes)."""
+    from .liberty import header_notes
+    lines = ["## How the inputs were driven", ""]
+    for pin, partner in cell.complements.items():
+        lines.append(f"- {pin} is always the inverse of {partner}: the two switch together, same slew, "
+                     "opposite ways; only states in which every pair is complementary are applied")
+    if cell.diffusion_inputs:
+        lines.append(f"- {', '.join(cell.diffusion_inputs)} drive pass-device diffusions: their capacitance is what "
+                     "a driver delivers, including the load it charges through the pass device")
+    lines += [f"- {note.strip('/* ').strip()}" for note in header_notes(plan)]
+    return lines + [""]
+
+
+def _levels_section(functions):
+    """Worst output levels of the function check per corner against the swing limit (R8)."""
+    lines = ["## Output levels (function check on the extracted netlist, every valid input state)", "",
+             "| corner | lowest high V | below VDD mV | highest low V | above 0 mV | limit mV | verdict |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, r in sorted(functions.items()):
+        lines.append(f"| {corner} | {r.lowest_high_v:.4f} | {(r.vdd - r.lowest_high_v) * 1e3:.1f} | "
+                     f"{r.highest_low_v:.4f} | {r.highest_low_v * 1e3:.1f} | {r.swing_limit_v * 1e3:.1f} | "
+                     f"{'pass' if r.passed else 'FAIL'} |")
+    return lines + [""]
+
+
+def render(tpl_name, cell, lib_dir, phys, retarget_info, functions=None, extra=None):
+    """functions: {corner: FunctionResult} of this cell; extra: markdown lines added at the end
+    (the benches' section of a central cell)."""
     plan = load_plan()
     libs = {c: read_liberty(lib_dir / liberty_filename(tpl_name, c))["cells"][cell.name] for c in CI_CORNERS
             if (lib_dir / liberty_filename(tpl_name, c)).is_file()}
@@ -63,6 +91,10 @@ def render(tpl_name, cell, lib_dir, phys, retarget_info):
         lines.append(f"- retargeted from hd272: {retarget_info.src_sites} -> {retarget_info.sites} sites "
                      f"(CP-SAT minimum; z3 at one site less: {retarget_info.z3})")
     lines.append("")
+    if cell.complements or cell.diffusion_inputs:
+        lines += _inputs_section(cell, plan)
+    if functions:
+        lines += _levels_section(functions)
     if tt and cell.has_logic:
         slew_ps = COMPARE_SLEW_NS * 1000
         lines += [f"## Beside the kit (Liberty figures, {slew_ps:.0f} ps input slew)", "",
@@ -80,11 +112,15 @@ def render(tpl_name, cell, lib_dir, phys, retarget_info):
         area = libs[next(iter(libs))]["area"] if libs else float("nan")
         lines += ["## Beside the kit", "", "| | area um2 |", "|---|---|",
                   f"| {cell.name} | {area:.3f} |", f"| kit {kit_name} (LEF) | {kit_area(family, kit_name):.3f} |", ""]
+    lines += list(extra or [])
     return "\n".join(lines)
 
 
-def write_all(tpl_name, cells, timings, phys, info, lib_dir):
+def write_all(tpl_name, cells, timings, phys, info, lib_dir, functions=None, extras=None):
+    """functions: {(cell, corner): FunctionResult}; extras: {cell: markdown lines}."""
     out = lib_dir / "datasheet"
     out.mkdir(parents=True, exist_ok=True)
     for c in cells:
-        (out / f"{c.name}.md").write_text(render(tpl_name, c, lib_dir, phys.get(c.name), (info or {}).get(c.name)))
+        own = {k: r for (n, k), r in (functions or {}).items() if n == c.name}
+        (out / f"{c.name}.md").write_text(render(tpl_name, c, lib_dir, phys.get(c.name), (info or {}).get(c.name),
+                                                 own, (extras or {}).get(c.name)))

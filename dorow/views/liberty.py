@@ -150,11 +150,15 @@ def _cell(res, area, grid):
             for arc in (a for a in res.arcs if a.pin == pin and a.related_pin == rel):
                 out += [f"{p}  timing () {{", f'{p}    related_pin : "{arc.related_pin}";',
                         f'{p}    timing_sense : "{arc.sense}";', f'{p}    timing_type : "{arc.timing_type}";']
+                if arc.when:
+                    out += [f'{p}    when : "{arc.when}";', f'{p}    sdf_cond : "{arc.sdf_cond}";']
                 for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     out.append(_table(q, grid["template_name"], arc.index_1, arc.index_2, arc.tables[q], pad).rstrip("\n"))
                 out.append(f"{p}  }}")
             for pg in (g for g in res.power if g.pin == pin and g.related_pin == rel):
                 out += [f"{p}  internal_power () {{", f'{p}    related_pin : "{pg.related_pin}";']
+                if pg.when:
+                    out.append(f'{p}    when : "{pg.when}";')
                 for q, tab in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
                     out.append(_table(q, grid["power_template_name"], pg.index_1, pg.index_2,
                                       pg.tables[tab], pad).rstrip("\n"))

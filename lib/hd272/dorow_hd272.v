@@ -31,6 +31,59 @@ endmodule
 `endcelldefine
 
 `celldefine
+module dorow_xor2_1 (
+    A,
+    A_N,
+    B,
+    B_N,
+    X,
+    X_N
+`ifdef USE_POWER_PINS
+   ,VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  output X;
+  output X_N;
+`ifdef USE_POWER_PINS
+  inout VPWR;
+  inout VGND;
+  inout VPB;
+  inout VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+  // complementary pairs: an output is x while a pair is not complementary
+  assign X = ((A ^ A_N) & (B ^ B_N)) ? ((((A & !A_N) & B_N) & !B) | (((!A & A_N) & B) & !B_N)) : 1'bx;
+  assign X_N = ((A ^ A_N) & (B ^ B_N)) ? ((((A & !A_N) & B) & !B_N) | (((!A & A_N) & B_N) & !B)) : 1'bx;
+  specify
+    if (B==1'b0 && B_N==1'b1) (A => X) = (0.124, 0.064);
+    if (B==1'b1 && B_N==1'b0) (A => X) = (0.124, 0.064);
+    if (B==1'b0 && B_N==1'b1) (A => X_N) = (0.123, 0.062);
+    if (B==1'b1 && B_N==1'b0) (A => X_N) = (0.123, 0.061);
+    if (B==1'b0 && B_N==1'b1) (A_N => X) = (0.124, 0.064);
+    if (B==1'b1 && B_N==1'b0) (A_N => X) = (0.124, 0.064);
+    if (B==1'b0 && B_N==1'b1) (A_N => X_N) = (0.123, 0.062);
+    if (B==1'b1 && B_N==1'b0) (A_N => X_N) = (0.123, 0.061);
+    if (A==1'b0 && A_N==1'b1) (B => X) = (0.113, 0.065);
+    if (A==1'b1 && A_N==1'b0) (B => X) = (0.113, 0.065);
+    if (A==1'b0 && A_N==1'b1) (B => X_N) = (0.114, 0.062);
+    if (A==1'b1 && A_N==1'b0) (B => X_N) = (0.114, 0.062);
+    if (A==1'b0 && A_N==1'b1) (B_N => X) = (0.113, 0.065);
+    if (A==1'b1 && A_N==1'b0) (B_N => X) = (0.113, 0.065);
+    if (A==1'b0 && A_N==1'b1) (B_N => X_N) = (0.114, 0.062);
+    if (A==1'b1 && A_N==1'b0) (B_N => X_N) = (0.114, 0.062);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module dorow_tap_1 (
 `ifdef USE_POWER_PINS
     VPWR, VGND, VPB, VNB

@@ -70,6 +70,121 @@ MACRO dorow_inv_1
   END
 END dorow_inv_1
 
+MACRO dorow_xor2_1
+  CLASS CORE ;
+  FOREIGN dorow_xor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.880 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE dorow_hs333_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.740 1.555 2.145 1.725 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.425 0.780 0.595 1.110 ;
+        RECT 0.595 0.860 1.665 1.030 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.280 0.835 0.610 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.625 0.280 2.245 0.610 ;
+    END
+  END B_N
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.085 0.280 0.345 0.610 ;
+        RECT 0.085 0.610 0.255 2.345 ;
+        RECT 0.085 2.345 0.345 2.675 ;
+    END
+  END X
+  PIN X_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.425 1.815 0.595 2.065 ;
+        RECT 0.595 1.895 1.515 2.065 ;
+        RECT 1.515 1.895 1.685 2.675 ;
+        RECT 0.425 2.065 0.595 2.145 ;
+    END
+  END X_N
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.880 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.085 2.880 1.370 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 3.070 3.520 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 2.880 3.570 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 2.880 0.085 ;
+      RECT 2.415 0.280 2.585 1.815 ;
+      RECT 1.175 0.335 1.345 0.665 ;
+      RECT 2.415 1.815 2.595 2.145 ;
+      RECT 0.595 2.345 0.765 3.245 ;
+      RECT 2.495 2.345 2.665 3.245 ;
+      RECT 0.000 3.245 2.880 3.415 ;
+    LAYER met1 ;
+      RECT 1.005 0.385 1.405 0.615 ;
+      RECT 1.190 0.615 1.330 1.865 ;
+      RECT 1.965 1.635 2.645 1.865 ;
+      RECT 1.005 1.865 1.405 2.095 ;
+      RECT 2.430 1.865 2.570 2.625 ;
+      RECT 0.070 2.395 0.405 2.485 ;
+      RECT 0.070 2.485 2.430 2.625 ;
+  END
+END dorow_xor2_1
+
 MACRO dorow_tap_1
   CLASS CORE WELLTAP ;
   FOREIGN dorow_tap_1 ;

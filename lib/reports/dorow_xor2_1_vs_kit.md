@@ -46,38 +46,68 @@ Path: S -> U1 dorow_inv_1 -> SN; U2 dorow_xor2_1 with A = 1, A_N = 0 (tied), B =
 
 | template | corner | OUT rise STA ps | ngspice ps | error | OUT fall STA ps | ngspice ps | error | verdict |
 |---|---|---|---|---|---|---|---|---|
-| hd272 | tt_025C_1v80 | 275.6 | 230.2 | +19.7 % | 336.7 | 275.9 | +22.0 % | FAIL |
-| hd272 | ss_100C_1v60 | 462.5 | 396.1 | +16.8 % | 602.9 | 481.1 | +25.3 % | FAIL |
-| hs333 | tt_025C_1v80 | 285.7 | 242.4 | +17.8 % | 352.2 | 288.2 | +22.2 % | FAIL |
-| hs333 | ss_100C_1v60 | 483.1 | 420.6 | +14.9 % | 635.8 | 505.4 | +25.8 % | FAIL |
+| hd272 | tt_025C_1v80 | 274.3 | 230.2 | +19.1 % | 336.7 | 275.9 | +22.0 % | FAIL |
+| hd272 | ss_100C_1v60 | 462.5 | 396.1 | +16.8 % | 583.7 | 481.1 | +21.3 % | FAIL |
+| hs333 | tt_025C_1v80 | 284.0 | 242.4 | +17.2 % | 352.2 | 288.2 | +22.2 % | FAIL |
+| hs333 | ss_100C_1v60 | 483.1 | 420.6 | +14.9 % | 616.6 | 505.4 | +22.0 % | FAIL |
 
 Diagnosis (no gate): the same path without U1, U2's pair driven by two ideal ramps at the same time (as the Liberty characterizes a pair, no skew between B and B_N):
 
-- hd272 tt_025C_1v80: OUT rise: STA 220.0 ps, ngspice 205.9 ps (+6.8 %); OUT fall: STA 281.2 ps, ngspice 260.7 ps (+7.8 %)
-- hs333 tt_025C_1v80: OUT rise: STA 228.7 ps, ngspice 217.1 ps (+5.3 %); OUT fall: STA 295.3 ps, ngspice 273.2 ps (+8.1 %)
+- hd272 tt_025C_1v80: OUT rise: STA 219.9 ps, ngspice 205.9 ps (+6.8 %); OUT fall: STA 281.1 ps, ngspice 260.7 ps (+7.8 %)
+- hs333 tt_025C_1v80: OUT rise: STA 228.5 ps, ngspice 217.1 ps (+5.3 %); OUT fall: STA 295.2 ps, ngspice 273.2 ps (+8.0 %)
 
-Arrivals along the worst STA path (hd272, tt_025C_1v80): net edge, STA arrival / slew, ngspice arrival / slew (ps; the ngspice net edge is the one the net makes when OUT makes that edge).
+Stage by stage along the worst STA path (hd272, tt_025C_1v80): each stage's delay is its output's arrival minus its input's (ps); ngspice takes the edge each net makes when OUT makes that edge; in slew is the 20-80 % time of the stage's input.
 
-| OUT edge | STA pin | net edge | STA arrival | STA slew | ngspice arrival | ngspice slew |
-|---|---|---|---|---|---|---|
-| rise | U1/Y | SN rise (ngspice: fall) | 56.1 | 48.7 | 24.2 | 19.2 |
-| rise | U2/X_N | X1N rise | 129.1 | 140.1 | 96.0 | 167.2 |
-| rise | U3/X | X2 fall | 212.4 | 61.9 | 168.4 | 56.3 |
-| rise | U4/Y | OUT rise | 275.6 | 54.7 | 230.2 | 55.9 |
-| fall | U1/Y | SN rise | 56.1 | 48.7 | 50.1 | 35.4 |
-| fall | U2/X | X1 rise | 130.2 | 148.2 | 90.2 | 107.3 |
-| fall | U3/X | X2 rise | 269.1 | 164.6 | 210.8 | 130.0 |
-| fall | U4/Y | OUT fall | 336.7 | 52.0 | 275.9 | 49.7 |
+| OUT edge | stage (STA arc) | output edge | STA in slew | STA delay | ngspice in slew | ngspice delay | STA - ngspice | STA arrival | ngspice arrival |
+|---|---|---|---|---|---|---|---|---|---|
+| rise | U1 A->Y | SN fall | 50.0 | 56.3 | 50.0 | 24.2 | +32.1 | 56.3 | 24.2 |
+| rise | U2 B_N->X_N | X1N rise | 44.6 | 71.5 | 19.2 | 71.7 | -0.2 | 127.8 | 96.0 |
+| rise | U3 A_N->X | X2 fall | 140.1 | 83.3 | 167.2 | 72.4 | +10.8 | 211.1 | 168.4 |
+| rise | U4 A->Y | OUT rise | 61.9 | 63.2 | 56.3 | 61.8 | +1.4 | 274.3 | 230.2 |
+| fall | U1 A->Y | SN rise | 50.0 | 56.1 | 50.0 | 50.1 | +5.9 | 56.1 | 50.1 |
+| fall | U2 B_N->X | X1 rise | 48.7 | 74.2 | 35.4 | 40.1 | +34.1 | 130.2 | 90.2 |
+| fall | U3 A->X | X2 rise | 148.2 | 138.9 | 107.3 | 120.5 | +18.3 | 269.1 | 210.8 |
+| fall | U4 A->Y | OUT fall | 164.6 | 67.6 | 130.0 | 65.2 | +2.5 | 336.7 | 275.9 |
 
-Arrivals along the worst STA path (hs333, tt_025C_1v80): net edge, STA arrival / slew, ngspice arrival / slew (ps; the ngspice net edge is the one the net makes when OUT makes that edge).
+Each differential stage alone (hd272, tt_025C_1v80; no gate): driven from the path's own waveforms with its downstream cells as in the path, delays (ps) from the 50 % point of the pair's later pin (the pin STA times the output from) to each output: both pins as ideal ramps together at the later pin's real 20-80 % time (what the Liberty tables describe); the later pin's real waveform with an ideal mirror on its partner; both real waveforms (the partner leading as it does in the path).
 
-| OUT edge | STA pin | net edge | STA arrival | STA slew | ngspice arrival | ngspice slew |
-|---|---|---|---|---|---|---|
-| rise | U1/Y | SN rise (ngspice: fall) | 57.1 | 49.8 | 25.0 | 19.3 |
-| rise | U2/X_N | X1N rise | 133.3 | 147.5 | 99.9 | 176.8 |
-| rise | U3/X | X2 fall | 220.7 | 64.7 | 178.2 | 61.3 |
-| rise | U4/Y | OUT rise | 285.7 | 55.9 | 242.4 | 57.1 |
-| fall | U1/Y | SN rise | 57.1 | 49.8 | 51.0 | 36.7 |
-| fall | U2/X | X1 rise | 135.5 | 153.4 | 94.1 | 111.0 |
-| fall | U3/X | X2 rise | 282.5 | 173.8 | 221.1 | 139.0 |
-| fall | U4/Y | OUT fall | 352.2 | 54.0 | 288.2 | 51.5 |
+| S edge | stage | later pin | its slew | partner leads by | output | together | real later pin | real pair |
+|---|---|---|---|---|---|---|---|---|
+| rise | U2 | SN fall | 19.2 | 24.2 | X1 | 33.2 | 42.2 | 40.6 |
+| rise | U2 | SN fall | 19.2 | 24.2 | X1N | 64.3 | 75.8 | 71.9 |
+| fall | U2 | SN rise | 35.4 | 50.1 | X1 | 69.3 | 69.5 | 40.1 |
+| fall | U2 | SN rise | 35.4 | 50.1 | X1N | 36.9 | 36.9 | -3.4 |
+| rise | U3 | X1N rise | 167.2 | 31.3 | X2 | 89.1 | 72.6 | 72.4 |
+| rise | U3 | X1N rise | 167.2 | 31.3 | X2N | 130.0 | 111.4 | 110.2 |
+| fall | U3 | X1 rise | 107.3 | 43.5 | X2 | 105.2 | 120.6 | 120.5 |
+| fall | U3 | X1 rise | 107.3 | 43.5 | X2N | 50.5 | 52.4 | 53.3 |
+
+Stage by stage along the worst STA path (hs333, tt_025C_1v80): each stage's delay is its output's arrival minus its input's (ps); ngspice takes the edge each net makes when OUT makes that edge; in slew is the 20-80 % time of the stage's input.
+
+| OUT edge | stage (STA arc) | output edge | STA in slew | STA delay | ngspice in slew | ngspice delay | STA - ngspice | STA arrival | ngspice arrival |
+|---|---|---|---|---|---|---|---|---|---|
+| rise | U1 A->Y | SN fall | 50.0 | 57.1 | 50.0 | 25.0 | +32.1 | 57.1 | 25.0 |
+| rise | U2 B_N->X_N | X1N rise | 45.3 | 74.6 | 19.3 | 74.9 | -0.4 | 131.7 | 99.9 |
+| rise | U3 A_N->X | X2 fall | 147.5 | 87.4 | 176.8 | 78.3 | +9.0 | 219.0 | 178.2 |
+| rise | U4 A->Y | OUT rise | 64.6 | 65.0 | 61.3 | 64.2 | +0.8 | 284.0 | 242.4 |
+| fall | U1 A->Y | SN rise | 50.0 | 57.1 | 50.0 | 51.0 | +6.1 | 57.1 | 51.0 |
+| fall | U2 B_N->X | X1 rise | 49.8 | 78.3 | 36.7 | 43.0 | +35.3 | 135.5 | 94.1 |
+| fall | U3 A->X | X2 rise | 153.4 | 147.0 | 111.0 | 127.0 | +20.0 | 282.5 | 221.1 |
+| fall | U4 A->Y | OUT fall | 173.8 | 69.7 | 139.0 | 67.2 | +2.6 | 352.2 | 288.2 |
+
+Each differential stage alone (hs333, tt_025C_1v80; no gate): driven from the path's own waveforms with its downstream cells as in the path, delays (ps) from the 50 % point of the pair's later pin (the pin STA times the output from) to each output: both pins as ideal ramps together at the later pin's real 20-80 % time (what the Liberty tables describe); the later pin's real waveform with an ideal mirror on its partner; both real waveforms (the partner leading as it does in the path).
+
+| S edge | stage | later pin | its slew | partner leads by | output | together | real later pin | real pair |
+|---|---|---|---|---|---|---|---|---|
+| rise | U2 | SN fall | 19.3 | 25.0 | X1 | 34.0 | 43.3 | 41.7 |
+| rise | U2 | SN fall | 19.3 | 25.0 | X1N | 67.8 | 79.6 | 75.0 |
+| fall | U2 | SN rise | 36.7 | 51.0 | X1 | 73.6 | 73.8 | 43.0 |
+| fall | U2 | SN rise | 36.7 | 51.0 | X1N | 40.2 | 40.1 | -1.6 |
+| rise | U3 | X1N rise | 176.8 | 33.4 | X2 | 93.8 | 78.5 | 78.4 |
+| rise | U3 | X1N rise | 176.8 | 33.4 | X2N | 139.5 | 123.3 | 122.1 |
+| fall | U3 | X1 rise | 111.0 | 44.6 | X2 | 111.1 | 127.2 | 127.0 |
+| fall | U3 | X1 rise | 111.0 | 44.6 | X2N | 55.9 | 57.9 | 58.7 |
+
+### What the path check shows
+
+The check fails: STA is pessimistic on every edge, worst hs333 tt_025C_1v80 OUT fall +22.2 % (limit 15 %). hd272 OUT rise: STA +44.1 ps in all, the largest part +32.1 ps in U1 A->Y (SN fall). hd272 OUT fall: STA +60.8 ps in all, the largest part +34.1 ps in U2 B_N->X (X1 rise). hd272 U2 with S rise: X1N 64.3 ps with the pair together at the later pin's slew, 75.8 ps with SN's real waveform, 71.9 ps with the partner leading by 24.2 ps. hd272 U2 with S fall: X1 69.3 ps with the pair together at the later pin's slew, 69.5 ps with SN's real waveform, 40.1 ps with the partner leading by 50.1 ps. hd272 U3 with S rise: X2 89.1 ps with the pair together at the later pin's slew, 72.6 ps with X1N's real waveform, 72.4 ps with the partner leading by 31.3 ps. hd272 U3 with S fall: X2 105.2 ps with the pair together at the later pin's slew, 120.6 ps with X1's real waveform, 120.5 ps with the partner leading by 43.5 ps. hs333 OUT rise: STA +41.6 ps in all, the largest part +32.1 ps in U1 A->Y (SN fall). hs333 OUT fall: STA +64.0 ps in all, the largest part +35.3 ps in U2 B_N->X (X1 rise). hs333 U2 with S rise: X1N 67.8 ps with the pair together at the later pin's slew, 79.6 ps with SN's real waveform, 75.0 ps with the partner leading by 25.0 ps. hs333 U2 with S fall: X1 73.6 ps with the pair together at the later pin's slew, 73.8 ps with SN's real waveform, 43.0 ps with the partner leading by 51.0 ps. hs333 U3 with S rise: X2 93.8 ps with the pair together at the later pin's slew, 78.5 ps with X1N's real waveform, 78.4 ps with the partner leading by 33.4 ps. hs333 U3 with S fall: X2 111.1 ps with the pair together at the later pin's slew, 127.2 ps with X1's real waveform, 127.0 ps with the partner leading by 44.6 ps. Why: a rising output of the PTL XOR2 needs both pins of its switching pair (one passes VDD - Vtn, the other pulls the other output down and so turns this output's pull-up on, or releases the device that still ties it to the 0); the Liberty therefore has arcs from both pins (each state under its own when) and STA times the output from the later pin with a table measured with the pair together. That is never optimistic for any skew between a pair, and pessimistic by up to the lead when the partner switches first, as S does against SN (an inverter delay) and U2.X_N against U2.X. The single-rail alternative (each output's function written as the mux of the pins its devices connect, (A&B_N)|(A_N&B)) lets STA drop the partner arcs under constants and is optimistic when the partner lags. Two further effects NLDM cannot carry: a diffusion input's driver sees the load its output drives through the pass device (the pin capacitance assumes the nominal output load), and a rising output's delay grows with the other output's load (the tables load both outputs alike); both make STA pessimistic here (U1 drives U2's diffusion pins while U2's outputs carry only U3's gates; U3.X_N is open) and optimistic where the outputs carry more. A shorter slew for the pass outputs would be optimistic where a pass-1 output drives a gate pair whose own pass device passes a 1 (the tail of the waveform delays it).

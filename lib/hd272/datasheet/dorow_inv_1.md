@@ -17,6 +17,13 @@ Function: Y = !A
 - KLayout kit deck items, alone / tapped / array: {'alone': 0, 'tapped': 0, 'array': 0}
 - netgen LVS against cells/cdl/dorow_inv_1.cdl: match
 
+## Output levels (function check on the extracted netlist, every valid input state)
+
+| corner | lowest high V | below VDD mV | highest low V | above 0 mV | limit mV | verdict |
+|---|---|---|---|---|---|---|
+| ss_100C_1v60 | 1.6000 | 0.0 | 0.0000 | 0.0 | 100.0 | pass |
+| tt_025C_1v80 | 1.8000 | 0.0 | 0.0000 | 0.0 | 100.0 | pass |
+
 ## Beside the kit (Liberty figures, 50 ps input slew)
 
 | | area um2 | worst tpd @5 fF ps | @20 fF ps | internal energy/cycle @5 fF fJ | leakage nW |
