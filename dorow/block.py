@@ -163,11 +163,22 @@ def merge(lib, def_path, out_dir, top=TOP):
     return out_dir / f"{top}.mag", gds
 
 
+def _wire_length(element):
+    """Length (DEF units) of a routed wire element `... ( x y ) ( x2 y2 )`; 0 for a via."""
+    pts = re.findall(r"\(\s*(\S+)\s+(\S+)(?:\s+\S+)?\s*\)", element)
+    if len(pts) < 2:
+        return 0
+    (x1, y1), (x2, y2) = pts[0], pts[1]
+    x2, y2 = (x1 if x2 == "*" else x2), (y1 if y2 == "*" else y2)
+    return abs(int(x2) - int(x1)) + abs(int(y2) - int(y1))
+
+
 def plant_open(def_in, def_out, net=None):
     """Copy a routed DEF with one routed element of one signal net removed (a planted open).
 
-    Takes the net's (default: the first routed inner net's) routing statement (ROUTED ... NEW ...), drops its middle element.
-    Returns the net name.
+    Takes the net's (default: the first routed inner net's) routing statement (ROUTED ... NEW ...)
+    and drops its longest wire: a via or a stub under a via may be redundant, the longest wire of
+    a two-pin net is not. Returns the net name.
     """
     text = Path(def_in).read_text()
     sec = re.search(r"^NETS \d+ ;\n(.*?)^END NETS", text, re.M | re.S)
@@ -183,8 +194,12 @@ def plant_open(def_in, def_out, net=None):
         wires = [i for i, e in enumerate(elems) if e.lstrip().startswith(("NEW", "+ ROUTED"))]
         if len(wires) < 3:
             continue
-        drop = wires[len(wires) // 2]
-        new_body = "".join(e for i, e in enumerate(elems) if i != drop)
+        drop = max(wires, key=lambda i: _wire_length(elems[i]))
+        kept = [e for i, e in enumerate(elems) if i != drop]
+        if drop == wires[0]:        # the statement must still open with + ROUTED
+            k = next(i for i, e in enumerate(kept) if e.lstrip().startswith("NEW"))
+            kept[k] = kept[k].replace("NEW", "+ ROUTED", 1)
+        new_body = "".join(kept)
         start = sec.start(1) + m.start(2)
         out = text[:start] + new_body + text[start + len(body):]
         Path(def_out).write_text(out)

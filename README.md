@@ -27,9 +27,26 @@ minute; `make corners` (tt, ss, ff, sf, fs) about 75 s on 2 cores.
 
 The ladder climbs as the flow does: 00 kit and tools, 01 templates, 02 .mag input, 03 source
 cells (DRC, LVS), 04 retarget, 05 target cells (DRC, LVS), 06 characterization (Liberty,
-Verilog, function, tap DC), 07 views against the committed ones, 08 the routed block,
-09 XOR against the kit's cells. Planted faults sit in the rung whose check they prove; the
-run ends with a summary of every cell's figures, the block and each fault as caught, then GAPS.md.
+Verilog, function and swing, tap DC), 07 views against the committed ones, 08 the routed block,
+09 XOR against the kit's cells, 10 the PTL XOR2 benches (sizing, beside the kit, the path
+check of our Liberty in OpenSTA against ngspice). Planted faults sit in the rung whose check
+they prove; the run ends with a summary of every cell's figures (DRC, LVS, sites and z3,
+worst delays and output levels at tt and ss), the path checks, the block and each fault as
+caught, then GAPS.md.
+
+## Cells
+
+| cell | what | hd272 | hs333 |
+|---|---|---|---|
+| `dorow_inv_1` | inverter x1 (nfet_01v8 0.65, pfet_01v8 1.0) | 3 sites | 3 sites |
+| `dorow_xor2_1` | differential pass-transistor XOR2/XNOR2 (thesis Fig. 2.14, 3.6a): A, A_N gate four nfet_01v8 W 0.42 pass devices, B, B_N drive their diffusions, two cross-coupled pfet_01v8_hvt W 0.42 pull-ups restore X and X_N; every pair must be complementary | 6 sites | 6 sites |
+| `dorow_tap_1` | well tap | 1 site | 1 site |
+
+A differential cell declares its complementary pairs and its diffusion inputs in the cell
+table; characterization, function checks and the Verilog model apply only states in which
+every pair is complementary, and each pair switches together (how, and what NLDM cannot
+model about a pass cell, is written in each Liberty header and the cell's datasheet). The
+sizing sweep and the comparison with the kit's xor2_1 / xnor2_1 are in `lib/reports/`.
 
 ## What is where
 
@@ -41,10 +58,13 @@ run ends with a summary of every cell's figures, the block and each fault as cau
 | `cells/cdl/*.cdl` | hand-written schematics (LVS reference for both templates) |
 | `dorow/retarget/` | the compactor: `read` -> `constrain` (per-layer constraint graphs, networkx) -> `solve` (CP-SAT minimum width, z3 proof) -> `write` (.mag, LEF) |
 | `dorow/tools/` | one module per tool and task: magic (DRC, extraction, GDS), klayout_drc, netgen, ngspice, openroad |
+| `dorow/charz/` | NLDM characterization, one module per kind of work: events (input states, arcs), bench (ngspice deck), measure, tables, resim; numbers in `dorow/charz_plan.yaml` |
+| `dorow/bench/` | the central cells' own benches, sharing no measurement code with `dorow/charz`: sizing (R5.1), kitcompare (R5.2, and our Liberty against it), pathcheck (OpenSTA against ngspice); numbers in `dorow/bench/bench_plan.yaml` |
 | `dorow/views/` | LEF, technology LEF, Liberty, Verilog, datasheet writers |
-| `block/` | the routed block (spine: two PTL XOR2 layers and an inverter chain) |
+| `block/` | the routed block (spine: two PTL XOR2 layers fed complementary pairs, and inverters) |
 | `lib/<template>/` | committed views: LEF, Liberty (tt, ss), Verilog, datasheets, retarget report |
-| `tests/` | the ladder: kit, templates, .mag input, source cells, retarget, target cells, characterization, views, block, kit XOR, planted faults |
+| `lib/reports/` | committed reports: the PTL XOR2 sizing sweep and the comparison with the kit (incl. the path check) |
+| `tests/` | the ladder: kit, templates, .mag input, source cells, retarget, target cells, characterization, views, block, kit XOR, PTL benches, planted faults |
 | `GAPS.md` | the one list of figures not yet met |
 
 ## Packages
