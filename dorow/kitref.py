@@ -15,7 +15,8 @@ def kit_liberty(family):
         "sky130_fd_sc_hs__tt_025C_1v80.lib"
 
 
-def _cell_text(text, cell):
+def cell_text(text, cell):
+    """The `cell (name) { ... }` group of one cell in a Liberty text."""
     m = re.search(r'\bcell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(cell), text)
     if not m:
         raise KeyError(cell)
@@ -41,7 +42,7 @@ def kit_cell(family, cell):
     if cache.is_file():
         return json.loads(cache.read_text())
     text = kit_liberty(family).read_text()
-    body = _cell_text(text, cell)
+    body = cell_text(text, cell)
     head = text[:text.index("cell (")] if "cell (" in text else ""
     # keep the library header (units, templates) and only this cell
     head = head[:head.rfind("}")] if head.rstrip().endswith("}") else head

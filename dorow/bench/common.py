@@ -24,6 +24,7 @@ import numpy as np
 import yaml
 
 from ..functional import evaluate, header, parse_function
+from ..kitref import cell_text
 from ..tools import ngspice
 
 PLAN_PATH = Path(__file__).with_name("bench_plan.yaml")
@@ -490,19 +491,6 @@ def _table(g):
 
 def _s(v):
     return None if v is None else str(v.value if hasattr(v, "value") else v).strip('"')
-
-
-def cell_text(liberty_text, cell):
-    m = re.search(r'\bcell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(cell), liberty_text)
-    if not m:
-        raise KeyError(cell)
-    depth, i = 0, m.end() - 1
-    while True:
-        depth += liberty_text[i] == "{"
-        depth -= liberty_text[i] == "}"
-        i += 1
-        if depth == 0:
-            return liberty_text[m.start():i]
 
 
 def read_cell(liberty_path, cell):
