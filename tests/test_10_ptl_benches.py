@@ -273,3 +273,37 @@ def test_gate_report_equality(figures, planted):
     assert not common.report_differences(text, plant.scale_number(text, k, 1 + m - 0.001), m)
     assert planted("report word changed", "committed report equality",
                    bool(common.report_differences(text, text.replace("worst", "best", 1), m)))
+
+
+# ---- the figures: width and delay beside the kit's hs cell -------------------------------
+
+GOALS = PLAN["goals"]
+
+
+@pytest.mark.parametrize("tpl", sorted(GOALS["max_sites"]))
+def test_width_goal(stages, tpl):
+    r = stages.prepare(tpl)[GOALS["cell"]]
+    print(f"{GOALS['cell']} {tpl}: {r.sites} sites (goal <= {GOALS['max_sites'][tpl]})")
+    assert bench.width_ok(r.sites, GOALS["max_sites"][tpl])
+
+
+def test_tpd_goal_beside_kit_hs(stages):
+    from dorow.kitref import kit_cell
+    from dorow.views import datasheet, liberty
+    stages.views("hs333")
+    ours = liberty.read_liberty(build.lib_dir("hs333") / liberty.liberty_filename("hs333", "tt_025C_1v80"))
+    load = GOALS["compare_load_pf"]
+    mine = datasheet.figures(ours["cells"][GOALS["cell"]], GOALS["compare_slew_ns"], (load,))["tpd"][load]
+    kit = datasheet.figures(kit_cell("hs", GOALS["tpd_at_most_kit_hs"]), GOALS["compare_slew_ns"], (load,))["tpd"][load]
+    print(f"worst tpd at {GOALS['compare_slew_ns'] * 1e3:g} ps / {load * 1e3:g} fF, tt: {GOALS['cell']} hs333 "
+          f"{mine * 1e3:.1f} ps, kit {GOALS['tpd_at_most_kit_hs']} {kit * 1e3:.1f} ps")
+    assert bench.tpd_ok(mine, kit)
+
+
+def test_gate_goals(planted):
+    limit = GOALS["max_sites"]["hs333"]
+    assert planted(f"xor2 {limit + 1} sites on hs333", "width goal", not bench.width_ok(limit + 1, limit))
+    assert bench.width_ok(limit, limit)
+    kit = 1.0  # any delay: the gate compares ours with the kit's
+    assert planted("xor2 tpd 0.1 % above the kit's hs xor2_1", "delay goal", not bench.tpd_ok(kit * 1.001, kit))
+    assert bench.tpd_ok(kit * 0.999, kit)

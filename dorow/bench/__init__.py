@@ -89,3 +89,14 @@ def failures(figures):
                 out.append(("bench vs Liberty", f"{tpl} bench vs Liberty {c.related}->{c.pin} {c.sense} {c.quantity}: "
                                                 f"Liberty {c.liberty_ps:.1f} ps, bench {c.bench_ps:.1f} ps"))
     return out
+
+
+def width_ok(sites, max_sites):
+    """The width goal: a cell at most max_sites sites wide."""
+    return sites <= max_sites
+
+
+def tpd_ok(ours_ns, kit_ns):
+    """The delay goal: our worst delay not above the kit cell's."""
+    return ours_ns <= kit_ns
+
