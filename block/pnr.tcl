@@ -49,7 +49,7 @@ check_placement -verbose
 set_routing_layers -signal [env MIN_LAYER]-[env MAX_LAYER]
 global_route -verbose
 detailed_route -or_seed [env SEED] -output_drc [env OUT_DIR]/drt_drc.rpt -verbose 0
-check_antennas
+# (the antenna check runs on the routed DEF in block/antenna.tcl)
 
 set n 0
 foreach inst [[ord::get_db_block] getInsts] { incr n }

@@ -6,9 +6,14 @@ build_block(template_name, lib_dir, run_dir) runs, in one run folder:
      taps every `taps.tapcell_distance`, met1 follow-pin rails and met4 straps with the
      block's VPWR/VGND pins, placement, our tap cell as filler (no fill cell yet; a gap
      would break the n-well and implant bands, so every free site gets a tap), routing;
-  3. OpenSTA worst setup slack per Liberty corner present (tt, ss) for block/<top>.sdc;
-  4. Magic merge of our .mag cells with the routed DEF (`def read`) -> .mag and GDS;
-  5. sign-off of the merged layout: Magic DRC full style, the kit's KLayout deck, netgen
+  3. the router's antenna check on the routed DEF (block/antenna.tcl): nets and pins checked,
+     violations, the worst ratio against its rule;
+  4. timing at SPEC R6.3's corner-RC pairs (block/signoff.yaml): OpenRCX extraction of the
+     routed block with the kit's rule deck of the pair, OpenSTA from that SPEF with the
+     corner's Liberty and block/<top>.sdc (block/sta.tcl); setup and hold slack and the
+     slew / capacitance / fanout limit checks at every pair, each pair's sign-off checks gated;
+  5. Magic merge of our .mag cells with the routed DEF (`def read`) -> .mag and GDS;
+  6. sign-off of the merged layout: Magic DRC full style, the kit's KLayout deck, netgen
      LVS of the Magic extraction against a netlist made from block/<top>.v and the hand
      CDL of each cell (dorow.tools.verilog2spice).
 """
@@ -19,10 +24,12 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import yaml
+
 from . import cells as _cells
 from . import template as _template
-from .errors import DorowError
-from .paths import BUILD, CELLS, REPO, threads
+from .errors import DorowError, InputError
+from .paths import BUILD, CELLS, CORNERS as LIBERTY_CORNERS, REPO, kit_file, threads
 from .tools import openroad
 from .tools.verilog2spice import block_spice, parse_verilog
 from .views import techlef
@@ -36,8 +43,65 @@ STRAP_LAYER = "met4"     # power straps joining every rail; carry the VPWR/VGND 
 STRAP_TRACKS = (0.5, 8, 4)   # strap width, pitch, offset in STRAP_LAYER track pitches
 SIGNAL_LAYERS = ("met1", "met3")
 PIN_LAYERS = ("met3", "met2")  # horizontal, vertical
-WIRE_RC_LAYER = "met2"   # layer whose R and C per square estimate the wires for timing
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+PLAN = BLOCK_DIR / "signoff.yaml"   # corner-RC pairs and sign-off checks (SPEC R6.3)
+CHECKS = ("setup", "hold")
+
+
+@dataclass
+class Pair:
+    """One corner-RC pair of the sign-off plan."""
+    corner: str              # Liberty corner
+    rc: str                  # OpenRCX rule deck (file name in the plan's rc_rules_dir)
+    signoff: tuple           # checks gated at this pair ("setup", "hold")
+    required: bool
+    line: int
+
+    @property
+    def name(self):
+        """corner+deck variant, as SPEC R6.3 writes it: tt_025C_1v80+nom for ...sky130A.nom.calibre."""
+        parts = self.rc.split(".")
+        return f"{self.corner}+{parts[-2] if len(parts) > 1 else self.rc}"
+
+
+def load_plan(path=PLAN):
+    """The sign-off plan: {"rc_rules_dir", "pairs": [Pair], "planted": {...}}; bad input names
+    the file and line."""
+    path = Path(path)
+    try:
+        data = _template._construct(yaml.compose(path.read_text(), Loader=yaml.SafeLoader))
+    except yaml.YAMLError as e:
+        line = getattr(getattr(e, "problem_mark", None), "line", -1) + 1
+        raise InputError(path, line or None, f"malformed YAML: {getattr(e, 'problem', e)}") from None
+    if not isinstance(data, dict):
+        raise InputError(path, 1, "expected a mapping")
+    for key in ("rc_rules_dir", "pairs", "planted"):
+        if key not in data:
+            raise InputError(path, data.get("_line"), f"no {key!r}")
+    pairs = []
+    for p in data["pairs"]:
+        line = p.get("_line") if isinstance(p, dict) else None
+        if not isinstance(p, dict) or not {"corner", "rc", "signoff", "required"} <= set(p):
+            raise InputError(path, line, "a pair needs corner, rc, signoff, required")
+        if p["corner"] not in LIBERTY_CORNERS:
+            raise InputError(path, line, f"corner {p['corner']!r} is not one of {sorted(LIBERTY_CORNERS)}")
+        bad = [c for c in p["signoff"] if c not in CHECKS]
+        if bad:
+            raise InputError(path, line, f"signoff checks {bad} not among {CHECKS}")
+        if not isinstance(p["required"], bool):
+            raise InputError(path, line, "required: true or false")
+        pairs.append(Pair(p["corner"], p["rc"], tuple(p["signoff"]), p["required"], line))
+    if len({p.corner for p in pairs}) != len(pairs):
+        raise InputError(path, data["_line"], "a corner appears in two pairs")
+    planted = {k: v for k, v in data["planted"].items() if k != "_line"}
+    for k, v in planted.items():
+        if not isinstance(v, (int, float)) or v <= 0:
+            raise InputError(path, data["planted"]["_line"], f"planted.{k}: a positive number")
+    return {"rc_rules_dir": data["rc_rules_dir"], "pairs": pairs, "planted": planted, "path": path}
+
+
+def rc_rules(plan, pair):
+    """The kit's OpenRCX deck of a pair (nokit if missing)."""
+    return kit_file(*Path(plan["rc_rules_dir"]).parts, pair.rc)
 
 
 @dataclass
@@ -45,19 +109,62 @@ class BlockResult:
     drc_magic: int
     drc_klayout: int
     lvs_match: bool
-    worst_slack_ns: float                 # worst over the corners timed
+    worst_slack_ns: float                 # worst of the sign-off checks (setup / hold at their pairs)
     cells_placed: dict                    # master -> instances
     area_um2: float                       # core area
     runtime_s: float
-    slack_by_corner: dict = field(default_factory=dict)
+    slack_by_corner: dict = field(default_factory=dict)   # pair -> {"setup": ns, "hold": ns}
+    signoff_slack: dict = field(default_factory=dict)     # "setup at <pair>" -> ns (the gated ones)
+    timing: dict = field(default_factory=dict)            # pair -> openroad.PairTiming
+    limit_violations: int = 0             # slew + capacitance + fanout, over every pair timed
+    antenna: object = None                # openroad.AntennaResult
+    antenna_pins_expected: int = 0        # input pins with ANTENNAGATEAREA on the block's nets
+    seconds: dict = field(default_factory=dict)           # stage -> s
     threads: int = 1
     run_dir: Path = None
     def_path: Path = None
+    odb_path: Path = None
     gds_path: Path = None
     drt_violations: int = 0
     lvs_report: str = ""
     drc_magic_by_rule: dict = field(default_factory=dict)
     drc_klayout_by_rule: dict = field(default_factory=dict)
+
+    def problems(self):
+        """Every sign-off miss of the block (empty when it signs off)."""
+        out = []
+        if self.drc_magic or self.drc_klayout:
+            out.append(f"DRC Magic {self.drc_magic} {self.drc_magic_by_rule}, KLayout {self.drc_klayout} "
+                       f"{self.drc_klayout_by_rule}")
+        if not self.lvs_match:
+            out.append(f"LVS {self.lvs_report}")
+        if self.drt_violations:
+            out.append(f"router DRC {self.drt_violations}")
+        out += [f"{what} slack {v:.4f} ns" for what, v in self.signoff_slack.items() if v < 0]
+        for name, t in self.timing.items():
+            if not t.extracted_nets or t.unannotated:
+                out.append(f"{name}: wire RC not from the extraction ({t.extracted_nets} nets extracted, "
+                           f"{t.unannotated} drivers unannotated), log {t.log}")
+            out += [f"{lim} at {name}: {v['violations']} violations (worst {v['worst']:.4g}, limit {v['limit']:.4g})"
+                    for lim, v in t.limits.items() if v["violations"]]
+        a = self.antenna
+        if a is None or a.net_violations or a.pin_violations or a.pins_checked != self.antenna_pins_expected:
+            out.append(f"antenna: {self.antenna_text()}")
+        return out
+
+    def antenna_text(self):
+        a = self.antenna
+        if a is None:
+            return "not checked"
+        return (f"{a.nets_checked} nets / {a.pins_checked} gate pins checked (of {self.antenna_pins_expected}), "
+                f"{a.net_violations} net and {a.pin_violations} pin violations, worst ratio "
+                f"{a.worst_fraction * 100:.1f} % of its rule")
+
+    def timing_text(self):
+        """One line: slack per pair, the sign-off checks, limit violations."""
+        pairs = "; ".join(f"{n}: setup {v['setup']:.3f} hold {v['hold']:.3f}" for n, v in self.slack_by_corner.items())
+        gated = ", ".join(f"{w} {v:.3f}" for w, v in self.signoff_slack.items())
+        return f"{pairs} (ns; sign-off {gated}; limit violations {self.limit_violations})"
 
 
 @dataclass
@@ -68,7 +175,7 @@ class LibView:
 
     @property
     def tlef(self):
-        return self.lib_dir / f"dorow_{self.template}.tlef"
+        return techlef.tlef_path(self.template, self.lib_dir)
 
     @property
     def lef(self):
@@ -281,8 +388,8 @@ def build_block(template_name="hs333", lib_dir=None, run_dir=None, verilog=None,
     techlef.write_tech_lef(tpl, lib.lib_dir)      # always from the kit file and the template
     _need(lib.lef, "cell LEF")
     _need(lib.mag_dir, "cell .mag folder")
-    libs = [lib.liberty(c) for c in CORNERS if lib.liberty(c).is_file()]
-    _need(lib.liberty(CORNERS[0]), "tt Liberty")
+    plan = load_plan()
+    pairs = timed_pairs(lib, plan)
 
     table = _cells.load()
     taps = [c.name for c in table if c.kind == "tap"]
@@ -290,23 +397,166 @@ def build_block(template_name="hs333", lib_dir=None, run_dir=None, verilog=None,
     if not taps:
         raise DorowError("block: no tap cell in cells/cells.yaml")
 
+    seconds = {}
     pnr = openroad.place_and_route(
-        tpl, tech_lef=lib.tlef, cell_lef=lib.lef, libs=libs[:1], verilog=verilog, sdc=sdc,
-        top=top, run_dir=run_dir / "pnr", tap_cell=taps[0], fill_cells=fills,
+        tpl, tech_lef=lib.tlef, cell_lef=lib.lef, libs=[lib.liberty(pairs[0].corner)], verilog=verilog,
+        sdc=sdc, top=top, run_dir=run_dir / "pnr", tap_cell=taps[0], fill_cells=fills,
         floorplan=floorplan(tpl, verilog, lib.lef), pdn=pdn_params(tpl), pins=PIN_LAYERS,
         layers=SIGNAL_LAYERS, n_threads=n)
-    slack = {}
-    for corner, path in zip([c for c in CORNERS if lib.liberty(c).is_file()], libs):
-        slack[corner] = openroad.worst_slack(odb=pnr.odb_path, lib=path, sdc=sdc, corner=corner,
-                                             run_dir=run_dir / "pnr", wire_layer=WIRE_RC_LAYER,
-                                             n_threads=n)
+    seconds["pnr"] = pnr.runtime_s
+    t1 = time.monotonic()
+    ant = openroad.check_antennas(tech_lef=lib.tlef, cell_lef=lib.lef, def_path=pnr.def_path,
+                                  run_dir=run_dir / "pnr", n_threads=n)
+    seconds["antenna"] = time.monotonic() - t1
+    t1 = time.monotonic()
+    timing = time_pairs(lib, plan, pairs, pnr.odb_path, sdc, run_dir / "sta", n)
+    seconds["sta"] = time.monotonic() - t1
+    t1 = time.monotonic()
     dm, dk, lvs = signoff(lib, pnr.def_path, verilog, run_dir, top, n)
+    seconds["signoff"] = time.monotonic() - t1
+    gated = signoff_slack(pairs, timing)
     return BlockResult(
         drc_magic=dm.count, drc_klayout=dk.count,
         lvs_match=bool(lvs.match) and not lvs.property_errors,
-        worst_slack_ns=min(slack.values()), cells_placed=def_components(pnr.def_path),
-        area_um2=pnr.core_area_um2, runtime_s=time.monotonic() - t0, slack_by_corner=slack,
-        threads=n, run_dir=run_dir, def_path=pnr.def_path, gds_path=run_dir / "merge" / f"{top}.gds",
+        worst_slack_ns=min(gated.values()), cells_placed=def_components(pnr.def_path),
+        area_um2=pnr.core_area_um2, runtime_s=time.monotonic() - t0,
+        slack_by_corner={name: {"setup": t.setup_slack_ns, "hold": t.hold_slack_ns} for name, t in timing.items()},
+        signoff_slack=gated, timing=timing,
+        limit_violations=sum(t.limit_violations for t in timing.values()),
+        antenna=ant, antenna_pins_expected=antenna_pins(verilog, lib.lef), seconds=seconds,
+        threads=n, run_dir=run_dir, def_path=pnr.def_path, odb_path=pnr.odb_path, gds_path=run_dir / "merge" / f"{top}.gds",
         drt_violations=pnr.drt_violations, lvs_report=str(getattr(lvs, "summary", "")),
         drc_magic_by_rule=dict(getattr(dm, "by_rule", {}) or {}),
         drc_klayout_by_rule=dict(getattr(dk, "by_rule", {}) or {}))
+
+
+def timed_pairs(lib, plan):
+    """The plan's pairs whose Liberty is built; a required pair without it is an error."""
+    out = []
+    for pair in plan["pairs"]:
+        if lib.liberty(pair.corner).is_file():
+            out.append(pair)
+        elif pair.required:
+            raise InputError(plan["path"], pair.line, f"block: Liberty of required pair {pair.name} missing: "
+                             f"{lib.liberty(pair.corner)} (build the {lib.template} library first)")
+    return out
+
+
+def time_pairs(lib, plan, pairs, odb, sdc, run_dir, n_threads=None, tag="", script=None):
+    """block/sta.tcl at each pair: {pair name: openroad.PairTiming}."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    return {p.name: openroad.time_pair(odb=odb, lib=lib.liberty(p.corner), sdc=sdc, corner=p.corner,
+                                       rc_rules=rc_rules(plan, p), run_dir=run_dir,
+                                       tag=f"{tag}sta_{p.corner}", n_threads=n_threads, script=script)
+            for p in pairs}
+
+
+# -- the constraints as the STA holds them (its write_sdc), for the R6.3 comparison ---------
+
+_VALUE_FLAGS = {"-name", "-period", "-clock", "-waveform"}
+# flag group -> (the flags, what a statement without any of them sets: SDC / OpenSTA defaults)
+_FLAG_GROUPS = {"minmax": (("-min", "-max"), ("-min", "-max")), "rf": (("-rise", "-fall"), ("-rise", "-fall")),
+                "el": (("-early", "-late"), ("-early", "-late")), "check": (("-setup", "-hold"), ("-setup", "-hold")),
+                "path": (("-clock", "-data"), ("-clock", "-data")),
+                "derate": (("-cell_delay", "-net_delay", "-cell_check"), ("-cell_delay", "-net_delay")),
+                "load": (("-pin_load", "-wire_load"), ("-pin_load",))}
+
+
+def _is_number(word):
+    try:
+        float(word)
+        return True
+    except ValueError:
+        return False
+
+
+def _objects(word):
+    """[get_ports {A B}] -> [("port", "A"), ("port", "B")]; [current_design] -> [("design", "")];
+    a bare name (set_clock_uncertainty 0.05 clk) -> a clock."""
+    m = re.fullmatch(r"\[\s*get_(ports|clocks|pins|nets)\s+\{?([^}\]]*)\}?\s*\]", word)
+    if m:
+        return [(m.group(1).rstrip("s"), n) for n in m.group(2).split()]
+    if re.fullmatch(r"\[\s*current_design\s*\]", word):
+        return [("design", "")]
+    return [("clock", word.strip("{}"))]
+
+
+def held_constraints(sdc_text):
+    """The STA's write_sdc text -> {command: {key: value}} with every key expanded over the
+    flags a statement leaves open (min and max, rise and fall, early and late, setup and hold,
+    clock and data paths, cell and net delay). Keys: (object kind, name, *flags). Statements
+    this reader does not know are listed under "unknown"."""
+    held = {"unknown": {}}
+    for lineno, line in enumerate(sdc_text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#") or line.startswith("current_design"):
+            continue
+        words = re.findall(r"\[[^\]]*\]|\{[^}]*\}|\S+", line)
+        cmd, words = words[0], words[1:]
+        flags, opts, value, objects = set(), {}, None, []
+        it = iter(words)
+        for w in it:
+            if w in _VALUE_FLAGS and cmd != "set_timing_derate":
+                opts[w] = next(it, "")
+            elif w.startswith("-") and not _is_number(w):
+                flags.add(w)
+            elif _is_number(w) and value is None:
+                value = float(w)
+            else:
+                objects += _objects(w)
+        if cmd == "create_clock":
+            held.setdefault(cmd, {})[("clock", opts.get("-name", ""))] = float(opts.get("-period", "nan"))
+            continue
+
+        def opened(*groups):
+            keys = [()]
+            for g in groups:
+                options, default = _FLAG_GROUPS[g]
+                given = [f for f in options if f in flags] or list(default)
+                keys = [k + (f.lstrip("-"),) for k in keys for f in given]
+            return keys
+        groups = {"set_clock_transition": ("minmax", "rf"), "set_clock_uncertainty": ("check",),
+                  "set_input_delay": ("minmax", "rf"), "set_output_delay": ("minmax", "rf"),
+                  "set_input_transition": ("minmax", "rf"), "set_load": ("minmax", "load"),
+                  "set_timing_derate": ("el", "derate", "path", "rf"), "set_max_transition": (),
+                  "set_max_fanout": (), "set_max_capacitance": ()}.get(cmd)
+        if groups is None or value is None:
+            held["unknown"][lineno] = line
+            continue
+        clock = _objects(opts["-clock"])[0][1] if "-clock" in opts else None
+        stored = (value, clock) if cmd in ("set_input_delay", "set_output_delay") else value
+        for obj in objects or [("design", "")]:
+            for k in opened(*groups):
+                held.setdefault(cmd, {})[obj + k] = stored
+    return held
+
+
+def signoff_slack(pairs, timing):
+    """{"setup at <pair>": ns, "hold at <pair>": ns} of the checks each pair signs off."""
+    out = {}
+    for p in pairs:
+        t = timing[p.name]
+        for check in p.signoff:
+            out[f"{check} at {p.name}"] = t.setup_slack_ns if check == "setup" else t.hold_slack_ns
+    if not out:
+        raise DorowError("block: no sign-off check at the pairs timed")
+    return out
+
+
+def antenna_pins(verilog, lef_path):
+    """Input pins of the block's instances that carry ANTENNAGATEAREA in the cell LEF (the pins
+    the antenna check must report)."""
+    from .views.lef import parse_antennas
+    text = Path(lef_path).read_text()
+    directions = {}
+    for m in re.finditer(r"^MACRO\s+(\S+)\s*\n(.*?)^END\s+\1\s*$", text, re.M | re.S):
+        for pm in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", m.group(2), re.M | re.S):
+            d = re.search(r"DIRECTION (\S+)", pm.group(2))
+            directions[(m.group(1), pm.group(1))] = d.group(1) if d else ""
+    n = 0
+    for inst in parse_verilog(verilog).instances:
+        gates = {p for p, a in parse_antennas(text, inst.cell).items() if a.get("ANTENNAGATEAREA", 0) > 0}
+        n += sum(1 for p, net in inst.conns.items()
+                 if net and p in gates and directions.get((inst.cell, p)) == "INPUT")
+    return n

@@ -5,8 +5,10 @@ physical (GDS, Magic + KLayout DRC in context, LVS, extraction) -> timing (ngspi
 per corner) -> views (Liberty, Verilog, datasheet) -> block. Each job runs in its own run
 folder; jobs run side by side on the cores this session has.
 """
+import contextlib
 import json
 import shutil
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, is_dataclass
@@ -36,11 +38,39 @@ def library_name(tpl_name):
     return f"dorow_{tpl_name}"
 
 
-def pool_map(fn, jobs):
-    """Run fn(*job) for every job on the cores we have; results in job order."""
+# The main job prints one line per finished job; the test ladder leaves this None (quiet).
+PROGRESS = None
+_progress_lock = threading.Lock()
+
+
+def progress(what, seconds):
+    """One line per finished job: template, cell, stage, seconds (and time since the start)."""
+    if PROGRESS is not None:
+        with _progress_lock:
+            PROGRESS(what, seconds)
+
+
+@contextlib.contextmanager
+def timed(what):
+    """A job run in the main thread, reported through progress() when it ends."""
+    t0 = time.perf_counter()
+    yield
+    progress(what, time.perf_counter() - t0)
+
+
+def pool_map(fn, jobs, label=None):
+    """Run fn(*job) for every job on the cores we have; results in job order. With `label`
+    (job -> "template cell stage"), each finished job is reported through progress()."""
     jobs = list(jobs)
+
+    def one(job):
+        t0 = time.perf_counter()
+        out = fn(*job)
+        if label is not None:
+            progress(label(*job), time.perf_counter() - t0)
+        return out
     with ThreadPoolExecutor(max_workers=max(1, min(threads(), len(jobs) or 1))) as ex:
-        return list(ex.map(lambda j: fn(*j), jobs))
+        return list(ex.map(one, jobs))
 
 
 # -- stage 1: prepare ---------------------------------------------------------------------
@@ -55,6 +85,7 @@ def prepare(tpl_name, cells=None):
     info = {}
     lefs = []
     for c in cells:
+        t0 = time.perf_counter()
         if tpl_name == SOURCE:
             shutil.copyfile(c.source_mag, out / f"{c.name}.mag")
             cell = magfile.read(out / f"{c.name}.mag")
@@ -62,6 +93,8 @@ def prepare(tpl_name, cells=None):
             info[c.name] = None
         else:
             info[c.name] = retarget(c.source_mag, SOURCE, tpl_name, out, kind=c.kind)
+        progress(f"{tpl_name} {c.name} {'source .mag + LEF' if tpl_name == SOURCE else 'retarget + LEF'}",
+                 time.perf_counter() - t0)
         lefs.append((out / f"{c.name}.lef").read_text())
     (lib_dir(tpl_name) / f"{library_name(tpl_name)}.lef").write_text(lef_view.library_lef(lefs))
     from .views import techlef
@@ -73,7 +106,7 @@ def prepare(tpl_name, cells=None):
     gds_dir = lib_dir(tpl_name) / "gds"
     gds_dir.mkdir(parents=True, exist_ok=True)
     pool_map(lambda name: magic.write_gds([out], name, gds_dir / f"{name}.gds", run_dir(f"{tpl_name}-{name}-gds")),
-             [(c.name,) for c in cells])
+             [(c.name,) for c in cells], label=lambda name: f"{tpl_name} {name} GDS")
     return info
 
 
@@ -203,7 +236,7 @@ def function_checks(tpl_name, corners):
         pex = lib_dir(tpl_name) / "spice" / f"{c.name}.pex.spice"
         return (c.name, corner), functional.check_function(c, pex, corner, verilog,
                                                            run_dir(f"{tpl_name}-{c.name}-{corner}-function"))
-    return dict(pool_map(one, jobs))
+    return dict(pool_map(one, jobs, label=lambda c, corner: f"{tpl_name} {c.name} function+swing {corner}"))
 
 
 # -- stage 5: the central cells' benches (both templates) ----------------------------------
@@ -269,10 +302,13 @@ def build_all(tpl_names=TEMPLATES, corners=CI_CORNERS, with_block=True, log=prin
     cells = cell_table.load()
     for t in tpl_names:
         info = prepare(t, cells)
-        phys = dict(zip([c.name for c in cells], pool_map(physical, [(t, c.name) for c in cells])))
+        phys = dict(zip([c.name for c in cells], pool_map(physical, [(t, c.name) for c in cells],
+                                                                      label=lambda t, n: f"{t} {n} DRC+LVS+PEX")))
         jobs = [(t, c.name, corner) for c in cells for corner in corners]
-        tim = dict(zip([(c, k) for _, c, k in jobs], pool_map(timing, jobs)))
-        paths = views(t, tim, corners)
+        tim = dict(zip([(c, k) for _, c, k in jobs],
+                       pool_map(timing, jobs, label=lambda t, n, k: f"{t} {n} ngspice {k}")))
+        with timed(f"{t} all cells Liberty + Verilog"):
+            paths = views(t, tim, corners)
         func = function_checks(t, corners)
         summary["templates"][t] = {"retarget": info, "physical": phys, "timing": tim, "function": func,
                                    "views": paths}
@@ -284,15 +320,17 @@ def build_all(tpl_names=TEMPLATES, corners=CI_CORNERS, with_block=True, log=prin
                 + (f"; {r.src_sites}->{r.sites} sites, z3 width-1 {r.z3}" if r else ""))
     extras = {}
     if all(t in tpl_names for t in BENCH_TEMPLATES):
-        figs = benches()
+        with timed("hd272+hs333 dorow_xor2_1 benches (sizing, beside the kit, path check)"):
+            figs = benches()
         summary["bench"] = figs
         extras = bench_sections(figs)
         for line in bench_lines(figs):
             log(line)
     from .views import datasheet
     for t, s in summary["templates"].items():
-        datasheet.write_all(t, cells, s["timing"], s["physical"], s["retarget"], lib_dir(t), s["function"],
-                            extras.get(t))
+        with timed(f"{t} all cells datasheets"):
+            datasheet.write_all(t, cells, s["timing"], s["physical"], s["retarget"], lib_dir(t), s["function"],
+                                extras.get(t))
     if with_block:
         from .block import build_block
         for t in TARGETS:
@@ -300,7 +338,9 @@ def build_all(tpl_names=TEMPLATES, corners=CI_CORNERS, with_block=True, log=prin
                 b = build_block(t, lib_dir(t), run_dir(f"{t}-block"))
                 summary["block"] = b
                 log(f"block {t}: {b.cells_placed}; DRC magic {b.drc_magic} klayout {b.drc_klayout}; "
-                    f"LVS {'match' if b.lvs_match else 'MISMATCH'}; worst slack {b.worst_slack_ns} ns")
+                    f"LVS {'match' if b.lvs_match else 'MISMATCH'}; router DRC {b.drt_violations}")
+                log(f"block {t} timing (OpenRCX SPEF): {b.timing_text()}")
+                log(f"block {t} antenna: {b.antenna_text()}")
     summary["seconds"] = time.perf_counter() - t0
     (BUILD / "results.json").write_text(json.dumps(jsonable(summary), indent=1, default=str))
     return summary
@@ -334,8 +374,7 @@ def failures(summary):
             out += lef_view.pin_problems(lef_text, magfile.read(mag_dir(t) / f"{name}.mag"), tpl)
     out += [text for check, text in _bench_misses(summary) if not gaps.row_naming(check)]
     b = summary.get("block")
-    if b is not None and (b.drc_magic or b.drc_klayout or not b.lvs_match or b.worst_slack_ns < 0):
-        out.append(f"block: DRC Magic {b.drc_magic}, KLayout {b.drc_klayout}, LVS {b.lvs_match}, slack {b.worst_slack_ns}")
+    out += [f"block: {problem}" for problem in (b.problems() if b is not None else [])]
     return out
 
 
@@ -349,11 +388,59 @@ def known_gaps(summary):
     return [f"{gaps.row_naming(check)}: {text}" for check, text in _bench_misses(summary) if gaps.row_naming(check)]
 
 
+def worst_delays(timing):
+    """[(quantity, ns, "related->pin")] for cell_rise and cell_fall: the worst over every arc at the
+    plan's nominal point (the point the Verilog specify delays use)."""
+    from .charz import interpolate
+    from .functional import load_plan
+    nom = load_plan()["nominal"]
+    out = []
+    for q in ("cell_rise", "cell_fall"):
+        v, a = max(((interpolate(a.index_1, a.index_2, a.tables[q], nom["input_transition_ns"], nom["output_load_pf"]), a)
+                    for a in timing.arcs), key=lambda va: va[0])
+        out.append((q, v, f"{a.related_pin}->{a.pin}"))
+    return out
+
+
+def closing_table(summary):
+    """The main job's last words: one row per template and cell, and where the results are."""
+    rows = ["| template | cell | sites | Magic DRC tapped/array | KLayout DRC | LVS | tt worst rise / fall (ps, arc) |",
+            "|---|---|---|---|---|---|---|"]
+    for t, s in summary["templates"].items():
+        tpl = templates.load(t)
+        for name, p in s["physical"].items():
+            sites = round(cell_width_um(t, name) / tpl.site_w)
+            kl = "/".join(str(p["drc_klayout"][c]) for c in sorted(p["drc_klayout"]))
+            tim = (s["timing"].get((name, "tt_025C_1v80")) or {}).get("timing")
+            delay = ", ".join(f"{v * 1e3:.1f} ({arc})" for _, v, arc in worst_delays(tim)) if tim and tim.arcs else "-"
+            rows.append(f"| {t} | {name} | {sites} | {p['drc_magic']['tapped']}/{p['drc_magic']['array']} | "
+                        f"{kl} ({'/'.join(sorted(p['drc_klayout']))}) | {'match' if p['lvs_match'] else 'MISMATCH'} | {delay} |")
+    where = [f"results: {lib_dir(t)}/ (LEF, tech LEF, Liberty per corner, Verilog, GDS, spice/, datasheet/)"
+             for t in summary["templates"]]
+    if "bench" in summary:
+        where.append(f"bench reports: {reports_dir()}/")
+    if "block" in summary:
+        where.append(f"block: {summary['block'].run_dir}/")
+    where.append(f"every figure: {BUILD / 'results.json'}; `make library UPDATE=1` copies the views into {LIB}/")
+    return rows + where
+
+
+def printer(start):
+    """progress() lines for the main job: time since `start`, the job, its own seconds."""
+    return lambda what, seconds: print(f"[{time.perf_counter() - start:7.1f} s] {what}: {seconds:.1f} s", flush=True)
+
+
 def main(args):
+    global PROGRESS
     tpls = tuple(args.templates.split(","))
     corners = CI_CORNERS if args.corners == "ci" else tuple(CORNERS)
+    PROGRESS = printer(time.perf_counter())
+    print(f"dorow build: templates {', '.join(tpls)}, corners {', '.join(corners)}, {threads()} cores; "
+          f"one line per finished job (template, cell, stage, seconds)", flush=True)
     summary = build_all(tpls, corners, with_block=not args.no_block)
     print(f"built {', '.join(tpls)} in {summary['seconds']:.0f} s on {summary['cores']} cores")
+    for line in closing_table(summary):
+        print(line)
     for line in known_gaps(summary):
         print(f"KNOWN GAP (GAPS.md {line})")
     bad = failures(summary)

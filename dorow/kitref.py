@@ -1,18 +1,15 @@
 """The kit's own cells, measured from the kit's Liberty, to stand beside ours (R5.2)."""
 import json
-import os
 import re
-from pathlib import Path
 
-from .paths import BUILD, kit_file
+from .paths import BUILD, flow_platform_file, kit_file
 
 
 def kit_liberty(family):
     if family == "hd":
         return kit_file("libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
     # the hs library exists only in the flow's platform (Liberty tt only)
-    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hs" / "lib" / \
-        "sky130_fd_sc_hs__tt_025C_1v80.lib"
+    return flow_platform_file("lib", "sky130_fd_sc_hs__tt_025C_1v80.lib")
 
 
 def cell_text(text, cell):
@@ -31,8 +28,9 @@ def cell_text(text, cell):
 
 
 # The read_liberty form the JSON cache holds: bump when read_liberty's structure changes, so an
-# old cache (v1: timing keyed by related pin, one group each) is never read as the new form.
-CACHE_VERSION = 2
+# old cache (v1: timing keyed by related pin, one group each; v2: no pin limits, header maps) is
+# never read as the new form.
+CACHE_VERSION = 3
 
 
 def kit_cell(family, cell):
@@ -57,8 +55,7 @@ def kit_cell(family, cell):
 def kit_lef(family):
     if family == "hd":
         return kit_file("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
-    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hs" / "lef" / \
-        "sky130_fd_sc_hs_merged.lef"
+    return flow_platform_file("lef", "sky130_fd_sc_hs_merged.lef")
 
 
 def kit_area(family, cell):

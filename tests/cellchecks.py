@@ -15,10 +15,16 @@ SIGNOFF_CONTEXTS = ("tapped", "array")
 LONE_CELL_RULES = {"nwell.4", "LU.2", "LU.3"}
 
 
-def _rule_ids(by_rule):
-    import re
-    return {m.group(1) for text in by_rule for m in [re.search(r"\(([A-Za-z0-9.]+)\)\s*$", text)] if m} | \
-           {t for t in by_rule if t in LONE_CELL_RULES}
+def lone_cell_findings(by_rule):
+    """Every Magic DRC entry of a lone cell outside LONE_CELL_RULES, as text: each rule id with its
+    count, and each message whose rule id cannot be read, named whole (it counts, never dropped)."""
+    out = []
+    for key, n in sorted(by_rule.items()):
+        if not magic.is_rule_id(key):
+            out.append(f"{n} x rule id not readable: {key!r}")
+        elif key not in LONE_CELL_RULES:
+            out.append(f"{n} x {key}")
+    return out
 
 
 @pytest.mark.parametrize("context", SIGNOFF_CONTEXTS)
@@ -30,8 +36,11 @@ def test_magic_drc(stages, template_name, cell, context):
 
 @pytest.mark.parametrize("cell", CELL_TABLE, ids=lambda c: c.name)
 def test_magic_drc_alone_only_tap_rules(stages, template_name, cell):
+    """A lone cell has no tap: Magic may report the tap and latch-up rules, and nothing else."""
     p = stages.physical(template_name)[cell.name]
-    assert _rule_ids(p["drc_magic_rules"]["alone"]) <= LONE_CELL_RULES, p["drc_magic_rules"]["alone"]
+    rules = p["drc_magic_rules"]["alone"]
+    assert sum(rules.values()) == p["drc_magic"]["alone"], rules
+    assert not lone_cell_findings(rules), lone_cell_findings(rules)
 
 
 @pytest.mark.parametrize("context", SIGNOFF_CONTEXTS + ("alone",))
@@ -121,3 +130,152 @@ def test_pin_landing_spots_clear_of_met1(stages, template_name, cell):
     stages.prepare(template_name)
     mag = magfile.read(build.mag_dir(template_name) / f"{cell.name}.mag")
     assert not pin_spots_blocked(mag, template.load(template_name))
+
+
+# -- gates of the sign-off tools (R11.1): just past a limit fails, at or inside it passes -------
+
+# Magic types that draw li1 (the locali plane: li1 and the contacts that carry li1 in GDS)
+LI_PLANE = ("locali", "ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont", "viali")
+GRID_NM = 5            # the drawing grid: a gate's planted case is one grid step past its limit
+
+
+def li_gap_spot(mag, space_nm, width_nm):
+    """The narrowest gap between two li1 shapes of a cell that face each other across x or y
+    over at least `width_nm` (li.1, so a strip filling part of it is no narrow bump), wider than
+    `space_nm` (li.3) by at least a grid step, and the only li1 within `space_nm` of a strip
+    that narrows it to exactly `space_nm`. Returns strip(gap_nm) -> (x1, y1, x2, y2), the
+    locali rectangle that narrows that gap to gap_nm, and a text naming the spot."""
+    import klayout.db as kdb
+    li = kdb.Region()
+    for r in mag.rects:
+        if r.layer in LI_PLANE:
+            li.insert(kdb.Box(r.x1, r.y1, r.x2, r.y2))
+    li.merge()
+    polys = list(li.each())
+    spots = []
+    for axis in (0, 1):                      # 0: p left of q, 1: p below q
+        def edges(poly, at, axis=axis):      # (lo, hi) of poly's edges lying on the line `at`
+            out = []
+            for e in poly.each_edge():
+                (a1, a2), (b1, b2) = ((e.p1.x, e.p2.x), (e.p1.y, e.p2.y)) if axis == 0 else \
+                    ((e.p1.y, e.p2.y), (e.p1.x, e.p2.x))
+                if a1 == a2 == at:
+                    out.append((min(b1, b2), max(b1, b2)))
+            return out
+        for p in polys:
+            for q in polys:
+                pb, qb = p.bbox(), q.bbox()
+                p_far, q_near = (pb.right, qb.left) if axis == 0 else (pb.top, qb.bottom)
+                gap = q_near - p_far
+                if gap < space_nm + GRID_NM:
+                    continue
+                for lo1, hi1 in edges(p, p_far):
+                    for lo2, hi2 in edges(q, q_near):
+                        lo, hi = max(lo1, lo2), min(hi1, hi2)
+                        if hi - lo >= width_nm:
+                            spots.append((gap, axis, p_far, q_near, lo, hi))
+    for gap, axis, p_far, q_near, lo, hi in sorted(spots):
+        def strip(gap_nm, axis=axis, p_far=p_far, q_near=q_near, lo=lo, hi=hi):
+            return (p_far, lo, q_near - gap_nm, hi) if axis == 0 else (lo, p_far, hi, q_near - gap_nm)
+        at = (li + kdb.Region(kdb.Box(*strip(space_nm)))).merged()
+        if at.space_check(space_nm).is_empty() and at.width_check(width_nm).is_empty():
+            where = f"li1 gap of {gap} nm across {'x' if axis == 0 else 'y'} at {p_far} nm ({lo}..{hi} nm)"
+            return strip, where
+    raise AssertionError(f"{mag.name}: no li1 gap found to narrow (the DRC gate needs one)")
+
+
+def copy_with_strip(mag_path, out_dir, layer, box):
+    """A copy of a .mag in a fresh out_dir with one rectangle of `layer` (nm) added."""
+    cell = magfile.read(mag_path)
+    cell.rects.append(magfile.Rect(layer, *box))
+    if out_dir.exists():
+        shutil.rmtree(out_dir)
+    out_dir.mkdir(parents=True)
+    (out_dir / mag_path.name).write_text(magfile.format_mag(cell))
+    return out_dir
+
+
+@pytest.mark.parametrize("under_nm", [GRID_NM, 0], ids=["5nm-under", "at-rule"])
+@pytest.mark.parametrize("cell", [c for c in CELL_TABLE if c.kind == "logic"], ids=lambda c: c.name)
+def test_drc_gate_li1_spacing(stages, template_name, cell, under_nm, planted):
+    """R11.1 for the DRC verdicts: a copy of the cell with one li1 gap narrowed to li.3 - 5 nm
+    must fail Magic (full style) and the kit's KLayout deck between taps, and Magic's lone-cell
+    check (only tap rules allowed); narrowed to exactly li.3 it must pass all three at zero."""
+    from dorow import build, template
+    from dorow.paths import run_dir
+    from dorow.tools import klayout_drc
+    stages.physical(template_name)
+    tpl = template.load(template_name)
+    rule = {r.rule: r.nm for r in tpl.rules}
+    space, width = rule["li.3"], rule["li.1"]
+    lib_mag, lib_gds = build.mag_dir(template_name), build.lib_dir(template_name) / "gds"
+    mag_path = lib_mag / f"{cell.name}.mag"
+    strip, where = li_gap_spot(magfile.read(mag_path), space, width)
+    gap = space - under_nm
+    rd = run_dir(f"test-cellchecks-{template_name}-{cell.name}-li-gate-{gap}")
+    copy = copy_with_strip(mag_path, rd / "mag", "locali", strip(gap))
+    mag_dirs = [copy, lib_mag]
+    m = magic.drc(mag_dirs, cell.name, rd / "magic", "tapped")
+    alone = magic.drc(mag_dirs, cell.name, rd / "magic-alone", "alone")
+    gds = magic.write_gds([copy, lib_mag], cell.name, rd / "gds" / f"{cell.name}.gds", rd / "gds-run")
+    top = klayout_drc.build_context(gds, cell.name, "tapped", rd / "tapped.gds", tap_gds=lib_gds / "dorow_tap_1.gds",
+                                    mag_dirs=mag_dirs, gds_dirs=[lib_gds])
+    k = klayout_drc.drc(rd / "tapped.gds", top, rd / "klayout")
+    lone = lone_cell_findings(alone.by_rule)
+    what = f"{template_name} {cell.name}: {where} narrowed to {gap} nm (li.3 {space} nm)"
+    print(f"{what}: Magic {m.count} {m.by_rule}; KLayout {k.count} {k.by_rule}; lone {lone}")
+    if under_nm:
+        assert planted(what, "Magic DRC (tapped)", "li.3" in m.by_rule), m.by_rule
+        assert planted(what, "KLayout DRC (tapped)", "li.3" in k.by_rule), k.by_rule
+        assert planted(what, "Magic DRC alone: only tap rules", any(f.endswith(" li.3") for f in lone)), lone
+    else:
+        assert not planted(what, "Magic DRC (tapped)", m.count > 0, must_catch=False), m.by_rule
+        assert not planted(what, "KLayout DRC (tapped)", k.count > 0, must_catch=False), k.by_rule
+        assert not planted(what, "Magic DRC alone: only tap rules", bool(lone), must_catch=False), lone
+
+
+def _first_device_w(cdl_text):
+    """(start, end, W in um) of the first device's w= in a CDL text."""
+    import re
+    m = re.search(r"^X\S+ [^\n]*?\bw=([0-9.eE+-]+)", cdl_text, re.M)
+    assert m, "no device with w= in the CDL"
+    return m.start(1), m.end(1), float(m.group(1))
+
+
+# R11.1 for the LVS W tolerance: past it by half of it, and inside it by a tenth of it
+LVS_W_PAST, LVS_W_INSIDE = 1.5, 0.9          # x netgen's kit tolerance
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["wider", "narrower"])
+@pytest.mark.parametrize("cell", [c for c in CELL_TABLE if "w=" in c.cdl.read_text()], ids=lambda c: c.name)
+def test_lvs_gate_device_width(stages, template_name, cell, sign, planted):
+    """R11.1 for the LVS verdict: the first device of a copy of the hand CDL made W x (1 +- 1.5 %)
+    must fail netgen LVS (on the inverter it still prints "Circuits match uniquely." and adds
+    "Property errors were found.", which dorow.tools.netgen reads as a mismatch; on the hs333 xor2
+    netgen cannot resolve the pins' symmetry without the W and reports "failed pin matching");
+    W x (1 +- 0.9 %) must pass. The tolerance is
+    the kit's, read from $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl:183 (circuit1) and
+    :192 (circuit2): `property "-circuitN $dev" tolerance {w 0.01} {l 0.01}` for the MOS devices
+    (nfet_01v8, pfet_01v8, pfet_01v8_hvt, ...)."""
+    from dorow import build
+    from dorow.paths import run_dir
+    from dorow.tools import netgen
+    stages.prepare(template_name)
+    text = cell.cdl.read_text()
+    start, end, w = _first_device_w(text)
+    device = next(t for t in text[:start].splitlines()[-1].split() if t.startswith("sky130_fd_pr__"))
+    tol, where = netgen.w_tolerance(device)
+    rd = run_dir(f"test-cellchecks-{template_name}-{cell.name}-lvs-w-{'up' if sign > 0 else 'down'}")
+    spice = magic.extract_lvs([build.mag_dir(template_name)], cell.name, rd)
+    for times, must_catch in ((LVS_W_PAST, True), (LVS_W_INSIDE, False)):
+        off = sign * times * tol
+        new_w = round(w * (1 + off), 6)
+        cdl = rd / f"{cell.name}_{times}.cdl"
+        cdl.write_text(text[:start] + f"{new_w:g}" + text[end:])
+        r = netgen.lvs(spice, cell.name, cdl, cell.name, rd / f"netgen-{times}")
+        what = f"{template_name} {cell.name} CDL: {device} W {w:g} -> {new_w:g} ({off:+.2%}; tolerance {tol:.0%}, {where})"
+        print(f"{what}: {r.summary}")
+        if must_catch:
+            assert planted(what, "netgen LVS", not r.match), r.summary
+        else:
+            assert not planted(what, "netgen LVS", not r.match, must_catch=False), r.summary

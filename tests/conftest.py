@@ -125,7 +125,7 @@ class Stages:
 
 
 STAGES = Stages()
-FAULTS = []  # (planted fault, check, caught?) for the summary
+FAULTS = []  # (planted case, check, caught?, must be caught?) for the summary
 
 
 @pytest.fixture(scope="session")
@@ -141,25 +141,21 @@ def stages():
 
 @pytest.fixture
 def planted():
-    """Record a planted fault and whether its check caught it (printed in the summary)."""
-    def record(fault, check, caught):
-        FAULTS.append((fault, check, caught))
+    """Record a planted case and whether its check caught it (printed in the summary).
+    R11.1: a case just past a limit must be caught (must_catch=True, the default); a case just
+    inside must pass (must_catch=False). Returns `caught` for the test to assert."""
+    def record(fault, check, caught, must_catch=True):
+        FAULTS.append((fault, check, bool(caught), must_catch))
         return caught
+    return record
     return record
 
 
 def _worst_delays(timing, corner):
-    """The worst rise and fall delay over every arc of a cell at the plan's nominal point (the
-    point the Verilog specify delays use), with the arc each comes from."""
-    from dorow.charz import interpolate
-    from dorow.functional import load_plan
-    nom = load_plan()["nominal"]
-    out = []
-    for q in ("cell_rise", "cell_fall"):
-        v, a = max(((interpolate(a.index_1, a.index_2, a.tables[q], nom["input_transition_ns"], nom["output_load_pf"]), a)
-                    for a in timing.arcs), key=lambda va: va[0])
-        out.append(f"{q.split('_')[1]} {v * 1e3:.1f} ps ({a.related_pin}->{a.pin})")
-    return f"{corner.split('_')[0]} worst " + ", ".join(out)
+    """The worst rise and fall delay over every arc of a cell at the plan's nominal point."""
+    from dorow.build import worst_delays
+    return f"{corner.split('_')[0]} worst " + ", ".join(
+        f"{q.split('_')[1]} {v * 1e3:.1f} ps ({arc})" for q, v, arc in worst_delays(timing))
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -205,6 +201,11 @@ def pytest_terminal_summary(terminalreporter):
     b = memo.get(("block", "hs333"))
     if b:
         tr.write_line(f"block hs333 ({sum(b.cells_placed.values())} cells): DRC Magic {b.drc_magic}, KLayout {b.drc_klayout}; "
-                      f"LVS {'match' if b.lvs_match else 'MISMATCH'}; worst slack {b.worst_slack_ns:.3f} ns {b.slack_by_corner}")
-    for fault, check, caught in FAULTS:
-        tr.write_line(f"planted fault: {fault} -> {check}: {'caught' if caught else 'NOT CAUGHT'}")
+                      f"LVS {'match' if b.lvs_match else 'MISMATCH'}; OpenRCX timing {b.timing_text()}; "
+                      f"antennas {b.antenna_text()}")
+    for fault, check, caught, must_catch in FAULTS:
+        if must_catch:
+            tr.write_line(f"planted fault: {fault} -> {check}: {'caught' if caught else 'NOT CAUGHT'}")
+        else:
+            tr.write_line(f"planted inside the limit: {fault} -> {check}: "
+                          f"{'passed, as it must' if not caught else 'WRONGLY FAILED'}")

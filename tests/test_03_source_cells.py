@@ -26,12 +26,6 @@ def template_name():
     return TEMPLATE
 
 
-def _klayout(cell_gds, cell, context, tap_gds, mag_dirs, rd):
-    out = rd / f"{cell}__{context}.gds"
-    top = klayout_drc.build_context(cell_gds, cell, context, out, tap_cell=TAP, tap_gds=tap_gds, mag_dirs=mag_dirs)
-    return klayout_drc.drc(out, top, rd)
-
-
 def _draw_module():
     spec = importlib.util.spec_from_file_location("draw_cells", CELLS / "draw_cells.py")
     mod = importlib.util.module_from_spec(spec)
@@ -76,26 +70,22 @@ def test_planted_lvs_fault_polycont_removed(planted):
     assert planted("hd272 inverter's only poly contact removed", "netgen LVS", not r.match), r.summary
 
 
-def test_planted_drc_fault_li_spacing(planted):
-    """The inverter's A li1 pad widened 55 nm toward the Y column: li.3 spacing 0.125 < 0.17."""
-    rd = run_dir("cells-test03-fault-drc")
-    name = "dorow_inv_1"
-    draw = _draw_module()
-
-    def edit(rects):
-        pad = [r for r in rects if r.layer in ("locali", "polycont") and r.x2 == 425]
-        assert pad, "A pad not found"
-        y1, y2 = min(r.y1 for r in pad), max(r.y2 for r in pad)
-        return draw.paint(rects, "locali", 425, y1, 480, y2)
-
-    copy = _copy_with(name, rd, edit)
-    mag_dirs = [copy, *MAG_DIRS]
-    m = magic.drc(mag_dirs, name, rd, "tapped", tap_cell=TAP)
-    assert planted("hd272 li1 spacing cut to 0.125 um", "Magic DRC", m.count > 0 and "li.3" in m.by_rule), m.by_rule
-    cell_gds = magic.write_gds([copy], name, rd / f"{name}.gds", rd)
-    tap_gds = magic.write_gds(MAG_DIRS, TAP, rd / f"{TAP}.gds", rd)
-    k = _klayout(cell_gds, name, "tapped", tap_gds, mag_dirs, rd)
-    assert planted("hd272 li1 spacing cut to 0.125 um", "KLayout DRC", k.count > 0 and "li.3" in k.by_rule), k.by_rule
+def test_magic_drc_message_without_a_rule_id_counts(planted):
+    """Every Magic DRC message counts: one whose rule id cannot be read (the kit's deck writes
+    "(P+ poly.1a)" for the hrpoly width) is kept whole and fails the lone-cell check, named; the
+    tap rules alone pass it. (The li.3 gate on real copies is tests/cellchecks.test_drc_gate_li1_spacing.)"""
+    from cellchecks import lone_cell_findings
+    tap_msg = "All nwells must contain metal-connected N+ taps (nwell.4)"
+    odd_msg = "uhrpoly resistor width < 70 (P+ poly.1a)"
+    out = "\n".join([f"{magic.RESULT_TAG} {{{tap_msg}}} {{0 0 10 10}}", f"{magic.RESULT_TAG} {{{odd_msg}}} {{0 0 20 20}}",
+                      f"{magic.RESULT_TAG} scale 0.005"])
+    r = magic._parse_drc(out)
+    assert r.count == 2 and r.by_rule == {"nwell.4": 1, odd_msg: 1}, r.by_rule
+    found = lone_cell_findings(r.by_rule)
+    assert planted("Magic DRC message with no readable rule id beside nwell.4", "Magic DRC alone: only tap rules",
+                   found == [f"1 x rule id not readable: {odd_msg!r}"]), found
+    assert not planted("Magic DRC: nwell.4 alone", "Magic DRC alone: only tap rules",
+                       bool(lone_cell_findings({"nwell.4": 1})), must_catch=False)
 
 
 # -- dorow_xor2_1 (PTL XOR2): planted faults on copies (R9, R11.1) ----------------------------
@@ -168,7 +158,8 @@ def test_planted_hvtp4_gate_inside_the_half_space(planted, hvt_space_nm, expect_
         assert planted(f"hvt gate {half - hvt_space_nm} nm inside the hvtp.4 half space next to a non-hvt gate",
                        "KLayout DRC (hvtp.4)", caught), k.by_rule
     else:
-        assert not caught, k.by_rule
+        assert not planted(f"hvt gate at the hvtp.4 half space next to a non-hvt gate", "KLayout DRC (hvtp.4)",
+                           caught, must_catch=False), k.by_rule
 
 
 @pytest.mark.parametrize("closer_nm,expect_caught", [(5, True), (0, False)])
@@ -189,4 +180,24 @@ def test_planted_met1_over_a_pin_landing_spot(planted, closer_nm, expect_caught)
     if expect_caught:
         assert planted("met1 5 nm inside X_N's landing clearance", "pin landing check", blocked == ["X_N"]), blocked
     else:
-        assert not blocked
+        assert not planted("met1 at m1.4 + m1.2 from X_N's label", "pin landing check", bool(blocked),
+                           must_catch=False), blocked
+
+
+@pytest.mark.parametrize("finals,props,expect_match", [
+    (["Final result: Circuits match uniquely."], False, True),
+    (["Final result: Circuits match uniquely."], True, False),
+    (["Final result: Circuits match uniquely.", "Final result: Netlists do not match."], False, False),
+    ([], False, False)], ids=["unique", "property-errors", "one-subcell-fails", "no-final-result"])
+def test_lvs_verdict_reads_every_final_result(run_dir, planted, finals, props, expect_match):
+    """The netgen verdict (dorow.tools.netgen.parse): a match needs a final result, every final
+    result a unique match, and no "Property errors were found." (netgen prints "match uniquely"
+    for a W off the tolerance, then the property error)."""
+    report = run_dir / "lvs.txt"
+    report.write_text("\n".join(["Subcircuit summary:", *finals] + (["Property errors were found."] if props else [])) + "\n")
+    r = netgen.parse(report)
+    what = f"netgen report: {' / '.join(finals) or 'no final result'}{' + property errors' if props else ''}"
+    if expect_match:
+        assert not planted(what, "netgen LVS verdict", not r.match, must_catch=False), r.summary
+    else:
+        assert planted(what, "netgen LVS verdict", not r.match), r.summary

@@ -30,8 +30,15 @@ def test_loader_refuses_the_lowered_table(run_dir):
 
 
 def test_planted_spacing_below_deck_fails_drc(stages, run_dir, planted):
-    """The same lowered table, let past the loader, makes cells that DRC must reject."""
-    stages.physical(TEMPLATE)          # the good library (its tap and GDS) is built
+    """The same lowered table, let past the loader, makes cells that DRC must reject; the table as
+    it is (difftap.3 kept as 0.135 um from each cell edge, the rule exactly) gives an array that
+    both tools pass. (The 5 nm gate on a copy of each cell is cellchecks.test_drc_gate_li1_spacing.)"""
+    good = stages.physical(TEMPLATE)   # the good library (its tap and GDS) is built
+    for c in (c for c in cells.load() if c.kind == "logic"):
+        for tool, key in (("Magic", "drc_magic"), ("KLayout", "drc_klayout")):
+            n = good[c.name][key]["array"]
+            assert not planted(f"hs333 table as it is: difftap.3 half space 0.135 ({c.name} array, {n} errors)",
+                               f"{tool} DRC (array)", n > 0, must_catch=False), good[c.name][f"{key}_rules"]["array"]
     bad = template.load(case_from(REPO / "templates" / "hs333.yaml", [LOWERED], run_dir / "hs333.yaml"),
                         check_deck=False)
     mags = run_dir / "mag"

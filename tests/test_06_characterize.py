@@ -3,9 +3,13 @@
 From the Magic-extracted netlist with parasitics: NLDM tables (one ngspice process per cell
 per corner), Liberty and Verilog views, every valid input state (each complement pair
 complementary) in ngspice against the Verilog model in Icarus, the output swing against the
-plan's limit, the tap's DC test, arcs re-simulated between table points.
-Planted faults on copies: a Liberty delay halved (re-simulation must catch it), the tap's
-n-well tie cut (DC test must catch it), a PTL cell's pull-up deleted (swing must catch it).
+plan's limit, the tap's DC test, arcs re-simulated between table points, leakage free of
+ngspice's gmin floor (the same with gmin lowered), pin limits from each corner's own tables.
+Planted faults on copies: a Liberty delay halved (re-simulation must catch it), tables at 1.055x
+and 0.945x the re-simulated value (caught; 1.045x passes), the tap's n-well tie cut (DC test must
+catch it), a PTL cell's pull-up deleted (swing must catch it), leakage read the old way at one
+gmin (must move), each limit 0.1 % past / inside its value (rectangle check) and off its rule,
+the other corner's limits.
 """
 import itertools
 import math
@@ -15,7 +19,7 @@ import pytest
 
 from dorow import build, cells, charz, functional, template
 from dorow.errors import NoKitError
-from dorow.paths import BUILD, CI_CORNERS, tool
+from dorow.paths import BUILD, CI_CORNERS, LIB, tool
 from dorow.views import liberty, verilog
 
 TEMPLATES = ("hd272", "hs333")
@@ -230,6 +234,311 @@ def test_measured_figures(cell, corner, views):
                     pytest.approx(flat, rel=1e-5, abs=1e-7), (pg.related_pin, pg.when, q)
 
 
+PLAN = functional.load_plan()
+LEAK = PLAN["leakage"]
+
+
+@pytest.mark.parametrize("corner", CI_CORNERS)
+@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+def test_leakage_does_not_move_with_gmin(cell, corner, views, pex, tpl, planted):
+    """Issue 6 item 4: leakage per valid state, extrapolated to gmin = 0 from the plan's gmin pair,
+    is the Liberty's figure and stays within the plan's tolerance when both gmin values are lowered
+    by each factor of leakage.lowered_by (one ngspice session, every gmin). Planted: the old method
+    (one op at the default gmin) read the same way must be caught: it moves when gmin is lowered."""
+    results, _, _ = views(corner)
+    r = results[cell.name]
+    g1, g2 = LEAK["gmin_s"]
+    pairs = [(g1 * f, g2 * f) for f in LEAK["lowered_by"]]
+    raw = charz.leakage_at(cell, pex[cell.name], corner, _run(f"leak-{tpl}-{cell.name}-{corner}"),
+                           [g1, g2] + [g for pair in pairs for g in pair])
+    liberty_figures = dict(r.leakage)
+    assert list(raw) == list(liberty_figures)
+    moved_new, moved_old = [], []
+    for when, by_gmin in raw.items():
+        base = charz.extrapolated(by_gmin[g1], by_gmin[g2], g1, g2)
+        print(f"{tpl} {cell.name} {corner} {when}: op at gmin {g1:g} {by_gmin[g1] * 1e3:.4f} pW, {g2:g} "
+              f"{by_gmin[g2] * 1e3:.4f} pW -> gmin 0: {base * 1e3:.4f} pW (Liberty {liberty_figures[when] * 1e3:.4f} pW)")
+        assert charz.leakage_agrees(base, liberty_figures[when]), "the Liberty leakage is not the gmin-free figure"
+        for (a, b), f in zip(pairs, LEAK["lowered_by"]):
+            lowered = charz.extrapolated(by_gmin[a], by_gmin[b], a, b)
+            print(f"   gmin x{f:g}: op {by_gmin[a] * 1e3:.4f} pW -> gmin 0: {lowered * 1e3:.4f} pW "
+                  f"({(lowered / base - 1) * 100:+.3f} %); one op: {(by_gmin[a] / by_gmin[g1] - 1) * 100:+.1f} %")
+            if not charz.leakage_agrees(base, lowered):
+                moved_new.append((when, f, base, lowered))
+            if not charz.leakage_agrees(by_gmin[g1], by_gmin[a]):
+                moved_old.append((when, f, by_gmin[g1], by_gmin[a]))
+    assert not planted(f"{tpl} {cell.name} {corner}: leakage extrapolated to gmin 0, gmin lowered "
+                       f"{'/'.join(f'{f:g}' for f in LEAK['lowered_by'])}x", "leakage gmin check",
+                       bool(moved_new), must_catch=False), moved_new
+    assert planted(f"{tpl} {cell.name} {corner}: leakage as one op at gmin {g1:g} (the old method)",
+                   "leakage gmin check", bool(moved_old)), "the old method is not caught"
+
+
+def test_leakage_gate_limits(planted):
+    """R11.1 on the leakage agreement gate, on a measured figure (the largest per-state leakage of the
+    committed hd272 tt Liberty): 1.1x its tolerance off either way fails, 0.9x passes."""
+    lib = liberty.read_liberty(LIB / "hd272" / liberty.liberty_filename("hd272", TT))
+    figure = max(v for c in lib["cells"].values() for v in c["leakage"].values())
+    tol = LEAK["max_relative"]
+    assert figure * tol > LEAK["max_abs_nw"], "the figure is too small to show the relative part"
+    caught = [not charz.leakage_agrees(figure, figure * (1 + s * 1.1 * tol)) for s in (1, -1)]
+    assert planted(f"leakage {figure:.4f} nW vs {1.1 * tol:.1%} above / below", "leakage gmin gate", all(caught)), caught
+    inside = [not charz.leakage_agrees(figure, figure * (1 + s * 0.9 * tol)) for s in (1, -1)]
+    assert not planted(f"leakage {figure:.4f} nW vs {0.9 * tol:.1%} above / below", "leakage gmin gate", any(inside),
+                       must_catch=False), inside
+
+
+# ---- pin limits from each corner's own tables (issue 6 item 5) -----------------------------------
+# Everything here is computed apart from dorow.charz.limits (numpy, bisection), from the Liberty as
+# written: the rule of charz_plan.yaml `limits` and the rectangle it promises.
+
+TRANSITIONS = ("rise_transition", "fall_transition")
+LIM = PLAN["limits"]
+
+
+def _surface(tab, slew, load):
+    """A table read as STA reads it inside its indices: linear between indices along each axis."""
+    import numpy as np
+    column = [float(np.interp(load, tab["index_2"], row)) for row in tab["values"]]
+    return float(np.interp(slew, tab["index_1"], column))
+
+
+def _upto(index, x):
+    """The index values below x, and x: where a piecewise-linear function on [index[0], x] peaks."""
+    return [v for v in index if v < x] + [x]
+
+
+def limit_violations(cell_data):
+    """The rectangle check: each output's transitions on the whole rectangle of its limits (input
+    slew up to the related pin's max_transition, load up to the output's max_capacitance), read
+    linear between indices, at or below the output's max_transition; a limit past the tables'
+    largest index is one too (the tables do not describe that point). A bilinear surface peaks at
+    a corner of a grid cell, so the points checked are the indices inside the rectangle and its
+    edges at the limits."""
+    out = []
+    for name, pin in cell_data["pins"].items():
+        for g in pin["timing"]:
+            slew_max = cell_data["pins"][g["related_pin"]]["max_transition"]
+            for q in TRANSITIONS:
+                tab = g[q]
+                if slew_max > max(tab["index_1"]) or pin["max_capacitance"] > max(tab["index_2"]):
+                    out.append((name, g["related_pin"], g["when"], q, "limit past the table", slew_max,
+                                pin["max_capacitance"]))
+                    continue
+                for s in _upto(tab["index_1"], slew_max):
+                    for c in _upto(tab["index_2"], pin["max_capacitance"]):
+                        v = _surface(tab, s, c)
+                        if v > pin["max_transition"]:
+                            out.append((name, g["related_pin"], g["sense"], g["when"], q, s, c, v))
+    return out
+
+
+def largest_within(cell_data, name):
+    """The largest transition of output `name` on the rectangle of its limits."""
+    pin = cell_data["pins"][name]
+    return max(_surface(g[q], s, c) for g in pin["timing"] for q in TRANSITIONS
+               for s in _upto(g[q]["index_1"], cell_data["pins"][g["related_pin"]]["max_transition"])
+               for c in _upto(g[q]["index_2"], pin["max_capacitance"]))
+
+
+def _bisect(admissible, lo, hi, tolerance):
+    """The largest x in [lo, hi] with admissible(x) holding on all of [lo, x]; None if not even at lo."""
+    if admissible(hi):
+        return hi
+    if not admissible(lo):
+        return None
+    while hi - lo > tolerance / 10:
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if admissible(mid) else (lo, mid)
+    return lo
+
+
+def derived_target_capacitance(cell_data, name):
+    """C_target of an output: the plan's fraction of C_fast, the largest load at which no arc into
+    it exceeds the output max_transition at the smallest slew index; at least the smallest load."""
+    tabs = [g[q] for g in cell_data["pins"][name]["timing"] for q in TRANSITIONS]
+    loads = tabs[0]["index_2"]
+    t_max = LIM["output_max_transition_ns"]
+    fast = _bisect(lambda c: all(_surface(t, t["index_1"][0], x) <= t_max for t in tabs for x in _upto(t["index_2"], c)),
+                   loads[0], loads[-1], LIM["derived_tolerance_pf"])
+    return None if fast is None else max(LIM["min_capacitance_fraction"] * fast, loads[0])
+
+
+def derived_input_max_transition(cell_data, name):
+    """An input's max_transition by the rule: the largest slew, up to the top index, at which no
+    arc from the pin exceeds the output max_transition at its output's C_target, by bisection."""
+    arcs = [(g[q], derived_target_capacitance(cell_data, out)) for out, pin in cell_data["pins"].items()
+            for g in pin["timing"] if g["related_pin"] == name for q in TRANSITIONS]
+    slews = PLAN["grid"]["input_transition_ns"]
+    if not arcs:
+        return max(slews)
+    if any(c is None for _, c in arcs):
+        return None
+    t_max = LIM["output_max_transition_ns"]
+    return _bisect(lambda s: all(_surface(t, x, c) <= t_max for t, c in arcs for x in _upto(t["index_1"], s)),
+                   min(slews), max(slews), LIM["derived_tolerance_ns"])
+
+
+def derived_max_capacitance(cell_data, name):
+    """An output's max_capacitance by the rule: bisection for the largest load C with every arc into
+    it at or below the output max_transition on every load up to C at every slew up to its related
+    pin's max_transition (as the Liberty holds it)."""
+    pin = cell_data["pins"][name]
+    tabs = [(g[q], cell_data["pins"][g["related_pin"]]["max_transition"]) for g in pin["timing"] for q in TRANSITIONS]
+    loads = tabs[0][0]["index_2"]
+    t_max = LIM["output_max_transition_ns"]
+    return _bisect(lambda c: all(_surface(t, s, x) <= t_max for t, slew_max in tabs for s in _upto(t["index_1"], slew_max)
+                                 for x in _upto(t["index_2"], c)),
+                   loads[0], loads[-1], LIM["derived_tolerance_pf"])
+
+
+def derivation_problems(cell_data, name):
+    """One pin's limits against the rule recomputed from this Liberty's own tables."""
+    pin = cell_data["pins"][name]
+    if pin["direction"] == "input":
+        derived = derived_input_max_transition(cell_data, name)
+        if derived is None or abs(pin["max_transition"] - derived) > LIM["derived_tolerance_ns"]:
+            return [f"{name} max_transition {pin['max_transition']} ns, from its own tables {derived} ns"]
+        return []
+    out = []
+    if pin["max_transition"] != LIM["output_max_transition_ns"]:
+        out.append(f"{name} max_transition {pin['max_transition']} != the plan's output max_transition")
+    derived = derived_max_capacitance(cell_data, name)
+    if derived is None or abs(pin["max_capacitance"] - derived) > LIM["derived_tolerance_pf"]:
+        out.append(f"{name} max_capacitance {pin['max_capacitance']} pF, from its own tables {derived} pF")
+    return out
+
+
+def limit_problems(cell_data):
+    """Every pin's limits against the rule (derivation_problems), and every violation."""
+    return ([p for name in cell_data["pins"] for p in derivation_problems(cell_data, name)]
+            + [f"violation {v}" for v in limit_violations(cell_data)])
+
+
+def largest_input_load(lib):
+    """The largest input pin capacitance (rise, fall or mean) of any cell in the library."""
+    return max(pin.get(k, 0.0) for c in lib["cells"].values() for pin in c["pins"].values()
+               if pin["direction"] == "input" for k in ("capacitance", "rise_capacitance", "fall_capacitance"))
+
+
+def drives_one_input(pin, lib):
+    """The usability gate: an output's max_capacitance holds at least one input of the library (the
+    old rule gave the PTL XOR2 less than its own diffusion input, and the block broke its limits)."""
+    return pin["max_capacitance"] >= largest_input_load(lib)
+
+
+@pytest.mark.parametrize("corner", CI_CORNERS)
+@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+def test_limits_from_own_tables(cell, corner, views, tpl):
+    """Each pin's max_transition / max_capacitance follow the plan's rule from this corner's own
+    tables (recomputed apart), no transition on the rectangle of the limits exceeds the output's
+    max_transition, each output keeps at least C_target and drives at least one input of the library."""
+    _, lib_path, _ = views(corner)
+    lib = liberty.read_liberty(lib_path)
+    c = lib["cells"][cell.name]
+    assert lib["attributes"]["default_max_transition"] == LIM["output_max_transition_ns"]
+    small = []
+    for name, pin in c["pins"].items():
+        if pin["direction"] == "input":
+            print(f"{tpl} {cell.name} {corner} {name} (input): max_transition {pin['max_transition']:.6f} ns "
+                  f"(derived {derived_input_max_transition(c, name)} ns)")
+            continue
+        target = derived_target_capacitance(c, name)
+        print(f"{tpl} {cell.name} {corner} {name} (output): max_transition {pin['max_transition']} ns, max_capacitance "
+              f"{pin['max_capacitance'] * 1e3:.4f} fF (derived {derived_max_capacitance(c, name) * 1e3:.4f} fF; C_target "
+              f"{target * 1e3:.4f} fF; the library's largest input {largest_input_load(lib) * 1e3:.4f} fF); largest "
+              f"transition on the rectangle {largest_within(c, name):.4f} ns")
+        if pin["max_capacitance"] < target - LIM["derived_tolerance_pf"] or not drives_one_input(pin, lib):
+            small.append((name, pin["max_capacitance"], target))
+    problems = limit_problems(c)
+    assert not problems, problems
+    assert not small, f"max_capacitance below C_target or below one input of the library: {small}"
+
+
+def _with_limit(text, cell_name, pin, attr, value):
+    """Liberty text with one pin's `attr` set to value."""
+    start = text.index(f'cell ("{cell_name}")')
+    p = text.index(f'pin ("{pin}")', start)
+    m = re.compile(rf"{attr} : [^;]*;").search(text, p)
+    return text[:m.start()] + f"{attr} : {value:.12g};" + text[m.end():]
+
+
+@pytest.mark.parametrize("corner", CI_CORNERS)
+@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+def test_planted_limits_are_caught(cell, corner, views, tpl, run_dir, planted):
+    """R11.1 on the limit checks. Rectangle check: each limit 0.1 % past its value is caught (where
+    it binds the transition at the rectangle's corner passes max_transition; where it sits at the
+    top index the limit leaves the tables), 0.1 % inside passes; an output's max_transition 0.1 %
+    below / above the largest transition on the rectangle caught / passes. Limits from the own
+    tables: each limit 2x its tolerance off either way is caught, 0.5x passes. Usability: a
+    max_capacitance 0.1 % under / over the library's largest input caught / passes. The other
+    corner's limits copied in (the old bug: ss with tt's) are caught."""
+    _, lib_path, _ = views(corner)
+    text = lib_path.read_text()
+    lib = liberty.read_liberty(lib_path)
+    c = lib["cells"][cell.name]
+    bad = run_dir / lib_path.name
+
+    def problems(planted_text, pin=None):
+        """Violations; with pin: that pin's limits against its own tables."""
+        bad.write_text(planted_text)
+        d = liberty.read_liberty(bad)["cells"][cell.name]
+        return limit_violations(d) if pin is None else derivation_problems(d, pin)
+
+    gates = {}          # (gate, check) -> {"past": [caught?], "inside": [caught?], "cases": [text]}
+
+    def gate(kind, what, attr, name, values_past, values_inside, derived=False):
+        """Each value of attr on pin `name` through the check; past ones must be caught, inside ones not."""
+        g = gates.setdefault((kind, "limits from own tables" if derived else "limit rectangle"),
+                             {"past": [], "inside": [], "cases": []})
+        for key, values in (("past", values_past), ("inside", values_inside)):
+            for v in values:
+                g[key].append(bool(problems(_with_limit(text, cell.name, name, attr, v), name if derived else None)))
+        g["cases"].append(f"{name}: {what}")
+    step = 1e-3          # "just": 0.1 % of the limit
+    for name, pin in c["pins"].items():
+        attrs = [("max_transition", LIM["derived_tolerance_ns"], "ns")] if pin["direction"] == "input" else \
+            [("max_capacitance", LIM["derived_tolerance_pf"], "pF")]
+        for attr, tol, unit in attrs:
+            v = pin[attr]
+            gate(f"{pin['direction']} {attr} 0.1 % past / inside", f"{v:.7g} {unit}", attr, name,
+                 [v * (1 + step)], [v * (1 - step)])
+            gate(f"{pin['direction']} {attr} 2x / 0.5x its tolerance {tol} {unit} off, either way", f"{v:.7g} {unit}",
+                 attr, name, [v + s * 2 * tol for s in (1, -1)], [v + s * 0.5 * tol for s in (1, -1)], derived=True)
+        if pin["direction"] == "input":
+            continue
+        within = largest_within(c, name)
+        gate("output max_transition 0.1 % below / above the largest transition on the rectangle", f"{within:.4f} ns",
+             "max_transition", name, [within * (1 - step)], [within * (1 + step)])
+        least = largest_input_load(lib)
+        usable = {"past": [], "inside": []}
+        for key, f in (("past", 1 - step), ("inside", 1 + step)):
+            usable[key].append(not drives_one_input({**pin, "max_capacitance": least * f}, lib))
+        print(f"{tpl} {cell.name} {corner} {name}: usability gate at the library's largest input {least * 1e3:.4f} fF: "
+              f"0.1 % under caught {usable['past']}, 0.1 % over caught {usable['inside']}")
+        assert planted(f"{tpl} {cell.name} {corner} {name}: max_capacitance 0.1 % under the largest input",
+                       "output drives one input", all(usable["past"]))
+        assert not planted(f"{tpl} {cell.name} {corner} {name}: max_capacitance 0.1 % over the largest input",
+                           "output drives one input", any(usable["inside"]), must_catch=False)
+    for (kind, check), g in gates.items():
+        print(f"{tpl} {cell.name} {corner} {kind}: {'; '.join(g['cases'])}: past caught {g['past']}, "
+              f"inside caught {g['inside']}")
+        assert planted(f"{tpl} {cell.name} {corner}: {kind} (past)", check, all(g["past"])), g
+        assert not planted(f"{tpl} {cell.name} {corner}: {kind} (inside)", check, any(g["inside"]), must_catch=False), g
+    other = next(k for k in CI_CORNERS if k != corner)
+    theirs = liberty.read_liberty(views(other)[1])["cells"][cell.name]["pins"]
+    copied = text
+    for name, pin in theirs.items():
+        for attr in ("max_transition", "max_capacitance"):
+            if attr in pin:
+                copied = _with_limit(copied, cell.name, name, attr, pin[attr])
+    differ = any(theirs[n].get("max_capacitance") != p.get("max_capacitance") for n, p in c["pins"].items())
+    assert differ, f"{cell.name}: {corner} and {other} have the same limits; the planted copy would show nothing"
+    bad.write_text(copied)
+    assert planted(f"{tpl} {cell.name} {corner}: limits copied from {other}", "limits from own tables",
+                   bool(limit_problems(liberty.read_liberty(bad)["cells"][cell.name])))
+
+
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", CELL_TABLE, ids=lambda c: c.name)
 def test_area_from_template_site(cell, corner, views, tpl):
@@ -389,24 +698,73 @@ def _resim_arcs(cell, lib_path):
     return [(g["related_pin"], pin, g["sense"], g["when"]) for g in groups if g["related_pin"] in rels]
 
 
+RESIM = functional.load_plan()["resimulate"]
+
+
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
-def test_resimulated_arc_within_tolerance(cell, corner, views, pex, tpl):
+def test_resimulated_arc_within_tolerance(cell, corner, views, pex, tpl, run_dir, planted):
+    """R9: arcs re-simulated between table points agree with the table within 5 % or 2 ps. R11.1 on
+    that gate, on the Liberty itself: a copy whose table of the slowest re-simulated arc is scaled so
+    that it reads 1.055 or 0.945 times the re-simulated value fails; 1.045 or 0.955 times passes
+    (5 % of that delay is above 2 ps, so the relative part decides)."""
     _, lib_path, _ = views(corner)
     slew, load = _resim_point()
     arcs = _resim_arcs(cell, lib_path)
     assert arcs
+    measured = []
     for rel, pin, sense, when in arcs:
         for q in ("cell_rise", "cell_fall"):
             sim, tab = charz.resimulate_arc(cell, pex[cell.name], corner, lib_path, (rel, pin, q, sense, when), slew,
                                             load, _run(f"resim-{tpl}-{cell.name}-{corner}"))
             print(f"{cell.name} {corner} {rel}->{pin} {sense} when {when or '-'} {q} at {slew:.4f} ns, {load:.5f} pF: "
-                  f"simulated {sim * 1e3:.2f} ps, table {tab * 1e3:.2f} ps")
+                  f"simulated {sim * 1e3:.2f} ps, table {tab * 1e3:.2f} ps ({(tab / sim - 1) * 100:+.2f} %)")
             assert charz.resim_agrees(sim, tab), f"{rel}->{pin} {sense} {when} {q}: simulated {sim} ns vs table {tab} ns"
+            measured.append((sim, tab, (rel, pin, q, sense, when)))
+    sim, tab, arc = max(measured, key=lambda m: m[0])
+    assert RESIM["max_relative"] * sim > RESIM["max_abs_ns"], f"{sim} ns: the relative part does not decide"
+
+    def table_reads(factor):
+        """The arc's table in a Liberty copy scaled to read factor x the re-simulated value there."""
+        rel, pin, q, sense, when = arc
+        bad = run_dir / lib_path.name
+        bad.write_text(_scale_table(lib_path.read_text(), cell.name, pin, rel, q, sense, when, factor * sim / tab))
+        return charz.table_value(bad, cell.name, arc, slew, load)[1]
+    what = f"{tpl} {cell.name} {corner}: table of {arc[0]}->{arc[1]} {arc[2]} {arc[3]} when {arc[4] or '-'}"
+    caught = [not charz.resim_agrees(sim, table_reads(f)) for f in (1.055, 0.945)]
+    assert planted(f"{what} at 1.055x / 0.945x the re-simulated {sim * 1e3:.1f} ps", "re-simulation 5 % gate",
+                   all(caught)), caught
+    wrongly = [not charz.resim_agrees(sim, table_reads(f)) for f in (1.045, 0.955)]
+    assert not planted(f"{what} at 1.045x / 0.955x the re-simulated {sim * 1e3:.1f} ps", "re-simulation 5 % gate",
+                       any(wrongly), must_catch=False), wrongly
 
 
-def _halve_table(text, cell_name, pin, related, quantity, sense, when=None):
-    """A Liberty text with one timing table of one group (related pin, sense, when) halved."""
+def test_resim_gate_both_parts(planted):
+    """R11.1 on `5 % or 2 ps`, on measured figures of the committed hd272 tt Liberty: a delay whose
+    5 % is above 2 ps (the XOR's slowest cell_rise entry) fails at 1.055x and 0.945x and passes at
+    1.045x; one whose 5 % is below 2 ps (the inverter's fastest cell_fall entry) fails 2.1 ps off
+    either way and passes 1.9 ps off."""
+    lib = liberty.read_liberty(LIB / "hd272" / liberty.liberty_filename("hd272", TT))
+    entries = [v for c in lib["cells"].values() for p in c["pins"].values() for g in p["timing"]
+               for q in ("cell_rise", "cell_fall") for row in g[q]["values"] for v in row]
+    large, small = max(entries), min(entries)
+    tol_abs, tol_rel = RESIM["max_abs_ns"], RESIM["max_relative"]
+    print(f"largest delay entry {large * 1e3:.2f} ps (5 % = {large * tol_rel * 1e3:.2f} ps), smallest "
+          f"{small * 1e3:.2f} ps (5 % = {small * tol_rel * 1e3:.2f} ps), 2 ps = {tol_abs * 1e3:.1f} ps")
+    assert large * tol_rel > tol_abs > small * tol_rel
+    caught = [not charz.resim_agrees(large, large * f) for f in (1.055, 0.945)]
+    assert planted(f"table at 1.055x / 0.945x a measured {large * 1e3:.0f} ps", "re-simulation gate (5 % part)", all(caught))
+    assert not planted(f"table at 1.045x a measured {large * 1e3:.0f} ps", "re-simulation gate (5 % part)",
+                       not charz.resim_agrees(large, large * 1.045), must_catch=False)
+    caught = [not charz.resim_agrees(small, small + d) for d in (1.05 * tol_abs, -1.05 * tol_abs)]
+    assert planted(f"table 2.1 ps above / below a measured {small * 1e3:.1f} ps", "re-simulation gate (2 ps part)",
+                   all(caught))
+    assert not planted(f"table 1.9 ps above a measured {small * 1e3:.1f} ps", "re-simulation gate (2 ps part)",
+                       not charz.resim_agrees(small, small + 0.95 * tol_abs), must_catch=False)
+
+
+def _scale_table(text, cell_name, pin, related, quantity, sense, when, factor):
+    """A Liberty text with one timing table of one group (related pin, sense, when) times factor."""
     start = text.index(f'cell ("{cell_name}")')
     p = text.index(f'pin ("{pin}")', start)
     while True:
@@ -419,8 +777,8 @@ def _halve_table(text, cell_name, pin, related, quantity, sense, when=None):
     q = text.index(f"{quantity} (", t)
     v0 = text.index("values(", q)
     v1 = text.index(");", v0)
-    halved = re.sub(r"-?\d+\.\d+(?:[eE][-+]?\d+)?", lambda m: f"{float(m.group(0)) / 2:.7f}", text[v0:v1])
-    return text[:v0] + halved + text[v1:]
+    scaled = re.sub(r"-?\d+\.\d+(?:[eE][-+]?\d+)?", lambda m: f"{float(m.group(0)) * factor:.12g}", text[v0:v1])
+    return text[:v0] + scaled + text[v1:]
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
@@ -430,7 +788,7 @@ def test_planted_halved_delay_is_caught(cell, corner, views, pex, run_dir, plant
     slew, load = _resim_point()
     rel, pin, sense, when = _resim_arcs(cell, lib_path)[-1]
     bad = run_dir / lib_path.name
-    bad.write_text(_halve_table(lib_path.read_text(), cell.name, pin, rel, "cell_fall", sense, when))
+    bad.write_text(_scale_table(lib_path.read_text(), cell.name, pin, rel, "cell_fall", sense, when, 0.5))
     sim, tab = charz.resimulate_arc(cell, pex[cell.name], corner, bad, (rel, pin, "cell_fall", sense, when), slew, load,
                                     _run(f"resim-halved-{tpl}-{cell.name}-{corner}"))
     assert planted(f"{tpl} {cell.name}: Liberty cell_fall {rel}->{pin} {sense} when {when or '-'} halved",

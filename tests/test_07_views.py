@@ -1,21 +1,25 @@
-"""Rung 7: the views. The committed LEF equals the regenerated one; every committed Liberty
-figure is within 1 % (or 0.5 ps) of the regenerated one; Verilog delays come from the
-Liberty; LEF pins sit on their li1 shapes; our technology LEF carries our SITE (R1.2, R2.5, R9)."""
+"""Rung 7: the views. The committed LEF equals the regenerated one; every entry of each committed
+Liberty equals the regenerated one (header, cells, pins, groups, tables, limits, notes; figures
+within 1 % or 0.5 ps); Verilog delays come from the Liberty; LEF pins sit on their li1 shapes; our
+technology LEF carries our SITE (R1.2, R2.5, R9). Planted on copies (R11.1): each kind of Liberty
+entry changed, each kind of figure 1.1 % off (0.9 % passes), a LEF pin one grid step off its shape
+(shrunk onto it passes)."""
+import itertools
 import math
 import re
 
 import pytest
 
 from conftest import REPO
-from dorow import build, cells, magfile, template
+from dorow import build, cells, functional, magfile, template
 from dorow.paths import CI_CORNERS
 from dorow.views import lef, liberty, techlef
 
 TEMPLATES = ("hd272", "hs333")
 CELL_TABLE = cells.load()
-REL = 0.01          # 1 %
-ABS_TIME_NS = 0.0005  # or 0.5 ps
-TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+REGEN = functional.load_plan()["regeneration"]   # 1 % or 0.5 ps (R9), floors per kind
+REL = REGEN["max_relative"]
+ABS_TIME_NS = REGEN["max_abs"]["time_ns"]
 
 
 @pytest.fixture(params=TEMPLATES)
@@ -46,97 +50,113 @@ def test_committed_retarget_report_equals_regenerated():
     assert committed("hs333", "retarget_report.md").read_text() == regenerated("hs333", "retarget_report.md").read_text()
 
 
-GROUP_KEYS = {"timing": ("related_pin", "sense", "timing_type", "when", "sdf_cond"),
-              "internal_power": ("related_pin", "when")}
+# The kind of each numeric figure (its absolute floor in charz_plan.yaml `regeneration`); every
+# other entry (units, thresholds, indices, functions, senses, when, pg pins, limits set by rule,
+# area, comments) must be exactly equal.
+TABLE_KINDS = {"cell_rise": "time_ns", "cell_fall": "time_ns", "rise_transition": "time_ns",
+               "fall_transition": "time_ns", "rise_power": "energy_pj", "fall_power": "energy_pj"}
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
 
 
-def _keyed(groups, keys):
-    """A pin's timing (or internal_power) groups by their identity; a repeated identity -> list."""
-    out = {}
-    for g in groups:
-        out.setdefault(tuple(g.get(k) for k in keys), []).append(g)
-    return out
+def figure_kind(key):
+    """`regeneration.max_abs` key of a liberty_entries key, None for an entry compared exactly."""
+    name, group = key[-1], key[-2].split("(")[0]
+    if name == "values":
+        return TABLE_KINDS.get(group)
+    if name in CAPACITANCES:
+        return "capacitance_pf"
+    if name == "cell_leakage_power" or (name == "value" and group == "leakage_power"):
+        return "leakage_nw"
+    return None
+
+
+def figures_close(a, b, kind):
+    return math.isclose(a, b, rel_tol=REGEN["max_relative"], abs_tol=REGEN["max_abs"][kind])
+
+
+def _where(path):
+    return " / ".join(path[1:])     # without the library group (its name is the file's)
 
 
 def liberty_differences(old_path, new_path):
-    """Every figure and every group of the committed Liberty against the regenerated one:
-    cells, area, leakage per state, pins, functions, capacitances, and per pin every timing
-    group (related pin, sense, timing type, when) and internal_power group with all tables."""
-    old, new = liberty.read_liberty(old_path), liberty.read_liberty(new_path)
+    """Every entry of the committed Liberty against the regenerated one (liberty.liberty_entries):
+    the library header (units, thresholds, defaults, nominal and operating conditions, voltage
+    maps, table templates with their indices), every cell, pg_pin, pin and group with every
+    attribute (area, leakage per state, direction, function, capacitances, max_transition,
+    max_capacitance, related power pins, related pin, timing_sense, timing_type, when, sdf_cond),
+    every table with its indices, and the header notes. Figures within 1 % or their kind's floor
+    (plan `regeneration`); everything else exactly equal. Groups are named by their identity
+    (related pin, sense, timing type, when, sdf_cond): a changed identity is a group missing on
+    one side and added on the other."""
+    old, new = liberty.liberty_entries(old_path), liberty.liberty_entries(new_path)
     bad = []
-    if set(old["cells"]) != set(new["cells"]):
-        return [f"cells differ: {sorted(old['cells'])} vs {sorted(new['cells'])}"]
-    for cname, oc in old["cells"].items():
-        nc = new["cells"][cname]
-        for key in ("area", "cell_leakage_power"):
-            if not close(oc[key], nc[key], 1e-9):
-                bad.append(f"{cname} {key}: {oc[key]} vs {nc[key]}")
-        if set(oc["leakage"]) != set(nc["leakage"]):
-            bad.append(f"{cname} leakage states: {sorted(oc['leakage'])} vs {sorted(nc['leakage'])}")
-        for when in set(oc["leakage"]) & set(nc["leakage"]):
-            if not close(oc["leakage"][when], nc["leakage"][when], 1e-9):
-                bad.append(f"{cname} leakage {when}: {oc['leakage'][when]} vs {nc['leakage'][when]}")
-        if set(oc["pins"]) != set(nc["pins"]):
-            bad.append(f"{cname} pins: {sorted(oc['pins'])} vs {sorted(nc['pins'])}")
-        for pname, op in oc["pins"].items():
-            np_ = nc["pins"].get(pname)
-            if np_ is None:
-                continue
-            for attr in ("direction", "function"):
-                if op.get(attr) != np_.get(attr):
-                    bad.append(f"{cname} {pname} {attr}: {op.get(attr)!r} vs {np_.get(attr)!r}")
-            for cap in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if (cap in op) != (cap in np_) or (cap in op and not close(op[cap], np_[cap], 1e-9)):
-                    bad.append(f"{cname} {pname} {cap}: {op.get(cap)} vs {np_.get(cap)}")
-            for group, keys in GROUP_KEYS.items():
-                og, ng = _keyed(op[group], keys), _keyed(np_[group], keys)
-                for ident in sorted(set(og) | set(ng), key=str):
-                    name = f"{cname} {pname} {group} {dict(zip(keys, ident))}"
-                    if len(og.get(ident, [])) != len(ng.get(ident, [])):
-                        bad.append(f"{name}: {len(og.get(ident, []))} vs {len(ng.get(ident, []))} groups")
-                        continue
-                    for ot, nt in zip(og[ident], ng[ident]):
-                        bad += _table_differences(name, ot, nt, keys)
+    odd = set(old["groups"]) ^ set(new["groups"])
+    for g in sorted(odd):
+        if not any(g[:k] in odd for k in range(1, len(g))):      # the topmost group only
+            bad.append(f"{_where(g)}: {int(g in old['groups'])} vs {int(g in new['groups'])} groups")
+    for key in sorted(set(old["attributes"]) | set(new["attributes"])):
+        if any(key[:k] in odd for k in range(1, len(key))):
+            continue
+        where = f"{_where(key[:-1])} {key[-1]}"
+        if key not in old["attributes"] or key not in new["attributes"]:
+            bad.append(f"{where}: {'added' if key not in old['attributes'] else 'missing'}")
+            continue
+        o, n = old["attributes"][key], new["attributes"][key]
+        kind = figure_kind(key)
+        if kind is None:
+            if o != n:
+                bad.append(f"{where}: {o!r} vs {n!r}")
+        elif isinstance(o, list) != isinstance(n, list) or (
+                isinstance(o, list) and [len(r) for r in o] != [len(r) for r in n]):
+            bad.append(f"{where}: table shape differs")
+        elif isinstance(o, list):
+            bad += [f"{where}: {a} vs {b}" for ro, rn in zip(o, n) for a, b in zip(ro, rn)
+                    if not figures_close(a, b, kind)]
+        elif not figures_close(o, n, kind):
+            bad.append(f"{where}: {o} vs {n}")
+    if old["comments"] != new["comments"]:
+        bad += [f"header note {k}: {a!r} vs {b!r}" for k, (a, b) in
+                enumerate(itertools.zip_longest(old["comments"], new["comments"])) if a != b]
     return bad
 
 
-def _table_differences(name, old, new, keys):
-    bad = []
-    tables = sorted((set(old) | set(new)) - set(keys))
-    for q in tables:
-        if q not in old or q not in new:
-            bad.append(f"{name} {q}: {'missing' if q not in new else 'added'}")
-            continue
-        o, n = old[q], new[q]
-        if o["index_1"] != n["index_1"] or o["index_2"] != n["index_2"]:
-            bad.append(f"{name} {q}: index differs")
-        if [len(r) for r in o["values"]] != [len(r) for r in n["values"]]:
-            bad.append(f"{name} {q}: table shape differs")
-            continue
-        tol = ABS_TIME_NS if q in TIME_TABLES else 1e-9
-        for row_o, row_n in zip(o["values"], n["values"]):
-            for a, b in zip(row_o, row_n):
-                if not close(a, b, tol):
-                    bad.append(f"{name} {q}: {a} vs {b}")
-    return bad
+@pytest.fixture(params=TEMPLATES)
+def tpl_views(request, stages):
+    """A template whose library views (LEF, Liberty, Verilog) are built (no benches needed)."""
+    stages.views(request.param)
+    return request.param
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
-def test_committed_liberty_within_1_percent(tpl, corner):
-    name = liberty.liberty_filename(tpl, corner)
-    bad = liberty_differences(committed(tpl, name), regenerated(tpl, name))
-    assert not bad, f"lib/{tpl}/{name} differs from the regenerated file:\n" + "\n".join(bad[:20])
+def test_committed_liberty_within_1_percent(tpl_views, corner):
+    name = liberty.liberty_filename(tpl_views, corner)
+    bad = liberty_differences(committed(tpl_views, name), regenerated(tpl_views, name))
+    assert not bad, f"lib/{tpl_views}/{name} differs from the regenerated file:\n" + "\n".join(bad[:20])
 
 
-def test_planted_halved_liberty_delay_is_caught(tpl, run_dir, planted):
-    name = liberty.liberty_filename(tpl, "tt_025C_1v80")
-    text = committed(tpl, name).read_text()
-    i = text.index("cell_rise (")
-    j = text.index(");", text.index("values(", i))
-    halved = text[:i] + re.sub(r"\d+\.\d+", lambda m: f"{float(m.group(0)) / 2:.7f}", text[i:j]) + text[j:]
-    (run_dir / name).write_text(halved)
-    caught = bool(liberty_differences(run_dir / name, regenerated(tpl, name)))
-    assert planted(f"{tpl} committed Liberty: one cell_rise table halved", "Liberty regeneration check", caught)
+def _reader_misses(path):
+    """What liberty_entries would not compare: statements (`;`) and groups (`{`) of the file text
+    not among its entries (counted from the text, apart from the parser)."""
+    e = liberty.liberty_entries(path)
+    return [f"{path.name}: {e['statements']} statements, {len(e['attributes'])} entries"] * (
+        e["statements"] != len(e["attributes"])) + [f"{path.name}: {e['group_count']} groups, {len(e['groups'])} read"] * (
+        e["group_count"] != len(e["groups"]))
+
+
+@pytest.mark.parametrize("corner", CI_CORNERS)
+def test_liberty_comparison_reads_every_entry(tpl_views, corner, tmp_path, planted):
+    """The comparison sees every statement and group of both files (nothing dropped by the reader);
+    a statement the reader would fold into another (a second voltage_map of one name) is refused."""
+    name = liberty.liberty_filename(tpl_views, corner)
+    for path in (committed(tpl_views, name), regenerated(tpl_views, name)):
+        e = liberty.liberty_entries(path)
+        print(f"{path}: {e['statements']} statements, {e['group_count']} groups, {len(e['comments'])} notes")
+        assert not _reader_misses(path)
+    text = regenerated(tpl_views, name).read_text()
+    i = text.index("  voltage_map (")
+    (tmp_path / name).write_text(text[:i] + text[i:text.index("\n", i) + 1] + text[i:])
+    with pytest.raises(ValueError, match="twice"):
+        liberty.liberty_entries(tmp_path / name)
 
 
 def _planted_liberty(tpl, run_dir, edit):
@@ -158,62 +178,161 @@ def _last_group_sense_flipped(text):
     return text[:m.start()] + f'timing_sense : "{other}_unate";' + text[m.end():]
 
 
-def test_planted_flipped_sense_is_caught(tpl, run_dir, planted):
-    bad = _planted_liberty(tpl, run_dir, _last_group_sense_flipped)
-    assert planted(f"{tpl} committed Liberty: one timing_sense flipped", "Liberty regeneration check", bool(bad))
-    assert any("groups" in b for b in bad), bad
+def _sub_first(pattern, repl, flags=0):
+    """An edit: the first match of pattern replaced (repl may be a function of the match)."""
+    def edit(text):
+        out, n = re.subn(pattern, repl, text, count=1, flags=flags)
+        assert n == 1, f"no {pattern!r} in the Liberty"
+        return out
+    return edit
 
 
-def test_planted_changed_when_is_caught(tpl, run_dir, planted):
-    """Groups are compared by (related pin, sense, timing type, when, sdf_cond): a group whose `when`
-    names the other state of its pair is a difference even with every table equal."""
-    def swap_when(text):
-        m = list(re.finditer(r'when : "(!?)(\w+)&(!?)(\w+)";', text[:text.rindex("internal_power")]))[-1]
-        a = ("" if m.group(1) else "!") + m.group(2)
-        b = ("" if m.group(3) else "!") + m.group(4)
-        return text[:m.start()] + f'when : "{a}&{b}";' + text[m.end():]
-    name = liberty.liberty_filename(tpl, "tt_025C_1v80")
-    text = regenerated(tpl, name).read_text()
-    (run_dir / name).write_text(swap_when(text))
-    assert liberty_differences(regenerated(tpl, name), regenerated(tpl, name)) == []
-    bad = liberty_differences(run_dir / name, regenerated(tpl, name))
-    assert planted(f"{tpl} Liberty: one when set to the other state", "Liberty regeneration check", bool(bad))
-    assert any("when" in b and "groups" in b for b in bad), bad
+NUMBER = r"-?\d+\.\d+(?:[eE][-+]?\d+)?"
 
 
-def test_planted_changed_function_is_caught(tpl, run_dir, planted):
-    def negate(text):
-        m = re.search(r'function : "(.*)";', text)
-        return text[:m.start()] + f'function : "!{m.group(1)}";' + text[m.end():]
-    bad = _planted_liberty(tpl, run_dir, negate)
-    assert planted(f"{tpl} committed Liberty: one output function negated", "Liberty regeneration check", bool(bad))
-    assert any(" function: " in b for b in bad), bad
+def _values_of(quantity):
+    """A pattern up to the start of the values of a `quantity` table (its numbers follow)."""
+    return rf'{quantity} \("[^"]*"\) \{{\s*index_1\("[^"]*"\);\s*index_2\("[^"]*"\);\s*values\('
 
 
-def test_liberty_differences_gate(tmp_path, planted):
-    """R11.1 on the 1 % / 0.5 ps comparison: a delay 1.1 % high or low is caught, 0.9 % is not;
-    every group of a pin is compared (a two-group XOR pin, the second group's table off)."""
+def _scale(text, factor):
+    return re.sub(NUMBER, lambda n: f"{float(n.group(0)) * factor:.12g}", text)
+
+
+def _scaled_table(quantity, factor):
+    """An edit: the values of the first `quantity` table times factor."""
+    return _sub_first(rf"({_values_of(quantity)})(.*?)(\);)", lambda m: m.group(1) + _scale(m.group(2), factor) + m.group(3),
+                      re.S)
+
+
+def _swap_when(text):
+    """The last timing group's `when` set to the other state of its pair."""
+    m = list(re.finditer(r'when : "(!?)(\w+)&(!?)(\w+)";', text[:text.rindex("internal_power")]))[-1]
+    a = ("" if m.group(1) else "!") + m.group(2)
+    b = ("" if m.group(3) else "!") + m.group(4)
+    return text[:m.start()] + f'when : "{a}&{b}";' + text[m.end():]
+
+
+# Each planted on a copy of the committed tt Liberty: (what, edit, text every report must hold).
+PLANTED_ENTRIES = {
+    "one cell_rise table halved": (_scaled_table("cell_rise", 0.5), "cell_rise"),
+    "one timing_sense flipped": (_last_group_sense_flipped, "groups"),
+    "one output function negated": (_sub_first(r'function : "(.*)";', r'function : "!\1";'), " function: "),
+    "one when set to the other state of its pair": (_swap_when, "groups"),
+    "one when-state's leakage doubled": (_sub_first(r"(leakage_power \(\) \{\s*when : \"[^\"]*\";\s*value : )([\d.]+)",
+                                                    lambda m: f"{m.group(1)}{float(m.group(2)) * 2:.10g}"), "value"),
+    "cell_leakage_power doubled": (_sub_first(r"(?<!_)cell_leakage_power : ([\d.]+);",
+                                              lambda m: f"cell_leakage_power : {float(m.group(1)) * 2:.10g};"),
+                                   "cell_leakage_power"),
+    "one timing_type changed": (_sub_first(r'timing_type : "combinational";', 'timing_type : "combinational_rise";'),
+                                "groups"),
+    "time_unit 1ns -> 1ps": (_sub_first(r'time_unit : "1ns";', 'time_unit : "1ps";'), "time_unit"),
+    "capacitive_load_unit pf -> ff": (_sub_first(r'capacitive_load_unit \(1.0, "pf"\);', 'capacitive_load_unit (1.0, "ff");'),
+                                      "capacitive_load_unit"),
+    "an output pin's max_transition changed": (_sub_first(r'(direction : "output";.*?max_transition : )([\d.]+)',
+                                                          lambda m: f"{m.group(1)}{float(m.group(2)) * 0.9:.10g}", re.S),
+                                               "max_transition"),
+    "an input pin's max_transition changed": (_sub_first(r'(direction : "input";.*?max_transition : )([\d.]+)',
+                                                         lambda m: f"{m.group(1)}{float(m.group(2)) * 0.9:.10g}", re.S),
+                                              "max_transition"),
+    "one max_capacitance changed": (_sub_first(r"max_capacitance : ([\d.]+);",
+                                               lambda m: f"max_capacitance : {float(m.group(1)) * 0.9:.10g};"),
+                                    "max_capacitance"),
+    "one pin capacitance 10 % high": (_sub_first(r"  capacitance : ([\d.]+);",
+                                                 lambda m: f"  capacitance : {float(m.group(1)) * 1.1:.10g};"), "capacitance"),
+    "one related_power_pin changed": (_sub_first(r'related_power_pin : "VPWR";', 'related_power_pin : "VPB";'),
+                                      "related_power_pin"),
+    "one pg_type changed": (_sub_first(r'pg_type : "nwell";', 'pg_type : "pwell";'), "pg_type"),
+    "one sdf_cond changed": (_sub_first(r"sdf_cond : \"(\w+)==1'b0", "sdf_cond : \"\\1==1'b1"), "groups"),
+    "nom_voltage changed": (_sub_first(r"nom_voltage : ([\d.]+);", "nom_voltage : 1.7;"), "nom_voltage"),
+    "operating_conditions temperature changed": (_sub_first(r"(operating_conditions \(.*?temperature : )([-\d.]+)",
+                                                            r"\g<1>85", re.S), "temperature"),
+    "slew_upper_threshold_pct_rise 80 -> 70": (_sub_first(r"slew_upper_threshold_pct_rise : 80;",
+                                                          "slew_upper_threshold_pct_rise : 70;"), "slew_upper"),
+    "a table template's index_1 changed": (_sub_first(r'(lu_table_template \(.*?index_1 \(")1\.0', r"\g<1>1.5", re.S),
+                                           "index_1"),
+    "one table's index_2 changed": (_sub_first(r'(cell_fall \(.*?index_2\(")([\d.]+)',
+                                               lambda m: f"{m.group(1)}{float(m.group(2)) * 1.001:.7f}", re.S), "index_2"),
+    "one rise_power table 2 % high": (_scaled_table("rise_power", 1.02), "rise_power"),
+    "one header note changed": (_sub_first(r"/\* inputs: ideal", "/* inputs: driven"), "header note"),
+}
+
+
+@pytest.mark.parametrize("what", PLANTED_ENTRIES)
+@pytest.mark.parametrize("lib_tpl", TEMPLATES)
+def test_planted_liberty_entry_is_caught(lib_tpl, what, run_dir, planted):
+    """Issue 6 item 1: a committed Liberty with any one entry changed differs from the regenerated
+    one (here: the committed file itself, so the planted edit is the only difference)."""
+    edit, mark = PLANTED_ENTRIES[what]
+    bad = _planted_liberty(lib_tpl, run_dir, edit)
+    print(f"{lib_tpl} {what}: {bad[:3]}")
+    assert planted(f"{lib_tpl} committed Liberty: {what}", "Liberty regeneration check", bool(bad))
+    assert any(mark in b for b in bad), bad
+
+
+def _largest_span(text, start_pattern, end_text):
+    """(i, j): the text after a match of start_pattern up to the next end_text, of the match whose
+    numbers are largest (so 1.1 % of it lies above its kind's floor)."""
+    spans = [(m.end(), text.index(end_text, m.end())) for m in re.finditer(start_pattern, text)]
+    return max(spans, key=lambda s: max([abs(float(x)) for x in re.findall(NUMBER, text[s[0]:s[1]])] or [0]))
+
+
+# One entry of each figure kind, the one with the largest numbers in the file:
+# (kind in regeneration.max_abs, pattern ending where its numbers start, text ending them).
+GATE_ENTRIES = {
+    "delay cell_rise table": ("time_ns", _values_of("cell_rise"), ");"),
+    "transition fall_transition table": ("time_ns", _values_of("fall_transition"), ");"),
+    "internal power rise_power table": ("energy_pj", _values_of("rise_power"), ");"),
+    "pin rise_capacitance": ("capacitance_pf", r"rise_capacitance : ", ";"),
+    "output max_capacitance": ("capacitance_pf", r"max_capacitance : ", ";"),
+    "leakage of one when-state": ("leakage_nw", r"leakage_power \(\) \{\s*when : \"[^\"]*\";\s*value : ", ";"),
+    "cell_leakage_power": ("leakage_nw", r"(?<!_)cell_leakage_power : ", ";"),
+}
+
+
+@pytest.mark.parametrize("entry", GATE_ENTRIES)
+def test_liberty_differences_gate(entry, tmp_path, planted):
+    """R11.1 on the 1 % / 0.5 ps comparison, for every kind of figure: the entry 1.1 % high or low
+    is caught, 0.9 % high or low is not (the entry's numbers scaled, written with 12 digits)."""
+    kind, start, end = GATE_ENTRIES[entry]
     base = REPO / "lib" / "hd272" / liberty.liberty_filename("hd272", "tt_025C_1v80")
     text = base.read_text()
-    # a second timing group of the same related pin (the other sense), as an XOR pin has
+    i, j = _largest_span(text, start, end)
+    numbers = [float(x) for x in re.findall(NUMBER, text[i:j])]
+    largest = max(abs(x) for x in numbers)
+    print(f"{entry}: {len(numbers)} numbers, largest {largest} ({kind}; 1.1 % of it "
+          f"{largest * 0.011:.3g}, floor {REGEN['max_abs'][kind]})")
+    assert largest * (REL * 1.1) > REGEN["max_abs"][kind], "the entry is too small to show the relative gate"
+
+    def differs(factor):
+        (tmp_path / "scaled.lib").write_text(text[:i] + _scale(text[i:j], factor) + text[j:])
+        return liberty_differences(base, tmp_path / "scaled.lib")
+    assert liberty_differences(base, base) == []
+    for f in (1.011, 0.989):
+        bad = differs(f)
+        assert planted(f"hd272 Liberty: {entry} x{f}", "Liberty regeneration check (1 % / floor)", bool(bad)), f
+    for f in (1.009, 0.991):
+        bad = differs(f)
+        assert not planted(f"hd272 Liberty: {entry} x{f}", "Liberty regeneration check (1 % / floor)", bool(bad),
+                           must_catch=False), bad[:5]
+
+
+def test_added_group_is_a_difference(tmp_path):
+    """A pin with one more timing group (the first group again, its sense flipped) differs; so does
+    the same file with that group's table changed (every group of a pin is compared)."""
+    base = REPO / "lib" / "hd272" / liberty.liberty_filename("hd272", "tt_025C_1v80")
+    text = base.read_text()
     start = text.index("      timing () {")
     end = text.index("      internal_power () {", start)
-    group = text[start:end]
-    other = _last_group_sense_flipped(group)
+    other = _last_group_sense_flipped(text[start:end])
     two = text[:end] + other + text[end:]
     (tmp_path / "two.lib").write_text(two)
     assert liberty_differences(tmp_path / "two.lib", tmp_path / "two.lib") == []
-    assert liberty_differences(base, tmp_path / "two.lib"), "an added group is not a difference"
-
-    def scaled(factor):
-        i = two.index("values(", end + other.index("cell_rise ("))      # in the second group
-        j = two.index(");", i)
-        body = re.sub(r"\d+\.\d+", lambda m: f"{float(m.group(0)) * factor:.7f}", two[i:j])
-        (tmp_path / "scaled.lib").write_text(two[:i] + body + two[j:])
-        return liberty_differences(tmp_path / "two.lib", tmp_path / "scaled.lib")
-    caught = [bool(scaled(f)) for f in (1.011, 0.989)]
-    assert planted("a second-group cell_rise 1.1 % high / low", "Liberty regeneration check", all(caught)), caught
-    assert not scaled(1.009) and not scaled(0.991)
+    bad = liberty_differences(base, tmp_path / "two.lib")
+    assert bad and all("0 vs 1 groups" in b for b in bad), bad
+    k = end + other.index("values(")
+    (tmp_path / "two_scaled.lib").write_text(two[:k] + two[k:].replace("values(\"", "values(\"9", 1))
+    assert liberty_differences(tmp_path / "two.lib", tmp_path / "two_scaled.lib")
 
 
 def numbers_differ(old, new, abs_tol):
@@ -239,7 +358,8 @@ def test_committed_datasheet_matches(tpl, cell):
 
 
 @pytest.mark.parametrize("cell", CELL_TABLE, ids=lambda c: c.name)
-def test_lef_pins_on_li1_shapes(tpl, cell):
+def test_lef_pins_on_li1_shapes(tpl_views, cell):
+    tpl = tpl_views
     t = template.load(tpl)
     mag = magfile.read(build.mag_dir(tpl) / f"{cell.name}.mag")
     text = regenerated(tpl, f"{build.library_name(tpl)}.lef").read_text()
@@ -249,23 +369,48 @@ def test_lef_pins_on_li1_shapes(tpl, cell):
     assert re.search(rf"MACRO {cell.name}.*?SITE {t.data['site']['name']} ;", text, re.S)
 
 
-def test_planted_lef_pin_moved_off_its_shape(tpl, planted):
-    cell = next(c for c in CELL_TABLE if c.inputs)
+def _pin_rects_moved(text, cell, pin, move):
+    """The LEF text with every RECT of `pin` in `cell` replaced by move((x1, y1, x2, y2) in nm)."""
+    m = re.search(rf"^MACRO {cell}\s*$.*?^END {cell}\s*$", text, re.M | re.S)
+    macro = m.group(0)
+    block = re.search(rf"^  PIN {pin}\n.*?^  END {pin}\n", macro, re.M | re.S).group(0)
+
+    def one(r):
+        box = move(tuple(round(float(v) * 1000) for v in r.groups()))
+        return "RECT " + " ".join(f"{v / 1000:.3f}" for v in box)
+    moved = re.sub(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", one, block)
+    return text[:m.start()] + macro.replace(block, moved) + text[m.end():]
+
+
+@pytest.mark.parametrize("cell", [c for c in CELL_TABLE if c.inputs], ids=lambda c: c.name)
+def test_planted_lef_pin_moved_off_its_shape(tpl_views, cell, planted):
+    """R11.1 on the LEF pin check (R2.5): the first input's port shapes moved one grid step (5 nm)
+    left, right, down or up leave their li1 shape and are caught; unmoved, or shrunk by a grid
+    step on every side (still on the shape), they pass."""
+    tpl = tpl_views
     t = template.load(tpl)
+    step = t.grid_nm
     mag = magfile.read(build.mag_dir(tpl) / f"{cell.name}.mag")
     text = regenerated(tpl, f"{build.library_name(tpl)}.lef").read_text()
     pin = cell.inputs[0]
-    block = re.search(rf"PIN {pin}\n.*?END {pin}\n", text, re.S).group(0)
-    rect = re.search(r"RECT ([-\d.]+) ", block)
-    moved_block = block.replace(rect.group(0), f"RECT {float(rect.group(1)) + 0.5:.3f} ", 1)
-    moved = text.replace(block, moved_block)
-    problems = lef.pin_problems(moved, mag, t)
-    assert planted(f"{tpl} {cell.name}: LEF pin {pin} moved 0.5 um off its li1 shape", "LEF pin check", bool(problems))
+    rects = lef.parse_pins(text, cell.name)[pin]
+    print(f"{tpl} {cell.name} {pin}: {len(rects)} rects {rects}, grid {step} nm")
+    assert not lef.pin_problems(_pin_rects_moved(text, cell.name, pin, lambda b: b), mag, t)
+    for dx, dy in ((-step, 0), (step, 0), (0, -step), (0, step)):
+        moved = _pin_rects_moved(text, cell.name, pin, lambda b: (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy))
+        problems = lef.pin_problems(moved, mag, t)
+        assert planted(f"{tpl} {cell.name}: LEF pin {pin} moved ({dx}, {dy}) nm off its li1 shape", "LEF pin check",
+                       bool(problems)), (dx, dy)
+    assert all(r[3] - r[1] > 2 * step and r[4] - r[2] > 2 * step for r in rects), rects
+    inside = _pin_rects_moved(text, cell.name, pin, lambda b: (b[0] + step, b[1] + step, b[2] - step, b[3] - step))
+    problems = lef.pin_problems(inside, mag, t)
+    assert not planted(f"{tpl} {cell.name}: LEF pin {pin} shrunk {step} nm on every side (on its shape)",
+                       "LEF pin check", bool(problems), must_catch=False), problems
 
 
 def test_tech_lef_has_our_site(tpl):
     t = template.load(tpl)
-    text = (build.lib_dir(tpl) / f"{build.library_name(tpl)}.tlef").read_text()
+    text = techlef.tlef_path(tpl, build.lib_dir(tpl)).read_text()
     site = t.data["site"]
     assert re.search(rf"SITE {site['name']}\s.*?SIZE {site['width']:.3f} BY {site['height']:.3f}|"
                      rf"SITE {site['name']}\s.*?SIZE {site['width']:g} BY {site['height']:g}", text, re.S), site

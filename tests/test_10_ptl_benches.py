@@ -3,17 +3,20 @@
 Our own ngspice benches (dorow.bench: no measurement code shared with the characterizer) on the
 built libraries: the sizing sweep, the cell beside the kit's xor2_1 / xnor2_1, our bench against
 our Liberty, and a path inv_1 -> xor2 -> xor2 -> inv_1 timed by OpenSTA on our Liberty against
-ngspice on the extracted netlists. The reports they write must equal the committed ones
+ngspice on the extracted netlists; and every Liberty entry type of every logic cell of the cell
+table (both templates, the CI corners) against our own simulation between table indices
+(dorow.bench.libcheck, R11.2). The reports they write must equal the committed ones
 (lib/reports/). Every gate has its planted cases just past its limit on each side and one just
 inside; damaged Liberty copies must be caught.
 """
 import math
+from pathlib import Path
 
 import pytest
 
 import dorow.bench as bench
 from dorow import build, cells
-from dorow.bench import common, kitcompare, pathcheck, plant
+from dorow.bench import common, kitcompare, libcheck, pathcheck, plant
 from dorow.paths import LIB
 
 TEMPLATES = ("hd272", "hs333")
@@ -125,6 +128,209 @@ def test_planted_liberty_fault_caught_by_bench(figures, planted, run_dir, fault)
     for c in misses:
         print(f"planted {fault}: {c.related}->{c.pin} {c.sense} {c.quantity}: Liberty {c.liberty_ps:.1f} ps, bench {c.bench_ps:.1f} ps")
     assert planted(f"{tpl} Liberty A->X {g.sense} {fault}", "bench vs Liberty (R11.2)", bool(misses))
+
+
+# ---- R11.2: every Liberty entry type of every logic cell against our own bench ------------------
+
+ENTRY_JOBS = libcheck.jobs(TEMPLATES)
+ENTRY_GROUPS = {"timing": libcheck.TIMING, "power": libcheck.POWER, "capacitance": libcheck.CAPS,
+                "leakage": libcheck.LEAKAGE, "limits": libcheck.LIMITS}
+LOGIC_CELLS = [c.name for c in libcheck.logic_cells()]
+
+
+def _entries(figures, cell, tpl, corner):
+    return figures["liberty_entries"][(cell, tpl, corner)]
+
+
+@pytest.mark.parametrize("group", ENTRY_GROUPS)
+@pytest.mark.parametrize("cell,tpl,corner", ENTRY_JOBS)
+def test_liberty_entries(figures, cell, tpl, corner, group):
+    """Each entry of the group's types (cell_rise ... max_capacitance) of the cell's Liberty at this
+    template and corner agrees with our own simulation of the extracted netlist (R11.2); the timing
+    group also covers every arc the bench sees (no group missing, none twice)."""
+    c = _entries(figures, cell, tpl, corner)
+    kinds = ENTRY_GROUPS[group] + (("timing group",) if group == "timing" else ())
+    mine = [e for e in c.entries if e.kind in kinds]
+    for e in mine:
+        print(f"{tpl} {corner} {cell} {'ok  ' if e.passed else 'MISS'} {e.text()}")
+    missing = [k for k in ENTRY_GROUPS[group] if not any(e.kind == k for e in mine)]
+    assert not missing, f"{cell}: no entry of {missing} compared"
+    assert all(e.passed for e in mine), [e.text() for e in mine if not e.passed]
+
+
+@pytest.mark.parametrize("cell,tpl,corner", ENTRY_JOBS)
+def test_liberty_entries_point_between_indices(figures, cell, tpl, corner):
+    """The tables are compared at a point strictly between index values (no grid point), inside
+    the grid, and the bench saw an edge for every timing table (the run is not vacuous)."""
+    c = _entries(figures, cell, tpl, corner)
+    lib = common.read_cell(c.liberty, cell)
+    slew, load = c.figures.point
+    i1, i2, _ = next(iter(lib.timing[0].tables.values()))
+    print(f"{tpl} {corner} {cell}: point {slew * 1e3:.2f} ps, {load * 1e3:.3f} fF; slew index {i1}, load index {i2}; "
+          f"bench run {c.figures.seconds:.1f} s")
+    match = PLAN["liberty_entries"]["tolerance"]["index_match_relative"]
+    for v, idx in ((slew, i1), (load, i2)):
+        assert min(idx) < v < max(idx)
+        assert not any(libcheck.index_equal(v, x, match) for x in idx), (v, idx)
+    assert c.figures.edges and all(math.isfinite(e.delay_ns) and math.isfinite(e.transition_ns) for e in c.figures.edges)
+
+
+@pytest.mark.parametrize("cell,tpl,corner", ENTRY_JOBS)
+def test_liberty_entries_leakage_gmin_independent(figures, cell, tpl, corner):
+    """The bench's leakage is the cell's, not gmin's: every state's VPWR leakage moves by less than
+    the plan's fraction when gmin is lowered by the plan's step."""
+    lk = PLAN["leakage"]
+    for pins, vp, vi, vp2, vi2 in _entries(figures, cell, tpl, corner).figures.leakage:
+        print(f"{tpl} {corner} {cell} {libcheck._state(pins)}: VPWR {vp * 1e3:.4f} pW at gmin {lk['gmin']:g}, "
+              f"{vp2 * 1e3:.4f} pW at {lk['gmin_check']:g}; inputs {vi * 1e3:.4f} / {vi2 * 1e3:.4f} pW")
+        assert common.within(vp2, vp, lk["gmin_max_relative"]), (pins, vp, vp2)
+
+
+def _tolerance_of(kind):
+    t = PLAN["liberty_entries"]["tolerance"][libcheck.TOLERANCE_OF[kind]]
+    return libcheck._abs(t)
+
+
+def _limit_caught(lib, fault):
+    """Whether the limits gate must catch a limit fault (an input max_transition or an output
+    max_capacitance moved), from the Liberty's own tables at the planted value (the bench then
+    decides by simulation): past the top index, or a worst transition there above the output
+    max_transition or (below the top index) short of it."""
+    kind, pin, value = fault.predict
+    top_slew, top_load = libcheck.top_indices(lib, pin if kind == "output" else None)
+    top = top_load if kind == "output" else top_slew
+    tol = PLAN["liberty_entries"]["tolerance"]
+    t_max = libcheck.charz_output_max_transition()
+    over = value > top * (1 + tol["index_match_relative"])
+    below = value < top * (1 - tol["index_match_relative"])
+    if over or not libcheck.limit_agrees(fault.planted, t_max, below, tol["limits"]):
+        return True
+    if kind == "input" and below:     # a bound input: an output it reaches must show C_fast (libcheck.fast_point)
+        bottom = min(min(t[0]) for g in lib.timing for t in g.tables.values())
+        fraction = libcheck.charz_limits()["min_capacitance_fraction"]
+        reached = {g.pin for g in lib.timing if g.related == pin}
+        return not any(lib.max_capacitance[o] / fraction <= libcheck.top_indices(lib, o)[1] * (1 + tol["index_match_relative"])
+                       and libcheck.limit_agrees(max(common.lookup(t, bottom, lib.max_capacitance[o] / fraction)
+                                                     for g in lib.timing if g.pin == o
+                                                     for q, t in g.tables.items() if q.endswith("_transition")),
+                                                 t_max, True, tol["limits"]) for o in reached)
+    return False
+
+
+_FAULTS = {}
+
+
+def _faults(figures, cell):
+    """Every applicable fault of the cell over every template and corner: [(check, fault)]."""
+    if cell not in _FAULTS:
+        out = []
+        for (name, tpl, corner), c in figures["liberty_entries"].items():
+            if name != cell:
+                continue
+            lib = common.read_cell(c.liberty, cell)
+            for f in plant.entry_faults(cells.by_name(cell), c.entries, lib, _tolerance_of):
+                if f.predict:
+                    f.planted = plant.predicted_transition(lib, *f.predict)
+                    f.caught_if = _limit_caught(lib, f)
+                out.append((c, f))
+        _FAULTS[cell] = out
+    return _FAULTS[cell]
+
+
+@pytest.mark.parametrize("entry_type", libcheck.ENTRY_TYPES)
+@pytest.mark.parametrize("cell", LOGIC_CELLS)
+def test_planted_liberty_entry_faults(figures, planted, run_dir, cell, entry_type):
+    """On a copy of the Liberty, each fault of plant.FAULT_KINDS that applies to this entry type
+    (factor 2, rise taken for fall, flipped sense, min taken for max), planted on an entry that
+    agrees with the bench, must make the check report a new miss wherever the damaged value lies
+    outside the tolerance; where every candidate stays inside it (two confusable values too close
+    to tell apart), the figures are printed. Factor 2 must always be caught. Of each kind the
+    candidate farthest outside the tolerance is planted (over both templates and corners)."""
+    faults = [(c, f) for c, f in _faults(figures, cell) if f.entry_type == entry_type]
+    assert faults, f"{cell}: no {entry_type} entry agrees with the bench anywhere, so no fault can be shown caught"
+    cell_row = cells.by_name(cell)
+    # max_transition: the input rule and the output rule are separate checks, each gets its plants
+    classes = sorted({f.target.split()[0] for _, f in faults}) if entry_type == "max_transition" else [None]
+    for kind, where in ((k, w) for k in plant.FAULT_KINDS for w in classes):
+        mine = [(c, f) for c, f in faults if f.kind == kind and (where is None or f.target.split()[0] == where)]
+        kind_text = kind if where is None else f"{kind} ({where} pins)"
+        if not mine:
+            print(f"{cell} {entry_type} {kind_text}: does not apply")
+            continue
+        close = [(c, f) for c, f in mine if not f.distinguishable]
+        far = [(c, f) for c, f in mine if f.distinguishable]
+        if close:
+            c, f = max(close, key=lambda cf: cf[1].margin)
+            print(f"{cell} {entry_type} {kind_text}: {len(close)} of {len(mine)} candidates TOO CLOSE to tell apart; "
+                  f"the farthest, {c.template} {c.corner}: {f.text()}")
+        if kind == "factor 2":
+            assert far, f"{cell} {entry_type}: a factor of 2 lies inside the tolerance"
+        if not far:
+            continue
+        c, f = max(far, key=lambda cf: cf[1].margin)
+        src = Path(c.liberty)
+        lib = run_dir / f"planted_{cell}_{c.template}_{c.corner}_{entry_type}_{kind_text.replace(' ', '_')}.lib"
+        lib.write_text(f.edit(src.read_text()))
+        assert lib.read_text() != src.read_text(), f"the planted edit changed nothing: {f.text()}"
+        limits = None
+        if f.limits:
+            limits = libcheck.resimulate_limits(c.figures, cell_row, src.parent, run_dir / "limits", lib)
+        base = {(e.kind, e.where) for e in c.misses()}
+        got = libcheck.compare(c.figures, cell_row, lib, PLAN, limits)
+        new = [e for e in got if not e.passed and (e.kind, e.where) not in base]
+        for e in new:
+            print(f"planted {f.text()} -> {e.text()}")
+        caught = planted(f"{c.template} {c.corner} {cell} Liberty {f.entry_type} {kind}: {f.target}",
+                         f"Liberty {f.entry_type} vs bench (R11.2)", bool(new))
+        assert caught, f"not caught: {f.text()}"
+
+
+def test_gate_liberty_entries_tolerances(planted):
+    """R11.1 for every tolerance of the Liberty-entry check: just past the relative limit on each
+    side and just past the absolute floor on each side must fail, just inside must pass."""
+    tols = PLAN["liberty_entries"]["tolerance"]
+    step = 0.001
+    for name in ("delay", "transition", "power", "capacitance", "leakage"):
+        t = libcheck._abs(tols[name])
+        rel, ab = t["max_relative"], t["max_abs"]
+        big = 10 * ab / rel                          # the relative limit rules here (rel * big > ab)
+        for sign, word in ((1, "over"), (-1, "under")):
+            v = big * (1 + sign * (rel + step))
+            assert planted(f"{name} {100 * (rel + step):.1f} % {word} the bench", f"Liberty {name} tolerance",
+                           not libcheck.agrees(v, big, t))
+            v = big * (1 + sign * (rel - step))
+            assert not planted(f"{name} {100 * (rel - step):.1f} % {word} the bench", f"Liberty {name} tolerance",
+                               not libcheck.agrees(v, big, t), must_catch=False)
+        small = ab / rel / 10                        # the absolute floor rules here
+        for sign, word in ((1, "over"), (-1, "under")):
+            assert planted(f"{name} {(1 + step) * ab:g} {word} a small bench value", f"Liberty {name} floor",
+                           not libcheck.agrees(small + sign * ab * (1 + step), small, t))
+            assert not planted(f"{name} {(1 - step) * ab:g} {word} a small bench value", f"Liberty {name} floor",
+                               not libcheck.agrees(small + sign * ab * (1 - step), small, t), must_catch=False)
+    r = tols["limits"]["max_relative"]
+    mt = 1.5
+    # below the top load index the worst transition must reach max_transition within the tolerance
+    for below in (True, False):
+        where = "below the top load" if below else "at the top load"
+        assert planted(f"limit transition {100 * (r + step):.1f} % over max_transition ({where})", "Liberty limits",
+                       not libcheck.limit_agrees(mt * (1 + r + step), mt, below, tols["limits"]))
+        assert not planted(f"limit transition {100 * (r - step):.1f} % over max_transition ({where})", "Liberty limits",
+                           not libcheck.limit_agrees(mt * (1 + r - step), mt, below, tols["limits"]), must_catch=False)
+    assert planted(f"limit transition {100 * (r + step):.1f} % under max_transition below the top load", "Liberty limits",
+                   not libcheck.limit_agrees(mt * (1 - r - step), mt, True, tols["limits"]))
+    assert not planted(f"limit transition {100 * (r - step):.1f} % under max_transition below the top load",
+                       "Liberty limits", not libcheck.limit_agrees(mt * (1 - r + step), mt, True, tols["limits"]),
+                       must_catch=False)
+    # a limit equal to the figure its rule names (an index, the plan's output max_transition)
+    m = tols["index_match_relative"]
+    for sign, word in ((1, "above"), (-1, "below")):
+        assert planted(f"limit {m * 1.1:g} relative {word} its rule's figure", "Liberty limit rule",
+                       not libcheck.index_equal(mt * (1 + sign * 1.1 * m), mt, m))
+        assert not planted(f"limit {m * 0.9:g} relative {word} its rule's figure", "Liberty limit rule",
+                           not libcheck.index_equal(mt * (1 + sign * 0.9 * m), mt, m), must_catch=False)
+    # at the top load index a transition well under the limit is right (the rule's "else")
+    assert not planted("limit transition half of max_transition at the top load", "Liberty limits",
+                       not libcheck.limit_agrees(mt * 0.5, mt, False, tols["limits"]), must_catch=False)
 
 
 # ---- part 3: the path check ----------------------------------------------------------------------

@@ -5,30 +5,36 @@ measurement code with the characterizer, so that they are the independent simula
   kitcompare  R5.2: our extracted cell beside the kit's xor2_1 / xnor2_1 (SPICE, extracted
               layout, Liberty); our bench against our Liberty
   pathcheck   inv_1 -> xor2 -> xor2 -> inv_1 timed by OpenSTA on our Liberty against ngspice
+  libcheck    R11.2: every Liberty entry type of every logic cell of the cell table (both
+              templates, the CI corners) against our own simulation between table indices
   common      the plan (bench_plan.yaml), copies and decks, raw files, measurements, Liberty reading
 
 Entry point: run_all() runs every bench (jobs side by side, one single-threaded ngspice each)
-and writes <lib_root>/reports/dorow_xor2_1_sizing.md and dorow_xor2_1_vs_kit.md.
+and writes <lib_root>/reports/dorow_xor2_1_sizing.md, dorow_xor2_1_vs_kit.md and one
+<cell>_vs_liberty.md per logic cell.
 """
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import cells as cell_table
 from ..paths import BUILD, threads
 from ..paths import run_dir as make_run_dir
-from . import common, kitcompare, pathcheck, sizing
+from . import common, kitcompare, libcheck, pathcheck, sizing
 
 TEMPLATES = ("hd272", "hs333")
-REPORTS = ("dorow_xor2_1_sizing.md", "dorow_xor2_1_vs_kit.md")
+REPORTS = ("dorow_xor2_1_sizing.md", "dorow_xor2_1_vs_kit.md") + tuple(
+    libcheck.report_name(c.name) for c in libcheck.logic_cells())
 
 
 def run_all(templates=TEMPLATES, lib_root=None, run_dir=None, plan=None, xor_netlist=None):
     """Every bench for the built libraries under lib_root (default build/lib/<template>).
 
     Returns {"sizing": {corner: [SizeFigures]}, "kit": {tpl: bench}, "liberty_check": {tpl: [LibertyCheck]},
-    "path": {(tpl, corner): PathResult}, "reports": {name: path}, "seconds": s} and writes the two
-    reports into <lib_root>/reports/. xor_netlist replaces the extracted dorow_xor2_1 netlist (before
-    the layout exists: the hand CDL); the reports then say so.
+    "path": {(tpl, corner): PathResult}, "liberty_entries": {(cell, tpl, corner): libcheck.CellCheck},
+    "reports": {name: path}, "seconds": s} and writes the reports into <lib_root>/reports/. xor_netlist
+    replaces the extracted dorow_xor2_1 netlist (before the layout exists: the hand CDL); the reports
+    then say so, and the Liberty entries (which need every cell's layout and Liberty) are not run.
     """
     plan = plan or common.load_plan()
     lib_root = Path(lib_root or BUILD / "lib")
@@ -38,6 +44,8 @@ def run_all(templates=TEMPLATES, lib_root=None, run_dir=None, plan=None, xor_net
     jobs += [("kit", t) for t in templates]
     jobs += [("path", (t, c)) for t in templates for c in plan["path"]["corners"]]
     jobs += [("path_no_skew", (t, plan["path"]["corners"][0])) for t in templates]
+    if xor_netlist is None:
+        jobs += [("liberty", job) for job in libcheck.jobs(templates)]
 
     def one(job):
         kind, arg = job
@@ -45,6 +53,10 @@ def run_all(templates=TEMPLATES, lib_root=None, run_dir=None, plan=None, xor_net
             return sizing.simulate(arg, run_dir / f"sizing-{arg}", plan)
         if kind == "kit":
             return kitcompare.simulate(arg, lib_root / arg, run_dir / f"kit-{arg}", plan, xor_netlist)
+        if kind == "liberty":
+            cell, tpl, corner = arg
+            return libcheck.check(cell_table.by_name(cell), tpl, corner, lib_root / tpl,
+                                  run_dir / f"libent-{cell}-{tpl}-{corner}", plan)
         tpl, corner = arg
         spec = pathcheck.MAIN if kind == "path" else pathcheck.NO_SKEW
         return pathcheck.check(tpl, lib_root / tpl, corner, run_dir / f"{kind}-{tpl}-{corner}", plan=plan,
@@ -55,7 +67,8 @@ def run_all(templates=TEMPLATES, lib_root=None, run_dir=None, plan=None, xor_net
     out = {"sizing": {c: results[("sizing", c)] for c in plan["sizing"]["corners"]},
            "kit": {t: results[("kit", t)] for t in templates},
            "path": {arg: results[("path", arg)] for kind, arg in jobs if kind == "path"},
-           "path_no_skew": {arg: results[("path_no_skew", arg)] for kind, arg in jobs if kind == "path_no_skew"}}
+           "path_no_skew": {arg: results[("path_no_skew", arg)] for kind, arg in jobs if kind == "path_no_skew"},
+           "liberty_entries": {arg: results[("liberty", arg)] for kind, arg in jobs if kind == "liberty"}}
     out["liberty_check"] = {
         t: kitcompare.liberty_check(out["kit"][t], lib_root / t / f"dorow_{t}__{plan['kit_compare']['corner']}.lib",
                                     plan) for t in templates}
@@ -63,6 +76,9 @@ def run_all(templates=TEMPLATES, lib_root=None, run_dir=None, plan=None, xor_net
     reports.mkdir(parents=True, exist_ok=True)
     texts = {REPORTS[0]: sizing.report(out["sizing"], plan),
              REPORTS[1]: kitcompare.report(out["kit"], out["liberty_check"], out["path"], plan, out["path_no_skew"])}
+    checks = list(out["liberty_entries"].values())
+    for cell in dict.fromkeys(c.cell for c in checks):
+        texts[libcheck.report_name(cell)] = libcheck.report(cell, checks, plan)
     out["reports"] = {}
     for name, text in texts.items():
         (reports / name).write_text(text)
@@ -88,6 +104,9 @@ def failures(figures):
             if not c.passed:
                 out.append(("bench vs Liberty", f"{tpl} bench vs Liberty {c.related}->{c.pin} {c.sense} {c.quantity}: "
                                                 f"Liberty {c.liberty_ps:.1f} ps, bench {c.bench_ps:.1f} ps"))
+    for (cell, tpl, corner), c in figures.get("liberty_entries", {}).items():
+        for e in c.misses():
+            out.append((e.check, f"{tpl} {corner} {cell} {e.check}: {e.text()}"))
     return out
 
 

@@ -478,6 +478,10 @@ class LibCell:
     functions: dict          # output pin -> function text
     timing: list             # TimingGroup
     power: list              # (pin, related, when, {rise_power/fall_power: table}); pin-level groups have related None
+    rise_caps: dict = field(default_factory=dict)        # input pin -> rise_capacitance pF
+    fall_caps: dict = field(default_factory=dict)        # input pin -> fall_capacitance pF
+    max_transition: dict = field(default_factory=dict)   # pin -> ns
+    max_capacitance: dict = field(default_factory=dict)  # output pin -> pF
 
 
 def _table(g):
@@ -506,6 +510,12 @@ def read_cell(liberty_path, cell):
         name = _s(pin.args[0])
         if _s(pin["direction"]) == "input":
             out.caps[name] = float(pin["capacitance"])
+            for attr, into in (("rise_capacitance", out.rise_caps), ("fall_capacitance", out.fall_caps)):
+                if pin[attr] is not None:
+                    into[name] = float(pin[attr])
+        for attr, into in (("max_transition", out.max_transition), ("max_capacitance", out.max_capacitance)):
+            if pin[attr] is not None:
+                into[name] = float(pin[attr])
         if pin["function"] is not None:
             out.functions[name] = _s(pin["function"])
         for t in pin.get_groups("timing"):

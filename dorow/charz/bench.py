@@ -49,15 +49,20 @@ class Bench:
         self.meas[name] = key
         self.ctrl += [f"meas tran {name} {text}", f"echo DOROW {name} $&{name}"]
 
-    def leakage(self, states):
-        """An operating point per state: VPWR power (nW after scaling), key ("leakage", k)."""
+    def leakage(self, states, gmins):
+        """An operating point per state at each gmin (S): VPWR power in W, key ("leakage", k, g).
+        gmin is set back to the plan's transient_gmin_s afterwards, so the transients that
+        follow run as they would without these ops (charz.leakage: why several gmin values)."""
         for k, state in enumerate(states):
             for p, v in state.items():
                 lvl = self.vdd * v
                 self.ctrl.append(f"alter @V{p}[pwl] = {_pwl([0, lvl, 1, lvl])}")
-            name = f"leak{k}"
-            self.meas[name] = ("leakage", k)
-            self.ctrl += ["op", f"let {name} = -vvpwr#branch * {self.vdd}", f"echo DOROW {name} $&{name}"]
+            for n, g in enumerate(gmins):
+                name = f"leak{k}_{n}"
+                self.meas[name] = ("leakage", k, g)
+                self.ctrl += [f"option gmin={g:.6e}", "op", f"let {name} = -vvpwr#branch * {self.vdd}",
+                              f"echo DOROW {name} $&{name}"]
+        self.ctrl.append(f"option gmin={self.plan['leakage']['transient_gmin_s']:.6e}")
 
     def windows(self, slew_ns, load_pf):
         """(ramp, [(t_from, t_to) of window 0 and 1]) in s."""

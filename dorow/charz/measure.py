@@ -6,6 +6,7 @@ from ..functional import load_plan, state_sdf_cond, state_text, valid_states
 from ..paths import CORNERS
 from .bench import Bench
 from .events import SENSES, events_of
+from .leakage import state_leakage
 from .tables import DELAY_QUANTITIES, ENERGY_QUANTITIES, ArcTiming, CellTiming, PowerGroup, event_figures
 
 
@@ -51,8 +52,8 @@ def group_states(cell, events):
 
 
 def characterize(cell, netlist, corner, run_dir, plan=None):
-    """One ngspice process: leakage per valid input state, NLDM tables for every arc,
-    pin capacitances (plan `pin_capacitance`)."""
+    """One ngspice process: leakage per valid input state (at gmin = 0, charz.leakage), NLDM
+    tables for every arc, pin capacitances (plan `nominal`)."""
     plan = plan or load_plan()
     t0 = time.monotonic()
     _, temp, vdd = CORNERS[corner]
@@ -66,7 +67,8 @@ def characterize(cell, netlist, corner, run_dir, plan=None):
     states = valid_states(cell)
     events = events_of(cell)
     bench = Bench(cell, netlist, corner, plan)
-    bench.leakage(states)
+    gmins = plan["leakage"]["gmin_s"]
+    bench.leakage(states, gmins)
     for k, ev in enumerate(events):
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
@@ -78,8 +80,8 @@ def characterize(cell, netlist, corner, run_dir, plan=None):
         bench.transient(f"n{k}", events[k], nominal["input_transition_ns"], nominal["output_load_pf"])
     raw = bench.run(run_dir, f"charz_{cell.name}_{corner}")
 
-    for k, state in enumerate(states):
-        timing.leakage.append((state_text(state), raw[("leakage", k)] * 1e9))
+    for k, state in enumerate(states):     # extrapolated to gmin = 0 (charz.leakage)
+        timing.leakage.append((state_text(state), state_leakage(raw, k, gmins) * 1e9))
 
     def blank():
         return [[None] * len(loads) for _ in slews]

@@ -27,6 +27,19 @@ def liberty_group(lib, cell_name, related, pin, sense=None, when=None):
     return groups[0]
 
 
+def table_value(liberty_path, cell_name, arc, slew, load):
+    """(timing group, its `quantity` table interpolated at (slew ns, load pF)) of one arc
+    (related_pin, pin, quantity[, sense[, when]]) of a Liberty file."""
+    from ..views.liberty import read_liberty
+    related, pin, quantity, *rest = arc
+    if quantity not in DELAY_QUANTITIES:
+        raise ValueError(f"re-simulation covers {DELAY_QUANTITIES}, not {quantity!r}")
+    sense, when = (list(rest) + [None, None])[:2]
+    group = liberty_group(read_liberty(liberty_path), cell_name, related, pin, sense, when)
+    tab = group[quantity]
+    return group, interpolate(tab["index_1"], tab["index_2"], tab["values"], slew, load)
+
+
 def resimulate_arc(cell, netlist, corner, liberty_path, arc, slew, load, run_dir, plan=None):
     """Re-simulate one arc at (slew ns, load pF) and interpolate the Liberty table there.
 
@@ -36,15 +49,9 @@ def resimulate_arc(cell, netlist, corner, liberty_path, arc, slew, load, run_dir
     worst over the sensitizing states of the group (its `when` state, else every state of that
     sense), as in characterize().
     """
-    from ..views.liberty import read_liberty
     plan = plan or load_plan()
-    related, pin, quantity, *rest = arc
-    if quantity not in DELAY_QUANTITIES:
-        raise ValueError(f"re-simulation covers {DELAY_QUANTITIES}, not {quantity!r}")
-    sense, when = (list(rest) + [None, None])[:2]
-    group = liberty_group(read_liberty(liberty_path), cell.name, related, pin, sense, when)
-    tab = group[quantity]
-    interpolated = interpolate(tab["index_1"], tab["index_2"], tab["values"], slew, load)
+    related, pin, quantity = arc[:3]
+    group, interpolated = table_value(liberty_path, cell.name, arc, slew, load)
     events = [ev for ev in events_of(cell)
               if (related, pin) in ev.arcs and ev.sense(related, pin) == group["sense"]
               and (group["when"] is None or ev.when == group["when"])]

@@ -181,7 +181,27 @@ puts "{tag} scale [cif scale out]"
 """
 
 
+# A rule id of the kit's Magic deck as its DRC messages end: "(li.3)", "(diff/tap.3)", "(li.c1)",
+# or a formula of ids "(met1.2 + 2 * met1.5)", "(nwell.5a, 7)" (sky130A.tech `drc` section).
+_RULE = r"[A-Za-z][A-Za-z0-9_]*(?:/[A-Za-z0-9_]+)*\.[0-9A-Za-z_]+(?:\.[0-9A-Za-z_]+)*"
+RULE_ID = re.compile(rf"(?:{_RULE})(?:\s*[-+*,]\s*(?:{_RULE}|[0-9]+))*")
+
+
+def rule_id(message):
+    """The rule id a Magic DRC message ends with, "(...)"; None when it ends with none that reads
+    as one (the caller keeps the whole message then, so it still counts and is named)."""
+    m = re.search(r"\(([^()]*)\)\s*$", message)
+    return m.group(1).strip() if m and RULE_ID.fullmatch(m.group(1).strip()) else None
+
+
+def is_rule_id(key):
+    """True for a by_rule key that is a rule id; False for a message kept whole (no readable id)."""
+    return bool(RULE_ID.fullmatch(key))
+
+
 def _parse_drc(stdout):
+    """DrcResult of the DRC script's output. by_rule: rule id -> boxes; a message whose rule id
+    cannot be read is kept whole as its own key (never dropped, never merged into another)."""
     by_rule, boxes, scale = {}, [], None
     for line in stdout.splitlines():
         if not line.startswith(RESULT_TAG):
@@ -195,8 +215,7 @@ def _parse_drc(stdout):
         if not m:
             raise DorowError(f"cannot parse Magic DRC line {line!r}")
         msg = m.group(1)
-        rule = re.search(r"\(([^()]*)\)\s*$", msg)
-        key = rule.group(1) if rule else msg
+        key = rule_id(msg) or msg
         by_rule[key] = by_rule.get(key, 0) + 1
         boxes.append((key, *(int(v) for v in m.groups()[1:])))
     if scale is None:

@@ -1,6 +1,8 @@
 """OpenROAD for the block: environment set-up from the template table, run, parse.
 
-block/pnr.tcl places and routes; block/sta.tcl reports the worst slack per Liberty corner.
+block/pnr.tcl places and routes; block/antenna.tcl runs the router's antenna check on the
+routed DEF; block/sta.tcl extracts the routed wires with OpenRCX and times the block at one
+corner-RC pair (SPEC R6.3).
 Every geometric parameter comes from the row template (site, tracks, rail width,
 tapcell distance); the floorplan is counted in sites and rows.
 """
@@ -16,7 +18,8 @@ from ..errors import DorowError
 from ..paths import REPO, threads, tool
 
 BLOCK_DIR = REPO / "block"
-SEED = 1          # OR_SEED: place_pins -random_seed, detailed_route -or_seed
+SDC_DIGITS = 6    # digits of the constraints the STA writes back (block/sta.tcl write_sdc)
+SEED = 1          # OR_SEED: detailed_route -or_seed (placement and pin placement are deterministic)
 
 
 @dataclass
@@ -84,15 +87,9 @@ def place_and_route(tpl, *, tech_lef, cell_lef, libs, verilog, sdc, top, run_dir
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "tracks.tcl").write_text(tracks_tcl(tpl))
-    # OpenROAD names a LEF library after its file stem: dorow_T.tlef and dorow_T.lef
-    # would clash, so the tech LEF is read through a link with its own stem.
-    tech_link = run_dir / f"{Path(tech_lef).stem}_tech.lef"
-    if tech_link.is_symlink() or tech_link.exists():
-        tech_link.unlink()
-    tech_link.symlink_to(Path(tech_lef).resolve())
     die, core = floorplan.areas(tpl)
     env = dict(os.environ,
-               TECH_LEF=str(tech_link), CELL_LEF=str(cell_lef),
+               TECH_LEF=str(tech_lef), CELL_LEF=str(cell_lef),
                LIB_FILES=" ".join(str(p) for p in libs), VERILOG=str(verilog), SDC=str(sdc),
                TOP=top, OUT_DIR=str(run_dir), SITE=tpl.data["site"]["name"],
                TAP_CELL=tap_cell, FILL_CELLS=" ".join(fill_cells),
@@ -119,19 +116,126 @@ def place_and_route(tpl, *, tech_lef, cell_lef, libs, verilog, sdc, top, run_dir
                      core_area_um2=float(a.group(1)), drt_violations=drt, runtime_s=dt, log=log)
 
 
-def worst_slack(*, odb, lib, sdc, corner, run_dir, wire_layer="met2", n_threads=None):
-    """Worst setup slack (ns) of the stated constraint at one Liberty corner."""
-    env = dict(os.environ, ODB=str(odb), LIB=str(lib), SDC=str(sdc), CORNER=corner,
-               THREADS=str(n_threads or threads()), WIRE_LAYER=wire_layer)
-    log = Path(run_dir) / f"sta_{corner}.log"
-    text, _ = _run(BLOCK_DIR / "sta.tcl", env, log, run_dir)
-    m = re.search(r"dorow: corner \S+ worst_slack_max (\S+)", text)
-    if not m:
-        raise OpenroadError(f"no worst slack in {log}")
+@dataclass
+class PairTiming:
+    """STA of the routed block at one corner-RC pair (block/sta.tcl)."""
+    corner: str
+    rc: str                       # the OpenRCX rule deck's file name
+    setup_slack_ns: float
+    hold_slack_ns: float
+    limits: dict                  # max_slew | max_capacitance | max_fanout -> {violations, worst, limit}
+    ports: dict                   # port -> direction, as the STA sees the block
+    clocks: dict                  # clock -> source ports/pins ([] for a virtual clock)
+    sdc_as_read: Path             # the constraints as the STA holds them (write_sdc)
+    spef: Path
+    log: Path
+    extracted_nets: int = 0       # nets OpenRCX extracted
+    unannotated: int = 0          # drivers without (or with partial) parasitics; -1: not reported
+    rc_read: str = ""             # the rule deck OpenRCX read (its log line)
+    liberty_names: list = field(default_factory=list)   # Liberty libraries the STA read
+
+    @property
+    def limit_violations(self):
+        return sum(v["violations"] for v in self.limits.values())
+
+
+def _float(text):
+    """A number as OpenSTA prints it; INF (no limit anywhere) as infinity."""
     try:
-        v = float(m.group(1))
+        return float(text)
     except ValueError:
-        raise OpenroadError(f"worst slack not a number ({m.group(1)!r}) in {log}") from None
+        return math.inf
+
+
+def _number(text, what, log):
+    try:
+        v = float(text)
+    except ValueError:
+        raise OpenroadError(f"{what} not a number ({text!r}) in {log}") from None
     if not math.isfinite(v):
-        raise OpenroadError(f"worst slack {v} (unconstrained?) in {log}")
+        raise OpenroadError(f"{what} {v} (unconstrained?) in {log}")
     return v
+
+
+def time_pair(*, odb, lib, sdc, corner, rc_rules, run_dir, tag=None, n_threads=None, script=None):
+    """block/sta.tcl (or `script`, for a planted copy): OpenRCX extraction of the routed block
+    with `rc_rules`, STA from that SPEF with the corner's Liberty and `sdc`: worst setup and
+    hold slack, limit checks."""
+    tag = tag or f"sta_{corner}"
+    run_dir = Path(run_dir)
+    env = dict(os.environ, ODB=str(odb), LIB=str(lib), SDC=str(sdc), CORNER=corner,
+               RC_RULES=str(rc_rules), OUT_DIR=str(run_dir), TAG=tag, SDC_DIGITS=str(SDC_DIGITS),
+               THREADS=str(n_threads or threads()))
+    log = run_dir / f"{tag}.log"
+    text, _ = _run(Path(script) if script else BLOCK_DIR / "sta.tcl", env, log, run_dir)
+    if "dorow: done" not in text:
+        raise OpenroadError(f"openroad sta did not finish, log {log}")
+
+    def value(key):
+        m = re.search(rf"^dorow: {key} (\S+)", text, re.M)
+        if not m:
+            raise OpenroadError(f"no {key} in {log}")
+        return _number(m.group(1), key, log)
+    limits = {}
+    for m in re.finditer(r"^dorow: (max_\w+) (\S+) (\S+) (\S+)", text, re.M):
+        # OpenSTA's count compares each slack with zero to within 1e-15 in SI units (1 fF for a
+        # capacitance): a pin is also a violation when the worst slack itself is below zero.
+        n, slack, limit = int(m.group(2)), _float(m.group(3)), _float(m.group(4))
+        bounded = math.isfinite(slack) and math.isfinite(limit)
+        limits[m.group(1)] = {"violations": max(n, int(bounded and slack < 0)), "sta_count": n, "slack": slack,
+                              "worst": limit - slack if bounded else math.nan, "limit": limit}
+    if set(limits) != {"max_slew", "max_capacitance", "max_fanout"}:
+        raise OpenroadError(f"limit checks missing in {log}: {sorted(limits)}")
+    ext = re.search(r"RCX-0045\] Extract (\d+) nets", text)
+    unann = re.findall(r"Found (\d+) (?:partially )?unannotated drivers", text)
+    deck = re.search(r"RCX-0435\] Reading extraction model file (\S+)", text)
+    return PairTiming(
+        corner=corner, rc=Path(rc_rules).name, setup_slack_ns=value("setup_slack"),
+        hold_slack_ns=value("hold_slack"), limits=limits,
+        ports=dict(re.findall(r"^dorow: port (\S+) (\S+)", text, re.M)),
+        clocks={c: [x for x in src.split(",") if x]
+                for c, _, src in re.findall(r"^dorow: clock (\S+) virtual (\S+) sources ?(\S*)", text, re.M)},
+        sdc_as_read=run_dir / f"{tag}.sdc", spef=run_dir / f"{tag}.spef", log=log,
+        extracted_nets=int(ext.group(1)) if ext else 0,
+        unannotated=sum(int(n) for n in unann) if len(unann) == 2 else -1,
+        rc_read=deck.group(1) if deck else "",
+        liberty_names=re.findall(r"^dorow: liberty (\S+)", text, re.M))
+
+
+@dataclass
+class AntennaResult:
+    """check_antennas on the routed block (block/antenna.tcl)."""
+    nets_checked: int             # nets in the verbose report
+    pins_checked: int             # gate pins in the verbose report (pins with ANTENNAGATEAREA)
+    net_violations: int
+    pin_violations: int
+    worst_fraction: float         # largest ratio / required ratio over every rule with a limit
+    worst_ratio: float            # the ratio (as the report rounds it) of that worst case
+    checked_pins: list = field(default_factory=list)   # "inst/pin" as reported
+    report: Path = None
+    log: Path = None
+
+
+_RATIO = re.compile(r"(?:Partial|Cumulative) (?:side )?area ratio:\s+(\S+)\s*\n\s*Required ratio:\s+(\S+)")
+
+
+def check_antennas(*, tech_lef, cell_lef, def_path, run_dir, tag="antenna", n_threads=None):
+    """block/antenna.tcl on a routed DEF: counts and the worst ratio against its rule."""
+    run_dir = Path(run_dir)
+    env = dict(os.environ, TECH_LEF=str(tech_lef), CELL_LEF=str(cell_lef), DEF=str(def_path),
+               OUT_DIR=str(run_dir), TAG=tag, THREADS=str(n_threads or threads()))
+    log = run_dir / f"{tag}.log"
+    text, _ = _run(BLOCK_DIR / "antenna.tcl", env, log, run_dir)
+    nets = re.search(r"ANT-0002\] Found (\d+) net violations", text)
+    pins = re.search(r"ANT-0001\] Found (\d+) pin violations", text)
+    if not (nets and pins and "dorow: done" in text):
+        raise OpenroadError(f"antenna check did not report its counts, log {log}")
+    rpt = run_dir / f"{tag}.rpt"
+    report = rpt.read_text() if rpt.is_file() else ""
+    checked = re.findall(r"^\s+Pin:\s+(\S+)", report, re.M)
+    fractions = [(float(r) / float(q), float(r)) for r, q in _RATIO.findall(report) if float(q) > 0]
+    worst = max(fractions, default=(0.0, 0.0))
+    return AntennaResult(nets_checked=len(re.findall(r"^Net:", report, re.M)), pins_checked=len(checked),
+                         net_violations=int(nets.group(1)), pin_violations=int(pins.group(1)),
+                         worst_fraction=worst[0], worst_ratio=worst[1], checked_pins=checked,
+                         report=rpt, log=log)

@@ -4,7 +4,7 @@ from ..charz import interpolate
 from ..functional import load_plan
 from ..kitref import kit_area, kit_cell
 from ..paths import CI_CORNERS
-from .liberty import liberty_filename, read_liberty
+from .liberty import liberty_filename, plan_notes, read_liberty
 
 COMPARE_SLEW_NS = 0.05            # the kit reference figures' input slew (RECIPES)
 COMPARE_LOADS_PF = (0.005, 0.020)  # 5 fF and 20 fF
@@ -36,9 +36,11 @@ def figures(cell_data, slew=COMPARE_SLEW_NS, loads=COMPARE_LOADS_PF):
     return out
 
 
+LEAKAGE_LIMIT_TOPICS = ("leakage", "limits")   # method notes every logic cell's datasheet states
+
+
 def _inputs_section(cell, plan):
     """How the characterization drove a differential cell's inputs (the plan's method notes)."""
-    from .liberty import header_notes
     lines = ["## How the inputs were driven", ""]
     for pin, partner in cell.complements.items():
         lines.append(f"- {pin} is always the inverse of {partner}: the two switch together, same slew, "
@@ -46,7 +48,23 @@ def _inputs_section(cell, plan):
     if cell.diffusion_inputs:
         lines.append(f"- {', '.join(cell.diffusion_inputs)} drive pass-device diffusions: their capacitance is what "
                      "a driver delivers, including the load it charges through the pass device")
-    lines += [f"- {note.strip('/* ').strip()}" for note in header_notes(plan)]
+    lines += [f"- {note}" for note in plan_notes(plan) if note.split(":", 1)[0] not in LEAKAGE_LIMIT_TOPICS]
+    return lines + [""]
+
+
+def _leakage_limits_section(cell, libs, plan):
+    """Leakage per valid state and each pin's limits per corner, as the Liberty files hold them,
+    with how they were found (the plan's leakage and limits notes)."""
+    lines = ["## Leakage and limits (each corner's Liberty)", ""]
+    lines += [f"- {note}" for note in plan_notes(plan, LEAKAGE_LIMIT_TOPICS)]
+    lines += ["", "| corner | state | leakage pW |", "|---|---|---|"]
+    for corner, d in sorted(libs.items()):
+        lines += [f"| {corner} | {when} | {nw * 1e3:.3f} |" for when, nw in d["leakage"].items()]
+    lines += ["", "| corner | pin | direction | max_transition ns | max_capacitance fF |", "|---|---|---|---|---|"]
+    for corner, d in sorted(libs.items()):
+        for name, pin in d["pins"].items():
+            cap = f"{pin['max_capacitance'] * 1e3:.3f}" if "max_capacitance" in pin else ""
+            lines.append(f"| {corner} | {name} | {pin['direction']} | {pin.get('max_transition', float('nan')):.3f} | {cap} |")
     return lines + [""]
 
 
@@ -95,6 +113,8 @@ def render(tpl_name, cell, lib_dir, phys, retarget_info, functions=None, extra=N
         lines += _inputs_section(cell, plan)
     if functions:
         lines += _levels_section(functions)
+    if cell.has_logic and libs:
+        lines += _leakage_limits_section(cell, libs, plan)
     if tt and cell.has_logic:
         slew_ps = COMPARE_SLEW_NS * 1000
         lines += [f"## Beside the kit (Liberty figures, {slew_ps:.0f} ps input slew)", "",

@@ -1,5 +1,7 @@
 """Cell LEF from a .mag cell (R2.5): pins on their li1 shapes, power pins on the met1 rails,
-OBS for the rest of li1 and met1, our SITE, SYMMETRY, CLASS."""
+OBS for the rest of li1 and met1, our SITE, SYMMETRY, CLASS, and antenna data per signal pin
+(ANTENNAGATEAREA, ANTENNADIFFAREA) as Magic's `lef write` computes it: the gate area (poly over
+diffusion) and the source/drain diffusion area of the pin's net inside the cell."""
 import klayout.db as kdb
 
 from ..rowframe import POWER_PORTS
@@ -44,6 +46,71 @@ def pin_shapes(cell, tpl):
     return {name: _rects(reg) for name, reg in out.items()}
 
 
+# LEF antenna keywords, and the digits they are written with (um2; Magic writes six as well).
+ANTENNA_KEYS = ("ANTENNAGATEAREA", "ANTENNADIFFAREA")
+ANTENNA_DECIMALS = 6
+# Connections inside a cell: (cut group, lower conductor, upper conductor); the conductors are
+# "sd" (diffusion minus gates and taps), "poly", "li", "m1" (layer groups of the template table).
+_CUTS = (("licon_diff", "sd", "li"), ("licon_poly", "poly", "li"), ("mcon", "li", "m1"))
+
+
+def _groups_region(cell, tpl, *groups):
+    region = kdb.Region()
+    for r in cell.rects:
+        if set(groups) & set(tpl.layers.get(r.layer, {}).get("groups", ())):
+            region.insert(kdb.Box(r.x1, r.y1, r.x2, r.y2))
+    return region.merged()
+
+
+def antenna_areas(cell, tpl):
+    """Signal pin -> {"ANTENNAGATEAREA": nm2, "ANTENNADIFFAREA": nm2} of the pin's net inside
+    the cell: the area of the gates (poly over diffusion) its poly reaches, and the area of the
+    source/drain diffusion (taps excluded) it reaches through licon. The net is traced from the
+    li1 under the pin's label through licon (diffusion, poly) and mcon (met1)."""
+    gate = _groups_region(cell, tpl, "gate")
+    conductors = {"sd": _groups_region(cell, tpl, "diff") - _groups_region(cell, tpl, "tapdiff") - gate,
+                  "poly": _groups_region(cell, tpl, "poly"),
+                  "li": _groups_region(cell, tpl, "li"),
+                  "m1": _groups_region(cell, tpl, "m1")}
+    polys = {k: [kdb.Region(p) for p in reg.each()] for k, reg in conductors.items()}
+    nodes = [(k, i) for k, ps in polys.items() for i in range(len(ps))]
+    parent = {n: n for n in nodes}
+
+    def root(n):
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+    for cut_group, lower, upper in _CUTS:
+        for cut in _groups_region(cell, tpl, cut_group).each():
+            cut_reg = kdb.Region(cut)
+            hit = [(k, i) for k in (lower, upper) for i, p in enumerate(polys[k])
+                   if not p.interacting(cut_reg).is_empty()]
+            for n in hit[1:]:
+                parent[root(n)] = root(hit[0])
+    power = {p[0] for p in POWER_PORTS}
+    out = {}
+    for lb in cell.labels:
+        if not lb.port or lb.text in power:
+            continue
+        probe = kdb.Region(kdb.Box(lb.rect.x1, lb.rect.y1, lb.rect.x2, lb.rect.y2))
+        roots = {root(("li", i)) for i, p in enumerate(polys["li"]) if not p.interacting(probe).is_empty()}
+        net = [n for n in nodes if root(n) in roots]
+        areas = out.setdefault(lb.text, {k: 0 for k in ANTENNA_KEYS})
+        areas["ANTENNAGATEAREA"] += sum((polys["poly"][i] & gate).area() for k, i in net if k == "poly")
+        areas["ANTENNADIFFAREA"] += sum(polys["sd"][i].area() for k, i in net if k == "sd")
+    return out
+
+
+def _fmt_area(nm2):
+    return f"{nm2 / 1e6:.{ANTENNA_DECIMALS}f}"
+
+
+def antenna_lines(areas):
+    """LEF lines for one pin's antenna areas (nm2); a zero area is not written."""
+    return [f"    {k} {_fmt_area(areas[k])} ;" for k in ANTENNA_KEYS if areas.get(k)]
+
+
 def cell_lef(cell, tpl):
     width_nm = int(cell.prop("FIXED_BBOX").split()[2]) * 5
     row_h = um(tpl.row_h)
@@ -56,6 +123,7 @@ def cell_lef(cell, tpl):
              f"  SYMMETRY {cell.prop('LEFsymmetry') or 'X Y'} ;",
              f"  SITE {site['name']} ;"]
     pins = pin_shapes(cell, tpl)
+    antennas = antenna_areas(cell, tpl)
     uses = {lb.text: lb.port_use for lb in cell.labels if lb.port}
     order = sorted({lb.text: lb.port for lb in cell.labels if lb.port}.items(), key=lambda kv: kv[1])
     half = um(tpl.get("rails", "met1_width")) // 2
@@ -77,6 +145,7 @@ def cell_lef(cell, tpl):
             lines += [f"        RECT {_fmt(b.x1)} {_fmt(b.y1)} {_fmt(b.x2)} {_fmt(b.y2)} ;" for b in boxes]
             lines += ["    END"]
         else:
+            lines += antenna_lines(antennas.get(name, {}))
             lines += ["    PORT", "      LAYER li1 ;"]
             lines += [f"        RECT {' '.join(_fmt(v) for v in r)} ;" for r in pins.get(name, [])]
             lines += ["    END"]
@@ -124,6 +193,39 @@ def parse_pins(lef_text, macro):
                 rects.append((layer, *(round(float(v) * 1000) for v in words[1:5])))
         pins[pm.group(1)] = rects
     return pins
+
+
+def parse_antennas(lef_text, macro):
+    """{pin: {antenna keyword: um2}} of one MACRO of a LEF text (pins without antenna data
+    are left out)."""
+    import re
+    m = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$", lef_text, re.M | re.S)
+    if not m:
+        raise KeyError(macro)
+    out = {}
+    for pm in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", m.group(1), re.M | re.S):
+        for key, value in re.findall(rf"^\s*({'|'.join(ANTENNA_KEYS)})\s+(\S+)\s*;", pm.group(2), re.M):
+            out.setdefault(pm.group(1), {})[key] = float(value)
+    return out
+
+
+def antenna_problems(ours, reference, what="reference"):
+    """Compare two {pin: {antenna keyword: um2}} maps (parse_antennas of one MACRO): every pin
+    and keyword of either must be in both, equal to within half the last digit written
+    (ANTENNA_DECIMALS)."""
+    tolerance = 0.5 * 10 ** -ANTENNA_DECIMALS
+    problems = []
+    for pin in sorted(set(ours) | set(reference)):
+        a, b = ours.get(pin, {}), reference.get(pin, {})
+        for key in ANTENNA_KEYS:
+            if key not in a and key not in b:
+                continue
+            if key not in a or key not in b:
+                problems.append(f"pin {pin}: {key} {a.get(key, 'missing')} in ours, {b.get(key, 'missing')} in {what}")
+            elif abs(a[key] - b[key]) > tolerance:
+                problems.append(f"pin {pin}: {key} {a[key]:.{ANTENNA_DECIMALS}f} in ours, "
+                                f"{b[key]:.{ANTENNA_DECIMALS}f} in {what}")
+    return problems
 
 
 def pin_problems(lef_text, cell, tpl):

@@ -7,6 +7,7 @@ leakage nW, current mA; internal energy in pF * V^2 = pJ. Thresholds and grid: t
 import re
 from pathlib import Path
 
+from ..charz.limits import pin_limits
 from ..functional import load_plan
 from ..paths import CELLS
 
@@ -16,7 +17,6 @@ SUPPLY_PINS = (  # pg_pin, pg_type, related bias / physical connection
     ("VPB", "nwell", None),
     ("VPWR", "primary_power", "VPB"),
 )
-MAX_TRANSITION_NS = 1.5   # the kit's default_max_transition: the top of our slew index too
 
 
 def library_name(template, corner):
@@ -43,8 +43,16 @@ def _num(v):
     return f"{v:.10f}".rstrip("0").rstrip(".") if v == v else "nan"
 
 
+TABLE_DECIMALS = 7     # table entries and indices as written
+
+
 def _row(values):
-    return '"' + ", ".join(f"{v:.7f}" for v in values) + '"'
+    return '"' + ", ".join(f"{v:.{TABLE_DECIMALS}f}" for v in values) + '"'
+
+
+def _as_written(v):
+    """A table entry as the file holds it (the pin limits are read from the tables as written)."""
+    return float(f"{v:.{TABLE_DECIMALS}f}")
 
 
 def _table(name, template, index_1, index_2, table, pad):
@@ -75,7 +83,7 @@ def write_liberty(library_name, corner, template, results, widths=None, plan=Non
            '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
            '  leakage_power_unit : "1nW";', '  pulling_resistance_unit : "1kohm";',
            '  capacitive_load_unit (1.0, "pf");',
-           f'  default_max_transition : {_num(MAX_TRANSITION_NS)};',
+           f'  default_max_transition : {_num(plan["limits"]["output_max_transition_ns"])};',
            '  default_input_pin_cap : 0.0;', '  default_output_pin_cap : 0.0;',
            '  default_inout_pin_cap : 0.0;', '  default_cell_leakage_power : 0.0;',
            '  default_leakage_power_density : 0.0;', '  default_fanout_load : 1.0;',
@@ -105,19 +113,27 @@ def write_liberty(library_name, corner, template, results, widths=None, plan=Non
     site_h = template.row_h
     for res in results:
         w = widths.get(res.cell) or res.width_um or mag_width_um(CELLS / template.name / f"{res.cell}.mag")
-        out += _cell(res, w * site_h, grid)
+        out += _cell(res, w * site_h, grid, plan)
     out.append("}")
     return "\n".join(out) + "\n"
 
 
+def plan_notes(plan, topics=None):
+    """The plan's method_notes, plan numbers filled in; only those whose topic (the text before the
+    first colon: "leakage", "limits", ...) is in `topics` if given."""
+    return [line.format(**plan) for line in plan["method_notes"]
+            if topics is None or line.split(":", 1)[0] in topics]
+
+
 def header_notes(plan):
-    """The plan's method_notes (how inputs were driven, the capacitance and energy conventions)
-    as Liberty comments, plan numbers filled in."""
-    return [f"  /* {line.format(**plan)} */" for line in plan["method_notes"]]
+    """The plan's method_notes (how inputs were driven, the capacitance, energy and leakage
+    conventions, the limits rule) as Liberty comments, plan numbers filled in."""
+    return [f"  /* {line} */" for line in plan_notes(plan)]
 
 
-def _cell(res, area, grid):
+def _cell(res, area, grid, plan):
     p = "    "
+    limits = pin_limits(res, plan, _as_written)    # this corner's own tables (charz_plan.yaml `limits`)
     out = [f'  cell ("{res.cell}") {{', f"{p}area : {_num(area)};"]
     if not res.functions:
         # taps: placed by the flow, never chosen by synthesis
@@ -137,12 +153,12 @@ def _cell(res, area, grid):
         out += [f'{p}pin ("{pin}") {{', f'{p}  direction : "input";',
                 f"{p}  capacitance : {_num((rise + fall) / 2)};",
                 f"{p}  rise_capacitance : {_num(rise)};", f"{p}  fall_capacitance : {_num(fall)};",
-                f"{p}  max_transition : {_num(MAX_TRANSITION_NS)};",
+                f"{p}  max_transition : {_num(limits[pin]['max_transition'])};",
                 f'{p}  related_power_pin : "VPWR";', f'{p}  related_ground_pin : "VGND";', f"{p}}}"]
     for pin, func in res.functions.items():
         out += [f'{p}pin ("{pin}") {{', f'{p}  direction : "output";', f'{p}  function : "({func})";',
-                f"{p}  max_capacitance : {_num(grid['output_load_pf'][-1])};",
-                f"{p}  max_transition : {_num(MAX_TRANSITION_NS)};",
+                f"{p}  max_capacitance : {_num(limits[pin]['max_capacitance'])};",
+                f"{p}  max_transition : {_num(limits[pin]['max_transition'])};",
                 f'{p}  related_power_pin : "VPWR";', f'{p}  related_ground_pin : "VGND";',
                 f'{p}  power_down_function : "(!VPWR + VGND)";']
         pad = p + "    "
@@ -177,12 +193,16 @@ def read_liberty(path):
 
     {"name", "attributes": {...}, "cells": {cell: {"area", "leakage": {when: nW},
      "cell_leakage_power", "pg_pins": {name: pg_type}, "pins": {pin: {"direction",
-     "function", "capacitance", "rise_capacitance", "fall_capacitance",
+     "function", "capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
+     "max_capacitance", "related_power_pin", "related_ground_pin", "power_down_function",
      "timing": [{"related_pin", "sense", "timing_type", "when", "sdf_cond",
                  table: {"index_1", "index_2", "values"}, ...}, ...],
      "internal_power": [{"related_pin", "when", "rise_power", "fall_power"}, ...]}}}}}
-    in file order; absent attributes are None. Tables are lists of lists (values[slew][load]);
-    a 1-D table has index_2 None and one row.
+    in file order; absent attributes are None (a pin's attributes: absent keys). Tables are
+    lists of lists (values[slew][load]); a 1-D table has index_2 None and one row. The library
+    also gives "voltage_map" {name: V}, "operating_conditions" {name: {attribute: value}} and
+    "templates" {name: {"kind", "variable_1", "variable_2", "index_1", "index_2"}}.
+    Every entry of the file, each once, for comparing two files: liberty_entries().
     """
     from liberty.parser import parse_liberty
     lib = parse_liberty(Path(path).read_text())
@@ -203,7 +223,14 @@ def read_liberty(path):
         return None if v is None else _text(v)
 
     out = {"name": _text(lib.args[0]),
-           "attributes": {a.name: _text(a.value) for a in lib.attributes}, "cells": {}}
+           "attributes": {a.name: _text(a.value) for a in lib.attributes}, "cells": {},
+           "voltage_map": {_text(a.value[0]): float(a.value[1]) for a in lib.attributes if a.name == "voltage_map"},
+           "operating_conditions": {_text(g.args[0]): {a.name: _value(a.value) for a in g.attributes}
+                                    for g in lib.get_groups("operating_conditions")},
+           "templates": {}}
+    for g in lib.groups:
+        if g.group_name.endswith("_template"):
+            out["templates"][_text(g.args[0])] = {"kind": g.group_name, **{a.name: _value(a.value) for a in g.attributes}}
     for cell in lib.get_groups("cell"):
         c = {"area": float(cell["area"]), "cell_leakage_power": float(cell["cell_leakage_power"] or 0),
              "leakage": {}, "pg_pins": {}, "pins": {}}
@@ -215,9 +242,12 @@ def read_liberty(path):
             d = {"direction": _text(pin["direction"]), "timing": [], "internal_power": []}
             if pin["function"] is not None:
                 d["function"] = _text(pin["function"])
-            for cap in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            for cap in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"):
                 if pin[cap] is not None:
                     d[cap] = float(pin[cap])
+            for name in ("related_power_pin", "related_ground_pin", "power_down_function"):
+                if pin[name] is not None:
+                    d[name] = _text(pin[name])
             for t in pin.get_groups("timing"):
                 d["timing"].append({"related_pin": attr(t, "related_pin"), "sense": attr(t, "timing_sense"),
                                     "timing_type": attr(t, "timing_type"), "when": attr(t, "when"),
@@ -229,3 +259,78 @@ def read_liberty(path):
             c["pins"][_text(pin.args[0])] = d
         out["cells"][_text(cell.args[0])] = c
     return out
+
+
+def _value(v):
+    """A parsed attribute value as plain data: numbers as float, strings as str (quoted or not),
+    a list of comma-separated numbers (index, values) as lists of floats, other lists item by item."""
+    v = _text(v)
+    if isinstance(v, bool):
+        return str(v).lower()
+    if isinstance(v, (int, float)):
+        return float(v)
+    if isinstance(v, list):
+        items = [_text(x) for x in v]
+        if items and all(isinstance(x, str) and _NUMBERS.fullmatch(x) for x in items):
+            return [[float(x) for x in s.split(",")] for s in items]
+        return [_value(x) for x in items]
+    return str(v)
+
+
+_NUMBERS = re.compile(r"\s*-?[\d.]+(?:[eE][-+]?\d+)?(?:\s*,\s*-?[\d.]+(?:[eE][-+]?\d+)?)*\s*")
+# An unnamed group (timing (), internal_power (), leakage_power ()) is told from its siblings by
+# these attributes, in this order; a group with none of them (or a repeat) by its position.
+GROUP_IDENTITY = ("related_pin", "related_pg_pin", "timing_sense", "timing_type", "when", "sdf_cond")
+
+
+def liberty_entries(path):
+    """Every entry of a Liberty file, each under a unique key, for comparing two files entry by
+    entry (committed vs regenerated, R9):
+
+    {"groups": {group path: 1}, "attributes": {group path + (name,): value},
+     "comments": [text, ...], "statements": number of attribute statements in the file,
+     "group_count": number of groups in the file}
+
+    A group path is a tuple of segments from the library down: `cell("dorow_inv_1")`, `pin("Y")`,
+    `timing(related_pin=A, timing_sense=negative_unate, timing_type=combinational)`,
+    `cell_rise("del_1_7_7")`. A complex attribute that repeats in a group (voltage_map) is keyed by
+    its first argument: `voltage_map("VGND")`. Values as _value gives them. Raises if two entries
+    would share a key (nothing is dropped: statements == len(attributes))."""
+    from liberty.parser import parse_liberty
+    text = Path(path).read_text()
+    lib = parse_liberty(text)
+    groups, attrs = {}, {}
+
+    def segment(g, siblings):
+        if g.args:
+            return f'{g.group_name}({", ".join(chr(34) + str(_text(a)) + chr(34) for a in g.args)})'
+        ident = ", ".join(f"{k}={_text(g[k])}" for k in GROUP_IDENTITY if g[k] is not None)
+        seg = f"{g.group_name}({ident})"
+        n = siblings.count(seg)
+        siblings.append(seg)
+        return seg if n == 0 else f"{seg}#{n + 1}"
+
+    def walk(g, gpath):
+        if gpath in groups:
+            raise ValueError(f"{path}: group {' / '.join(gpath)} twice")
+        groups[gpath] = 1
+        names = [a.name for a in g.attributes]
+        for a in g.attributes:
+            name = a.name
+            if names.count(name) > 1:
+                first = a.value[0] if isinstance(a.value, list) and a.value else a.value
+                name = f'{name}("{_text(first)}")'
+            key = gpath + (name,)
+            if key in attrs:
+                raise ValueError(f"{path}: entry {' / '.join(key)} twice")
+            attrs[key] = _value(a.value)
+        siblings = []
+        for sub in g.groups:
+            walk(sub, gpath + (segment(sub, siblings),))
+
+    walk(lib, (f'library("{_text(lib.args[0])}")',))
+    comments = [c.strip() for c in re.findall(r"/\*(.*?)\*/", text, re.S)]
+    bare = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    bare = re.sub(r'"[^"]*"', '""', bare)
+    return {"groups": groups, "attributes": attrs, "comments": comments,
+            "statements": bare.count(";"), "group_count": bare.count("{")}

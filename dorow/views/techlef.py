@@ -8,7 +8,10 @@ are replaced from the row template's tables:
   - each routing layer's PITCH and OFFSET come from the template's `tracks` table
     (x and y values, LEF 5.6+ two-value form).
 Nothing of it is stored in the repository: `write_tech_lef` puts it into
-build/lib/<template>/dorow_<template>.tlef.
+build/lib/<template>/dorow_<template>_tech.tlef. The file stem differs from the cell LEF's
+(dorow_<template>.lef) on purpose: OpenROAD names the library a LEF file creates after the
+file's stem, and the tech LEF creates one too (it holds the SITE); with equal stems the cell
+LEF is refused ("library ... already exists") and no cell loads.
 """
 import re
 from pathlib import Path
@@ -79,9 +82,12 @@ def tech_lef(template, kit_tlef=None):
     return head + text
 
 
+TLEF_SUFFIX = "_tech.tlef"   # after dorow_<template>; a stem of its own (module docstring)
+
+
 def tlef_path(template_name, lib_dir=None):
     lib_dir = Path(lib_dir) if lib_dir else BUILD / "lib" / template_name
-    return lib_dir / f"dorow_{template_name}.tlef"
+    return lib_dir / f"dorow_{template_name}{TLEF_SUFFIX}"
 
 
 def write_tech_lef(template, lib_dir=None):

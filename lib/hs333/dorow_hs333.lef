@@ -14,6 +14,7 @@ MACRO dorow_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
         RECT 0.155 1.000 0.435 1.685 ;
@@ -22,6 +23,7 @@ MACRO dorow_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.462000 ;
     PORT
       LAYER li1 ;
         RECT 0.635 0.580 0.805 2.745 ;
@@ -80,6 +82,7 @@ MACRO dorow_xor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
         RECT 0.740 1.555 2.145 1.725 ;
@@ -88,6 +91,7 @@ MACRO dorow_xor2_1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
         RECT 0.425 0.780 0.595 1.110 ;
@@ -97,6 +101,7 @@ MACRO dorow_xor2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.151200 ;
     PORT
       LAYER li1 ;
         RECT 0.635 0.280 0.835 0.610 ;
@@ -105,6 +110,7 @@ MACRO dorow_xor2_1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.138600 ;
     PORT
       LAYER li1 ;
         RECT 1.625 0.280 2.245 0.610 ;
@@ -113,6 +119,8 @@ MACRO dorow_xor2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    ANTENNADIFFAREA 0.474600 ;
     PORT
       LAYER li1 ;
         RECT 0.085 0.280 0.345 0.610 ;
@@ -123,6 +131,8 @@ MACRO dorow_xor2_1
   PIN X_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    ANTENNADIFFAREA 0.651000 ;
     PORT
       LAYER li1 ;
         RECT 0.425 1.815 0.595 2.065 ;

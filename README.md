@@ -7,16 +7,18 @@ Magic, on our own 2.72 um source row (`hd272`, 0.46 um site). dorow compacts it 
 
 ## The two commands
 
-On a fresh machine with the kit ($PDK_ROOT/sky130A) and the tools on PATH (Magic, netgen,
-KLayout, ngspice, OpenROAD/OpenSTA, Icarus Verilog), each command makes its own virtual
-environment (`.venv`, from the pinned `requirements.txt`, Python 3.11) the first time:
+On a fresh machine with the outside inputs below (the kit under $PDK_ROOT, the flow's sky130hs
+platform, the tools on PATH), each command makes its own virtual environment (`.venv`, from
+the pinned `requirements.txt`, Python 3.11) the first time:
 
     make library    # build both templates' libraries from source and sign them off
     make test       # the test ladder; this is what CI (.ci/run) runs; prints GAPS.md last
 
 `make library` writes everything under `build/` (never committed): retargeted .mag, GDS,
 extracted netlists, Liberty, LEF, Verilog, datasheets, the routed block, and
-`build/results.json`. `make library UPDATE=1` also copies the small views (LEF, Liberty,
+`build/results.json`. It prints one line per finished job (time since the start, template,
+cell, stage, the job's own seconds) and ends with a table of every cell (sites, DRC, LVS, worst
+tt delay) and where the results are. `make library UPDATE=1` also copies the small views (LEF, Liberty,
 Verilog, datasheets, reports) into `lib/`, which is committed; the tests check that the
 committed views equal the regenerated ones. `make corners` characterizes every remaining
 process corner (CI runs tt and ss).
@@ -29,11 +31,38 @@ and template on one core, and the routed block dominate); about the same on 8 co
 The ladder climbs as the flow does: 00 kit and tools, 01 templates, 02 .mag input, 03 source
 cells (DRC, LVS), 04 retarget, 05 target cells (DRC, LVS), 06 characterization (Liberty,
 Verilog, function and swing, tap DC), 07 views against the committed ones, 08 the routed block,
-09 XOR against the kit's cells, 10 the PTL XOR2 benches (sizing, beside the kit, the path
+09 XOR against the kit's cells (robust to position and orientation, a per-layer similarity and its limit), 10 the PTL XOR2 benches (sizing, beside the kit, the path
 check of our Liberty in OpenSTA against ngspice). Planted faults sit in the rung whose check
 they prove; the run ends with a summary of every cell's figures (DRC, LVS, sites and z3,
 worst delays and output levels at tt and ss), the path checks, the block and each fault as
 caught, then GAPS.md.
+
+## Outside inputs
+
+Everything dorow reads from outside the repository. A missing one stops the build and fails rung 0
+of the tests with an error naming it (`nokit: ...`); nothing is silently left out.
+
+| where | file | read for |
+|---|---|---|
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.tech/magic/sky130A.magicrc` | Magic start-up (DRC, extraction, GDS) |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.tech/magic/sky130A.tech` | Magic technology; the hvtp.4 value of our KLayout verdict |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.tech/klayout/drc/sky130A_mr.drc` | KLayout DRC deck |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.tech/netgen/sky130A_setup.tcl` | netgen LVS set-up |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.tech/combined/sky130.lib.spice` | ngspice device models (one section copied per corner) |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.tech/openlane/rules.openrcx.sky130A.min.calibre` | OpenRCX rules, block ff+min |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.tech/openlane/rules.openrcx.sky130A.nom.calibre` | OpenRCX rules, block tt+nom |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.tech/openlane/rules.openrcx.sky130A.max.calibre` | OpenRCX rules, block ss+max |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef` | metal stack of our technology LEF |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds` | kit-XOR: the kit's hd cells |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` | kit comparison: hd Liberty |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` | kit comparison: hd cell areas |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` | kit comparison: hd SPICE netlists |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/mag` | kit comparison: hd layouts extracted by Magic |
+| `$FLOW_HOME/platforms/sky130hs` (OpenROAD-flow-scripts, default /opt/orfs/flow; the kit's hs cells exist only there) | `gds/sky130_fd_sc_hs.gds` | kit-XOR: the kit's hs cells |
+| `$FLOW_HOME/platforms/sky130hs` (OpenROAD-flow-scripts, default /opt/orfs/flow; the kit's hs cells exist only there) | `lib/sky130_fd_sc_hs__tt_025C_1v80.lib` | kit comparison: hs Liberty (tt only) |
+| `$FLOW_HOME/platforms/sky130hs` (OpenROAD-flow-scripts, default /opt/orfs/flow; the kit's hs cells exist only there) | `lef/sky130_fd_sc_hs_merged.lef` | kit comparison: hs cell areas |
+
+Tools on PATH: `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `sta`, `iverilog`, `vvp` (Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45, OpenROAD with OpenSTA, Icarus Verilog), and Python 3.11 (`PYTHON311`, default `python3.11`). `.ci/run` installs from Debian's packages any of these that a Debian package gives (magic, netgen-lvs, ngspice, klayout, iverilog, python3.11-venv) when the machine lacks it; OpenROAD, the kit and the flow platform must be on the machine.
 
 ## Cells
 
@@ -59,12 +88,13 @@ sizing sweep and the comparison with the kit's xor2_1 / xnor2_1 are in `lib/repo
 | `cells/cdl/*.cdl` | hand-written schematics (LVS reference for both templates) |
 | `dorow/retarget/` | the compactor: `read` -> `constrain` (per-layer constraint graphs, networkx) -> `solve` (CP-SAT minimum width, z3 proof) -> `write` (.mag, LEF) |
 | `dorow/tools/` | one module per tool and task: magic (DRC, extraction, GDS), klayout_drc, netgen, ngspice, openroad |
-| `dorow/charz/` | NLDM characterization, one module per kind of work: events (input states, arcs), bench (ngspice deck), measure, tables, resim; numbers in `dorow/charz_plan.yaml` |
-| `dorow/bench/` | the central cells' own benches, sharing no measurement code with `dorow/charz`: sizing (R5.1), kitcompare (R5.2, and our Liberty against it), pathcheck (OpenSTA against ngspice); numbers in `dorow/bench/bench_plan.yaml` |
-| `dorow/views/` | LEF, technology LEF, Liberty, Verilog, datasheet writers |
-| `block/` | the routed block (spine: two PTL XOR2 layers fed complementary pairs, and inverters) |
+| `dorow/charz/` | NLDM characterization, one module per kind of work: events (input states, arcs), bench (ngspice deck), measure, tables, leakage (per state, extrapolated to gmin = 0), limits (each corner's max_transition / max_capacitance from its own tables by the plan's rule), resim; numbers in `dorow/charz_plan.yaml` |
+| `dorow/bench/` | the central cells' own benches, sharing no measurement code with `dorow/charz`: sizing (R5.1), kitcompare (R5.2, and our Liberty against it), pathcheck (OpenSTA against ngspice), libcheck (every Liberty entry type of every logic cell against our own simulation at a point between table indices, SPEC R11.2); numbers in `dorow/bench/bench_plan.yaml` |
+| `dorow/kitxor.py`, `dorow/kitxor_plan.yaml` | the XOR against every kit hd and hs cell: each cell normalised to its boundary, ours in the four orientations, per-layer similarity 1 - area(A xor B) / area(A or B); equal to a kit cell when every layer is at or above the plan's limit (0.90, reason in the plan) |
+| `dorow/views/` | LEF (pins, OBS, ANTENNAGATEAREA / ANTENNADIFFAREA traced from the layout), technology LEF (`build/lib/<T>/dorow_<T>_tech.tlef`: its own file stem, so OpenROAD reads it beside the cell LEF), Liberty, Verilog, datasheet writers |
+| `block/` | the routed block (spine: two PTL XOR2 layers fed complementary pairs, and inverters): pnr.tcl (place and route), antenna.tcl (the router's antenna check), sta.tcl (OpenRCX extraction of the routed block and STA at SPEC R6.3's corner-RC pairs), spine.sdc (R6.3's values exactly), signoff.yaml (the pairs and what each signs off) |
 | `lib/<template>/` | committed views: LEF, Liberty (tt, ss), Verilog, datasheets, retarget report |
-| `lib/reports/` | committed reports: the PTL XOR2 sizing sweep and the comparison with the kit (incl. the path check) |
+| `lib/reports/` | committed reports: the PTL XOR2 sizing sweep, the comparison with the kit (incl. the path check), and per logic cell its Liberty against the independent bench (`<cell>_vs_liberty.md`) |
 | `tests/` | the ladder: kit, templates, .mag input, source cells, retarget, target cells, characterization, views, block, kit XOR, PTL benches, planted faults |
 | `GAPS.md` | the one list of figures not yet met |
 

@@ -1,6 +1,6 @@
 # dorow_xor2_1 beside the kit (R5.2)
 
-One ngspice bench per template at tt_025C_1v80 (dorow.bench.kitcompare; plan dorow/bench/bench_plan.yaml), ideal input ramps of 50 ps (20-80 %), every output loaded with the stated load (ours: X and X_N both, the kit cells: their one output). Worst tpd: the largest 50 %-50 % delay over every input edge that switches an output (A and B each toggled with the other input at 0 and at 1; a complementary pair switches together). Energy per cycle: the worst of the four toggle cycles (one input up and down, the other held), VDD x (charge from VPWR + charge each input source delivers from the start of its rising ramp to the start of its falling ramp): what a CMOS driver pays from its supply, so the charge our diffusion inputs B, B_N pass to the load is counted, and so is the gate charge of the kit's inputs; it includes the loads' C x VDD^2. Leakage: the mean over the valid input states of VDD x (current from VPWR + current out of every input held high), at gmin 1e-15 S (ngspice's default 1e-12 S sets a floor of about 2 pA per node); the same at 1e-17 S agrees within 2 %. The kit's SPICE netlists (libs.ref/sky130_fd_sc_hd/spice) carry no parasitics and no drain/source areas, so no junction capacitance: they flatter the kit; the rows 'Magic-extracted kit layout' are the same cells extracted by Magic from libs.ref/sky130_fd_sc_hd/mag as our cells are, the comparable figures. Liberty rows: the kit's tt Liberty at the same slew and loads; energy converted to the bench's definition: internal rise + fall of the worst group + the toggled input pin's own internal power + (C_load + C_pin) x VDD^2 (the hs Liberty's input-pin internal power is large and cannot be checked here: the hs library ships no SPICE). Area: LEF SIZE (ours, kit hd), Liberty (kit hs).
+One ngspice bench per template at tt_025C_1v80 (dorow.bench.kitcompare; plan dorow/bench/bench_plan.yaml), ideal input ramps of 50 ps (20-80 %), every output loaded with the stated load (ours: X and X_N both, the kit cells: their one output). Worst tpd: the largest 50 %-50 % delay over every input edge that switches an output (A and B each toggled with the other input at 0 and at 1; a complementary pair switches together). Energy per cycle: the worst of the four toggle cycles (one input up and down, the other held), VDD x (charge from VPWR + charge each input source delivers from the start of its rising ramp to the start of its falling ramp): what a CMOS driver pays from its supply, so the charge our diffusion inputs B, B_N pass to the load is counted, and so is the gate charge of the kit's inputs; it includes the loads' C x VDD^2. Leakage: the mean over the valid input states of VDD x (current from VPWR + current out of every input held high), at gmin 1e-17 S (ngspice's default 1e-12 S sets a floor of about 2 pA per node); the same at 1e-19 S agrees within 2 %. The kit's SPICE netlists (libs.ref/sky130_fd_sc_hd/spice) carry no parasitics and no drain/source areas, so no junction capacitance: they flatter the kit; the rows 'Magic-extracted kit layout' are the same cells extracted by Magic from libs.ref/sky130_fd_sc_hd/mag as our cells are, the comparable figures. Liberty rows: the kit's tt Liberty at the same slew and loads; energy converted to the bench's definition: internal rise + fall of the worst group + the toggled input pin's own internal power + (C_load + C_pin) x VDD^2 (the hs Liberty's input-pin internal power is large and cannot be checked here: the hs library ships no SPICE). Area: LEF SIZE (ours, kit hd), Liberty (kit hs).
 
 ## hd272
 
@@ -11,7 +11,7 @@ One ngspice bench per template at tt_025C_1v80 (dorow.bench.kitcompare; plan dor
 | kit sky130_fd_sc_hd__xor2_1 (kit SPICE) | 8.76 | 153.1 | 381.5 | 46.8 | 2.5 |
 | kit sky130_fd_sc_hd__xor2_1 (Magic-extracted kit layout) | 8.76 | 183.9 | 412.0 | 59.6 | 2.4 |
 | kit sky130_fd_sc_hd__xnor2_1 (kit SPICE) | 8.76 | 153.1 | 381.9 | 45.9 | 3.7 |
-| kit sky130_fd_sc_hd__xnor2_1 (Magic-extracted kit layout) | 8.76 | 179.2 | 408.4 | 57.9 | 3.7 |
+| kit sky130_fd_sc_hd__xnor2_1 (Magic-extracted kit layout) | 8.76 | 179.2 | 408.4 | 57.9 | 3.6 |
 | kit sky130_fd_sc_hd__xor2_1 (Liberty tt) | 8.76 | 173.5 | 376.2 | 47.3 | 4.3 |
 | kit sky130_fd_sc_hd__xnor2_1 (Liberty tt) | 8.76 | 179.7 | 403.9 | 56.9 | 2.1 |
 | kit sky130_fd_sc_hs__xor2_1 (Liberty tt) | 12.79 | 138.8 | 296.3 | 97.6 | 76.9 |
@@ -28,7 +28,7 @@ Our Liberty against this bench (an independent simulation, R11.2) at 50 ps / 5 f
 | kit sky130_fd_sc_hd__xor2_1 (kit SPICE) | 8.76 | 153.1 | 381.5 | 46.8 | 2.5 |
 | kit sky130_fd_sc_hd__xor2_1 (Magic-extracted kit layout) | 8.76 | 183.9 | 412.0 | 59.6 | 2.4 |
 | kit sky130_fd_sc_hd__xnor2_1 (kit SPICE) | 8.76 | 153.1 | 381.9 | 45.9 | 3.7 |
-| kit sky130_fd_sc_hd__xnor2_1 (Magic-extracted kit layout) | 8.76 | 179.2 | 408.4 | 57.9 | 3.7 |
+| kit sky130_fd_sc_hd__xnor2_1 (Magic-extracted kit layout) | 8.76 | 179.2 | 408.4 | 57.9 | 3.6 |
 | kit sky130_fd_sc_hd__xor2_1 (Liberty tt) | 8.76 | 173.5 | 376.2 | 47.3 | 4.3 |
 | kit sky130_fd_sc_hd__xnor2_1 (Liberty tt) | 8.76 | 179.7 | 403.9 | 56.9 | 2.1 |
 | kit sky130_fd_sc_hs__xor2_1 (Liberty tt) | 12.79 | 138.8 | 296.3 | 97.6 | 76.9 |

@@ -42,12 +42,43 @@ Function: X = (A&!A_N&B_N&!B)|(!A&A_N&B&!B_N), X_N = (A&!A_N&B&!B_N)|(!A&A_N&B_N
 | ss_100C_1v60 | 1.6000 | 0.0 | 0.0000 | 0.0 | 100.0 | pass |
 | tt_025C_1v80 | 1.8000 | 0.0 | 0.0000 | 0.0 | 100.0 | pass |
 
+## Leakage and limits (each corner's Liberty)
+
+- leakage: VPWR power of an operating point per valid state, extrapolated to gmin = 0 from ops at gmin 1e-12 and 1e-13 S (ngspice's gmin across every junction draws a few pW per node at 1.8 V, above a PTL cell's own leakage); the same figure within 1% with both gmin values times 0.01 or 1e-06 (test_06)
+- limits: one rule per corner from its own tables (linear between indices), a usable rectangle of input slew and load in which no output transition exceeds T = 1.5 ns (SPEC R6.3): C_fast = the largest load at which no arc into the output exceeds T at the smallest slew index; each input max_transition = the largest slew (at most the largest index) at which none of its arcs exceeds T at load 0.5 x C_fast of its output (a cell keeps that share of the load it drives with sharp inputs and gives up input slew for it: a pass device passes its input ramp); each output max_transition = T and max_capacitance = the largest load at which no arc into it exceeds T at any slew up to its related pin's max_transition (the top load index if none does)
+
+| corner | state | leakage pW |
+|---|---|---|
+| ss_100C_1v60 | !A&A_N&!B&B_N | 4.239 |
+| ss_100C_1v60 | !A&A_N&B&!B_N | 7.145 |
+| ss_100C_1v60 | A&!A_N&!B&B_N | 7.145 |
+| ss_100C_1v60 | A&!A_N&B&!B_N | 4.240 |
+| tt_025C_1v80 | !A&A_N&!B&B_N | 4.108 |
+| tt_025C_1v80 | !A&A_N&B&!B_N | 4.109 |
+| tt_025C_1v80 | A&!A_N&!B&B_N | 4.109 |
+| tt_025C_1v80 | A&!A_N&B&!B_N | 4.108 |
+
+| corner | pin | direction | max_transition ns | max_capacitance fF |
+|---|---|---|---|---|
+| ss_100C_1v60 | A | input | 1.500 |  |
+| ss_100C_1v60 | A_N | input | 1.500 |  |
+| ss_100C_1v60 | B | input | 0.779 |  |
+| ss_100C_1v60 | B_N | input | 0.779 |  |
+| ss_100C_1v60 | X | output | 1.500 | 16.297 |
+| ss_100C_1v60 | X_N | output | 1.500 | 16.414 |
+| tt_025C_1v80 | A | input | 1.500 |  |
+| tt_025C_1v80 | A_N | input | 1.500 |  |
+| tt_025C_1v80 | B | input | 0.855 |  |
+| tt_025C_1v80 | B_N | input | 0.855 |  |
+| tt_025C_1v80 | X | output | 1.500 | 28.996 |
+| tt_025C_1v80 | X_N | output | 1.500 | 29.122 |
+
 ## Beside the kit (Liberty figures, 50 ps input slew)
 
 | | area um2 | worst tpd @5 fF ps | @20 fF ps | internal energy/cycle @5 fF fJ | leakage nW |
 |---|---|---|---|---|---|
-| dorow_xor2_1 tt | 7.507 | 124.2 | 318.2 | 0.36 | 0.0138 |
-| dorow_xor2_1 ss | 7.507 | 221.5 | 595.3 | 1.04 | 0.0134 |
+| dorow_xor2_1 tt | 7.507 | 124.2 | 318.2 | 0.36 | 0.0041 |
+| dorow_xor2_1 ss | 7.507 | 221.5 | 595.3 | 1.04 | 0.0057 |
 | kit sky130_fd_sc_hd__xor2_1 tt | 8.758 | 173.5 | 376.2 | 16.89 | 0.0043 |
 
 Thresholds: delay 50%-50%, slew 20-80%; internal energy excludes the load's C*V^2.
@@ -61,7 +92,7 @@ Thresholds: delay 50%-50%, slew 20-80%; internal energy excludes the load's C*V^
 | kit sky130_fd_sc_hd__xor2_1 (kit SPICE) | 8.76 | 153.1 | 381.5 | 46.8 | 2.5 |
 | kit sky130_fd_sc_hd__xor2_1 (Magic-extracted kit layout) | 8.76 | 183.9 | 412.0 | 59.6 | 2.4 |
 | kit sky130_fd_sc_hd__xnor2_1 (kit SPICE) | 8.76 | 153.1 | 381.9 | 45.9 | 3.7 |
-| kit sky130_fd_sc_hd__xnor2_1 (Magic-extracted kit layout) | 8.76 | 179.2 | 408.4 | 57.9 | 3.7 |
+| kit sky130_fd_sc_hd__xnor2_1 (Magic-extracted kit layout) | 8.76 | 179.2 | 408.4 | 57.9 | 3.6 |
 | kit sky130_fd_sc_hd__xor2_1 (Liberty tt) | 8.76 | 173.5 | 376.2 | 47.3 | 4.3 |
 | kit sky130_fd_sc_hd__xnor2_1 (Liberty tt) | 8.76 | 179.7 | 403.9 | 56.9 | 2.1 |
 | kit sky130_fd_sc_hs__xor2_1 (Liberty tt) | 12.79 | 138.8 | 296.3 | 97.6 | 76.9 |

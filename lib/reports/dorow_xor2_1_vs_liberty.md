@@ -1,0 +1,21 @@
+# dorow_xor2_1: every Liberty entry type against our own bench (R11.2)
+
+Bench: dorow.bench.libcheck (plan dorow/bench/bench_plan.yaml `liberty_entries`), ngspice on the Magic-extracted netlist, no code shared with the characterizer. Tables read at the geometric midpoint of input-slew indices 1-2 and load indices 3-4 (worst over a group's states for delays and transitions, mean for energy); pin capacitance where dorow/charz_plan.yaml defines it; leakage from VPWR per state, gmin-independent; limits simulated at (each input at its own max_transition, each output at its max_capacitance): the worst output transition against the output max_transition, reaching it where a limit binds. Tolerances: delay and transition 5 % or 2 ps, energy 5 % or 0.2 fJ, capacitance 5 % or 0.05 fF, leakage 5 %, limits 5 %.
+
+Point between indices: 35.0 ps, 15.558 fF. Each cell: entries that agree / entries, and the largest relative difference Liberty - bench (max_capacitance and input max_transition: the worst transition at the limits against the output max_transition).
+
+| entry type | hd272 tt_025C_1v80 | hd272 ss_100C_1v60 | hs333 tt_025C_1v80 | hs333 ss_100C_1v60 |
+|---|---|---|---|---|
+| cell_rise | 16 / 16, 0.3 % | 16 / 16, 0.1 % | 16 / 16, 0.3 % | 16 / 16, 0.1 % |
+| cell_fall | 16 / 16, 0.2 % | 16 / 16, 0.1 % | 16 / 16, 0.2 % | 16 / 16, 0.1 % |
+| rise_transition | 16 / 16, 0.2 % | 16 / 16, 0.1 % | 16 / 16, 0.2 % | 16 / 16, 0.1 % |
+| fall_transition | 16 / 16, 0.1 % | 16 / 16, 0.1 % | 16 / 16, 0.1 % | 16 / 16, 0.1 % |
+| rise_power | 16 / 16, 0.8 % | 16 / 16, 0.5 % | 16 / 16, 0.9 % | 16 / 16, 0.6 % |
+| fall_power | 16 / 16, 0.8 % | 16 / 16, 0.5 % | 16 / 16, 0.9 % | 16 / 16, 0.6 % |
+| rise_capacitance | 4 / 4, 0.0 % | 4 / 4, 0.0 % | 4 / 4, 0.0 % | 4 / 4, 0.0 % |
+| fall_capacitance | 4 / 4, 0.0 % | 4 / 4, 0.0 % | 4 / 4, 0.0 % | 4 / 4, 0.0 % |
+| capacitance | 4 / 4, 0.0 % | 4 / 4, 0.0 % | 4 / 4, 0.0 % | 4 / 4, 0.0 % |
+| leakage_power | 4 / 4, 0.0 % | 4 / 4, 0.0 % | 4 / 4, 0.0 % | 4 / 4, 0.0 % |
+| cell_leakage_power | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % |
+| max_transition | 6 / 6, 35.5 % | 6 / 6, 38.8 % | 6 / 6, 35.4 % | 6 / 6, 38.6 % |
+| max_capacitance | 2 / 2, 0.4 % | 2 / 2, 0.5 % | 2 / 2, 0.4 % | 2 / 2, 0.4 % |
