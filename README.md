@@ -23,10 +23,11 @@ Verilog, datasheets, reports) into `lib/`, which is committed; the tests check t
 committed views equal the regenerated ones. `make corners` characterizes every remaining
 process corner (CI runs tt and ss).
 
-CI (`.ci/run` = `make test`) on a clean clone, on 2 cores (`taskset -c 0,1`): about 6.5
-minutes in all, 6 of them the ladder (the XOR's characterization, about a minute per corner
-and template on one core, and the routed block dominate); about the same on 8 cores.
-`make library` takes about 5 minutes on 8 cores; `make corners` adds ff, sf and fs.
+CI (`.ci/run` = `make test`) on a clean clone, on 2 cores (`taskset -c 0,1`): about 9.5
+minutes in all, 9 of them the ladder (545 tests; the XOR's characterization, about a minute
+per corner and template on one core, the planted DRC/LVS gates and the benches dominate);
+about 7 minutes on 8 cores. `make library` takes about 4 minutes on 8 cores; `make corners`
+adds ff, sf and fs (then the block is also timed for hold at ff+min).
 
 The ladder climbs as the flow does: 00 kit and tools, 01 templates, 02 .mag input, 03 source
 cells (DRC, LVS), 04 retarget, 05 target cells (DRC, LVS), 06 characterization (Liberty,
