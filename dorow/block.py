@@ -24,15 +24,13 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
 from . import cells as _cells
 from . import template as _template
 from .errors import DorowError, InputError
 from .paths import BUILD, CELLS, CORNERS as LIBERTY_CORNERS, REPO, kit_file, threads
 from .tools import openroad
 from .tools.verilog2spice import block_spice, parse_verilog
-from .views import techlef
+from .views import lef, techlef
 
 BLOCK_DIR = REPO / "block"
 TOP = "spine"
@@ -67,11 +65,7 @@ def load_plan(path=PLAN):
     """The sign-off plan: {"rc_rules_dir", "pairs": [Pair], "planted": {...}}; bad input names
     the file and line."""
     path = Path(path)
-    try:
-        data = _template._construct(yaml.compose(path.read_text(), Loader=yaml.SafeLoader))
-    except yaml.YAMLError as e:
-        line = getattr(getattr(e, "problem_mark", None), "line", -1) + 1
-        raise InputError(path, line or None, f"malformed YAML: {getattr(e, 'problem', e)}") from None
+    data = _template.read_yaml(path, what="sign-off plan")
     if not isinstance(data, dict):
         raise InputError(path, 1, "expected a mapping")
     for key in ("rc_rules_dir", "pairs", "planted"):
@@ -482,6 +476,24 @@ def _objects(word):
     return [("clock", word.strip("{}"))]
 
 
+# command -> the flag groups (_FLAG_GROUPS) its statements are expanded over
+_CMD_GROUPS = {"set_clock_transition": ("minmax", "rf"), "set_clock_uncertainty": ("check",),
+               "set_input_delay": ("minmax", "rf"), "set_output_delay": ("minmax", "rf"),
+               "set_input_transition": ("minmax", "rf"), "set_load": ("minmax", "load"),
+               "set_timing_derate": ("el", "derate", "path", "rf"), "set_max_transition": (),
+               "set_max_fanout": (), "set_max_capacitance": ()}
+
+
+def _opened(flags, groups):
+    """Key suffixes a statement with `flags` sets: per group the flags given, else its default."""
+    keys = [()]
+    for g in groups:
+        options, default = _FLAG_GROUPS[g]
+        given = [f for f in options if f in flags] or list(default)
+        keys = [k + (f.lstrip("-"),) for k in keys for f in given]
+    return keys
+
+
 def held_constraints(sdc_text):
     """The STA's write_sdc text -> {command: {key: value}} with every key expanded over the
     flags a statement leaves open (min and max, rise and fall, early and late, setup and hold,
@@ -508,26 +520,14 @@ def held_constraints(sdc_text):
         if cmd == "create_clock":
             held.setdefault(cmd, {})[("clock", opts.get("-name", ""))] = float(opts.get("-period", "nan"))
             continue
-
-        def opened(*groups):
-            keys = [()]
-            for g in groups:
-                options, default = _FLAG_GROUPS[g]
-                given = [f for f in options if f in flags] or list(default)
-                keys = [k + (f.lstrip("-"),) for k in keys for f in given]
-            return keys
-        groups = {"set_clock_transition": ("minmax", "rf"), "set_clock_uncertainty": ("check",),
-                  "set_input_delay": ("minmax", "rf"), "set_output_delay": ("minmax", "rf"),
-                  "set_input_transition": ("minmax", "rf"), "set_load": ("minmax", "load"),
-                  "set_timing_derate": ("el", "derate", "path", "rf"), "set_max_transition": (),
-                  "set_max_fanout": (), "set_max_capacitance": ()}.get(cmd)
+        groups = _CMD_GROUPS.get(cmd)
         if groups is None or value is None:
             held["unknown"][lineno] = line
             continue
         clock = _objects(opts["-clock"])[0][1] if "-clock" in opts else None
         stored = (value, clock) if cmd in ("set_input_delay", "set_output_delay") else value
         for obj in objects or [("design", "")]:
-            for k in opened(*groups):
+            for k in _opened(flags, groups):
                 held.setdefault(cmd, {})[obj + k] = stored
     return held
 
@@ -547,16 +547,10 @@ def signoff_slack(pairs, timing):
 def antenna_pins(verilog, lef_path):
     """Input pins of the block's instances that carry ANTENNAGATEAREA in the cell LEF (the pins
     the antenna check must report)."""
-    from .views.lef import parse_antennas
     text = Path(lef_path).read_text()
-    directions = {}
-    for m in re.finditer(r"^MACRO\s+(\S+)\s*\n(.*?)^END\s+\1\s*$", text, re.M | re.S):
-        for pm in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", m.group(2), re.M | re.S):
-            d = re.search(r"DIRECTION (\S+)", pm.group(2))
-            directions[(m.group(1), pm.group(1))] = d.group(1) if d else ""
     n = 0
     for inst in parse_verilog(verilog).instances:
-        gates = {p for p, a in parse_antennas(text, inst.cell).items() if a.get("ANTENNAGATEAREA", 0) > 0}
-        n += sum(1 for p, net in inst.conns.items()
-                 if net and p in gates and directions.get((inst.cell, p)) == "INPUT")
+        gates = {p for p, a in lef.parse_antennas(text, inst.cell).items() if a.get("ANTENNAGATEAREA", 0) > 0}
+        directions = lef.pin_directions(text, inst.cell)
+        n += sum(1 for p, net in inst.conns.items() if net and p in gates and directions.get(p) == "INPUT")
     return n

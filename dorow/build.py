@@ -312,12 +312,6 @@ def build_all(tpl_names=TEMPLATES, corners=CI_CORNERS, with_block=True, log=prin
         func = function_checks(t, corners)
         summary["templates"][t] = {"retarget": info, "physical": phys, "timing": tim, "function": func,
                                    "views": paths}
-        for c in cells:
-            p = phys[c.name]
-            r = info.get(c.name)
-            log(f"{t} {c.name}: DRC magic {p['drc_magic']} klayout {p['drc_klayout']}; "
-                f"LVS {'match' if p['lvs_match'] else 'MISMATCH'}"
-                + (f"; {r.src_sites}->{r.sites} sites, z3 width-1 {r.z3}" if r else ""))
     extras = {}
     if all(t in tpl_names for t in BENCH_TEMPLATES):
         with timed("hd272+hs333 dorow_xor2_1 benches (sizing, beside the kit, path check)"):
@@ -402,10 +396,16 @@ def worst_delays(timing):
     return out
 
 
+def retarget_text(result):
+    """A target cell's retarget figures for the closing table; "-" for a source cell."""
+    return f"{result.src_sites} sites, {result.z3}" if result is not None else "-"
+
+
 def closing_table(summary):
     """The main job's last words: one row per template and cell, and where the results are."""
-    rows = ["| template | cell | sites | Magic DRC tapped/array | KLayout DRC | LVS | tt worst rise / fall (ps, arc) |",
-            "|---|---|---|---|---|---|---|"]
+    rows = ["| template | cell | sites | Magic DRC tapped/array | KLayout DRC | LVS | tt worst rise / fall (ps, arc) "
+            "| retarget: source sites, z3 at width - 1 |",
+            "|---|---|---|---|---|---|---|---|"]
     for t, s in summary["templates"].items():
         tpl = templates.load(t)
         for name, p in s["physical"].items():
@@ -414,7 +414,8 @@ def closing_table(summary):
             tim = (s["timing"].get((name, "tt_025C_1v80")) or {}).get("timing")
             delay = ", ".join(f"{v * 1e3:.1f} ({arc})" for _, v, arc in worst_delays(tim)) if tim and tim.arcs else "-"
             rows.append(f"| {t} | {name} | {sites} | {p['drc_magic']['tapped']}/{p['drc_magic']['array']} | "
-                        f"{kl} ({'/'.join(sorted(p['drc_klayout']))}) | {'match' if p['lvs_match'] else 'MISMATCH'} | {delay} |")
+                        f"{kl} ({'/'.join(sorted(p['drc_klayout']))}) | {'match' if p['lvs_match'] else 'MISMATCH'} | {delay} | "
+                        f"{retarget_text(s.get('retarget', {}).get(name))} |")
     where = [f"results: {lib_dir(t)}/ (LEF, tech LEF, Liberty per corner, Verilog, GDS, spice/, datasheet/)"
              for t in summary["templates"]]
     if "bench" in summary:

@@ -21,10 +21,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
-import yaml
 
 from .errors import InputError
 from .paths import flow_platform_file, kit_file
+from .template import read_yaml
 
 PLAN = Path(__file__).resolve().parent / "kitxor_plan.yaml"
 NM_UM = 1000
@@ -34,32 +34,30 @@ ORIENTATIONS = (("R0", False, 0, (0, 0)), ("MX", True, 0, (0, 1)),
                 ("MY", True, 180, (1, 0)), ("R180", False, 180, (1, 1)))
 
 
-def _line_of(text, key):
-    return next((i for i, t in enumerate(text.splitlines(), 1) if t.lstrip().startswith(f"{key}:")), None)
-
-
 @functools.lru_cache(maxsize=None)
 def plan(path=PLAN):
     """The check's plan: layers, boundary layers, the equality limit, the report's candidates."""
     path = Path(path)
-    text = path.read_text()
-    data = yaml.safe_load(text) or {}
+    lines = {}
+    data = read_yaml(path, lines, what="plan")
     for key in ("layers", "boundary_layers", "equal_similarity", "closest_candidates"):
         if key not in data:
             raise InputError(path, None, f"{key} missing")
     limit = data["equal_similarity"]
     if not isinstance(limit, (int, float)) or not 0 < limit <= 1:
-        raise InputError(path, _line_of(text, "equal_similarity"), f"equal_similarity {limit!r}: a fraction in (0, 1]")
+        raise InputError(path, lines[("equal_similarity",)], f"equal_similarity {limit!r}: a fraction in (0, 1]")
     if not isinstance(data["closest_candidates"], int) or data["closest_candidates"] < 0:
-        raise InputError(path, _line_of(text, "closest_candidates"), "closest_candidates: a count >= 0")
+        raise InputError(path, lines[("closest_candidates",)], "closest_candidates: a count >= 0")
     for name, ld in data["layers"].items():
+        if name == "_line":
+            continue
         if not (isinstance(ld, list) and len(ld) == 2 and all(isinstance(v, int) for v in ld)):
-            raise InputError(path, _line_of(text, name), f"layer {name}: [layer, datatype] expected, got {ld!r}")
+            raise InputError(path, lines[("layers", name)], f"layer {name}: [layer, datatype] expected, got {ld!r}")
     return data
 
 
 def layers():
-    return {name: tuple(ld) for name, ld in plan()["layers"].items()}
+    return {name: tuple(ld) for name, ld in plan()["layers"].items() if name != "_line"}
 
 
 def limit():

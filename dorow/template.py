@@ -40,7 +40,9 @@ def _key_lines(node, prefix=()):
     return out
 
 
-def _load_yaml(path, key_lines=None):
+def read_yaml(path, key_lines=None, what="file"):
+    """A YAML file whose mappings remember their line ('_line'); malformed or empty input names the
+    file and line. key_lines, if given, is filled with {(key, ...): line} of every mapping key."""
     text = Path(path).read_text()
     try:
         node = yaml.compose(text, Loader=yaml.SafeLoader)
@@ -48,7 +50,7 @@ def _load_yaml(path, key_lines=None):
         line = getattr(getattr(e, "problem_mark", None), "line", -1) + 1
         raise InputError(path, line or None, f"malformed YAML: {getattr(e, 'problem', e)}") from None
     if node is None:
-        raise InputError(path, 1, "empty template")
+        raise InputError(path, 1, f"empty {what}")
     if key_lines is not None:
         key_lines.update(_key_lines(node))
     return _construct(node)
@@ -217,7 +219,7 @@ def load(name_or_path, check_deck=True):
     if not path.is_file():
         raise InputError(path, None, "template file not found")
     key_lines = {}
-    data = _load_yaml(path, key_lines)
+    data = read_yaml(path, key_lines, what="template")
     for key in ("name", "grid", "site", "rails", "tracks", "wells", "implants", "anchors", "abutment", "layers", "rules"):
         if key not in data:
             raise InputError(path, data.get("_line", 1), f"missing section '{key}'")

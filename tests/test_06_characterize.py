@@ -564,7 +564,7 @@ def test_verilog_delays_come_from_liberty(cell, views):
     assert all(bool(g["when"]) == bool(g["sdf_cond"]) for g, _ in groups)
     if cell.complements:      # a path from every input to every output
         assert {(r, p) for r, p, _ in delays} == {(i, o) for i in cell.inputs for o in cell.outputs}
-    nom = functional.load_plan()["nominal"]
+    nom = PLAN["nominal"]
     lines = re.findall(r"^\s*((?:if \(.*?\) )?\(\w+ => \w+\) = \([\d.]+, [\d.]+\);)", module, re.M)
     assert len(lines) == len(delays), lines
     for (rel, pin, cond), (rise, fall) in delays.items():
@@ -611,7 +611,7 @@ def test_output_swing_within_limit(cell, corner, tpl, stages):
     """R8: every output within swing.max_offset_v of its rail in every valid state."""
     res = stages.functions(tpl)[(cell.name, corner)]
     print(f"{tpl} {cell.name} {corner}: {res.swing_text()}")
-    assert res.swing_limit_v == functional.load_plan()["swing"]["max_offset_v"]
+    assert res.swing_limit_v == PLAN["swing"]["max_offset_v"]
     assert len(res.rows) == len(expected_states(cell))
     assert res.swing_passed, "\n".join(res.swing_failures)
 
@@ -620,7 +620,7 @@ def test_output_swing_within_limit(cell, corner, tpl, stages):
 @pytest.mark.parametrize("vdd", (1.8, 1.6))
 def test_swing_gate_limits(rail, vdd, planted):
     """R11.1: 0.101 V off the rail (either side of it) fails, 0.099 V passes."""
-    limit = functional.load_plan()["swing"]["max_offset_v"]
+    limit = PLAN["swing"]["max_offset_v"]
     assert limit == 0.1
     level, rail_v = (1, vdd) if rail == "high" else (0, 0.0)
 
@@ -698,7 +698,7 @@ def _resim_arcs(cell, lib_path):
     return [(g["related_pin"], pin, g["sense"], g["when"]) for g in groups if g["related_pin"] in rels]
 
 
-RESIM = functional.load_plan()["resimulate"]
+RESIM = PLAN["resimulate"]
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)

@@ -20,7 +20,7 @@ import pytest
 from conftest import REPO, case_from
 from dorow import block, build, cells
 from dorow.errors import DorowError, NoKitError
-from dorow.paths import BUILD, tool
+from dorow.paths import tool
 from dorow.tools import magic, openroad
 from dorow.tools.verilog2spice import parse_verilog
 from dorow.views import lef
@@ -101,7 +101,7 @@ def test_planted_open_fails_lvs(built, planted):
     fault.mkdir(exist_ok=True)
     bad_def = fault / "planted_open.def"
     net = block.plant_open(built.def_path, bad_def)
-    lib = block.LibView(TEMPLATE, BUILD / "lib" / TEMPLATE)
+    lib = lib_view()
     try:
         _, _, lvs = block.signoff(lib, bad_def, VERILOG, fault)
     except DorowError as e:          # a tool refusing the damaged layout also counts as caught
@@ -205,7 +205,7 @@ def magic_lefs(stages):
 @pytest.mark.parametrize("tpl", build.TEMPLATES)
 @pytest.mark.parametrize("cell", [c.name for c in cells.load()])
 def test_lef_antennas_match_magic(magic_lefs, tpl, cell):
-    ours = lef.parse_antennas((build.lib_dir(tpl) / f"{build.library_name(tpl)}.lef").read_text(), cell)
+    ours = lef.parse_antennas(lib_view(tpl).lef.read_text(), cell)
     magics = lef.parse_antennas(magic_lefs[tpl][cell], cell)
     print(f"{tpl} {cell}: ours {ours}")
     assert not lef.antenna_problems(ours, magics, "Magic lef write"), lef.antenna_problems(ours, magics)
@@ -218,7 +218,7 @@ def test_lef_antennas_on_every_signal_pin(stages, tpl, cell):
     ANTENNADIFFAREA (the cell table says which inputs sit on pass-device diffusions)."""
     stages.prepare(tpl)
     c = cells.by_name(cell)
-    ours = lef.parse_antennas((build.lib_dir(tpl) / f"{build.library_name(tpl)}.lef").read_text(), cell)
+    ours = lef.parse_antennas(lib_view(tpl).lef.read_text(), cell)
     missing = [f"{p} ANTENNADIFFAREA" for p in list(c.outputs) + c.diffusion_inputs
                if not ours.get(p, {}).get("ANTENNADIFFAREA")]
     missing += [f"{p} ANTENNAGATEAREA" for p in c.inputs if p not in c.diffusion_inputs
@@ -228,7 +228,7 @@ def test_lef_antennas_on_every_signal_pin(stages, tpl, cell):
 
 def test_planted_antenna_values_are_caught(magic_lefs, planted):
     tpl = TEMPLATE
-    text = (build.lib_dir(tpl) / f"{build.library_name(tpl)}.lef").read_text()
+    text = lib_view(tpl).lef.read_text()
     cell = next(c.name for c in cells.load() if lef.parse_antennas(text, c.name))
     ours = lef.parse_antennas(text, cell)
     ref = lef.parse_antennas(magic_lefs[tpl][cell], cell)

@@ -181,7 +181,7 @@ def test_liberty_entries_leakage_gmin_independent(figures, cell, tpl, corner):
     the plan's fraction when gmin is lowered by the plan's step."""
     lk = PLAN["leakage"]
     for pins, vp, vi, vp2, vi2 in _entries(figures, cell, tpl, corner).figures.leakage:
-        print(f"{tpl} {corner} {cell} {libcheck._state(pins)}: VPWR {vp * 1e3:.4f} pW at gmin {lk['gmin']:g}, "
+        print(f"{tpl} {corner} {cell} {libcheck.state_text(pins)}: VPWR {vp * 1e3:.4f} pW at gmin {lk['gmin']:g}, "
               f"{vp2 * 1e3:.4f} pW at {lk['gmin_check']:g}; inputs {vi * 1e3:.4f} / {vi2 * 1e3:.4f} pW")
         assert common.within(vp2, vp, lk["gmin_max_relative"]), (pins, vp, vp2)
 
@@ -206,7 +206,7 @@ def _limit_caught(lib, fault):
     if over or not libcheck.limit_agrees(fault.planted, t_max, below, tol["limits"]):
         return True
     if kind == "input" and below:     # a bound input: an output it reaches must show C_fast (libcheck.fast_point)
-        bottom = min(min(t[0]) for g in lib.timing for t in g.tables.values())
+        bottom = libcheck.bottom_slew(lib)
         fraction = libcheck.charz_limits()["min_capacitance_fraction"]
         reached = {g.pin for g in lib.timing if g.related == pin}
         return not any(lib.max_capacitance[o] / fraction <= libcheck.top_indices(lib, o)[1] * (1 + tol["index_match_relative"])

@@ -25,7 +25,8 @@ def test_quiet_without_a_printer(monkeypatch, capsys):
 
 
 def test_closing_table(stages):
-    summary = {"templates": {t: {"physical": stages.physical(t), "timing": stages.timing(t)} for t in TEMPLATES}}
+    summary = {"templates": {t: {"physical": stages.physical(t), "timing": stages.timing(t),
+                                 "retarget": stages.prepare(t)} for t in TEMPLATES}}
     rows = build.closing_table(summary)
     print("\n".join(rows))
     for t in TEMPLATES:
@@ -43,4 +44,6 @@ def test_closing_table(stages):
                 assert re.findall(r"\d+\.\d", fields[6]) == [f"{v * 1e3:.1f}" for _, v, _ in worst]
             else:
                 assert fields[6] == "-"
+            r = stages.prepare(t)[c.name]
+            assert fields[7] == ("-" if r is None else f"{r.src_sites} sites, {r.z3}")
     assert any(r.startswith("results: ") and str(build.lib_dir("hs333")) in r for r in rows)

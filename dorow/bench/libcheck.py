@@ -45,11 +45,9 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
 from .. import cells as cell_table
-from ..functional import evaluate, header, parse_function
-from ..functional import PLAN_PATH as CHARZ_PLAN_PATH
+from ..functional import evaluate, header, parse_function, state_text
+from ..functional import load_plan as load_charz_plan
 from ..paths import CI_CORNERS
 from . import common
 
@@ -78,7 +76,7 @@ def liberty_path(lib_dir, tpl_name, corner):
 
 def charz_limits():
     """The limits rule's figures (dorow/charz_plan.yaml limits)."""
-    return yaml.safe_load(Path(CHARZ_PLAN_PATH).read_text())["limits"]
+    return load_charz_plan()["limits"]
 
 
 def charz_output_max_transition():
@@ -88,7 +86,7 @@ def charz_output_max_transition():
 
 def charz_nominal():
     """The characterization plan's nominal point (where it defines pin capacitance) and grid."""
-    p = yaml.safe_load(Path(CHARZ_PLAN_PATH).read_text())
+    p = load_charz_plan()
     return p["nominal"], p["grid"]
 
 
@@ -367,6 +365,11 @@ def top_indices(lib, pin=None):
     return max(max(t[0]) for t in tabs), max(max(t[1]) for t in tabs)
 
 
+def bottom_slew(lib):
+    """The smallest input-slew index over the timing tables."""
+    return min(min(t[0]) for g in lib.timing for t in g.tables.values())
+
+
 def limit_point(cell, lib):
     """The limits transient's point from the Liberty: each input pin at its own max_transition,
     each output at its max_capacitance."""
@@ -388,7 +391,7 @@ def fast_point(cell, lib):
     max_capacitance / min_capacitance_fraction (at most its top load index): where an input limit
     binds on output o, max_capacitance(o) = C_target(o), so there the worst transition into o must
     reach T (C_fast(o) is where it does at the smallest slew)."""
-    bottom = min(min(t[0]) for g in lib.timing for t in g.tables.values())
+    bottom = bottom_slew(lib)
     fraction = charz_limits()["min_capacitance_fraction"]
     slews = {n: bottom for n in cell.independent_inputs}
     loads = {o: min(lib.max_capacitance[o] / fraction, top_indices(lib, o)[1]) for o in cell.outputs}
@@ -601,7 +604,7 @@ def compare(fig, cell, liberty, plan=None, limits=None):
         pair = {p for p, _ in pins_of(cell, e.pin if e.pin not in cell.complements else cell.complements[e.pin])}
         if not any(g.related in pair and g.pin == e.output and g.sense == sense and _when_holds(g.when, e.before)
                    for g in lib.timing):
-            out.append(Entry("timing group", f"{e.pin}->{e.output} {sense} in state {_state(e.before)}",
+            out.append(Entry("timing group", f"{e.pin}->{e.output} {sense} in state {state_text(e.before)}",
                              math.nan, math.nan, False, "an arc the bench sees has no Liberty group"))
     out = _dedupe(out)
 
@@ -658,7 +661,7 @@ def compare(fig, cell, liberty, plan=None, limits=None):
         note = (f"VPWR only; the inputs held high supply {vi * 1e3:.3g} pW more; at gmin {lk['gmin_check']:g} "
                 f"{vp2 * 1e3:.4g} pW" + ("" if gmin_ok else ", NOT gmin-independent")
                 + ("" if len(matches) == 1 else f"; {len(matches)} Liberty groups name this state"))
-        out.append(Entry("leakage_power", f"when {_state(pins)}", lv, vp,
+        out.append(Entry("leakage_power", f"when {state_text(pins)}", lv, vp,
                          gmin_ok and len(matches) == 1 and agrees(lv, vp, _abs(tols["leakage"])), note,
                          ("leakage", matches[0] if len(matches) == 1 else None)))
     bench_mean = sum(mean["vpwr"]) / len(mean["vpwr"])
@@ -730,10 +733,6 @@ def _abs(tol):
     if key:
         t["max_abs"] = tol[key]
     return t
-
-
-def _state(pins):
-    return "&".join(p if v else f"!{p}" for p, v in pins.items())
 
 
 def _dedupe(entries):

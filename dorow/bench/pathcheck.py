@@ -20,12 +20,15 @@ import math
 import os
 import re
 import subprocess
-
-import numpy as np
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
+from .. import cells as cell_table
+from ..functional import header
 from ..paths import tool
+from ..tools import ngspice
 from . import common
 
 TOP = "dorow_xorpath"
@@ -156,7 +159,6 @@ CASES = ("together", "real later pin", "real pair")   # ideal ramps together at 
 def _stages(spec):
     """Instances of the spec whose complement pair is driven by two nets (not tied): (inst, cell,
     {pin: net} of the pair, downstream instances)."""
-    from .. import cells as cell_table
     names = list(spec.instances)
     out = []
     for k, inst in enumerate(names):
@@ -173,7 +175,7 @@ def isolate_stages(nets, spec, corner, tran, stim, vdd, plan, run_dir):
     the later pin's real slew, (b) by the later pin's real waveform and an ideal mirror on the partner,
     (c) by both real waveforms from the path's transient; [Isolated] per stage and S edge."""
     t = tran["time"]
-    head_text, _ = header_for(corner)
+    head_text, _ = header(corner, "path stages isolated")
     lines = [head_text, f".option gmin={plan['leakage']['gmin']:g}"]
     lines += [f'.include "{p}"' for p in dict.fromkeys(n.path for n in nets.values())]
     lines.append(f"Vvpwr ivpwr 0 {vdd}")
@@ -219,7 +221,7 @@ def isolate_stages(nets, spec, corner, tran, stim, vdd, plan, run_dir):
                     lines.append(common.instance(f"{tag}{name}", nets[cname], nodes))
                 if "OUT" in {n for name in down for n in spec.instances[name][1].values()}:
                     lines.append(f"C{tag}out {node('OUT')} 0 {plan['path']['output_load_pf'] * 1e-12:.6e}")
-                outs = [n for p, n in spec.instances[inst][1].items() if p in cell_outputs(cell) and n not in TIES]
+                outs = [n for p, n in spec.instances[inst][1].items() if p in cell_table.by_name(cell).outputs and n not in TIES]
                 probes.append((job, case, node(net_l), {n: node(n) for n in outs}, r_l, t50 - t0))
     name = f"isolate_{corner.split('_')[0]}"
     run_dir = Path(run_dir)
@@ -230,7 +232,6 @@ def isolate_stages(nets, spec, corner, tran, stim, vdd, plan, run_dir):
                                f"write {name}.raw " + " ".join(f"v({v})" for v in vecs),
                                "echo DOROW done 1", "quit", ".endc", ".end"]) + "\n"
     (run_dir / f"{name}.raw").unlink(missing_ok=True)
-    from ..tools import ngspice
     out = ngspice.results(ngspice.run(deck, run_dir, name))
     if out.get("done") != 1:
         raise RuntimeError(f"ngspice deck {name} in {run_dir} did not finish")
@@ -245,16 +246,6 @@ def isolate_stages(nets, spec, corner, tran, stim, vdd, plan, run_dir):
             d[net] = float((common.crossing(tt, v, mid, rising, 0.0, stop) - ti) * 1e12)
         jobs[job].delays[case] = d
     return jobs
-
-
-def cell_outputs(cell_name):
-    from .. import cells as cell_table
-    return list(cell_table.by_name(cell_name).outputs)
-
-
-def header_for(corner):
-    from ..functional import header
-    return header(corner, "path stages isolated")
 
 
 # ---- OpenSTA ------------------------------------------------------------------------------

@@ -28,6 +28,7 @@ range, at the point where the straight line from the previous entry reaches T.
 import math
 
 from ..functional import load_plan
+from .tables import interpolate
 
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
 
@@ -44,25 +45,14 @@ def first_crossing(index, row, limit):
     return None
 
 
-def interpolate(index, values, x):
-    """The piecewise-linear `values` (at `index`) at x, inside the index range."""
-    if x <= index[0]:
-        return values[0]
-    for j in range(1, len(index)):
-        if x <= index[j]:
-            f = (x - index[j - 1]) / (index[j] - index[j - 1])
-            return values[j - 1] + f * (values[j] - values[j - 1])
-    return values[-1]
+def row_at(index_1, index_2, table, slew):
+    """The table's row (over loads) at `slew`, linear between slew indices (tables.interpolate)."""
+    return [interpolate(index_1, index_2, table, slew, load) for load in index_2]
 
 
-def row_at(index_1, table, slew):
-    """The table's row (over loads) linearly interpolated at `slew` between slew indices."""
-    return [interpolate(index_1, [row[j] for row in table], slew) for j in range(len(table[0]))]
-
-
-def column_at(index_2, table, load):
-    """The table's column (over slews) linearly interpolated at `load` between load indices."""
-    return [interpolate(index_2, row, load) for row in table]
+def column_at(index_1, index_2, table, load):
+    """The table's column (over slews) at `load`, linear between load indices (tables.interpolate)."""
+    return [interpolate(index_1, index_2, table, slew, load) for slew in index_1]
 
 
 def below(value, resolution):
@@ -112,7 +102,7 @@ def pin_limits(res, plan=None, written=lambda v: v):
         slew_max = written(input_max_transition(plan))
         for a in (a for a in res.arcs if a.related_pin == pin):
             for q in TRANSITION_TABLES:
-                column = column_at(index(a.index_2), table(a, q), target[a.pin])
+                column = column_at(index(a.index_1), index(a.index_2), table(a, q), target[a.pin])
                 try:
                     s = first_crossing(index(a.index_1), column, t_max)
                 except ValueError as e:       # only where a table falls with load (C_target < C_fast)
@@ -127,7 +117,7 @@ def pin_limits(res, plan=None, written=lambda v: v):
             for q in TRANSITION_TABLES:
                 tab, slews = table(a, q), index(a.index_1)
                 rows = [(s, row) for s, row in zip(slews, tab) if s < slew_max]
-                rows.append((slew_max, row_at(slews, tab, slew_max)))
+                rows.append((slew_max, row_at(slews, index(a.index_2), tab, slew_max)))
                 for slew, row in rows:
                     c = first_crossing(index(a.index_2), row, t_max)
                     if c is not None:

@@ -98,12 +98,13 @@ def characterize(cell, netlist, corner, run_dir, plan=None):
         power[key] = PowerGroup(pin, out, list(slews), list(loads), {q: blank() for q in ENERGY_QUANTITIES},
                                 vectors, when=when, sdf_cond=sdf)
     for k, ev in enumerate(events):
+        keys = {(pin, out): group_key(cell, events, pin, out, ev) for pin, out in ev.arcs}   # once per event
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
                 where = f"{cell.name} {corner} {ev.related_pin} event when {ev.when or '-'} slew {s} ns load {c} pF"
                 fig = event_figures(raw, f"a{k}_{i}_{j}", ev, vdd, c, plan, where)
                 for (pin, out), f in fig["arcs"].items():
-                    key = group_key(cell, events, pin, out, ev)
+                    key = keys[(pin, out)]
                     tabs = groups[key].tables
                     for q in DELAY_QUANTITIES:       # worst over the group's states
                         old = tabs[q][i][j]

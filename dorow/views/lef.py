@@ -2,6 +2,8 @@
 OBS for the rest of li1 and met1, our SITE, SYMMETRY, CLASS, and antenna data per signal pin
 (ANTENNAGATEAREA, ANTENNADIFFAREA) as Magic's `lef write` computes it: the gate area (poly over
 diffusion) and the source/drain diffusion area of the pin's net inside the cell."""
+import re
+
 import klayout.db as kdb
 
 from ..rowframe import POWER_PORTS
@@ -176,36 +178,45 @@ def library_lef(cell_lefs):
     return "\n".join(head) + "\n".join(cell_lefs) + "\nEND LIBRARY\n"
 
 
-def parse_pins(lef_text, macro):
-    """{pin: [(layer, x1, y1, x2, y2) in nm]} of one MACRO of a LEF text."""
-    import re
+def _macro_pins(lef_text, macro):
+    """[(pin, text of its PIN ... END block)] of one MACRO of a LEF text (KeyError if absent)."""
     m = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$", lef_text, re.M | re.S)
     if not m:
         raise KeyError(macro)
+    return re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", m.group(1), re.M | re.S)
+
+
+def parse_pins(lef_text, macro):
+    """{pin: [(layer, x1, y1, x2, y2) in nm]} of one MACRO of a LEF text."""
     pins = {}
-    for pm in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", m.group(1), re.M | re.S):
+    for pin, body in _macro_pins(lef_text, macro):
         layer, rects = None, []
-        for line in pm.group(2).splitlines():
+        for line in body.splitlines():
             words = line.replace(";", " ").split()
             if words[:1] == ["LAYER"]:
                 layer = words[1]
             elif words[:1] == ["RECT"]:
                 rects.append((layer, *(round(float(v) * 1000) for v in words[1:5])))
-        pins[pm.group(1)] = rects
+        pins[pin] = rects
     return pins
+
+
+def pin_directions(lef_text, macro):
+    """{pin: DIRECTION ("" when the pin states none)} of one MACRO of a LEF text."""
+    out = {}
+    for pin, body in _macro_pins(lef_text, macro):
+        d = re.search(r"DIRECTION (\S+)", body)
+        out[pin] = d.group(1) if d else ""
+    return out
 
 
 def parse_antennas(lef_text, macro):
     """{pin: {antenna keyword: um2}} of one MACRO of a LEF text (pins without antenna data
     are left out)."""
-    import re
-    m = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$", lef_text, re.M | re.S)
-    if not m:
-        raise KeyError(macro)
     out = {}
-    for pm in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", m.group(1), re.M | re.S):
-        for key, value in re.findall(rf"^\s*({'|'.join(ANTENNA_KEYS)})\s+(\S+)\s*;", pm.group(2), re.M):
-            out.setdefault(pm.group(1), {})[key] = float(value)
+    for pin, body in _macro_pins(lef_text, macro):
+        for key, value in re.findall(rf"^\s*({'|'.join(ANTENNA_KEYS)})\s+(\S+)\s*;", body, re.M):
+            out.setdefault(pin, {})[key] = float(value)
     return out
 
 

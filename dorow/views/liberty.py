@@ -194,14 +194,12 @@ def read_liberty(path):
     {"name", "attributes": {...}, "cells": {cell: {"area", "leakage": {when: nW},
      "cell_leakage_power", "pg_pins": {name: pg_type}, "pins": {pin: {"direction",
      "function", "capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
-     "max_capacitance", "related_power_pin", "related_ground_pin", "power_down_function",
+     "max_capacitance",
      "timing": [{"related_pin", "sense", "timing_type", "when", "sdf_cond",
                  table: {"index_1", "index_2", "values"}, ...}, ...],
      "internal_power": [{"related_pin", "when", "rise_power", "fall_power"}, ...]}}}}}
     in file order; absent attributes are None (a pin's attributes: absent keys). Tables are
-    lists of lists (values[slew][load]); a 1-D table has index_2 None and one row. The library
-    also gives "voltage_map" {name: V}, "operating_conditions" {name: {attribute: value}} and
-    "templates" {name: {"kind", "variable_1", "variable_2", "index_1", "index_2"}}.
+    lists of lists (values[slew][load]); a 1-D table has index_2 None and one row.
     Every entry of the file, each once, for comparing two files: liberty_entries().
     """
     from liberty.parser import parse_liberty
@@ -223,14 +221,7 @@ def read_liberty(path):
         return None if v is None else _text(v)
 
     out = {"name": _text(lib.args[0]),
-           "attributes": {a.name: _text(a.value) for a in lib.attributes}, "cells": {},
-           "voltage_map": {_text(a.value[0]): float(a.value[1]) for a in lib.attributes if a.name == "voltage_map"},
-           "operating_conditions": {_text(g.args[0]): {a.name: _value(a.value) for a in g.attributes}
-                                    for g in lib.get_groups("operating_conditions")},
-           "templates": {}}
-    for g in lib.groups:
-        if g.group_name.endswith("_template"):
-            out["templates"][_text(g.args[0])] = {"kind": g.group_name, **{a.name: _value(a.value) for a in g.attributes}}
+           "attributes": {a.name: _text(a.value) for a in lib.attributes}, "cells": {}}
     for cell in lib.get_groups("cell"):
         c = {"area": float(cell["area"]), "cell_leakage_power": float(cell["cell_leakage_power"] or 0),
              "leakage": {}, "pg_pins": {}, "pins": {}}
@@ -245,9 +236,6 @@ def read_liberty(path):
             for cap in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"):
                 if pin[cap] is not None:
                     d[cap] = float(pin[cap])
-            for name in ("related_power_pin", "related_ground_pin", "power_down_function"):
-                if pin[name] is not None:
-                    d[name] = _text(pin[name])
             for t in pin.get_groups("timing"):
                 d["timing"].append({"related_pin": attr(t, "related_pin"), "sense": attr(t, "timing_sense"),
                                     "timing_type": attr(t, "timing_type"), "when": attr(t, "when"),
