@@ -7,7 +7,7 @@ PY        := $(VENV)/bin/python
 export PYTHONHASHSEED := 0
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv library test corners clean
+.PHONY: venv library test corners benchmark clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -28,6 +28,10 @@ test: venv
 # every remaining corner (CI runs tt and ss only; R7)
 corners: venv
 	$(PY) -m dorow build --corners all
+
+# the retargeter's benchmark (R2.7): every library and test cell, seconds per cell and stage, on one core
+benchmark: venv
+	$(PY) -m dorow benchmark
 
 clean:
 	rm -rf build

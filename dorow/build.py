@@ -133,32 +133,45 @@ def retarget_report(tpl_name, info):
 def physical(tpl_name, cell_name, tap_cell="dorow_tap_1"):
     """GDS; Magic full DRC and the KLayout deck on the cell alone, tapped and in an array;
     LVS against the hand CDL; PEX netlist for simulation."""
-    from .tools import klayout_drc, magic, netgen
+    from .tools import magic
     rd = run_dir(f"{tpl_name}-{cell_name}-physical")
     mags = [mag_dir(tpl_name)]
     gds_dir = lib_dir(tpl_name) / "gds"
-    gds = gds_dir / f"{cell_name}.gds"
-    out = {"drc_magic": {}, "drc_klayout": {}, "drc_magic_rules": {}, "drc_klayout_rules": {}}
-    for context in magic.CONTEXTS:
-        res = magic.drc(mags, cell_name, rd / f"magic-{context}", context, tap_cell=tap_cell)
-        out["drc_magic"][context] = res.count
-        out["drc_magic_rules"][context] = res.by_rule
-        ctx_gds = rd / f"{cell_name}__{context}.gds"
-        top = klayout_drc.build_context(gds, cell_name, context, ctx_gds, tap_cell=tap_cell,
-                                        tap_gds=gds_dir / f"{tap_cell}.gds", mag_dirs=mags)
-        kres = klayout_drc.drc(ctx_gds, top, rd / f"klayout-{context}")
-        out["drc_klayout"][context] = kres.count
-        out["drc_klayout_rules"][context] = kres.by_rule
-    c = cell_table.by_name(cell_name)
-    lvs_spice = magic.extract_lvs(mags, cell_name, rd / "lvs")
-    lvs = netgen.lvs(lvs_spice, cell_name, c.cdl, cell_name, rd / "netgen")
-    out["lvs_match"] = lvs.match
-    out["lvs_summary"] = lvs.summary
+    out = signoff(mags, cell_name, cell_table.by_name(cell_name).cdl, gds_dir / f"{cell_name}.gds", rd,
+                  tap_cell=tap_cell, tap_gds=gds_dir / f"{tap_cell}.gds")
     spice_dir = lib_dir(tpl_name) / "spice"
     spice_dir.mkdir(parents=True, exist_ok=True)
     pex = magic.extract_pex(mags, cell_name, rd / "pex")
     shutil.copyfile(pex, spice_dir / f"{cell_name}.pex.spice")
     out["pex"] = str(spice_dir / f"{cell_name}.pex.spice")
+    return out
+
+
+def signoff(mag_dirs, cell_name, cdl, gds, rd, tap_cell="dorow_tap_1", tap_gds=None, others=None, contexts=None):
+    """One cell's DRC (Magic full style and the kit's KLayout deck, per context) and netgen LVS
+    against its hand CDL. `mag_dirs` hold the cell, the tap and the neighbours (`others`, default:
+    every other logic cell of the table); a missing `gds` or `tap_gds` is written from its .mag."""
+    from .tools import klayout_drc, magic, netgen
+    rd = Path(rd)
+    gds, tap_gds = Path(gds), Path(tap_gds) if tap_gds else rd / "gds" / f"{tap_cell}.gds"
+    for name, path in ((cell_name, gds), (tap_cell, tap_gds)):
+        if not path.is_file():
+            magic.write_gds(mag_dirs, name, path, rd / "gds")
+    out = {"drc_magic": {}, "drc_klayout": {}, "drc_magic_rules": {}, "drc_klayout_rules": {}}
+    for context in contexts or magic.CONTEXTS:
+        res = magic.drc(mag_dirs, cell_name, rd / f"magic-{context}", context, tap_cell=tap_cell, others=others)
+        out["drc_magic"][context] = res.count
+        out["drc_magic_rules"][context] = res.by_rule
+        ctx_gds = rd / f"{cell_name}__{context}.gds"
+        top = klayout_drc.build_context(gds, cell_name, context, ctx_gds, tap_cell=tap_cell,
+                                        tap_gds=tap_gds, mag_dirs=mag_dirs, others=others)
+        kres = klayout_drc.drc(ctx_gds, top, rd / f"klayout-{context}")
+        out["drc_klayout"][context] = kres.count
+        out["drc_klayout_rules"][context] = kres.by_rule
+    lvs_spice = magic.extract_lvs(mag_dirs, cell_name, rd / "lvs")
+    lvs = netgen.lvs(lvs_spice, cell_name, cdl, cell_name, rd / "netgen")
+    out["lvs_match"] = lvs.match
+    out["lvs_summary"] = lvs.summary
     out["gds"] = str(gds)
     return out
 

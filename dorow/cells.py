@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import yaml
 
 from .errors import InputError
-from .paths import CELLS
+from .paths import CASES, CELLS
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
@@ -73,3 +73,34 @@ def by_name(name):
         if c.name == name:
             return c
     raise KeyError(name)
+
+
+@dataclass
+class DenseCase:
+    """A dense test cell of the retargeter (tests/cases/dense/cases.yaml): drawn by the project,
+    with a hand CDL; not a library cell."""
+    name: str
+    draw: str                 # the drawing script beside it
+    description: str
+    max_sites: int            # the widest a library designer would draw it on hd272
+    kind: str = "logic"
+    folder: object = CASES / "dense"
+
+    @property
+    def source_mag(self):
+        return self.folder / f"{self.name}.mag"
+
+    @property
+    def cdl(self):
+        return self.folder / f"{self.name}.cdl"
+
+
+def load_cases(path=CASES / "dense" / "cases.yaml"):
+    data = yaml.safe_load(path.read_text())
+    out = []
+    for row in data.get("cases", []):
+        try:
+            out.append(DenseCase(folder=path.parent, **row))
+        except TypeError as e:
+            raise InputError(path, None, f"case row {row.get('name')}: {e}") from None
+    return out

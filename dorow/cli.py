@@ -22,6 +22,11 @@ def cmd_retarget(args):
     return 0
 
 
+def cmd_benchmark(args):
+    from .retarget import benchmark
+    return benchmark.main()
+
+
 def cmd_build(args):
     from . import build
     return build.main(args)
@@ -38,8 +43,10 @@ def main(argv=None):
     r.add_argument("--target", default="hs333")
     r.add_argument("--out", default="build/retarget")
     r.add_argument("--kind", default="logic")
-    r.add_argument("--stop-after", default="write", choices=["read", "constrain", "solve", "write"])
+    r.add_argument("--stop-after", default="write", choices=["read", "stretch", "constrain", "solve", "write"])
     r.set_defaults(fn=cmd_retarget)
+    m = sub.add_parser("benchmark", help="retarget every library and test cell; print seconds per cell and stage")
+    m.set_defaults(fn=cmd_benchmark)
     b = sub.add_parser("build", help="build and sign off the library (both templates)")
     b.add_argument("--templates", default="hd272,hs333")
     b.add_argument("--corners", default="ci", help="ci (tt, ss) or all")

@@ -8,6 +8,7 @@ from .errors import NoKitError
 REPO = Path(__file__).resolve().parent.parent
 TEMPLATES = REPO / "templates"
 CELLS = REPO / "cells"
+CASES = REPO / "tests" / "cases"      # test inputs the project writes
 LIB = REPO / "lib"
 BUILD = Path(os.environ.get("DOROW_BUILD", REPO / "build"))
 

@@ -3,6 +3,7 @@ DRC and the kit's KLayout deck at zero between taps and in an abutment array, ne
 against the hand-written CDL. A rung module defines the `template_name` fixture and imports
 these tests (test_03: hd272 source cells, test_05: hs333 retargeted cells)."""
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -94,6 +95,35 @@ def swap_pin_labels(mag_path, out_dir, a, b):
     out_dir.mkdir(parents=True)
     (out_dir / mag_path.name).write_text(magfile.format_mag(cell))
     return out_dir
+
+
+def split_first_contact(mag_path, out_path, layer, shift=0):
+    """A copy of a .mag with its first interior `layer` rect (not a rail's) stored as two strips
+    (0.065 um and the rest), as Magic stores a contact that another layer's edge cuts across;
+    `shift` moves both strips up by that many .mag units (5 nm each)."""
+    from dorow import template
+    from dorow.rowframe import is_frame_rect
+    tpl = template.load("hd272")
+    cell = magfile.read(mag_path)
+    width = int(cell.prop("FIXED_BBOX").split()[2]) * 5
+    first = next(r for r in cell.rects if r.layer == layer and not is_frame_rect(tpl, r, width))
+    lines = Path(mag_path).read_text().splitlines(keepends=True)
+    x1, y1, x2, y2 = (v // 5 for v in (first.x1, first.y1, first.x2, first.y2))
+    assert lines[first.line - 1] == f"rect {x1} {y1} {x2} {y2}\n"
+    y1, y2 = y1 + shift, y2 + shift
+    cut = y1 + 13
+    lines[first.line - 1] = f"rect {x1} {y1} {x2} {cut}\nrect {x1} {cut} {x2} {y2}\n"
+    out_path.write_text("".join(lines))
+    return out_path
+
+
+def pins_off_track(mag):
+    """Signal pin labels whose centre is off the hs333 li1 x tracks."""
+    from dorow import template
+    tr = template.load("hs333").data["tracks"]["li1"]
+    pitch, offset = round(tr["x_pitch"] * 1000), round(tr["x_offset"] * 1000)
+    return [(lb.text, (lb.rect.x1 + lb.rect.x2) // 2) for lb in mag.labels
+            if lb.port and lb.layer == "locali" and ((lb.rect.x1 + lb.rect.x2) // 2 - offset) % pitch]
 
 
 def pin_spots_blocked(mag, tpl):

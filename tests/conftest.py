@@ -116,6 +116,35 @@ class Stages:
         self.views(tpl)
         return self._once(("datasheets", tpl), make)
 
+    def dense(self):
+        """The dense test cells (tests/cases/dense, issue 7): each retargeted hd272 -> hs333 with its
+        z3 proof, and signed off on both templates (between taps and in an array beside the
+        library's logic cells, LVS against its hand CDL). {case: {"retarget": Result,
+        "hd272": sign-off, "hs333": sign-off}}"""
+        from dorow import build, cells
+        from dorow.paths import run_dir
+        from dorow.retarget import retarget
+
+        def make():
+            for t in build.TEMPLATES:
+                self.prepare(t)
+            cases = cells.load_cases()
+            out = {c.name: {"retarget": retarget(c.source_mag, "hd272", "hs333", run_dir(f"dense-{c.name}-retarget"),
+                                                 kind=c.kind)} for c in cases}
+            jobs = [(c, t) for c in cases for t in build.TEMPLATES]
+
+            def one(c, t):
+                folder = c.folder if t == build.SOURCE else run_dir(f"dense-{c.name}-retarget")
+                rd = run_dir(f"dense-{c.name}-{t}-signoff")
+                for old in rd.glob("*.gds"):
+                    old.unlink()
+                return build.signoff([folder, build.mag_dir(t)], c.name, c.cdl, rd / f"{c.name}.gds", rd,
+                                     tap_gds=build.lib_dir(t) / "gds" / "dorow_tap_1.gds")
+            for (c, t), r in zip(jobs, build.pool_map(one, jobs)):
+                out[c.name][t] = r
+            return out
+        return self._once(("dense",), make)
+
     def block(self, tpl):
         from dorow import build
         from dorow.block import build_block
@@ -193,6 +222,13 @@ def pytest_terminal_summary(terminalreporter):
                              f"(worst {fr.worst_offset_v * 1e3:.1f} mV off a rail, limit {fr.swing_limit_v * 1e3:.0f} mV"
                              f"{'' if fr.swing_passed else ', FAIL'})")
             tr.write_line(line)
+    for name, d in (memo.get(("dense",)) or {}).items():
+        r = d["retarget"]
+        sides = "; ".join(f"{t} DRC Magic {d[t]['drc_magic']}, KLayout {d[t]['drc_klayout']}, "
+                          f"LVS {'match' if d[t]['lvs_match'] else 'MISMATCH'}" for t in ("hd272", "hs333"))
+        tr.write_line(f"dense case {name}: {r.devices} devices, hd272 {r.src_sites} sites -> hs333 {r.sites} sites "
+                      f"(CP-SAT), z3 width-1 {r.z3}, width {r.z3_at_width} ({r.z3_rlimit_used} rlimit, "
+                      f"{r.stage_seconds.get('z3', 0):.1f} s); {sides}")
     figs = memo.get(("bench",))
     if figs:
         for (tpl, k), r in figs["path"].items():

@@ -64,3 +64,40 @@ def test_missing_end_is_named(run_dir):
 def test_missing_file_is_named(run_dir):
     with pytest.raises(InputError, match=r"nothere.mag: cannot read"):
         magfile.read(run_dir / "nothere.mag")
+
+
+# -- tiles merged into shapes (issue 7 item 2): Magic stores one contact as several tiles ---------
+
+SPLIT_POLYCONT = ("rect 80 216 114 250", "rect 80 216 114 229\nrect 80 229 114 250")   # 0.065 + 0.105 um strips
+
+
+def _interior(path):
+    from dorow.retarget import read
+    src = read.read_source(path, template.load("hd272"))
+    return sorted((r.layer, r.x1, r.y1, r.x2, r.y2) for r in src.rects)
+
+
+def test_contact_strips_merge_into_one_contact(run_dir):
+    """A 0.17 um poly contact stored as strips of 0.065 and 0.105 um reads as the one contact."""
+    split = case_from(CASE, [SPLIT_POLYCONT], run_dir / "case_pad.mag")
+    assert _interior(split) == _interior(CASE)
+    assert [r for r in _interior(split) if r[0] == "polycont"] == [("polycont", 400, 1080, 570, 1250)]
+
+
+def test_layer_tiles_merge_into_maximal_strips(run_dir):
+    """The poly ring's tiles around the contact (left, right, below, above) stay four strips, and
+    poly drawn as two overlapping rects reads as the strips of their union."""
+    from dorow.retarget.read import merge_tiles
+    Rect = magfile.Rect
+    rects = [Rect("poly", 0, 0, 100, 50, 3), Rect("poly", 50, 20, 200, 50, 4), Rect("poly", 0, 50, 200, 80, 5)]
+    assert [(r.x1, r.y1, r.x2, r.y2, r.line) for r in merge_tiles(rects, "x.mag", set())] == \
+        [(0, 0, 100, 20, 3), (0, 20, 200, 80, 3)]
+
+
+def test_contact_tiles_not_a_rectangle_name_the_line(run_dir):
+    """Contact tiles that merge into an L cannot be one contact: the error names the line."""
+    bad = case_from(CASE, [("rect 80 216 114 250", "rect 80 216 114 250\nrect 114 216 124 229")], run_dir / "case_pad.mag")
+    line = lineno(bad, "rect 80 216 114 250")
+    with pytest.raises(InputError, match=rf"case_pad.mag:{line}: polycont tiles .* not a rectangle"):
+        retarget(bad, "hd272", "hs333", run_dir / "out")
+    assert not (run_dir / "out").exists()

@@ -3,7 +3,6 @@ signed off (tests/cellchecks.py: Magic full-style DRC and the kit's KLayout deck
 and in an abutment array, netgen LVS against the hand-written CDL). Planted faults on copies
 must be caught (R9).
 """
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -13,6 +12,7 @@ import pytest
 from cellchecks import *  # noqa: F401,F403  (the per-cell checks, for this rung's template)
 from cellchecks import swap_pin_labels
 from dorow import cells, magfile
+from dorow.draw import compose
 from dorow.paths import CELLS, REPO, run_dir
 from dorow.tools import klayout_drc, magic, netgen
 
@@ -24,13 +24,6 @@ TAP = "dorow_tap_1"
 @pytest.fixture(scope="module")
 def template_name():
     return TEMPLATE
-
-
-def _draw_module():
-    spec = importlib.util.spec_from_file_location("draw_cells", CELLS / "draw_cells.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
 
 
 def test_drawing_reproduces_committed_mag():
@@ -118,13 +111,13 @@ def test_planted_lvs_fault_xor_cdl_gate_moved(planted):
     assert planted("xor2 hand CDL: X0 gate A -> A_N", "netgen LVS (hd272)", not r.match), r.summary
 
 
-def _gate_case(draw, tpl, name, layer, gate_x1):
+def _gate_case(tpl, name, layer, gate_x1):
     """A 2-site test cell with one p-gate (scpmos or scpmoshvt) at x gate_x1 .. +0.15 um; no contacts."""
     width = 2 * 460
     dx1, dx2 = (135, gate_x1 + 150 + 40) if gate_x1 < width // 2 else (gate_x1 - 40, width - 135)
     interior = [("pdiff", dx1, 1945, dx2, 2365), (layer, gate_x1, 1945, gate_x1 + 150, 2365),
                 ("poly", gate_x1, 1815, gate_x1 + 150, 1945), ("poly", gate_x1, 2365, gate_x1 + 150, 2495)]
-    return draw.compose(tpl, name, width, "logic", interior, [])
+    return compose(tpl, name, width, "logic", interior, [])
 
 
 @pytest.mark.parametrize("hvt_space_nm,expect_caught", [(175, True), (180, False)])
@@ -138,12 +131,12 @@ def test_planted_hvtp4_gate_inside_the_half_space(planted, hvt_space_nm, expect_
     so only the hvtp.4 category is judged."""
     from dorow import template
     rd = run_dir(f"cells-test03-hvtp4-{hvt_space_nm}")
-    draw, tpl = _draw_module(), template.load("hd272")
+    tpl = template.load("hd272")
     half = round(tpl.data["abutment"]["pgate"]["half_space"] * 1000)
     out = rd / "mag"
     out.mkdir(parents=True, exist_ok=True)
-    cases = [_gate_case(draw, tpl, "case_hvt_edge", "scpmoshvt", 920 - hvt_space_nm - 150),
-             _gate_case(draw, tpl, "case_std_edge", "scpmos", half)]
+    cases = [_gate_case(tpl, "case_hvt_edge", "scpmoshvt", 920 - hvt_space_nm - 150),
+             _gate_case(tpl, "case_std_edge", "scpmos", half)]
     for c in cases:
         (out / f"{c.name}.mag").write_text(magfile.format_mag(c))
     mag_dirs = [out, *MAG_DIRS]

@@ -5,6 +5,7 @@ import hashlib
 
 import pytest
 
+from cellchecks import pins_off_track, split_first_contact
 from conftest import REPO, case_from
 from dorow import cells as cell_table
 from dorow import magfile, template
@@ -43,14 +44,6 @@ def test_devices_keep_w_and_l(results, cell):
     def gates(c):
         return sorted((r.layer, r.w, r.h) for r in c.rects if r.layer in GATE_LAYERS)
     assert gates(dst) == gates(src) or res.forced, "a device changed size with no forced change logged"
-
-
-def pins_off_track(mag):
-    """Signal pin labels whose centre is off the hs333 li1 x tracks."""
-    tr = template.load("hs333").data["tracks"]["li1"]
-    pitch, offset = round(tr["x_pitch"] * 1000), round(tr["x_offset"] * 1000)
-    return [(lb.text, (lb.rect.x1 + lb.rect.x2) // 2) for lb in mag.labels
-            if lb.port and lb.layer == "locali" and ((lb.rect.x1 + lb.rect.x2) // 2 - offset) % pitch]
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
@@ -121,7 +114,7 @@ def test_pgate_groups_reach_the_constraints(results):
         gate_layers = {r.layer for r in src.rects if r.layer in ("scpmos", "scpmoshvt")}
         if not gate_layers:
             continue
-        ctx = retarget(c.source_mag, "hd272", tpl, None, kind=c.kind, stages=("read", "constrain"))
+        ctx = retarget(c.source_mag, "hd272", tpl, None, kind=c.kind, stages=("read", "stretch", "constrain"))
         problem = ctx["problem"]
         for s in problem.shapes:
             if s.layer not in gate_layers:
@@ -137,3 +130,67 @@ def test_pgate_groups_reach_the_constraints(results):
                 group = "pgate_hvt" if r.layer == "scpmoshvt" else "pgate"
                 half = round(tpl.data["abutment"][group]["half_space"] * 1000)
                 assert r.x1 >= half and width - r.x2 >= half, (c.name, r)
+
+
+# -- dense cells (issue 7): tile merging, the y stage, no necking ---------------------------
+
+NECK = REPO / "tests" / "cases" / "mag" / "case_neck.mag"
+LI_WIDTH_NM = 170    # li.1 (templates/hs333.yaml)
+
+
+def li1_width_faults(mag_path):
+    """Euclidean li.1 width faults of a .mag's li1 (locali and the contacts that carry li1),
+    measured by KLayout on the merged region, independent of the retargeter."""
+    import klayout.db as kdb
+    from cellchecks import LI_PLANE
+    region = kdb.Region()
+    for r in magfile.read(mag_path).rects:
+        if r.layer in LI_PLANE:
+            region.insert(kdb.Box(r.x1, r.y1, r.x2, r.y2))
+    return region.merged().width_check(LI_WIDTH_NM, False, kdb.Metrics.Euclidian).count()
+
+
+def test_polygon_tiles_do_not_neck(monkeypatch, planted, run_dir):
+    """tests/cases/mag/case_neck.mag: an li1 polygon of two tiles, the upper one stepping right by
+    0.20 um over the lower, with a wire 0.17 um above the lower tile pushing the upper one right.
+    Compacted with the no-neck constraint the step keeps 0.17 um of overlap (li.1); without it (the
+    constraint taken out on purpose) the tiles meet at a corner and KLayout finds the li.1 fault."""
+    from dorow.retarget import constrain
+    retarget(NECK, "hd272", "hs333", run_dir / "good")
+    faults = li1_width_faults(run_dir / "good" / "case_neck.mag")
+    assert not planted("case_neck retargeted with the no-neck constraint", "li.1 width (KLayout)", faults > 0,
+                       must_catch=False)
+    monkeypatch.setattr(constrain, "no_neck", lambda *args: None)
+    retarget(NECK, "hd272", "hs333", run_dir / "necked")
+    assert planted("case_neck retargeted without the no-neck constraint", "li.1 width (KLayout)",
+                   li1_width_faults(run_dir / "necked" / "case_neck.mag") > 0)
+
+
+def test_fixed_height_across_two_anchors_names_the_line(run_dir):
+    """A diffusion from the VGND rail edge into the n-well cannot keep its height (device W) while
+    the nwell edge moves up more than the rail edge: the y stage names the line."""
+    bad = case_from(CASE, [("<< locali >>", "<< ndiff >>\nrect 100 40 140 300\n<< locali >>")], run_dir / "case_pad.mag")
+    line = next(i for i, t in enumerate(bad.read_text().splitlines(), 1) if t == "rect 100 40 140 300")
+    with pytest.raises(InputError, match=rf"case_pad.mag:{line}: no y stretch keeps every y distance"):
+        retarget(bad, "hd272", "hs333", run_dir / "out")
+    assert not (run_dir / "out").exists()
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if c.kind == "logic"], ids=lambda c: c.name)
+def test_split_contact_gives_the_same_cell(results, cell, run_dir, planted):
+    """Planted (issue 7): a copy with the first poly contact split into two strips retargets to the
+    very same .mag and LEF as the drawing."""
+    res, out = results[cell.name]
+    for shift, must_catch in ((0, False), (1, True)):
+        folder = run_dir / f"shift{shift}"
+        folder.mkdir(exist_ok=True)
+        split = split_first_contact(cell.source_mag, folder / f"{cell.name}.mag", "polycont", shift)
+        again = retarget(split, "hd272", "hs333", folder / "out", kind=cell.kind)
+        same = all((folder / "out" / f"{cell.name}{s}").read_bytes() == (out / f"{cell.name}{s}").read_bytes()
+                   for s in (".mag", ".lef"))
+        what = f"{cell.name}: first poly contact split into strips" + (", moved up 5 nm" if shift else "")
+        if must_catch:    # the equality is not blind: 5 nm off is a different cell
+            assert planted(what, "retarget gives a different cell", not same)
+        else:
+            assert not planted(what, "retarget gives a different cell", not same, must_catch=False)
+            assert again.sites == res.sites

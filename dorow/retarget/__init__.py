@@ -1,4 +1,9 @@
-"""The retargeter: read -> constrain -> solve -> write, each stage chosen by name (R2).
+"""The retargeter: read -> stretch -> constrain -> solve -> write, each stage chosen by name (R2).
+
+read: the .mag, tiles merged into shapes (read.py); stretch: the y stage, every y distance
+kept or grown while the anchors move to the target row (stretch.py); constrain: the x stage's
+constraint graph (constrain.py); solve: CP-SAT minimum width, z3 proof (solve.py); write: .mag
+and LEF (write.py).
 
     retarget(src_mag, "hd272", "hs333", out_dir)   writes out_dir/<cell>.mag and .lef
 
@@ -9,8 +14,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import template as templates
-from ..magfile import Rect, write_all
-from . import constrain, read, solve, write, ymap
+from ..magfile import write_all
+from . import constrain, read, shapes, solve, stretch, write
 
 
 @dataclass
@@ -26,6 +31,9 @@ class Result:
     constraints: int = 0
     shapes: int = 0
     seconds: float = 0.0
+    stage_seconds: dict = field(default_factory=dict)   # stage -> wall seconds (the benchmark's figures)
+    devices: int = 0
+    z3_rlimit_used: int = 0
     files: dict = field(default_factory=dict)
     stages: dict = field(default_factory=dict, repr=False)   # every stage's output, for inspection
 
@@ -34,14 +42,19 @@ def stage_read(ctx):
     ctx["source"] = read.read_source(ctx["src_mag"], ctx["src_tpl"], kind=ctx["kind"])
 
 
+def stage_stretch(ctx):
+    src = ctx["source"]
+    ctx["snapped"] = []
+    ctx["shapes"] = shapes.make(ctx["src_tpl"], ctx["dst_tpl"], src.rects, src.pins, ctx["snapped"])
+    ctx["rules"] = shapes.Rules(ctx["src_tpl"], ctx["dst_tpl"])
+    ctx["y_graph"] = stretch.solve(ctx["shapes"], ctx["rules"], ctx["src_tpl"], ctx["dst_tpl"], ctx["src_mag"])
+
+
 def stage_constrain(ctx):
     src = ctx["source"]
-    # pin labels are fixed-height shapes too: no stretch line may cut one
-    label_rects = [Rect("label:" + lb.layer, lb.rect.x1, lb.rect.y1, lb.rect.x2, lb.rect.y2, lb.line) for lb in src.pins]
-    cuts = ymap.plan_cuts(ctx["src_tpl"], ctx["dst_tpl"], src.rects + label_rects)
-    ctx["cuts"] = cuts
-    ctx["problem"] = constrain.build(src.name, ctx["src_tpl"], ctx["dst_tpl"], src.rects, src.pins,
-                                     ymap.mapper(cuts), src.width_nm, src_path=ctx["src_mag"])
+    ctx["problem"] = constrain.build(src.name, ctx["src_tpl"], ctx["dst_tpl"], ctx["shapes"], ctx["rules"],
+                                     src.width_nm, src_path=ctx["src_mag"], snapped=ctx["snapped"])
+    ctx["problem"].y_graph = ctx["y_graph"]
 
 
 def stage_solve(ctx):
@@ -53,13 +66,20 @@ def stage_write(ctx):
     cell = write.build_cell(ctx["source"], ctx["problem"], ctx["solution"], ctx["dst_tpl"])
     ctx["cell"] = cell
     texts = write.texts(cell, ctx["dst_tpl"])
-    ctx["texts"] = {Path(ctx["out_dir"]) / f"{cell.name}{suffix}": text for suffix, text in texts.items()}
+    base = Path(ctx["out_dir"]) if ctx["out_dir"] is not None else Path()   # no folder: texts by file name only
+    ctx["texts"] = {base / f"{cell.name}{suffix}": text for suffix, text in texts.items()}
     if ctx["out_dir"] is not None:
         write_all(ctx["texts"])
 
 
-STAGES = {"read": stage_read, "constrain": stage_constrain, "solve": stage_solve, "write": stage_write}
+STAGES = {"read": stage_read, "stretch": stage_stretch, "constrain": stage_constrain, "solve": stage_solve,
+          "write": stage_write}
 Z3_DEVICE_LIMIT = 40  # R2.4: z3 re-proves every cell under 40 devices
+
+
+def device_count(source, src_tpl):
+    """Transistors of a source cell: its gate shapes (tiles merged, so one per device)."""
+    return sum(1 for r in source.rects if "gate" in src_tpl.groups_of(r.layer))
 
 
 def retarget(src_mag, src, dst, out_dir=None, kind="logic", stages=tuple(STAGES), prove=None, check_deck=True):
@@ -68,16 +88,21 @@ def retarget(src_mag, src, dst, out_dir=None, kind="logic", stages=tuple(STAGES)
     dst_tpl = dst if isinstance(dst, templates.Template) else templates.load(dst, check_deck=check_deck)
     ctx = {"src_mag": Path(src_mag), "src_tpl": src_tpl, "dst_tpl": dst_tpl, "kind": kind,
            "out_dir": out_dir, "prove": prove}
+    ctx["stage_seconds"] = {}
     for name in stages:
         if name == "solve" and ctx["prove"] is None:
-            devices = sum(1 for r in ctx["source"].rects if "gate" in src_tpl.groups_of(r.layer))
-            ctx["prove"] = devices < Z3_DEVICE_LIMIT
+            ctx["prove"] = device_count(ctx["source"], src_tpl) < Z3_DEVICE_LIMIT
+        t = time.perf_counter()
         STAGES[name](ctx)
+        ctx["stage_seconds"][name] = time.perf_counter() - t
+        if name == "solve":    # the solve stage's two solvers, each on its own
+            ctx["stage_seconds"].update(ctx["solution"].seconds)
     if "solution" not in ctx:
         return ctx
     p, s = ctx["problem"], ctx["solution"]
     return Result(cell=ctx["source"].name, src_sites=p.src_sites, sites=s.sites, lower_bound_sites=s.lower_bound_sites,
                   z3=s.z3, z3_at_width=s.z3_at_width, forced=p.forced, snapped=p.snapped,
                   constraints=p.graph.number_of_edges(), shapes=len(p.shapes),
-                  seconds=time.perf_counter() - t0, files={str(k): v for k, v in ctx.get("texts", {}).items()},
+                  seconds=time.perf_counter() - t0, stage_seconds=ctx["stage_seconds"],
+                  devices=device_count(ctx["source"], src_tpl), z3_rlimit_used=s.z3_rlimit_used, files={str(k): v for k, v in ctx.get("texts", {}).items()},
                   stages=ctx)

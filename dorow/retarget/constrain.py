@@ -1,15 +1,18 @@
-"""Stage `constrain`: per-layer-group constraint graphs in x from the rule tables (R2.2).
+"""Stage `constrain`: the x stage, per-layer-group constraint graphs in x from the rule tables (R2.2).
 
 Each shape has a left and a right edge variable. An edge u -> v with weight d means
-x[v] - x[u] >= d. Distances are in target grid units. Why each edge exists (the rule and
-its table line) is kept on the edge, so an infeasible table is reported by its lines.
+x[v] - x[u] >= d. Distances are in target grid units; y is the target y the stretch stage set.
+Why each edge exists (the rule and its table line) is kept on the edge, so an infeasible
+table is reported by its lines.
 
 Which value a pair gets: where the source honoured a rule (distance >= the source table's
 value) the pair gets the target table's value; where it did not have to (fragments of one
 polygon, a contact inside its diffusion) the pair keeps its source distance. Every pair of
-interacting edges keeps its order, so the topology of the drawing never changes.
+interacting edges keeps its order, so the topology of the drawing never changes. Tiles of one
+polygon (same group component) closer in y than the group's width keep their x order, and
+where they overlap in x the overlap stays at least min(its source value, the width): no
+cross-section of a polygon drops below its width rule (no necking).
 """
-import math
 import re
 from dataclasses import dataclass, field
 
@@ -17,31 +20,9 @@ import networkx as nx
 
 from ..errors import InputError
 from ..template import um
+from .shapes import PIN_GROUP, Components, Rules, near_pairs, needed
 
 ORIGIN, WIDTH = "ORIGIN", "WIDTH"
-PIN_GROUP = "pin"  # signal pin labels: stay on their li1 shape, on an li1 track
-
-
-@dataclass
-class Shape:
-    idx: int
-    layer: str
-    groups: tuple
-    fixed: bool
-    x1: int            # source x, target grid units
-    x2: int
-    y1: int            # target y (after the y map), target grid units
-    y2: int
-    line: int
-    text: str = ""     # pin name for labels
-
-    @property
-    def L(self):
-        return ("L", self.idx)
-
-    @property
-    def R(self):
-        return ("R", self.idx)
 
 
 @dataclass
@@ -57,62 +38,12 @@ class Problem:
     snapped: list = field(default_factory=list)
     groups: dict = field(default_factory=dict)   # group -> nx.Graph of shapes (the per-layer graphs)
     dst_path: object = None
+    y_graph: object = None                       # the stretch stage's constraints
 
 
 def _gap(a, b):
     """Signed y gap (negative = overlap)."""
     return max(b.y1 - a.y2, a.y1 - b.y2)
-
-
-def _needed(space, gap):
-    """x distance that keeps a Euclidean spacing `space` at y gap `gap`."""
-    if gap <= 0:
-        return space
-    if gap >= space:
-        return 0
-    return math.ceil(math.sqrt(space * space - gap * gap))
-
-
-class _Rules:
-    """Rule lookups by group for one template pair, in target grid units."""
-
-    def __init__(self, src_tpl, dst_tpl, grid):
-        self.dst_path = dst_tpl.path
-        src_val = {r.rule: r.nm for r in src_tpl.rules}
-        self.width, self.exact, self.area = {}, {}, {}
-        self.spacing, self.encl, self.encl_dir = {}, {}, {}
-        for r in dst_tpl.rules:
-            v = -(-r.nm // grid)  # ceil to the grid: never smaller than the table
-            entry = (v, src_val.get(r.rule, 0) // grid, r)
-            if r.kind == "width":
-                self.width.setdefault(r.group, []).append(entry)
-            elif r.kind == "exact":
-                self.exact.setdefault(r.group, []).append(entry)
-            elif r.kind == "area":
-                self.area.setdefault(r.group, []).append(r)
-            elif r.kind == "spacing":
-                a, b = r.groups
-                self.spacing.setdefault((a, b), []).append(entry)
-                if a != b:
-                    self.spacing.setdefault((b, a), []).append(entry)
-            elif r.kind == "enclosure":
-                self.encl.setdefault((r.outer, r.inner), []).append(entry)
-            elif r.kind == "enclosure_directional":
-                self.encl_dir.setdefault((r.outer, r.inner), []).append(entry)
-
-    def spacings(self, a, b):
-        out = []
-        for ga in a.groups:
-            for gb in b.groups:
-                out += self.spacing.get((ga, gb), [])
-        return out
-
-    def enclosures(self, outer, inner, table):
-        out = []
-        for go in outer.groups:
-            for gi in inner.groups:
-                out += table.get((go, gi), [])
-        return out
 
 
 def _met_in_y(inner, directional, shapes, cache):
@@ -136,39 +67,20 @@ def _covered(outer_rects, box):
     return (kdb.Region(kdb.Box(*box)) - region).is_empty()
 
 
-def build(cell_name, src_tpl, dst_tpl, rects, pins, y_map, src_width_nm, src_path=None):
+def build(cell_name, src_tpl, dst_tpl, shapes, rules, src_width_nm, src_path=None, snapped=()):
+    """The x constraint graph of `shapes` (their y already the target y)."""
     grid = dst_tpl.grid_nm
-    rules = _Rules(src_tpl, dst_tpl, grid)
     site = um(dst_tpl.site_w) // grid
-    problem = Problem(cell=cell_name, shapes=[], graph=nx.MultiDiGraph(), grid_nm=grid, site=site,
-                      pin_tracks=[], src_sites=src_width_nm // um(src_tpl.site_w))
-
-    def snap(v, what, line):
-        q = round(v / grid)
-        if q * grid != v:
-            problem.snapped.append((what, line, v, q * grid))
-        return q
-
-    for r in rects:
-        spec = dst_tpl.layers.get(r.layer)
-        if spec is None:
-            raise InputError(dst_tpl.path, dst_tpl.line("layers"), f"layer {r.layer} of the source has no entry here")
-        problem.shapes.append(Shape(len(problem.shapes), r.layer, tuple(spec.get("groups", ())),
-                                    bool(spec.get("fixed")), snap(r.x1, r.layer, r.line), snap(r.x2, r.layer, r.line),
-                                    snap(y_map(r.y1), r.layer, r.line), snap(y_map(r.y2), r.layer, r.line), r.line))
+    problem = Problem(cell=cell_name, shapes=shapes, graph=nx.MultiDiGraph(), grid_nm=grid, site=site,
+                      pin_tracks=[], src_sites=src_width_nm // um(src_tpl.site_w), snapped=list(snapped))
     tracks = dst_tpl.data["tracks"]["li1"]
     pitch, offset = um(tracks["x_pitch"]) // grid, um(tracks["x_offset"]) // grid
-    for lb in pins:
-        r = lb.rect
-        s = Shape(len(problem.shapes), "label:" + lb.layer, (PIN_GROUP,), True, snap(r.x1, "label", lb.line),
-                  snap(r.x2, "label", lb.line), snap(y_map(r.y1), "label", lb.line), snap(y_map(r.y2), "label", lb.line),
-                  lb.line, text=lb.text)
-        problem.shapes.append(s)
-        problem.pin_tracks.append((s, pitch, offset))
+    problem.pin_tracks = [(s, pitch, offset) for s in shapes if PIN_GROUP in s.groups]
 
     g = problem.graph
     g.add_node(ORIGIN)
     g.add_node(WIDTH)
+    src_name = getattr(src_path, "name", cell_name)
 
     def edge(u, v, d, why):
         # a rule's reason names its table line; a shape's reason names its .mag line
@@ -181,28 +93,9 @@ def build(cell_name, src_tpl, dst_tpl, rects, pins, y_map, src_width_nm, src_pat
         edge(u, v, 0, why)
         edge(v, u, 0, why)
 
-    shapes = problem.shapes
-    src_name = getattr(src_path, "name", cell_name)
     problem.dst_path = dst_tpl.path
-    # per-group connectivity (the per-layer constraint graphs' components)
-    for grp in {gname for s in shapes for gname in s.groups}:
-        gg = nx.Graph()
-        members = [s for s in shapes if grp in s.groups]
-        gg.add_nodes_from(s.idx for s in members)
-        for i, a in enumerate(members):
-            for b in members[i + 1:]:
-                if a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2:
-                    gg.add_edge(a.idx, b.idx)
-        problem.groups[grp] = gg
-    comp = {}
-    for grp, gg in problem.groups.items():
-        for k, members in enumerate(nx.connected_components(gg)):
-            for m in members:
-                comp[(grp, m)] = k
-
-    def same_component(a, b):
-        return any((grp, a.idx) in comp and comp.get((grp, a.idx)) == comp.get((grp, b.idx))
-                   for grp in set(a.groups) & set(b.groups))
+    comps = Components(shapes)
+    problem.groups = comps.graphs
 
     abut = dst_tpl.data["abutment"]
     for s in shapes:
@@ -227,16 +120,16 @@ def build(cell_name, src_tpl, dst_tpl, rects, pins, y_map, src_width_nm, src_pat
             # the poly or diffusion around it carries the other groups' widths
             for grp in (g_ for g_ in s.groups if g_ in rules.exact or "gate" in s.groups):
                 for v, _, rule in rules.width.get(grp, []):
-                    edge(s.L, s.R, v, f"{rule.rule} ({dst_tpl.path.name}:{rule.line})")
+                    edge(s.L, s.R, v, rules.why(rule))
         else:
             for grp in s.groups:
                 for v, v_src, rule in rules.width.get(grp, []):
                     d = v if src_w >= v_src else src_w
-                    edge(s.L, s.R, d, f"{rule.rule} ({dst_tpl.path.name}:{rule.line})")
+                    edge(s.L, s.R, d, rules.why(rule))
                 for rule in rules.area.get(grp, []):
                     # keep small shapes' width: an area rule is not a distance
                     if (s.x2 - s.x1) * (s.y2 - s.y1) * grid * grid < 2 * rule.value * 1e6:
-                        edge(s.L, s.R, src_w, f"{rule.rule} ({dst_tpl.path.name}:{rule.line})")
+                        edge(s.L, s.R, src_w, rules.why(rule))
             edge(s.L, s.R, 1 if src_w > 0 else 0, "shape keeps a positive width")
         # abutment: half the spacing rule from both cell edges
         for grp in s.groups:
@@ -249,14 +142,15 @@ def build(cell_name, src_tpl, dst_tpl, rects, pins, y_map, src_width_nm, src_pat
         edge(s.R, WIDTH, 0, "inside the cell")
 
     cache = {}
-    for i, a in enumerate(shapes):
-        for b in shapes[i + 1:]:
-            _pair(a, b, rules, edge, equal, same_component, shapes, dst_tpl, cache)
-    _pin_landing(shapes, rules, edge, dst_tpl)
+    # every pair closer in y than any rule reaches (however far apart in x: pairs that overlap
+    # in y keep their x order)
+    for a, b in near_pairs(shapes, "y", rules.reach):
+        _pair(a, b, rules, edge, equal, comps, shapes, cache)
+    _pin_landing(shapes, rules, edge)
     return problem
 
 
-def _pin_landing(shapes, rules, edge, dst_tpl):
+def _pin_landing(shapes, rules, edge):
     """R2.5: a router reaches a pin by an mcon on its label box; that mcon's met1 pad (m1.5 in x,
     m1.4 in y) keeps m1.2 from the cell's own met1 (jumpers, reported as OBS), as it did in the
     source drawing. Without this the compactor may slide internal met1 over a pin's landing spot
@@ -267,34 +161,54 @@ def _pin_landing(shapes, rules, edge, dst_tpl):
     if not (space and enc and enc_dir):
         return
     (sp, sp_src, sp_rule), (ey, ey_src, _), (ex, ex_src, _) = (max(e, key=lambda t: t[0]) for e in (space, enc, enc_dir))
-    why = f"{sp_rule.rule} from a pin's landing mcon pad ({dst_tpl.path.name}:{sp_rule.line})"
+    why = f"{sp_rule.rule} from a pin's landing mcon pad ({rules.dst_name}:{sp_rule.line})"
     for pin in (s for s in shapes if PIN_GROUP in s.groups):
         for m1 in (s for s in shapes if "m1" in s.groups):
             gap = max(m1.y1 - (pin.y2 + ey), (pin.y1 - ey) - m1.y2)
             if gap >= sp:
                 continue
-            need = _needed(sp, gap) + ex
-            need_src = _needed(sp_src, max(m1.y1 - (pin.y2 + ey_src), (pin.y1 - ey_src) - m1.y2)) + ex_src
+            need = needed(sp, gap) + ex
+            need_src = needed(sp_src, max(m1.sy1 - (pin.sy2 + ey_src), (pin.sy1 - ey_src) - m1.sy2)) + ex_src
             if m1.x2 <= pin.x1 and pin.x1 - m1.x2 >= need_src:
                 edge(m1.R, pin.L, need, why)
             elif pin.x2 <= m1.x1 and m1.x1 - pin.x2 >= need_src:
                 edge(pin.R, m1.L, need, why)
 
 
-def _related(a, b, rules):
-    if set(a.groups) & set(b.groups):
-        return True
-    if rules.spacings(a, b) or rules.enclosures(a, b, rules.encl) or rules.enclosures(b, a, rules.encl):
-        return True
-    if PIN_GROUP in a.groups + b.groups and "li" in a.groups + b.groups:
-        return True
-    return False
+def _keep_order(a, b, edge, equal, why):
+    """All four x edge pairs of a and b keep their source order (equal ones stay equal)."""
+    for ea, pa in ((a.L, a.x1), (a.R, a.x2)):
+        for eb, pb in ((b.L, b.x1), (b.R, b.x2)):
+            if pa == pb:
+                equal(ea, eb, "aligned edges stay aligned" if why is None else why)
+            elif pa < pb:
+                edge(ea, eb, 0, "order kept" if why is None else why)
+            else:
+                edge(eb, ea, 0, "order kept" if why is None else why)
 
 
-def _pair(a, b, rules, edge, equal, same_component, shapes, dst_tpl, cache):
-    if not _related(a, b, rules):
+def no_neck(a, b, gap, rules, comps, edge, equal):
+    """Tiles of one polygon closer in y than the group's width keep their x order, and their x
+    overlap stays at least min(its source value, the width): no cross-section of the polygon
+    drops below its width rule (a step between two tiles never becomes a corner)."""
+    polygon = [(rules.group_width(g_), g_) for g_ in comps.shared(a, b) if gap < rules.group_width(g_)]
+    if not polygon:
+        return
+    width, grp = max(polygon)
+    why = f"tiles of one {grp} polygon keep their x order"
+    _keep_order(a, b, edge, equal, why)
+    overlap = min(a.x2, b.x2) - max(a.x1, b.x1)
+    if overlap > 0:
+        inner_l = a if a.x1 >= b.x1 else b      # the one whose left edge bounds the overlap
+        inner_r = a if a.x2 <= b.x2 else b
+        edge(inner_l.L, inner_r.R, min(overlap, width), f"{why}: overlap kept to the {grp} width")
+
+
+def _pair(a, b, rules, edge, equal, comps, shapes, cache):
+    if not rules.related(a, b):
         return
     gap = _gap(a, b)
+    no_neck(a, b, gap, rules, comps, edge, equal)
     spacings = rules.spacings(a, b)
     window = max([v for v, _, _ in spacings], default=0)
     if gap > 0 and gap >= window:
@@ -305,12 +219,12 @@ def _pair(a, b, rules, edge, equal, same_component, shapes, dst_tpl, cache):
         src = right.x1 - left.x2
         d, why = 0, "order kept"
         for v, v_src, rule in spacings:
-            need = _needed(v, gap)
+            need = needed(v, gap)
             # closer than the rule in a DRC-clean source (one polygon, a device, a corner_ok
             # case): the pair keeps its source distance
-            got = need if src >= _needed(v_src, gap) else src
+            got = need if src >= needed(v_src, gap) else src
             if got > d:
-                d, why = got, f"{rule.rule} ({dst_tpl.path.name}:{rule.line})"
+                d, why = got, rules.why(rule)
         if gap <= 0 or d > 0:
             edge(left.R, right.L, d, why)
         if gap > 0:
@@ -318,14 +232,7 @@ def _pair(a, b, rules, edge, equal, same_component, shapes, dst_tpl, cache):
     elif gap > 0:
         return  # one above the other: y keeps them apart
     # touching or overlapping in y: keep the order of all four edge pairs
-    for ea, pa in ((a.L, a.x1), (a.R, a.x2)):
-        for eb, pb in ((b.L, b.x1), (b.R, b.x2)):
-            if pa == pb:
-                equal(ea, eb, "aligned edges stay aligned")
-            elif pa < pb:
-                edge(ea, eb, 0, "order kept")
-            else:
-                edge(eb, ea, 0, "order kept")
+    _keep_order(a, b, edge, equal, None)
     for outer, inner in ((a, b), (b, a)):
         plain = rules.enclosures(outer, inner, rules.encl)
         if PIN_GROUP in inner.groups and "li" in outer.groups:
@@ -334,7 +241,7 @@ def _pair(a, b, rules, edge, equal, same_component, shapes, dst_tpl, cache):
         if directional and not _met_in_y(inner, directional, shapes, cache):
             plain = plain + directional
         for v, v_src, rule in plain:
-            why = f"{rule.rule} ({dst_tpl.path.name}:{rule.line})" if rule else "pin stays on its li1 shape"
+            why = rules.why(rule) if rule else "pin stays on its li1 shape"
             if outer.x1 <= inner.x1:
                 src = inner.x1 - outer.x1
                 edge(outer.L, inner.L, v if src >= v_src else src, why)

@@ -3,7 +3,8 @@
 Seeds are fixed and every limit is a count (CP-SAT deterministic time and conflicts, z3
 rlimit), so the same input gives the same answer on any machine.
 """
-from dataclasses import dataclass
+import time
+from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
@@ -26,6 +27,8 @@ class Solution:
     status: str           # OPTIMAL
     z3: str = "not run"   # unsat (width - 1 site impossible) | sat | unknown
     z3_at_width: str = "not run"
+    seconds: dict = field(default_factory=dict)   # cpsat, z3: wall seconds of each
+    z3_rlimit_used: int = 0                      # z3's count of work, both checks (limit Z3_RLIMIT each)
 
 
 def _model(problem, sites_fixed=None, sites_max=None):
@@ -57,6 +60,7 @@ def _solver():
 
 
 def minimise(problem):
+    t0 = time.perf_counter()
     lb_units = lower_bound(problem)
     lb_sites = max(1, -(-lb_units // problem.site))
     sites_max = max(problem.src_sites, lb_sites) + MAX_EXTRA_SITES
@@ -78,30 +82,50 @@ def minimise(problem):
     if status2 not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise InputError(problem.cell, None, f"CP-SAT second pass failed ({s2.StatusName(status2)})")
     x = {n: int(s2.Value(v)) for n, v in var2.items()}
-    return Solution(sites=best, x=x, lower_bound_sites=lb_sites, status="OPTIMAL")
+    return Solution(sites=best, x=x, lower_bound_sites=lb_sites, status="OPTIMAL",
+                    seconds={"cpsat": time.perf_counter() - t0})
 
 
 def z3_check(problem, sites):
-    """z3 on the same constraints with the width fixed at `sites`: 'sat', 'unsat' or 'unknown'."""
+    """z3 on the same constraints with the width fixed at `sites`: ('sat' | 'unsat' | 'unknown',
+    the rlimit count it used).
+
+    Stated in integer difference logic, which z3 decides by graph search rather than general
+    integer arithmetic: every constraint is x[v] - x[u] >= d, the origin is 0, and a pin's track
+    is a choice among the finitely many tracks inside the cell (x[L] equal to one of them).
+    Limited by a count (rlimit), never by seconds."""
     import z3
     z3.set_param("smt.random_seed", Z3_SEED)
     z3.set_param("rlimit", Z3_RLIMIT)
-    solver = z3.Solver()
+    solver = z3.SolverFor("QF_IDL")
     var = {n: z3.Int(str(n)) for n in problem.graph.nodes}
+    width = sites * problem.site
     solver.add(var[ORIGIN] == 0)
-    for n in problem.graph.nodes:
-        solver.add(var[n] >= 0)
+    strongest = {}
     for u, v, data in problem.graph.edges(data=True):
-        solver.add(var[v] - var[u] >= data["weight"])
-    solver.add(var[WIDTH] == sites * problem.site)
+        strongest[(u, v)] = max(strongest.get((u, v), data["weight"]), data["weight"])
+    for n in problem.graph.nodes:
+        solver.add(var[n] - var[ORIGIN] >= 0)
+    for (u, v), w in sorted(strongest.items(), key=lambda e: (str(e[0][0]), str(e[0][1]))):
+        solver.add(var[v] - var[u] >= w)
+    solver.add(var[WIDTH] - var[ORIGIN] == width)
     for shape, pitch, offset in problem.pin_tracks:
-        k = z3.Int(f"track_{shape.idx}")
-        solver.add(k >= 0, var[shape.L] + var[shape.R] == 2 * offset + 2 * pitch * k)
-    return str(solver.check())
+        w = shape.x2 - shape.x1     # a label keeps its width: L + R = 2 L + w
+        lefts = [offset + pitch * k - w // 2 for k in range(width // pitch + 1)
+                 if (2 * offset + 2 * pitch * k - w) % 2 == 0]
+        solver.add(z3.Or([var[shape.L] - var[ORIGIN] == c for c in lefts if 0 <= c <= width - w]))
+        solver.add(var[shape.R] - var[shape.L] == w)
+    verdict = str(solver.check())
+    stats = solver.statistics()
+    used = int(stats.get_key_value("rlimit count")) if "rlimit count" in stats.keys() else 0
+    return verdict, used
 
 
 def prove(problem, solution):
     """R2.4: width - 1 site is UNSAT, and the CP-SAT width itself is SAT for z3."""
-    solution.z3_at_width = z3_check(problem, solution.sites)
-    solution.z3 = z3_check(problem, solution.sites - 1) if solution.sites > 1 else "unsat"
+    t0 = time.perf_counter()
+    solution.z3_at_width, used = z3_check(problem, solution.sites)
+    solution.z3, used_below = z3_check(problem, solution.sites - 1) if solution.sites > 1 else ("unsat", 0)
+    solution.z3_rlimit_used = used + used_below
+    solution.seconds["z3"] = time.perf_counter() - t0
     return solution

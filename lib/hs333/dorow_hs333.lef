@@ -187,7 +187,7 @@ MACRO dorow_xor2_1
     LAYER met1 ;
       RECT 1.005 0.385 1.405 0.615 ;
       RECT 1.190 0.615 1.330 1.865 ;
-      RECT 1.965 1.635 2.645 1.865 ;
+      RECT 1.965 1.280 2.645 1.865 ;
       RECT 1.005 1.865 1.405 2.095 ;
       RECT 2.430 1.865 2.570 2.625 ;
       RECT 0.070 2.395 0.405 2.485 ;

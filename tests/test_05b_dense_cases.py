@@ -1,0 +1,126 @@
+"""Rung 5b: the retargeter on dense cells (issue 7, SPEC R2). Latches and flip-flops drawn by the
+project as tightly as a library designer draws them (tests/cases/dense/cases.yaml), each with a
+hand CDL and with no straight free line across its n half, so a row can only stretch along a
+staircase. Each is signed off on hd272 as drawn, retargeted to hs333 (CP-SAT minimum width and
+a definite z3 verdict at width - 1) and signed off there: Magic full-style DRC and the kit's
+KLayout deck between taps and in an abutment array beside the library's logic cells, netgen
+LVS against the hand CDL. The case table drives every check, as the cell table does."""
+import subprocess
+import sys
+
+import pytest
+
+from cellchecks import lone_cell_findings, pin_spots_blocked, pins_off_track, split_first_contact
+from dorow import cells, magfile, template
+from dorow.magfile import Rect
+from dorow.paths import REPO
+from dorow.retarget import read, retarget
+from dorow.retarget.freeline import free_lines
+from dorow.retarget.solve import Z3_RLIMIT
+
+CASES = cells.load_cases()
+TEMPLATES = ("hd272", "hs333")
+GATE_LAYERS = ("scnmos", "scpmos", "scpmoshvt")
+Z3_DEVICE_LIMIT = 40    # R2.4: a definite z3 verdict on every cell under 40 devices
+
+
+def case_ids(c):
+    return c.name
+
+
+@pytest.fixture(scope="module")
+def dense(stages):
+    return stages.dense()
+
+
+def straight_free_lines(mag_path):
+    """free_lines of a source cell, its pin labels counted as fixed-height shapes."""
+    src_tpl, dst_tpl = template.load("hd272"), template.load("hs333")
+    src = read.read_source(mag_path, src_tpl)
+    labels = [Rect("label:" + lb.layer, lb.rect.x1, lb.rect.y1, lb.rect.x2, lb.rect.y2, lb.line) for lb in src.pins]
+    return free_lines(src_tpl, dst_tpl, src.rects + labels)
+
+
+@pytest.mark.parametrize("case", CASES, ids=case_ids)
+def test_drawing_reproduces_committed_mag(case):
+    proc = subprocess.run([sys.executable, str(case.folder / case.draw), "--check"], cwd=REPO,
+                          env={"PYTHONPATH": str(REPO), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+
+
+@pytest.mark.parametrize("case", CASES, ids=case_ids)
+def test_drawn_as_tightly_as_a_library_designer(case):
+    bbox = magfile.read(case.source_mag).prop("FIXED_BBOX")
+    sites = int(bbox.split()[2]) * 5 // 460
+    print(f"{case.name}: {sites} sites on hd272 (limit {case.max_sites})")
+    assert sites <= case.max_sites
+
+
+@pytest.mark.parametrize("case", CASES, ids=case_ids)
+def test_no_straight_free_line_in_the_n_half(case):
+    """Between the VGND rail and the nwell edge no horizontal line is free of fixed-height shapes
+    (diffusion, contacts, pin labels): the straight-line planner had nowhere to stretch."""
+    lines = straight_free_lines(case.source_mag)
+    print(f"{case.name}: straight free lines {lines}")
+    assert lines["nwell_bottom"] == []
+
+
+@pytest.mark.parametrize("tpl", TEMPLATES)
+@pytest.mark.parametrize("case", CASES, ids=case_ids)
+def test_drc_and_lvs_clean(dense, case, tpl):
+    p = dense[case.name][tpl]
+    for context in ("tapped", "array"):
+        assert p["drc_magic"][context] == 0, (context, p["drc_magic_rules"][context])
+    assert not lone_cell_findings(p["drc_magic_rules"]["alone"]), p["drc_magic_rules"]["alone"]
+    for context, n in p["drc_klayout"].items():
+        assert n == 0, (context, p["drc_klayout_rules"][context])
+    assert p["lvs_match"], p["lvs_summary"]
+
+
+@pytest.mark.parametrize("case", CASES, ids=case_ids)
+def test_width_and_z3_verdict(dense, case):
+    """hs333 at most one site wider than hd272; CP-SAT's width confirmed by z3 (sat at the width,
+    unsat one site less) within the count limit on every cell under 40 devices."""
+    r = dense[case.name]["retarget"]
+    print(f"{case.name}: {r.devices} devices, {r.src_sites} -> {r.sites} sites, z3 {r.z3} / {r.z3_at_width} "
+          f"(used {r.z3_rlimit_used} of rlimit {Z3_RLIMIT} a check), z3 {r.stage_seconds.get('z3', 0):.1f} s")
+    assert r.sites <= r.src_sites + 1
+    assert r.devices < Z3_DEVICE_LIMIT
+    assert (r.z3, r.z3_at_width) == ("unsat", "sat")
+
+
+@pytest.mark.parametrize("case", CASES, ids=case_ids)
+def test_devices_keep_w_and_l_pins_on_tracks(dense, case):
+    from dorow.paths import run_dir
+    r = dense[case.name]["retarget"]
+    out = magfile.read(run_dir(f"dense-{case.name}-retarget") / f"{case.name}.mag")
+    src = magfile.read(case.source_mag)
+
+    def gates(c):
+        return sorted((x.layer, x.w, x.h) for x in read.merge_tiles([x for x in c.rects if x.layer in GATE_LAYERS],
+                                                                     c.path, set()))
+    assert gates(out) == gates(src) and not r.forced
+    assert not pins_off_track(out)
+    for tpl, mag in (("hd272", src), ("hs333", out)):
+        assert not pin_spots_blocked(mag, template.load(tpl)), tpl
+
+
+@pytest.mark.parametrize("layer", ["viali", "polycont", "ndiffc"])
+@pytest.mark.parametrize("case", CASES, ids=case_ids)
+def test_split_contact_gives_the_same_cell(dense, case, layer, run_dir, planted):
+    """Planted (issue 7): a copy of the dense cell with its first interior contact of `layer` stored as
+    two strips retargets to the very same .mag and LEF; moved up 5 nm it does not (the equality sees)."""
+    from dorow.paths import run_dir as folder_of
+    out = folder_of(f"dense-{case.name}-retarget")
+    for shift, must_catch in ((0, False), (1, True)):
+        folder = run_dir / f"shift{shift}"
+        folder.mkdir(exist_ok=True)
+        split = split_first_contact(case.source_mag, folder / f"{case.name}.mag", layer, shift)
+        retarget(split, "hd272", "hs333", folder / "out", kind=case.kind)
+        same = all((folder / "out" / f"{case.name}{s}").read_bytes() == (out / f"{case.name}{s}").read_bytes()
+                   for s in (".mag", ".lef"))
+        what = f"{case.name}: first interior {layer} split into strips" + (", moved up 5 nm" if shift else "")
+        if must_catch:
+            assert planted(what, "retarget gives a different cell", not same)
+        else:
+            assert not planted(what, "retarget gives a different cell", not same, must_catch=False)

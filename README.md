@@ -30,7 +30,9 @@ about 7 minutes on 8 cores. `make library` takes about 4 minutes on 8 cores; `ma
 adds ff, sf and fs (then the block is also timed for hold at ff+min).
 
 The ladder climbs as the flow does: 00 kit and tools, 01 templates, 02 .mag input, 03 source
-cells (DRC, LVS), 04 retarget, 05 target cells (DRC, LVS), 06 characterization (Liberty,
+cells (DRC, LVS), 04 retarget, 05 target cells (DRC, LVS), 05b the retargeter on dense cells (a
+latch and two flip-flops drawn by the project, signed off on both rows with their z3 verdicts),
+06 characterization (Liberty,
 Verilog, function and swing, tap DC), 07 views against the committed ones, 08 the routed block,
 09 XOR against the kit's cells (robust to position and orientation, a per-layer similarity and its limit), 10 the PTL XOR2 benches (sizing, beside the kit, the path
 check of our Liberty in OpenSTA against ngspice). Planted faults sit in the rung whose check
@@ -87,7 +89,7 @@ sizing sweep and the comparison with the kit's xor2_1 / xnor2_1 are in `lib/repo
 | `cells/cells.yaml` | the cell table: one row per cell drives every per-cell check |
 | `cells/hd272/*.mag` | the source drawings (drawn by `cells/draw_cells.py`) |
 | `cells/cdl/*.cdl` | hand-written schematics (LVS reference for both templates) |
-| `dorow/retarget/` | the compactor: `read` -> `constrain` (per-layer constraint graphs, networkx) -> `solve` (CP-SAT minimum width, z3 proof) -> `write` (.mag, LEF) |
+| `dorow/retarget/` | the compactor: `read` (tiles of each layer merged into maximal strips) -> `stretch` (the y stage: every y edge a variable of one system of difference constraints, anchors fixed at the target row, every y distance kept or grown, so a row stretches along a staircase where no straight line is free) -> `constrain` (the x stage: per-layer constraint graphs, networkx; tiles of one polygon never neck) -> `solve` (CP-SAT minimum width, z3 proof in difference logic under an rlimit count) -> `write` (.mag, LEF); `benchmark.py` times it (`make benchmark`) |
 | `dorow/tools/` | one module per tool and task: magic (DRC, extraction, GDS), klayout_drc, netgen, ngspice, openroad |
 | `dorow/charz/` | NLDM characterization, one module per kind of work: events (input states, arcs), bench (ngspice deck), measure, tables, leakage (per state, extrapolated to gmin = 0), limits (each corner's max_transition / max_capacitance from its own tables by the plan's rule), resim; numbers in `dorow/charz_plan.yaml` |
 | `dorow/bench/` | the central cells' own benches, sharing no measurement code with `dorow/charz`: sizing (R5.1), kitcompare (R5.2, and our Liberty against it), pathcheck (OpenSTA against ngspice), libcheck (every Liberty entry type of every logic cell against our own simulation at a point between table indices, SPEC R11.2); numbers in `dorow/bench/bench_plan.yaml` |
@@ -96,7 +98,8 @@ sizing sweep and the comparison with the kit's xor2_1 / xnor2_1 are in `lib/repo
 | `block/` | the routed block (spine: two PTL XOR2 layers fed complementary pairs, and inverters): pnr.tcl (place and route), antenna.tcl (the router's antenna check), sta.tcl (OpenRCX extraction of the routed block and STA at SPEC R6.3's corner-RC pairs), spine.sdc (R6.3's values exactly), signoff.yaml (the pairs and what each signs off) |
 | `lib/<template>/` | committed views: LEF, Liberty (tt, ss), Verilog, datasheets, retarget report |
 | `lib/reports/` | committed reports: the PTL XOR2 sizing sweep, the comparison with the kit (incl. the path check), and per logic cell its Liberty against the independent bench (`<cell>_vs_liberty.md`) |
-| `tests/` | the ladder: kit, templates, .mag input, source cells, retarget, target cells, characterization, views, block, kit XOR, PTL benches, planted faults |
+| `tests/` | the ladder: kit, templates, .mag input, source cells, retarget, target cells, dense cases, characterization, views, block, kit XOR, PTL benches, planted faults |
+| `tests/cases/dense/` | the retargeter's dense test cells (`cases.yaml`: latch, DFF, DFF with reset), each drawn by its `draw_*.py` with a hand CDL; test inputs, not library cells |
 | `GAPS.md` | the one list of figures not yet met |
 
 ## Packages
