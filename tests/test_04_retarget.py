@@ -185,7 +185,7 @@ def test_split_contact_gives_the_same_cell(results, cell, run_dir, planted):
         folder = run_dir / f"shift{shift}"
         folder.mkdir(exist_ok=True)
         split = split_first_contact(cell.source_mag, folder / f"{cell.name}.mag", "polycont", shift)
-        again = retarget(split, "hd272", "hs333", folder / "out", kind=cell.kind)
+        again = retarget(split, "hd272", "hs333", folder / "out", kind=cell.kind, prove=False)   # the drawing is compared; z3 adds nothing
         same = all((folder / "out" / f"{cell.name}{s}").read_bytes() == (out / f"{cell.name}{s}").read_bytes()
                    for s in (".mag", ".lef"))
         what = f"{cell.name}: first poly contact split into strips" + (", moved up 5 nm" if shift else "")
@@ -194,3 +194,21 @@ def test_split_contact_gives_the_same_cell(results, cell, run_dir, planted):
         else:
             assert not planted(what, "retarget gives a different cell", not same, must_catch=False)
             assert again.sites == res.sites
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if c.kind == "logic"], ids=lambda c: c.name)
+def test_z3_count_limit_is_a_gate(results, cell, planted):
+    """R11.1 for z3's count limit (rlimit, never seconds): the proof of width - 1 with a limit 10 %
+    below the count it used ends "unknown" (no verdict, which test_minimum_width_proved rejects);
+    10 % above, "unsat" again. The count of each check is its own (a fresh z3 context)."""
+    from dorow.retarget import solve
+    res, _ = results[cell.name]
+    problem = res.stages["problem"]
+    verdict, used = solve.z3_check(problem, res.sites - 1)
+    assert verdict == "unsat" and 0 < used < solve.Z3_RLIMIT
+    below, _ = solve.z3_check(problem, res.sites - 1, rlimit=int(used * 0.9))
+    above, _ = solve.z3_check(problem, res.sites - 1, rlimit=int(used * 1.1))
+    print(f"{cell.name}: z3 width-1 used {used} of {solve.Z3_RLIMIT}; at 0.9x: {below}, at 1.1x: {above}")
+    assert planted(f"{cell.name}: z3 rlimit 10 % below its proof's count", "z3 definite verdict", below != "unsat")
+    assert not planted(f"{cell.name}: z3 rlimit 10 % above its proof's count", "z3 definite verdict", above != "unsat",
+                       must_catch=False)

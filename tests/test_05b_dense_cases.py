@@ -5,6 +5,7 @@ staircase. Each is signed off on hd272 as drawn, retargeted to hs333 (CP-SAT min
 a definite z3 verdict at width - 1) and signed off there: Magic full-style DRC and the kit's
 KLayout deck between taps and in an abutment array beside the library's logic cells, netgen
 LVS against the hand CDL. The case table drives every check, as the cell table does."""
+import shutil
 import subprocess
 import sys
 
@@ -116,7 +117,7 @@ def test_split_contact_gives_the_same_cell(dense, case, layer, run_dir, planted)
         folder = run_dir / f"shift{shift}"
         folder.mkdir(exist_ok=True)
         split = split_first_contact(case.source_mag, folder / f"{case.name}.mag", layer, shift)
-        retarget(split, "hd272", "hs333", folder / "out", kind=case.kind)
+        retarget(split, "hd272", "hs333", folder / "out", kind=case.kind, prove=False)   # the drawing is compared; z3 adds nothing
         same = all((folder / "out" / f"{case.name}{s}").read_bytes() == (out / f"{case.name}{s}").read_bytes()
                    for s in (".mag", ".lef"))
         what = f"{case.name}: first interior {layer} split into strips" + (", moved up 5 nm" if shift else "")
@@ -124,3 +125,39 @@ def test_split_contact_gives_the_same_cell(dense, case, layer, run_dir, planted)
             assert planted(what, "retarget gives a different cell", not same)
         else:
             assert not planted(what, "retarget gives a different cell", not same, must_catch=False)
+
+
+# The planted free-line case (issue 7): the latch with its Q label drawn 30 nm higher (y 0.685 um)
+# has exactly one straight free line across its n half (at 0.685 um, between the n diffusion's
+# top at 0.655 and the label); a copy edit that moves the label 60 nm down (0.625 um, still on Q's
+# li1 column, now overlapping the diffusion's height) removes that line. Both retarget; the copy,
+# a cell no test has seen, is signed off on hs333 like every dense case.
+Q_RAISED = ("flabel locali s 29 131 63 165 0 FreeSans 340 0 0 0 Q", "flabel locali s 29 137 63 171 0 FreeSans 340 0 0 0 Q")
+Q_LOWERED = (Q_RAISED[1], "flabel locali s 29 125 63 159 0 FreeSans 340 0 0 0 Q")
+
+
+def test_planted_free_line_removed_still_retargets(stages, run_dir, planted):
+    from conftest import case_from
+    from dorow import build
+    latch = next(c for c in CASES if c.name == "case_latch")
+    stages.prepare("hs333")
+    for sub in ("base", "copy", "gds"):     # nothing kept from an earlier run
+        shutil.rmtree(run_dir / sub, ignore_errors=True)
+        (run_dir / sub).mkdir()
+    base = case_from(latch.source_mag, [Q_RAISED], run_dir / "base" / f"{latch.name}.mag")
+    assert straight_free_lines(base)["nwell_bottom"] == [685]
+    copy = case_from(base, [Q_LOWERED], run_dir / "copy" / f"{latch.name}.mag")
+    assert straight_free_lines(copy)["nwell_bottom"] == []
+    assert not pin_spots_blocked(magfile.read(copy), template.load("hd272"))
+    with_line = retarget(base, "hd272", "hs333", run_dir / "base-hs333", kind=latch.kind)
+    without = retarget(copy, "hd272", "hs333", run_dir / "copy-hs333", kind=latch.kind)
+    p = build.signoff([run_dir / "copy-hs333", build.mag_dir("hs333")], latch.name, latch.cdl,
+                      run_dir / "gds" / f"{latch.name}.gds", run_dir / "signoff",
+                      tap_gds=build.lib_dir("hs333") / "gds" / "dorow_tap_1.gds")
+    clean = (p["drc_magic"]["tapped"] == p["drc_magic"]["array"] == 0 and not any(p["drc_klayout"].values())
+             and p["lvs_match"])
+    print(f"one free line: {with_line.sites} sites, z3 {with_line.z3}; removed: {without.sites} sites, z3 {without.z3}; "
+          f"Magic {p['drc_magic']}, KLayout {p['drc_klayout']}, LVS {p['lvs_summary']}")
+    assert not planted("case_latch copy with its one straight free line removed (Q label 60 nm lower)",
+                       "retarget to hs333 and sign-off", not clean or without.z3 != "unsat", must_catch=False)
+    assert without.sites == with_line.sites

@@ -47,13 +47,15 @@ def stage_stretch(ctx):
     ctx["snapped"] = []
     ctx["shapes"] = shapes.make(ctx["src_tpl"], ctx["dst_tpl"], src.rects, src.pins, ctx["snapped"])
     ctx["rules"] = shapes.Rules(ctx["src_tpl"], ctx["dst_tpl"])
-    ctx["y_graph"] = stretch.solve(ctx["shapes"], ctx["rules"], ctx["src_tpl"], ctx["dst_tpl"], ctx["src_mag"])
+    ctx["components"] = shapes.Components(ctx["shapes"])    # the per-layer graphs, from the source
+    ctx["y_graph"] = stretch.solve(ctx["shapes"], ctx["rules"], ctx["components"], ctx["src_tpl"], ctx["dst_tpl"],
+                                   ctx["src_mag"])
 
 
 def stage_constrain(ctx):
     src = ctx["source"]
     ctx["problem"] = constrain.build(src.name, ctx["src_tpl"], ctx["dst_tpl"], ctx["shapes"], ctx["rules"],
-                                     src.width_nm, src_path=ctx["src_mag"], snapped=ctx["snapped"])
+                                     ctx["components"], src.width_nm, src_path=ctx["src_mag"], snapped=ctx["snapped"])
     ctx["problem"].y_graph = ctx["y_graph"]
 
 

@@ -20,7 +20,7 @@ import networkx as nx
 
 from ..errors import InputError
 from ..template import um
-from .shapes import PIN_GROUP, Components, Rules, near_pairs, needed
+from .shapes import PIN_GROUP, near_pairs, needed
 
 ORIGIN, WIDTH = "ORIGIN", "WIDTH"
 
@@ -67,8 +67,9 @@ def _covered(outer_rects, box):
     return (kdb.Region(kdb.Box(*box)) - region).is_empty()
 
 
-def build(cell_name, src_tpl, dst_tpl, shapes, rules, src_width_nm, src_path=None, snapped=()):
-    """The x constraint graph of `shapes` (their y already the target y)."""
+def build(cell_name, src_tpl, dst_tpl, shapes, rules, comps, src_width_nm, src_path=None, snapped=()):
+    """The x constraint graph of `shapes` (their y already the target y); `comps`: the source's
+    per-group polygons (shapes.Components)."""
     grid = dst_tpl.grid_nm
     site = um(dst_tpl.site_w) // grid
     problem = Problem(cell=cell_name, shapes=shapes, graph=nx.MultiDiGraph(), grid_nm=grid, site=site,
@@ -94,7 +95,6 @@ def build(cell_name, src_tpl, dst_tpl, shapes, rules, src_width_nm, src_path=Non
         edge(v, u, 0, why)
 
     problem.dst_path = dst_tpl.path
-    comps = Components(shapes)
     problem.groups = comps.graphs
 
     abut = dst_tpl.data["abutment"]

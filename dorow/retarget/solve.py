@@ -86,7 +86,7 @@ def minimise(problem):
                     seconds={"cpsat": time.perf_counter() - t0})
 
 
-def z3_check(problem, sites):
+def z3_check(problem, sites, rlimit=Z3_RLIMIT):
     """z3 on the same constraints with the width fixed at `sites`: ('sat' | 'unsat' | 'unknown',
     the rlimit count it used).
 
@@ -96,9 +96,10 @@ def z3_check(problem, sites):
     Limited by a count (rlimit), never by seconds."""
     import z3
     z3.set_param("smt.random_seed", Z3_SEED)
-    z3.set_param("rlimit", Z3_RLIMIT)
-    solver = z3.SolverFor("QF_IDL")
-    var = {n: z3.Int(str(n)) for n in problem.graph.nodes}
+    z3.set_param("rlimit", rlimit)
+    ctx = z3.Context()      # a context of its own: the verdict and the count owe nothing to earlier checks
+    solver = z3.SolverFor("QF_IDL", ctx=ctx)
+    var = {n: z3.Int(str(n), ctx) for n in problem.graph.nodes}
     width = sites * problem.site
     solver.add(var[ORIGIN] == 0)
     strongest = {}
@@ -113,7 +114,8 @@ def z3_check(problem, sites):
         w = shape.x2 - shape.x1     # a label keeps its width: L + R = 2 L + w
         lefts = [offset + pitch * k - w // 2 for k in range(width // pitch + 1)
                  if (2 * offset + 2 * pitch * k - w) % 2 == 0]
-        solver.add(z3.Or([var[shape.L] - var[ORIGIN] == c for c in lefts if 0 <= c <= width - w]))
+        solver.add(z3.Or([var[shape.L] - var[ORIGIN] == c for c in lefts if 0 <= c <= width - w] or
+                         [z3.BoolVal(False, ctx)]))
         solver.add(var[shape.R] - var[shape.L] == w)
     verdict = str(solver.check())
     stats = solver.statistics()

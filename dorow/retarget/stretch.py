@@ -30,7 +30,7 @@ import networkx as nx
 
 from ..errors import InputError
 from ..template import um
-from .shapes import Components, near_pairs
+from .shapes import near_pairs
 
 ROW_BOTTOM = "row_bottom"
 RAIL_BELOW, RAIL_ABOVE, ROW_TOP = "rail_bottom_inner", "rail_top_inner", "row_top"
@@ -69,7 +69,7 @@ def _anchors(src_tpl, dst_tpl, grid):
     return out
 
 
-def constraints(shapes, rules, anchors, src_name):
+def constraints(shapes, rules, comps, anchors, src_name):
     """The y constraint graph: an edge u -> v of weight d means y[v] - y[u] >= d."""
     g = nx.MultiDiGraph()
 
@@ -103,11 +103,9 @@ def constraints(shapes, rules, anchors, src_name):
                 at_least(("A", name), node, y - ay, why)
                 at_least(node, ("A", name), ay - y, why)
                 continue
-            for name, ay, _ in {below[-1], above[0]}:
+            for name, ay, _ in dict.fromkeys((below[-1], above[0])):
                 keep(("A", name), ay, node, y, f"{where} keeps its distance from the {name} anchor")
-    comps = Components(shapes)
-    reach = max(rules.reach, max((rules.group_width(grp) for s in shapes for grp in s.groups), default=0))
-    for a, b in near_pairs(shapes, "x", reach):
+    for a, b in near_pairs(shapes, "x", rules.reach):
         if not rules.related(a, b):
             continue
         xgap = max(b.x1 - a.x2, a.x1 - b.x2)
@@ -128,11 +126,11 @@ def constraints(shapes, rules, anchors, src_name):
     return g
 
 
-def solve(shapes, rules, src_tpl, dst_tpl, src_path):
+def solve(shapes, rules, comps, src_tpl, dst_tpl, src_path):
     """Set every shape's y1, y2 to the least solution; returns the constraint graph."""
     grid = dst_tpl.grid_nm
     anchors = _anchors(src_tpl, dst_tpl, grid)
-    g = constraints(shapes, rules, anchors, getattr(src_path, "name", str(src_path)))
+    g = constraints(shapes, rules, comps, anchors, getattr(src_path, "name", str(src_path)))
     source = "S"
     # the anchors are fixed: S -> A (t) and A -> S (-t)
     for name, _, t in anchors:
