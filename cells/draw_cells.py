@@ -13,9 +13,8 @@ Running it again reproduces the committed .mag files byte for byte.
 import sys
 from pathlib import Path
 
-from dorow import template
+from dorow import draw
 from dorow.draw import compose, pin
-from dorow.magfile import format_mag
 
 OUT = Path(__file__).resolve().parent / "hd272"
 
@@ -157,25 +156,5 @@ def tap_1(tpl):
 CELLS = (inv_1, xor2_1, tap_1)
 
 
-def main(argv):
-    tpl = template.load("hd272")
-    check = "--check" in argv
-    differ = []
-    for draw in CELLS:
-        cell = draw(tpl)
-        path = OUT / f"{cell.name}.mag"
-        text = format_mag(cell)
-        if check:
-            if not path.is_file() or path.read_text() != text:
-                differ.append(path.name)
-        else:
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
-    if differ:
-        print("differ from the drawing:", " ".join(differ))
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(draw.main(CELLS, OUT, sys.argv[1:]))

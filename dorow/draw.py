@@ -83,3 +83,27 @@ def _covered(rects, box, plane):
     area = sum(max(0, min(r.x2, box.x2) - max(r.x1, box.x1)) * max(0, min(r.y2, box.y2) - max(r.y1, box.y1))
                for r in rects if r.layer in PLANES[plane])
     return area == box.w * box.h
+
+
+def main(draws, out_dir, argv, template_name="hd272"):
+    """Write each drawing `draw(tpl) -> MagCell` as out_dir/<cell>.mag; with --check in argv,
+    write nothing and return 1 if a file differs from its drawing (the committed .mag files are
+    the drawings' output byte for byte)."""
+    from . import template
+    from .magfile import format_mag
+    tpl = template.load(template_name)
+    differ = []
+    for draw in draws:
+        cell = draw(tpl)
+        path = out_dir / f"{cell.name}.mag"
+        text = format_mag(cell)
+        if "--check" in argv:
+            if not path.is_file() or path.read_text() != text:
+                differ.append(path.name)
+        else:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+    if differ:
+        print("differ from the drawing:", " ".join(differ))
+        return 1
+    return 0

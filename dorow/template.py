@@ -211,6 +211,15 @@ def kit_decks():
             kit_file("libs.tech", "magic", "sky130A.tech"))
 
 
+def by_site(site_name, check_deck=False):
+    """The template (templates/*.yaml) whose SITE is `site_name`; None if no template has it."""
+    for path in sorted(TEMPLATES.glob("*.yaml")):
+        tpl = load(path, check_deck=check_deck)
+        if tpl.data["site"]["name"] == site_name:
+            return tpl
+    return None
+
+
 def load(name_or_path, check_deck=True):
     """Load and validate a template; with `check_deck`, compare every value with the kit's decks."""
     path = Path(name_or_path)

@@ -161,3 +161,32 @@ def test_planted_free_line_removed_still_retargets(stages, run_dir, planted):
     assert not planted("case_latch copy with its one straight free line removed (Q label 60 nm lower)",
                        "retarget to hs333 and sign-off", not clean or without.z3 != "unsat", must_catch=False)
     assert without.sites == with_line.sites
+
+
+def test_planted_tap_row_too_long_fails_latchup(dense, monkeypatch, run_dir, planted):
+    """R11.1 for the contexts' tap rows (dorow.tools.magic.tap_run_units): the widest dense case's
+    hs333 array, its rows let run past twice the template's tapcell distance between taps, must fail
+    Magic's latch-up rules (LU.2 / LU.3); with the taps where a placer puts them it passes
+    (test_drc_and_lvs_clean)."""
+    from dorow import build
+    from dorow.paths import run_dir as folder_of
+    from dorow.tools import magic
+    widest = max(CASES, key=lambda c: dense[c.name]["retarget"].sites)
+    mags = [folder_of(f"dense-{widest.name}-retarget"), build.mag_dir("hs333")]
+    limit = magic.tap_run_units(mags, widest.name)
+    rows = {}
+    for name, x, y, _ in magic.placements(mags, widest.name, "array", "dorow_tap_1"):
+        rows.setdefault(y, []).append(name)
+    runs, run = [], 0          # the runs of cells between taps, with the taps where a placer puts them
+    for row in rows.values():
+        for name in row:
+            run = 0 if name == "dorow_tap_1" else run + magic.bbox_units(mags, name)[0]
+            runs.append(run)
+    longest = max(runs)
+    monkeypatch.setattr(magic, "tap_run_units", lambda *args: 10 ** 9)
+    r = magic.drc(mags, widest.name, run_dir / "magic", "array")
+    lu = {k: v for k, v in r.by_rule.items() if k.startswith("LU.")}
+    print(f"{widest.name} hs333 array without inner taps (limit {limit * 5 / 1000} um between taps): {r.by_rule}")
+    assert planted(f"{widest.name} hs333 array rows run past {limit * 5 / 1000:g} um between taps",
+                   "Magic DRC latch-up (LU.2/LU.3)", bool(lu)), r.by_rule
+    assert longest <= limit

@@ -20,7 +20,7 @@ import networkx as nx
 
 from ..errors import InputError
 from ..template import um
-from .shapes import PIN_GROUP, near_pairs, needed
+from .shapes import PIN_GROUP, longest_paths, near_pairs, needed
 
 ORIGIN, WIDTH = "ORIGIN", "WIDTH"
 
@@ -253,17 +253,9 @@ def _pair(a, b, rules, edge, equal, comps, shapes, cache):
 def lower_bound(problem):
     """Width lower bound from the constraint graph alone (longest ORIGIN -> WIDTH path);
     raises InputError naming the rules on a positive cycle if the graph is infeasible."""
-    g = nx.DiGraph()
-    for u, v, data in problem.graph.edges(data=True):
-        w = -data["weight"]
-        if not g.has_edge(u, v) or g[u][v]["weight"] > w:
-            g.add_edge(u, v, weight=w, why=data["why"])
-    try:
-        dist = nx.single_source_bellman_ford_path_length(g, ORIGIN, weight="weight")
-    except nx.NetworkXUnbounded:
-        cycle = nx.find_negative_cycle(g, ORIGIN, weight="weight")
-        whys = sorted({g[u][v]["why"] for u, v in zip(cycle, cycle[1:])})
-        lines = [int(m) for w in whys for m in re.findall(r"yaml:(\d+)", w)]
+    x, cycle = longest_paths(problem.graph, ORIGIN)
+    if cycle:
+        lines = [int(m) for w in cycle for m in re.findall(r"yaml:(\d+)", w)]
         raise InputError(problem.dst_path, min(lines) if lines else None,
-                         f"infeasible rule set for {problem.cell}; these constraints form a cycle: " + "; ".join(whys)) from None
-    return -dist[WIDTH]
+                         f"infeasible rule set for {problem.cell}; these constraints form a cycle: " + "; ".join(cycle))
+    return x[WIDTH]

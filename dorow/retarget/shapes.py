@@ -200,3 +200,20 @@ def near_pairs(shapes, axis, reach, y_of=lambda s: (s.y1, s.y2)):
         active.append(s)
     out.sort(key=lambda p: (rank[p[0].idx], rank[p[1].idx]))
     return out
+
+
+def longest_paths(graph, source):
+    """Least solution of the difference constraints in `graph` (edge u -> v, weight d: x[v] - x[u]
+    >= d) with x[source] = 0: the longest path to every node. Returns ({node: value}, None), or
+    (None, sorted reasons of the edges on a cycle that cannot hold)."""
+    sp = nx.DiGraph()
+    for u, v, d in graph.edges(data=True):
+        w = -d["weight"]     # longest paths = shortest paths with the weights negated
+        if not sp.has_edge(u, v) or sp[u][v]["weight"] > w:
+            sp.add_edge(u, v, weight=w, why=d["why"])
+    try:
+        dist = nx.single_source_bellman_ford_path_length(sp, source, weight="weight")
+    except nx.NetworkXUnbounded:
+        cycle = nx.find_negative_cycle(sp, source, weight="weight")
+        return None, sorted({sp[u][v]["why"] for u, v in zip(cycle, cycle[1:])})
+    return {n: -d for n, d in dist.items()}, None

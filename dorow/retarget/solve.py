@@ -50,7 +50,8 @@ def _model(problem, sites_fixed=None, sites_max=None):
     return m, var, sites
 
 
-def _solver():
+def cpsat_solver():
+    """A CP-SAT solver with our fixed seed, one worker and count limits (never seconds)."""
     s = cp_model.CpSolver()
     s.parameters.random_seed = CPSAT_SEED
     s.parameters.num_workers = 1
@@ -67,7 +68,7 @@ def minimise(problem):
     m, var, sites = _model(problem, sites_max=sites_max)
     m.Add(sites >= lb_sites)
     m.Minimize(sites)
-    s = _solver()
+    s = cpsat_solver()
     status = s.Solve(m)
     if status == cp_model.INFEASIBLE:
         raise InputError(problem.cell, None, f"no layout within {sites_max} sites: the pin tracks cannot be met")
@@ -77,7 +78,7 @@ def minimise(problem):
     # second pass at the minimum width: pack every shape to the left, for a stable drawing
     m2, var2, _ = _model(problem, sites_fixed=best)
     m2.Minimize(sum(v for n, v in var2.items() if n not in (ORIGIN, WIDTH)))
-    s2 = _solver()
+    s2 = cpsat_solver()
     status2 = s2.Solve(m2)
     if status2 not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise InputError(problem.cell, None, f"CP-SAT second pass failed ({s2.StatusName(status2)})")

@@ -1,10 +1,10 @@
 """Stage `stretch`: the y stage. Every shape's y edges become variables of one system of
-difference constraints; its least solution (longest paths from the row bottom) is the target y.
+difference constraints (hard), and the row stretches where it disturbs the drawing least (cost).
 
 Design: a stretch that need not be a straight line. The anchors of the template (rail edges,
-nwell edge, row top) are fixed at their target values; between them the row stretches wherever
-it can, a staircase through stretchable shapes (wires, poly between devices) wherever no
-straight line is free of fixed-height shapes. The constraints, each from the source drawing:
+nwell edge, row top) are fixed at their target values; between them the row stretches along a
+staircase through stretchable shapes (wires, poly between devices) wherever no straight line
+is free of fixed-height shapes. The hard constraints, each from the source drawing:
 
   1. A fixed-height shape (diffusion, so device W; a contact; a pin label) keeps its height;
      any other shape keeps at least its height.
@@ -20,19 +20,29 @@ straight line is free of fixed-height shapes. The constraints, each from the sou
 
 So every y distance that any rule reads is kept or grows, and every y rule the source met is
 met by construction. Shapes side by side that overlap in y are left free in y: the x stage
-reads their target y and keeps the full spacing wherever they still overlap. The solution
-is integral (difference constraints with integer weights) and unique (the least one);
-a cycle of constraints that cannot all hold names the source lines it runs through.
+reads their target y and keeps the full spacing wherever they still overlap.
+
+Where the row stretches (the cost): each grid unit a kept distance of 3-5 or a shape's height
+grows costs 1; each grid unit by which two contacts (fixed-size shapes) within the rules' reach
+of each other change their y offset costs CONTACT_PAIR_COST. So the staircase runs through
+wires and gate poly and leaves clusters of contacts as they were drawn: the layers the kit
+derives around contacts (NPC grown around poly contacts and cut back from diffusion contacts)
+keep the shape the source had. CP-SAT finds the least cost, then the lowest placement of that
+cost (deterministic, count-limited). If the hard constraints cannot all hold, the cycle that
+breaks them (Bellman-Ford) names the source lines it runs through.
 """
 import re
 
 import networkx as nx
 
+from ortools.sat.python import cp_model
+
 from ..errors import InputError
 from ..template import um
-from .shapes import near_pairs
+from .shapes import longest_paths, near_pairs
 
 ROW_BOTTOM = "row_bottom"
+CONTACT_PAIR_COST = 100     # per grid unit of a near contact pair's y offset, against 1 for a wire's
 RAIL_BELOW, RAIL_ABOVE, ROW_TOP = "rail_bottom_inner", "rail_top_inner", "row_top"
 
 
@@ -73,25 +83,26 @@ def constraints(shapes, rules, comps, anchors, src_name):
     """The y constraint graph: an edge u -> v of weight d means y[v] - y[u] >= d."""
     g = nx.MultiDiGraph()
 
-    def at_least(u, v, d, why):
-        g.add_edge(u, v, weight=d, why=why)
+    def at_least(u, v, d, why, cost=0):
+        g.add_edge(u, v, weight=d, why=why, cost=cost)
 
-    def keep(u, pu, v, pv, why):
-        """Keep the source distance pv - pu (or equality) between two edges, in its order."""
+    def keep(u, pu, v, pv, why, cost=1):
+        """Keep the source distance pv - pu (or equality) between two edges, in its order; each
+        grid unit it grows costs `cost`."""
         if pu == pv:
             at_least(u, v, 0, why)
             at_least(v, u, 0, why)
         elif pu < pv:
-            at_least(u, v, pv - pu, why)
+            at_least(u, v, pv - pu, why, cost)
         else:
-            at_least(v, u, pu - pv, why)
+            at_least(v, u, pu - pv, why, cost)
 
     for name, _, _ in anchors:
         g.add_node(("A", name))
     for s in shapes:
         where = f"{s.layer} ({src_name}:{s.line})"
         h = s.sy2 - s.sy1
-        at_least(s.B, s.T, h, f"{where} keeps its height")
+        at_least(s.B, s.T, h, f"{where} keeps its height", cost=0 if s.fixed_height else 1)
         if s.fixed_height:
             at_least(s.T, s.B, -h, f"{where} keeps its height (device W or contact)")
         for node, y in ((s.B, s.sy1), (s.T, s.sy2)):
@@ -104,7 +115,7 @@ def constraints(shapes, rules, comps, anchors, src_name):
                 at_least(node, ("A", name), ay - y, why)
                 continue
             for name, ay, _ in dict.fromkeys((below[-1], above[0])):
-                keep(("A", name), ay, node, y, f"{where} keeps its distance from the {name} anchor")
+                keep(("A", name), ay, node, y, f"{where} keeps its distance from the {name} anchor", cost=0)
     for a, b in near_pairs(shapes, "x", rules.reach):
         if not rules.related(a, b):
             continue
@@ -120,36 +131,71 @@ def constraints(shapes, rules, comps, anchors, src_name):
         if xgap >= window:
             continue
         if b.sy1 >= a.sy2:      # b above a
-            at_least(a.T, b.B, b.sy1 - a.sy2, f"{why} keep their y gap")
+            at_least(a.T, b.B, b.sy1 - a.sy2, f"{why} keep their y gap", cost=1)
         elif a.sy1 >= b.sy2:
-            at_least(b.T, a.B, a.sy1 - b.sy2, f"{why} keep their y gap")
+            at_least(b.T, a.B, a.sy1 - b.sy2, f"{why} keep their y gap", cost=1)
     return g
 
 
+def contact_pairs(shapes, reach):
+    """Pairs of fixed-size shapes (contacts, labels) closer than `reach` (Euclidean, source):
+    the clusters the stretch should leave as drawn."""
+    fixed = [s for s in shapes if s.fixed]
+    out = []
+    for a, b in near_pairs(fixed, "x", reach):
+        dx = max(b.x1 - a.x2, a.x1 - b.x2, 0)
+        dy = max(b.sy1 - a.sy2, a.sy1 - b.sy2, 0)
+        if dx * dx + dy * dy < reach * reach:
+            out.append((a, b))
+    return out
+
+
 def solve(shapes, rules, comps, src_tpl, dst_tpl, src_path):
-    """Set every shape's y1, y2 to the least solution; returns the constraint graph."""
+    """Set every shape's y1, y2 to the least-cost placement; returns the constraint graph."""
+    from .solve import cpsat_solver
     grid = dst_tpl.grid_nm
     anchors = _anchors(src_tpl, dst_tpl, grid)
     g = constraints(shapes, rules, comps, anchors, getattr(src_path, "name", str(src_path)))
     source = "S"
     # the anchors are fixed: S -> A (t) and A -> S (-t)
     for name, _, t in anchors:
-        g.add_edge(source, ("A", name), weight=t, why=f"{name} anchor at its target")
-        g.add_edge(("A", name), source, weight=-t, why=f"{name} anchor at its target")
-    # longest paths from S = shortest paths with the weights negated
-    sp = nx.DiGraph()
-    for u, v, d in g.edges(data=True):
-        w = -d["weight"]
-        if not sp.has_edge(u, v) or sp[u][v]["weight"] > w:
-            sp.add_edge(u, v, weight=w, why=d["why"])
-    try:
-        dist = nx.single_source_bellman_ford_path_length(sp, source, weight="weight")
-    except nx.NetworkXUnbounded:
-        cycle = nx.find_negative_cycle(sp, source, weight="weight")
-        whys = sorted({sp[u][v]["why"] for u, v in zip(cycle, cycle[1:])})
-        lines = [int(m) for w in whys for m in re.findall(r"\.mag:(\d+)", w)]
+        g.add_edge(source, ("A", name), weight=t, why=f"{name} anchor at its target", cost=0)
+        g.add_edge(("A", name), source, weight=-t, why=f"{name} anchor at its target", cost=0)
+    lowest, cycle = longest_paths(g, source)
+    if cycle:
+        lines = [int(m) for w in cycle for m in re.findall(r"\.mag:(\d+)", w)]
         raise InputError(src_path, min(lines) if lines else None,
-                         "no y stretch keeps every y distance; these constraints form a cycle: " + "; ".join(whys)) from None
+                         "no y stretch keeps every y distance; these constraints form a cycle: " + "; ".join(cycle))
+    # the hard constraints hold (the lowest placement meets them); now the least-cost one
+    m = cp_model.CpModel()
+    lo = min(lowest.values())
+    hi = max(lowest.values()) + max(t for _, _, t in anchors) + 1
+    y = {n: m.NewIntVar(lo, hi, str(n)) for n in g.nodes}
+    m.Add(y[source] == 0)
+    cost = []
+    for u, v, d in g.edges(data=True):
+        m.Add(y[v] - y[u] >= d["weight"])
+        if d["cost"]:
+            cost.append(d["cost"] * (y[v] - y[u]))
+    for a, b in contact_pairs(shapes, rules.reach):
+        offset = b.sy1 - a.sy1
+        moved = m.NewIntVar(0, hi - lo, f"moved_{a.idx}_{b.idx}")
+        m.Add(moved >= y[b.B] - y[a.B] - offset)
+        m.Add(moved >= offset - (y[b.B] - y[a.B]))
+        cost.append(CONTACT_PAIR_COST * moved)
+    for n, v in lowest.items():
+        m.AddHint(y[n], v)
+    m.Minimize(sum(cost))
+    solver = cpsat_solver()
+    status = solver.Solve(m)
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise InputError(src_path, None, f"the y stage's CP-SAT stopped without a placement ({solver.StatusName(status)})")
+    # of the least-cost placements, the lowest: one answer, whatever the solver's path
+    m.Add(sum(cost) <= int(solver.ObjectiveValue()))
+    m.Minimize(sum(y.values()))
+    status = solver.Solve(m)
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise InputError(src_path, None, f"the y stage's CP-SAT stopped without a placement ({solver.StatusName(status)})")
     for s in shapes:
-        s.y1, s.y2 = -dist[s.B], -dist[s.T]
+        s.y1, s.y2 = solver.Value(y[s.B]), solver.Value(y[s.T])
     return g

@@ -100,6 +100,35 @@ def _rows(cell, context, tap_cell, others):
     return [(row, i % 2 == 1) for i, row in enumerate(rows)]
 
 
+def tap_run_units(mag_dirs, cell):
+    """The longest run of cells between two taps in a context row, in .mag units: twice the
+    template's tapcell distance (taps.tapcell_distance), so every diffusion lies within that
+    distance of a tap of its own row, as a placer's tap rows give (LU.2, LU.3). The template is
+    the one whose SITE the cell names (LEFsite)."""
+    from .. import template
+    site = magfile.read(_find_mag(mag_dirs, cell)).prop("LEFsite")
+    tpl = template.by_site(site)
+    if tpl is None:
+        raise DorowError(f"{cell}: no template has SITE {site!r}")
+    return 2 * template.um(tpl.data["taps"]["tapcell_distance"]) // 5
+
+
+def _tap_every(names, tap_cell, sizes, limit):
+    """A row with a tap put in before any cell that would take the run since the last tap past
+    `limit` (.mag units)."""
+    out, run = [], 0
+    for name in names:
+        if name == tap_cell:
+            run = 0
+        elif run + sizes[name][0] > limit and out and out[-1] != tap_cell:
+            out.append(tap_cell)
+            run = 0
+        if name != tap_cell:
+            run += sizes[name][0]
+        out.append(name)
+    return out
+
+
 def placements(mag_dirs, cell, context, tap_cell, others=None):
     """[(cell, x, y, mirror_x)] in .mag units for a context (the lower-left of each row slot).
 
@@ -116,14 +145,16 @@ def placements(mag_dirs, cell, context, tap_cell, others=None):
     if context == "alone":
         return [(cell, 0, 0, False)]
     others = neighbours(cell) if others is None else list(others)
+    limit = tap_run_units(mag_dirs, cell)
     sizes = {}
     out = []
     y = 0
     for names, flipped in _rows(cell, context, tap_cell, others):
-        x = 0
         for name in names:
             if name not in sizes:
                 sizes[name] = bbox_units(mag_dirs, name)
+        x = 0
+        for name in _tap_every(names, tap_cell, sizes, limit):
             out.append((name, x, y, flipped))
             x += sizes[name][0]
         row_h = sizes[names[0]][1]

@@ -14,7 +14,7 @@
 * (s1 = !Q). The slave reads m2 (= D), so D -> m1 -> s1 -> Q is three inversions and one
 * more (m1 -> m2): Q = D.
 * Reset devices (R = 1): X4 (master NOR pull-down, forces m2 = 0) and X3 (master NOR
-* pull-up, cut); X28 (slave NOR pull-down, forces Q = 0) and X27 (slave NOR pull-up, cut).
+* pull-up, cut); X28 (slave NOR pull-down, forces Q = 0) and X26 (slave NOR pull-up, cut).
 * With m2 = 0 the master feedback holds m1 = 1 (CLK = 1) and the slave input gives s1 = 1
 * (CLK = 1); with Q = 0 the slave feedback holds s1 = 1 (CLK = 0). Both NORs then keep their
 * 0 when R falls (m1 = 1, s1 = 1), so Q stays 0 until a rising CLK edge loads s1 = !m2 from a
@@ -56,9 +56,9 @@ X22 s1 CLK_N nf VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X23 nf Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X24 s1 CLK pf VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 X25 pf Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* slave NOR2: Q = !(s1 | R); pull-up Q - s1 - ps - R - VPWR, pull-downs in parallel
-X26 Q s1 ps VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-X27 ps R VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* slave NOR2: Q = !(s1 | R); pull-up Q - R - ps - s1 - VPWR, pull-downs in parallel
+X26 Q R ps VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X27 ps s1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 X28 Q R VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X29 Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends case_dffr

@@ -33,11 +33,9 @@ CLK on its river), so no straight horizontal line crosses the n half free of fix
 import sys
 from pathlib import Path
 
-from dorow import template
+from dorow import draw
 from dorow.draw import compose, pin
-from dorow.magfile import format_mag
 
-HERE = Path(__file__).resolve().parent
 NAME = "case_dff"
 
 # -- y (nm) -------------------------------------------------------------------------------
@@ -293,19 +291,5 @@ def case_dff(tpl):
     return compose(tpl, NAME, width, "logic", interior, pins)
 
 
-def main(argv):
-    tpl = template.load("hd272")
-    cell = case_dff(tpl)
-    path = HERE / f"{NAME}.mag"
-    text = format_mag(cell)
-    if "--check" in argv:
-        if not path.is_file() or path.read_text() != text:
-            print(f"differ from the drawing: {path.name}")
-            return 1
-        return 0
-    path.write_text(text)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(draw.main([case_dff], Path(__file__).resolve().parent, sys.argv[1:]))

@@ -9,11 +9,9 @@ Running it again reproduces the committed .mag byte for byte.
 import sys
 from pathlib import Path
 
-from dorow import template
+from dorow import draw
 from dorow.draw import compose, pin
-from dorow.magfile import format_mag
 
-OUT = Path(__file__).resolve().parent / "case_latch.mag"
 SITES = 8
 
 # Gate columns, left to right (x1 of each 0.15 um gate; L = 150):
@@ -119,17 +117,5 @@ def case_latch(tpl):
     return compose(tpl, "case_latch", SITES * 460, "logic", interior, pins)
 
 
-def main(argv):
-    tpl = template.load("hd272")
-    text = format_mag(case_latch(tpl))
-    if "--check" in argv:
-        if not OUT.is_file() or OUT.read_text() != text:
-            print(f"differs from the drawing: {OUT.name}")
-            return 1
-        return 0
-    OUT.write_text(text)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(draw.main([case_latch], Path(__file__).resolve().parent, sys.argv[1:]))
