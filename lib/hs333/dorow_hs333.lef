@@ -17,7 +17,7 @@ MACRO dorow_inv_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 0.155 1.000 0.435 1.685 ;
+        RECT 0.155 1.355 0.435 1.685 ;
     END
   END A
   PIN Y
@@ -94,7 +94,7 @@ MACRO dorow_xor2_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.425 0.780 0.595 1.110 ;
+        RECT 0.425 0.780 0.595 1.465 ;
         RECT 0.595 0.860 1.665 1.030 ;
     END
   END A_N
@@ -136,8 +136,8 @@ MACRO dorow_xor2_1
     PORT
       LAYER li1 ;
         RECT 0.425 1.815 0.595 2.065 ;
-        RECT 0.595 1.895 1.515 2.065 ;
-        RECT 1.515 1.895 1.685 2.675 ;
+        RECT 0.595 1.895 1.485 2.065 ;
+        RECT 1.485 1.895 1.655 2.675 ;
         RECT 0.425 2.065 0.595 2.145 ;
     END
   END X_N
@@ -185,10 +185,10 @@ MACRO dorow_xor2_1
       RECT 2.495 2.345 2.665 3.245 ;
       RECT 0.000 3.245 2.880 3.415 ;
     LAYER met1 ;
-      RECT 1.005 0.385 1.405 0.615 ;
-      RECT 1.190 0.615 1.330 1.865 ;
-      RECT 1.965 1.280 2.645 1.865 ;
-      RECT 1.005 1.865 1.405 2.095 ;
+      RECT 1.005 0.385 1.405 0.970 ;
+      RECT 1.160 0.970 1.300 1.865 ;
+      RECT 1.965 1.635 2.645 1.865 ;
+      RECT 1.005 1.865 1.375 2.095 ;
       RECT 2.430 1.865 2.570 2.625 ;
       RECT 0.070 2.395 0.405 2.485 ;
       RECT 0.070 2.485 2.430 2.625 ;
@@ -239,7 +239,7 @@ MACRO dorow_tap_1
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 0.480 0.085 ;
-      RECT 0.145 0.085 0.315 0.725 ;
+      RECT 0.145 0.085 0.315 1.080 ;
       RECT 0.145 1.895 0.315 3.245 ;
       RECT 0.000 3.245 0.480 3.415 ;
   END

@@ -12,7 +12,7 @@ Point between indices: 35.0 ps, 15.558 fF. Each cell: entries that agree / entri
 | fall_transition | 1 / 1, 0.3 % | 1 / 1, 0.0 % | 1 / 1, 0.3 % | 1 / 1, 0.0 % |
 | rise_power | 1 / 1, 0.1 % | 1 / 1, 0.1 % | 1 / 1, 0.1 % | 1 / 1, 0.1 % |
 | fall_power | 1 / 1, 0.1 % | 1 / 1, 0.1 % | 1 / 1, 0.1 % | 1 / 1, 0.1 % |
-| rise_capacitance | 1 / 1, 0.1 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.1 % |
+| rise_capacitance | 1 / 1, 0.1 % | 1 / 1, 0.0 % | 1 / 1, 0.1 % | 1 / 1, 0.1 % |
 | fall_capacitance | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % |
 | capacitance | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % |
 | leakage_power | 2 / 2, 0.0 % | 2 / 2, 0.0 % | 2 / 2, 0.0 % | 2 / 2, 0.0 % |

@@ -17,5 +17,5 @@ Point between indices: 35.0 ps, 15.558 fF. Each cell: entries that agree / entri
 | capacitance | 4 / 4, 0.0 % | 4 / 4, 0.0 % | 4 / 4, 0.0 % | 4 / 4, 0.0 % |
 | leakage_power | 4 / 4, 0.0 % | 4 / 4, 0.0 % | 4 / 4, 0.0 % | 4 / 4, 0.0 % |
 | cell_leakage_power | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % |
-| max_transition | 6 / 6, 35.5 % | 6 / 6, 38.8 % | 6 / 6, 35.4 % | 6 / 6, 38.5 % |
+| max_transition | 6 / 6, 35.5 % | 6 / 6, 38.8 % | 6 / 6, 35.4 % | 6 / 6, 38.6 % |
 | max_capacitance | 2 / 2, 0.4 % | 2 / 2, 0.5 % | 2 / 2, 0.4 % | 2 / 2, 0.4 % |
