@@ -15,14 +15,13 @@ from cellchecks import lone_cell_findings, pin_spots_blocked, pins_off_track, sp
 from dorow import cells, magfile, template
 from dorow.magfile import Rect
 from dorow.paths import REPO
-from dorow.retarget import read, retarget
+from dorow.retarget import Z3_DEVICE_LIMIT, read, retarget
 from dorow.retarget.freeline import free_lines
 from dorow.retarget.solve import Z3_RLIMIT
 
 CASES = cells.load_cases()
 TEMPLATES = ("hd272", "hs333")
 GATE_LAYERS = ("scnmos", "scpmos", "scpmoshvt")
-Z3_DEVICE_LIMIT = 40    # R2.4: a definite z3 verdict on every cell under 40 devices
 
 
 def case_ids(c):

@@ -1,9 +1,9 @@
 """The retargeter: read -> stretch -> constrain -> solve -> write, each stage chosen by name (R2).
 
 read: the .mag, tiles merged into shapes (read.py); stretch: the y stage, every y distance
-kept or grown while the anchors move to the target row (stretch.py); constrain: the x stage's
-constraint graph (constrain.py); solve: CP-SAT minimum width, z3 proof (solve.py); write: .mag
-and LEF (write.py).
+kept or grown while the anchors move to the target row, the stretch placed where it costs the
+drawing least (stretch.py); constrain: the x stage's constraint graph (constrain.py); solve:
+CP-SAT minimum width, z3 proof (solve.py); write: .mag and LEF (write.py).
 
     retarget(src_mag, "hd272", "hs333", out_dir)   writes out_dir/<cell>.mag and .lef
 

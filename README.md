@@ -29,6 +29,14 @@ per corner and template on one core, the planted DRC/LVS gates and the benches d
 about 7 minutes on 8 cores. `make library` takes about 4 minutes on 8 cores; `make corners`
 adds ff, sf and fs (then the block is also timed for hold at ff+min).
 
+`make benchmark` (R2.7, a benchmark, never a timed test) retargets every library cell and every
+test cell hd272 -> hs333 in one process on one core and prints each cell's seconds per stage
+(read, stretch, constrain, solve with its CP-SAT and z3 parts, write), z3's verdicts and the
+count of work each proof used, and the total; mission limit 10 minutes, our aim under 60 s.
+Measured on 2026-12-17 on one core (`taskset -c 2 make benchmark`): **30.1 s for all 8 cells**
+(72 devices); the slowest z3 proof, case_dffr (30 devices), 9.3 s for both checks, 11.2 M of
+its rlimit of 50 M a check.
+
 The ladder climbs as the flow does: 00 kit and tools, 01 templates, 02 .mag input, 03 source
 cells (DRC, LVS), 04 retarget, 05 target cells (DRC, LVS), 05b the retargeter on dense cells (a
 latch and two flip-flops drawn by the project, signed off on both rows with their z3 verdicts),
@@ -74,6 +82,16 @@ Tools on PATH: `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `sta`, `iver
 | `dorow_inv_1` | inverter x1 (nfet_01v8 0.65, pfet_01v8 1.0) | 3 sites | 3 sites |
 | `dorow_xor2_1` | differential pass-transistor XOR2/XNOR2 (thesis Fig. 2.14, 3.6a): A, A_N gate four nfet_01v8 W 0.42 pass devices, B, B_N drive their diffusions, two cross-coupled pfet_01v8_hvt W 0.42 pull-ups restore X and X_N; every pair must be complementary | 6 sites | 6 sites |
 | `dorow_tap_1` | well tap | 1 site | 1 site |
+
+The retargeter's dense test cells (`tests/cases/dense/`, drawn by the project with hand CDLs; test
+inputs, not library cells), each with no straight free line across its n half, DRC and LVS clean
+on both rows between taps and in an array, z3 proving one site less impossible:
+
+| case | what | devices | hd272 | hs333 | drawn within |
+|---|---|---|---|---|---|
+| `case_latch` | positive-level D latch, clocked-inverter input and feedback | 12 | 8 sites | 8 sites | 12 sites |
+| `case_dff` | positive-edge master-slave DFF | 22 | 14 sites | 14 sites | 16 sites |
+| `case_dffr` | positive-edge DFF, asynchronous active-low reset (NOR storage gates) | 30 | 18 sites | 18 sites | 20 sites |
 
 A differential cell declares its complementary pairs and its diffusion inputs in the cell
 table; characterization, function checks and the Verilog model apply only states in which
