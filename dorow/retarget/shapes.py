@@ -183,11 +183,11 @@ class Components:
                 if (g, a.idx) in self._comp and self._comp[(g, a.idx)] == self._comp.get((g, b.idx))]
 
 
-def near_pairs(shapes, axis, reach, y_of=lambda s: (s.y1, s.y2)):
-    """Pairs (a, b), a before b in `shapes`, whose gap along `axis` ('x' source x, 'y' as `y_of`
-    gives) is below `reach` (touching and overlapping included): a sweep, not every pair."""
+def near_pairs(shapes, axis, reach):
+    """Pairs (a, b), a before b in `shapes`, whose gap along `axis` ('x': source x, 'y': y as the
+    shapes have it now) is below `reach` (touching and overlapping included): a sweep, not every pair."""
     def span(s):
-        return (s.x1, s.x2) if axis == "x" else y_of(s)
+        return (s.x1, s.x2) if axis == "x" else (s.y1, s.y2)
     order = sorted(shapes, key=lambda s: span(s)[0])
     rank = {s.idx: i for i, s in enumerate(shapes)}
     out = []
