@@ -189,3 +189,15 @@ def test_planted_tap_row_too_long_fails_latchup(dense, monkeypatch, run_dir, pla
     assert planted(f"{widest.name} hs333 array rows run past {limit * 5 / 1000:g} um between taps",
                    "Magic DRC latch-up (LU.2/LU.3)", bool(lu)), r.by_rule
     assert longest <= limit
+
+
+@pytest.mark.parametrize("tpl", TEMPLATES)
+@pytest.mark.parametrize("case", CASES, ids=case_ids)
+def test_no_kit_cell_equal(dense, case, tpl):
+    """The dense cases are the project's own drawings: the kit-XOR of rung 9 (diff, poly, li1, met1
+    against every kit hd and hs cell, four orientations) finds no kit cell at or above its limit."""
+    from dorow import kitxor
+    r = kitxor.compare(dense[case.name][tpl]["gds"], case.name)
+    print(f"{tpl} {r.text()}")
+    assert r.kit_cells > 800 and r.xored >= kitxor.plan()["closest_candidates"]
+    assert not r.equal_cells and r.closest.worst < r.limit, r.text()
