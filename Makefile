@@ -1,13 +1,13 @@
 # dorow: two commands do all the set-up (README).
 #   make library   builds both templates' libraries from source and signs them off
-#   make test      the test ladder (what .ci/run calls); prints GAPS.md at the end
+#   make test      the test ladder (what .ci/run calls); prints GAPS.md, with its count of rows, last
 PYTHON311 ?= python3.11
 VENV      := .venv
 PY        := $(VENV)/bin/python
 export PYTHONHASHSEED := 0
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv library test corners benchmark clean
+.PHONY: venv library test gaps corners benchmark clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -22,8 +22,12 @@ test: venv
 	@start=$$(date +%s); \
 	$(PY) -m pytest -v tests; status=$$?; \
 	echo "== test ladder took $$(( $$(date +%s) - start )) s on $$($(PY) -c 'import os; print(len(os.sched_getaffinity(0)))') cores"; \
-	echo "== GAPS.md (figures not yet met)"; cat GAPS.md; \
+	$(PY) -m dorow gaps --show; \
 	exit $$status
+
+# GAPS.md and docs/checks.md from the project's state (deliverables, checks, cell table, views, tests)
+gaps: venv
+	$(PY) -m dorow gaps
 
 # every remaining corner (CI runs tt and ss only; R7)
 corners: venv

@@ -1,5 +1,5 @@
 // dorow spine block: every logic cell of the library in one routed netlist (SPEC R6.2, R9).
-// Two layers of the PTL XOR2 as in the thesis's tree (000_16bef7018cd28bbf.txt, Fig. 3.6b):
+// Two layers of the PTL XOR2 as in the tree of the multiple-input PTL XOR thesis (section III-3, Fig. 3.6b):
 // complementary pairs come from an input and our inverter; the first XOR's restored outputs
 // (X, X_N) drive the second XOR's pass gates, C and its inverse its diffusions; a chain of
 // four inverters buffers the result. Structural Verilog written by hand; taps and fillers are

@@ -282,7 +282,9 @@ def bench_lines(figs):
 
 # -- the main job -------------------------------------------------------------------------
 
-COMMITTED_VIEWS = ("{lib}.lef", "{lib}__tt_025C_1v80.lib", "{lib}__ss_100C_1v60.lib", "{lib}.v", "retarget_report.md")
+# what a block flow reads (R4: the technology LEF with our SITE, the cell LEF, Liberty per corner, Verilog)
+COMMITTED_VIEWS = ("{lib}_tech.tlef", "{lib}.lef", "{lib}__tt_025C_1v80.lib", "{lib}__ss_100C_1v60.lib", "{lib}.v",
+                   "retarget_report.md")
 
 
 def committed_views(tpl_name):

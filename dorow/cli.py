@@ -1,4 +1,4 @@
-"""Command line: `python -m dorow build | retarget | docs`."""
+"""Command line: `python -m dorow build | retarget | docs | gaps | benchmark`."""
 import argparse
 import sys
 
@@ -27,6 +27,11 @@ def cmd_benchmark(args):
     return benchmark.main()
 
 
+def cmd_gaps(args):
+    from . import gaps
+    return gaps.main(["--check"] if args.check else ["--show"] if args.show else [])
+
+
 def cmd_build(args):
     from . import build
     return build.main(args)
@@ -47,6 +52,10 @@ def main(argv=None):
     r.set_defaults(fn=cmd_retarget)
     m = sub.add_parser("benchmark", help="retarget every library and test cell; print seconds per cell and stage")
     m.set_defaults(fn=cmd_benchmark)
+    g = sub.add_parser("gaps", help="write GAPS.md and docs/checks.md from the project's state")
+    g.add_argument("--check", action="store_true", help="only say whether the committed files are stale")
+    g.add_argument("--show", action="store_true", help="print GAPS.md with its count of rows")
+    g.set_defaults(fn=cmd_gaps)
     b = sub.add_parser("build", help="build and sign off the library (both templates)")
     b.add_argument("--templates", default="hd272,hs333")
     b.add_argument("--corners", default="ci", help="ci (tt, ss) or all")

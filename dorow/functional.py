@@ -9,7 +9,7 @@ import itertools
 import math
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import yaml
@@ -205,6 +205,25 @@ def within_swing(volts, rail_v, limit_v):
     return abs(volts - rail_v) <= limit_v
 
 
+def logic_level(volts, high_min_v, low_max_v):
+    """The function check's reading of an output level (R8, R9): "1" at or above high_min_v, "0"
+    at or below low_max_v, "X" between them (nan: "X")."""
+    return "1" if volts >= high_min_v else "0" if volts <= low_max_v else "X"
+
+
+def mismatches(rows, high_min_v, low_max_v):
+    """Every output sample of `rows` ({"inputs", "volts", "verilog"}) whose ngspice level
+    (logic_level) is not the Verilog model's value in that state."""
+    bad = []
+    for row in rows:
+        for pin, v in row["volts"].items():
+            level = logic_level(v, high_min_v, low_max_v)
+            if level != row["verilog"][pin]:
+                bad.append(f"inputs {row['inputs']}: {pin} = {v:.3f} V ({level}) in ngspice, "
+                           f"{row['verilog'][pin]} in Verilog")
+    return bad
+
+
 def swing_failures(rows, vdd, limit_v):
     """Every output sample of `rows` ({"inputs", "volts", "expected"}) off its rail by more than
     limit_v; the rail is the one the cell's function names (VDD for 1, 0 V for 0)."""
@@ -268,6 +287,18 @@ class FunctionResult:
     def passed(self):
         return bool(self.rows) and not self.problems
 
+    def judged(self, rows=None):
+        """This result with `rows` (default: its own) and the verdicts found from them: each row's
+        ngspice levels (logic_level), the mismatches against Verilog (mismatches) and the swing
+        failures (swing_failures), each naming the cell and corner. check_function judges its
+        rows by this; a planted copy of the rows is judged the same way."""
+        rows = [{**r, "spice": {p: logic_level(v, self.high_min_v, self.low_max_v) for p, v in r["volts"].items()}}
+                for r in (self.rows if rows is None else rows)]
+        where = f"{self.cell} {self.corner}"
+        return replace(self, rows=rows,
+                       mismatches=[f"{where} {m}" for m in mismatches(rows, self.high_min_v, self.low_max_v)],
+                       swing_failures=[f"{where} {m}" for m in swing_failures(rows, self.vdd, self.swing_limit_v)])
+
 
 def check_function(cell, pex_netlist, corner, verilog_path, run_dir, plan=None):
     """Every valid input state (valid_states): ngspice logic levels on the extracted netlist ==
@@ -310,20 +341,10 @@ def check_function(cell, pex_netlist, corner, verilog_path, run_dir, plan=None):
     res = FunctionResult(cell.name, corner, vdd, fc["high_fraction"] * vdd, fc["low_fraction"] * vdd,
                          plan["swing"]["max_offset_v"])
     trees = {pin: parse_function(f) for pin, f in cell.outputs.items()}
-    for k, combo in enumerate(combos):
-        volts, spice = {}, {}
-        for pin in cell.outputs:
-            v = out.get(f"v_{pin}_{k}", math.nan)
-            volts[pin] = v
-            spice[pin] = "1" if v >= res.high_min_v else "0" if v <= res.low_max_v else "X"
-        res.rows.append({"inputs": combo, "volts": volts, "spice": spice, "verilog": expected[k],
-                         "expected": {pin: evaluate(t, combo) for pin, t in trees.items()}})
-        for pin in cell.outputs:
-            if spice[pin] != expected[k][pin]:
-                res.mismatches.append(f"{cell.name} {corner} inputs {combo}: {pin} = {volts[pin]:.3f} V "
-                                      f"({spice[pin]}) in ngspice, {expected[k][pin]} in Verilog")
-    res.swing_failures = [f"{cell.name} {corner} {m}" for m in swing_failures(res.rows, vdd, res.swing_limit_v)]
-    return res
+    rows = [{"inputs": combo, "volts": {pin: out.get(f"v_{pin}_{k}", math.nan) for pin in cell.outputs},
+             "verilog": expected[k], "expected": {pin: evaluate(t, combo) for pin, t in trees.items()}}
+            for k, combo in enumerate(combos)]
+    return res.judged(rows)
 
 
 def run_verilog(cell, verilog_path, combos, hold_ns, run_dir):
@@ -372,10 +393,16 @@ class TapResult:
     max_supply_current_na: float
 
     @property
+    def failures(self):
+        """The terms of the verdict that fail: "VPB" or "VNB" (the well more than max_offset_mv
+        off its rail, either way; nan fails), "supply current" (above max_supply_current_na)."""
+        terms = (("VPB", self.vpb_offset_mv, self.max_offset_mv), ("VNB", self.vnb_offset_mv, self.max_offset_mv),
+                 ("supply current", self.supply_current_na, self.max_supply_current_na))
+        return [name for name, value, limit in terms if not abs(value) <= limit]
+
+    @property
     def passed(self):
-        return (abs(self.vpb_offset_mv) <= self.max_offset_mv
-                and abs(self.vnb_offset_mv) <= self.max_offset_mv
-                and abs(self.supply_current_na) <= self.max_supply_current_na)
+        return not self.failures
 
 
 def tap_dc_test(pex_netlist, corner, run_dir, plan=None):

@@ -225,7 +225,9 @@ def copy_with_strip(mag_path, out_dir, layer, box):
     return out_dir
 
 
-@pytest.mark.parametrize("under_nm", [GRID_NM, 0], ids=["5nm-under", "at-rule"])
+@pytest.mark.parametrize("under_nm", [
+    pytest.param(GRID_NM, id="5nm-under", marks=[pytest.mark.plant("drc", "Magic", "past"), pytest.mark.plant("drc", "KLayout", "past")]),
+    pytest.param(0, id="at-rule", marks=[pytest.mark.plant("drc", "Magic", "inside"), pytest.mark.plant("drc", "KLayout", "inside")])])
 @pytest.mark.parametrize("cell", [c for c in CELL_TABLE if c.kind == "logic"], ids=lambda c: c.name)
 def test_drc_gate_li1_spacing(stages, template_name, cell, under_nm, planted):
     """R11.1 for the DRC verdicts: a copy of the cell with one li1 gap narrowed to li.3 - 5 nm
@@ -276,6 +278,8 @@ def _first_device_w(cdl_text):
 LVS_W_PAST, LVS_W_INSIDE = 1.5, 0.9          # x netgen's kit tolerance
 
 
+@pytest.mark.plant("lvs", "no property errors", "past")
+@pytest.mark.plant("lvs", "no property errors", "inside")
 @pytest.mark.parametrize("sign", [1, -1], ids=["wider", "narrower"])
 @pytest.mark.parametrize("cell", [c for c in CELL_TABLE if "w=" in c.cdl.read_text()], ids=lambda c: c.name)
 def test_lvs_gate_device_width(stages, template_name, cell, sign, planted):

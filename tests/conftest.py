@@ -14,15 +14,43 @@ def gap_rows():
     return rows(GAPS)
 
 
+def plant_slots(item):
+    """The (check, term, side) slots of tests/checks.yaml that a test's plant marks name."""
+    out = []
+    for mark in item.iter_markers("plant"):
+        args = list(mark.args) + [mark.kwargs[k] for k in ("check", "term", "side") if k in mark.kwargs]
+        if len(args) != 3:
+            raise pytest.UsageError(f"{item.nodeid}: plant mark {mark.args} {mark.kwargs} needs check, term and side")
+        out.append(tuple(args))
+    return out
+
+
 def pytest_collection_modifyitems(config, items):
+    from dorow import checks
     rows = gap_rows()
+    registry = checks.load()
+    listing = []
     for item in items:
+        gap = None
         for mark in item.iter_markers("gap"):
             row = mark.args[0] if mark.args else None
             if row not in rows:
                 raise pytest.UsageError(f"{item.nodeid}: gap marker names {row!r}, which is not a row of GAPS.md")
             # strict: a gap that starts passing must leave GAPS.md
             item.add_marker(pytest.mark.xfail(reason=f"GAPS.md {row}: {rows[row]}", strict=True))
+            gap = row
+        slots = plant_slots(item)
+        for slot in slots:
+            problem = registry.slot_problem(*slot)
+            if problem:
+                raise pytest.UsageError(f"{item.nodeid}: plant mark {slot}: {problem}")
+        if "planted" in getattr(item, "fixturenames", ()) and not slots:
+            raise pytest.UsageError(f"{item.nodeid} records planted cases but names no slot of tests/checks.yaml "
+                                    f"(@pytest.mark.plant(check, term, side))")
+        listing.append({"id": item.nodeid, "gap": gap, "plants": [list(s) for s in slots]})
+    out = os.environ.get(checks.COLLECT_ENV)
+    if out:     # `python -m dorow gaps` collects the ladder to see which tests exist and what they plant
+        checks.write_listing(out, listing)
 
 
 def pytest_sessionfinish(session, exitstatus):
@@ -117,7 +145,7 @@ class Stages:
         return self._once(("datasheets", tpl), make)
 
     def dense(self):
-        """The dense test cells (tests/cases/dense, issue 7): each retargeted hd272 -> hs333 with its
+        """The dense test cells (tests/cases/dense, SPEC R2): each retargeted hd272 -> hs333 with its
         z3 proof, and signed off on both templates (between taps and in an array beside the
         library's logic cells, LVS against its hand CDL). {case: {"retarget": Result,
         "hd272": sign-off, "hs333": sign-off}}"""
@@ -176,7 +204,6 @@ def planted():
     def record(fault, check, caught, must_catch=True):
         FAULTS.append((fault, check, bool(caught), must_catch))
         return caught
-    return record
     return record
 
 

@@ -76,3 +76,76 @@ def test_ci_installs_or_names_every_tool():
     named = set(re.search(r"for cmd in ([\w ]+); do\s+# not a Debian package", text).group(1).split())
     left = [t for t in paths.OUTSIDE_TOOLS if t not in debian | named]
     assert not left, f".ci/run neither installs nor names {left}"
+
+
+# ---- files speak of the project alone (dorow.citations) ------------------------------------------
+
+def test_no_file_cites_a_reference_file_or_an_issue():
+    """No tracked text file names a reference document's file (it is cited by its title and
+    section) or cites an issue, a review or who wanted a thing (cite the SPEC requirement id)."""
+    from dorow import citations
+    stats = {}
+    found = citations.problems(paths.REPO, citations.tracked(paths.REPO), stats)
+    print(f"file citations: {stats['files']} tracked text files, {stats['lines']} lines scanned, "
+          f"{len(found)} problems")
+    assert not found, "\n".join(found)
+
+
+def _tracked_copy(folder):
+    """The tracked files of the repository copied into `folder`; (folder, relative paths)."""
+    import shutil
+    from dorow import citations
+    if folder.exists():
+        shutil.rmtree(folder)
+    files = citations.tracked(paths.REPO)
+    for rel in files:
+        src = paths.REPO / rel
+        if src.is_file():
+            (folder / rel).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(src, folder / rel)
+    return folder, files
+
+
+# One line each, appended to one tracked file of the copy. Each is built from pieces, so that this
+# file itself names no reference file and cites nothing.
+PLANTED_CITATIONS = [
+    pytest.param("cells/cdl/dorow_xor2_1.cdl",
+                 "* pull-ups sized as in " + "%03d_%s.txt" % (0, "16bef7018cd28bbf") + ":849", id="thesis-file-old-name",
+                 marks=[pytest.mark.plant("file_citations", "reference file name", "past")]),
+    pytest.param("README.md", "Cell drawn after multiple-input-ptl-xor-" + "thesis.txt, Fig. 3.6a.",
+                 id="thesis-file-name",
+                 marks=[pytest.mark.plant("file_citations", "reference file name", "past")]),
+    pytest.param("dorow/charz/leakage.py", "# gmin floor: see " + "issue" + " 12 item 3",
+                 id="issue-number",
+                 marks=[pytest.mark.plant("file_citations", "issue number", "past")]),
+    pytest.param("tests/test_08_block.py", "# antenna check mended after the code " + "review",
+                 id="review",
+                 marks=[pytest.mark.plant("file_citations", "review or requester", "past")]),
+    pytest.param("block/spine.v", "// four inverters buffer the result, as the shuttle team " + "asked",
+                 id="requester",
+                 marks=[pytest.mark.plant("file_citations", "review or requester", "past")]),
+    pytest.param(None, None, id="clean-copy",
+                 marks=[pytest.mark.plant("file_citations", "clean tree", "inside")]),
+]
+
+
+@pytest.mark.parametrize("rel,line", PLANTED_CITATIONS)
+def test_planted_file_citation(rel, line, run_dir, planted):
+    """R11.1 for the file citation check: a copy of the tracked files with one line added to one
+    file is caught at that file and line, and that is its only new problem; the copy as it is
+    passes."""
+    from dorow import citations
+    tree, files = _tracked_copy(run_dir / "tree")
+    if rel is None:
+        found = citations.problems(tree, files)
+        assert not planted("a copy of the tracked files as they are", "file citations", bool(found),
+                           must_catch=False), "\n".join(found)
+        return
+    before = citations.problems(tree, files)
+    text = (tree / rel).read_text()
+    text += ("" if text.endswith("\n") or not text else "\n") + line + "\n"
+    (tree / rel).write_text(text)
+    n = len(text.splitlines())
+    new = [p for p in citations.problems(tree, files) if p not in before]
+    caught = len(new) == 1 and new[0].startswith(f"{rel}:{n}: ")
+    assert planted(f"{line!r} added to {rel} (line {n})", "file citations", caught), new

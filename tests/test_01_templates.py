@@ -44,6 +44,7 @@ def test_docs_page_is_current():
     assert (REPO / "docs" / "templates.md").read_text() == render(), "run: python -m dorow docs"
 
 
+@pytest.mark.plant("templates_deck", "rule value", "past")
 def test_value_below_deck_is_refused_with_its_line(run_dir):
     bad = case_from(REPO / "templates" / "hs333.yaml",
                     [("{rule: poly.2, kind: spacing, groups: [poly, poly], value: 0.21}",
@@ -93,6 +94,7 @@ def test_hvtp_rules_carry_the_kit_values(name):
         assert spec["rule"] == "hvtp.4" and 2 * spec["half_space"] == pytest.approx(minima["hvtp.4"])
 
 
+@pytest.mark.plant("templates_deck", "rule value", "past")
 @pytest.mark.parametrize("name", NAMES)
 @pytest.mark.parametrize("line,group", [(HVT_HALF, "pgate_hvt"), (STD_HALF, "pgate")])
 def test_hvtp4_half_space_just_below_the_deck_is_refused(run_dir, name, line, group):
@@ -107,6 +109,7 @@ def test_hvtp4_half_space_just_below_the_deck_is_refused(run_dir, name, line, gr
 
 
 @pytest.mark.parametrize("name", NAMES)
+@pytest.mark.plant("templates_deck", "rule value", "past")
 def test_hvtp4_rule_just_below_the_deck_is_refused(run_dir, name):
     old = "{rule: hvtp.4, kind: spacing, groups: [pgate_hvt, pgate], value: 0.36}"
     new = old.replace("0.36", "0.355")
@@ -125,7 +128,9 @@ def _hvtp_band(tpl_name):
 
 
 @pytest.mark.parametrize("name", NAMES)
-@pytest.mark.parametrize("height,refused", [(0.375, True), (0.38, False)])
+@pytest.mark.parametrize("height,refused", [
+    pytest.param(0.375, True, marks=[pytest.mark.plant("templates_deck", "rule value", "past")]),
+    pytest.param(0.38, False, marks=[pytest.mark.plant("templates_deck", "rule value", "inside")])])
 def test_hvtp_band_against_hvtp1(run_dir, name, height, refused):
     """R11.1: an HVTP band 5 nm narrower than hvtp.1 (0.38) is refused with file:line; exactly 0.38 loads.
     The band is moved to the row top (y2 kept) so that only its height changes."""
@@ -142,7 +147,9 @@ def test_hvtp_band_against_hvtp1(run_dir, name, height, refused):
         template.load(path)
 
 
-@pytest.mark.parametrize("width,refused", [(0.375, True), (0.38, False)])
+@pytest.mark.parametrize("width,refused", [
+    pytest.param(0.375, True, marks=[pytest.mark.plant("templates_deck", "rule value", "past")]),
+    pytest.param(0.38, False, marks=[pytest.mark.plant("templates_deck", "rule value", "inside")])])
 def test_site_against_hvtp2(run_dir, width, refused):
     """R11.1: a site 5 nm narrower than hvtp.2 (0.38) is refused with file:line (a one-site cell
     without HVTP between two hvt cells leaves an HVTP gap one site wide); exactly 0.38 loads."""

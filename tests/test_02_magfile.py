@@ -66,7 +66,7 @@ def test_missing_file_is_named(run_dir):
         magfile.read(run_dir / "nothere.mag")
 
 
-# -- tiles merged into shapes (issue 7 item 2): Magic stores one contact as several tiles ---------
+# -- tiles merged into shapes (R2.1): Magic stores one contact as several tiles ---------
 
 SPLIT_POLYCONT = ("rect 80 216 114 250", "rect 80 216 114 229\nrect 80 229 114 250")   # 0.065 + 0.105 um strips
 

@@ -47,6 +47,7 @@ def _copy_with(cell_name, rd, edit):
     return out
 
 
+@pytest.mark.plant("lvs", "match", "past")
 def test_planted_lvs_fault_polycont_removed(planted):
     """The inverter's only poly contact (A to the gate) removed: A no longer drives the gate."""
     rd = run_dir("cells-test03-fault-lvs")
@@ -63,6 +64,8 @@ def test_planted_lvs_fault_polycont_removed(planted):
     assert planted("hd272 inverter's only poly contact removed", "netgen LVS", not r.match), r.summary
 
 
+@pytest.mark.plant("drc", "Magic", "past")
+@pytest.mark.plant("drc", "Magic", "inside")
 def test_magic_drc_message_without_a_rule_id_counts(planted):
     """Every Magic DRC message counts: one whose rule id cannot be read (the kit's deck writes
     "(P+ poly.1a)" for the hrpoly width) is kept whole and fails the lone-cell check, named; the
@@ -87,6 +90,7 @@ XOR = "dorow_xor2_1"
 GATE_MOVED = ("X0 X A B_N VNB sky130_fd_pr__nfet_01v8", "X0 X A_N B_N VNB sky130_fd_pr__nfet_01v8")
 
 
+@pytest.mark.plant("lvs", "match", "past")
 def test_planted_lvs_fault_xor_pins_a_b_swapped(planted):
     """The A and B pin labels swapped on a copy of the drawing (A drives gates, B diffusions):
     the extracted netlist must not match the hand CDL."""
@@ -98,6 +102,7 @@ def test_planted_lvs_fault_xor_pins_a_b_swapped(planted):
     assert planted("hd272 xor2: pin labels A and B swapped", "netgen LVS", not r.match), r.summary
 
 
+@pytest.mark.plant("lvs", "match", "past")
 def test_planted_lvs_fault_xor_cdl_gate_moved(planted):
     """A copy of the hand CDL with pass device X0's gate moved from A to A_N: the drawing must not match it."""
     rd = run_dir("cells-test03-fault-xor-cdl")
@@ -120,7 +125,9 @@ def _gate_case(tpl, name, layer, gate_x1):
     return compose(tpl, name, width, "logic", interior, [])
 
 
-@pytest.mark.parametrize("hvt_space_nm,expect_caught", [(175, True), (180, False)])
+@pytest.mark.parametrize("hvt_space_nm,expect_caught", [
+    pytest.param(175, True, marks=[pytest.mark.plant("drc", "KLayout", "past")]),
+    pytest.param(180, False, marks=[pytest.mark.plant("drc", "KLayout", "inside")])])
 def test_planted_hvtp4_gate_inside_the_half_space(planted, hvt_space_nm, expect_caught):
     """R11.1 for hvtp.4 (hvt p-gate to non-hvt p-gate 0.36 um, half space 0.18 um per cell edge):
     an hvt gate drawn 5 nm inside its half space next to a non-hvt neighbour whose gate sits
@@ -155,7 +162,9 @@ def test_planted_hvtp4_gate_inside_the_half_space(planted, hvt_space_nm, expect_
                            caught, must_catch=False), k.by_rule
 
 
-@pytest.mark.parametrize("closer_nm,expect_caught", [(5, True), (0, False)])
+@pytest.mark.parametrize("closer_nm,expect_caught", [
+    pytest.param(5, True, marks=[pytest.mark.plant("pin_landing", "met1 clearance", "past")]),
+    pytest.param(0, False, marks=[pytest.mark.plant("pin_landing", "met1 clearance", "inside")])])
 def test_planted_met1_over_a_pin_landing_spot(planted, closer_nm, expect_caught):
     """R11.1 for the pin landing check (tests/cellchecks.pin_spots_blocked): a met1 shape added to a copy
     of the xor2 drawing at m1.4 + m1.2 beside the X_N label (the router's mcon pad turned with its
@@ -178,10 +187,13 @@ def test_planted_met1_over_a_pin_landing_spot(planted, closer_nm, expect_caught)
 
 
 @pytest.mark.parametrize("finals,props,expect_match", [
-    (["Final result: Circuits match uniquely."], False, True),
-    (["Final result: Circuits match uniquely."], True, False),
-    (["Final result: Circuits match uniquely.", "Final result: Netlists do not match."], False, False),
-    ([], False, False)], ids=["unique", "property-errors", "one-subcell-fails", "no-final-result"])
+    pytest.param(["Final result: Circuits match uniquely."], False, True, id="unique",
+                 marks=[pytest.mark.plant("lvs", "match", "inside"), pytest.mark.plant("lvs", "no property errors", "inside")]),
+    pytest.param(["Final result: Circuits match uniquely."], True, False, id="property-errors",
+                 marks=[pytest.mark.plant("lvs", "no property errors", "past")]),
+    pytest.param(["Final result: Circuits match uniquely.", "Final result: Netlists do not match."], False, False,
+                 id="one-subcell-fails", marks=[pytest.mark.plant("lvs", "match", "past")]),
+    pytest.param([], False, False, id="no-final-result", marks=[pytest.mark.plant("lvs", "match", "past")])])
 def test_lvs_verdict_reads_every_final_result(run_dir, planted, finals, props, expect_match):
     """The netgen verdict (dorow.tools.netgen.parse): a match needs a final result, every final
     result a unique match, and no "Property errors were found." (netgen prints "match uniquely"

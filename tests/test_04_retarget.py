@@ -52,12 +52,28 @@ def test_pins_on_li1_tracks(results, cell):
     assert not pins_off_track(magfile.read(out / f"{cell.name}.mag"))
 
 
-def test_planted_pin_off_track_is_caught(results, planted):
-    _, out = results["dorow_inv_1"]
-    mag = magfile.read(out / "dorow_inv_1.mag")
-    lb = next(lb for lb in mag.labels if lb.text == "A")
-    lb.rect = lb.rect.moved(lb.rect.x1 + 50, lb.rect.y1, lb.rect.x2 + 50, lb.rect.y2)
-    assert planted("hs333 inverter: pin A label moved 50 nm", "li1 track check", bool(pins_off_track(mag)))
+@pytest.mark.plant("pin_tracks", "on a track", "past")
+@pytest.mark.plant("pin_tracks", "on a track", "inside")
+@pytest.mark.parametrize("cell", [c for c in CELLS if len(c.inputs) + len(c.outputs) > 1], ids=lambda c: c.name)
+def test_planted_pin_off_track_is_caught(results, cell, planted):
+    """R11.1 for the track check, one pin of a retargeted cell alone moved while the others stay
+    on their tracks: one grid step (5 nm) left or right is caught, naming that pin only; a whole
+    track pitch (onto the next track) passes."""
+    from dorow import template
+    pitch = round(template.load("hs333").data["tracks"]["li1"]["x_pitch"] * 1000)
+    _, out = results[cell.name]
+    pin = cell.inputs[0]
+    assert not pins_off_track(magfile.read(out / f"{cell.name}.mag"))
+    for dx, must_catch in ((-5, True), (5, True), (pitch, False)):
+        mag = magfile.read(out / f"{cell.name}.mag")
+        lb = next(lb for lb in mag.labels if lb.text == pin)
+        lb.rect = lb.rect.moved(lb.rect.x1 + dx, lb.rect.y1, lb.rect.x2 + dx, lb.rect.y2)
+        off = pins_off_track(mag)
+        what = f"hs333 {cell.name}: pin {pin} label moved {dx} nm"
+        if must_catch:
+            assert planted(what, "li1 track check", [p for p, _ in off] == [pin]), off
+        else:
+            assert not planted(what, "li1 track check", bool(off), must_catch=False), off
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
@@ -132,7 +148,7 @@ def test_pgate_groups_reach_the_constraints(results):
                 assert r.x1 >= half and width - r.x2 >= half, (c.name, r)
 
 
-# -- dense cells (issue 7): tile merging, the y stage, no necking ---------------------------
+# -- dense cells (R2): tile merging, the y stage, no necking ---------------------------
 
 NECK = REPO / "tests" / "cases" / "mag" / "case_neck.mag"
 LI_WIDTH_NM = 170    # li.1 (templates/hs333.yaml)
@@ -150,6 +166,8 @@ def li1_width_faults(mag_path):
     return region.merged().width_check(LI_WIDTH_NM, False, kdb.Metrics.Euclidian).count()
 
 
+@pytest.mark.plant("no_neck", "li.1 width", "past")
+@pytest.mark.plant("no_neck", "li.1 width", "inside")
 def test_polygon_tiles_do_not_neck(monkeypatch, planted, run_dir):
     """tests/cases/mag/case_neck.mag: an li1 polygon of two tiles, the upper one stepping right by
     0.20 um over the lower, with a wire 0.17 um above the lower tile pushing the upper one right.
@@ -177,8 +195,10 @@ def test_fixed_height_across_two_anchors_names_the_line(run_dir):
 
 
 @pytest.mark.parametrize("cell", [c for c in CELLS if c.kind == "logic"], ids=lambda c: c.name)
+@pytest.mark.plant("retarget_equality", "same cell", "past")
+@pytest.mark.plant("retarget_equality", "same cell", "inside")
 def test_split_contact_gives_the_same_cell(results, cell, run_dir, planted):
-    """Planted (issue 7): a copy with the first poly contact split into two strips retargets to the
+    """Planted (R11.1): a copy with the first poly contact split into two strips retargets to the
     very same .mag and LEF as the drawing."""
     res, out = results[cell.name]
     for shift, must_catch in ((0, False), (1, True)):
@@ -197,6 +217,8 @@ def test_split_contact_gives_the_same_cell(results, cell, run_dir, planted):
 
 
 @pytest.mark.parametrize("cell", [c for c in CELLS if c.kind == "logic"], ids=lambda c: c.name)
+@pytest.mark.plant("z3_limit", "rlimit count", "past")
+@pytest.mark.plant("z3_limit", "rlimit count", "inside")
 def test_z3_count_limit_is_a_gate(results, cell, planted):
     """R11.1 for z3's count limit (rlimit, never seconds): the proof of width - 1 with a limit 10 %
     below the count it used ends "unknown" (no verdict, which test_minimum_width_proved rejects);

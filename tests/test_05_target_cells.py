@@ -29,6 +29,10 @@ def test_loader_refuses_the_lowered_table(run_dir):
         template.load(bad)
 
 
+@pytest.mark.plant("drc", "Magic", "past")
+@pytest.mark.plant("drc", "KLayout", "past")
+@pytest.mark.plant("drc", "Magic", "inside")
+@pytest.mark.plant("drc", "KLayout", "inside")
 def test_planted_spacing_below_deck_fails_drc(stages, run_dir, planted):
     """The same lowered table, let past the loader, makes cells that DRC must reject; the table as
     it is (difftap.3 kept as 0.135 um from each cell edge, the rule exactly) gives an array that
@@ -58,6 +62,7 @@ def test_planted_spacing_below_deck_fails_drc(stages, run_dir, planted):
     assert planted("hs333 table: difftap.3 half space 0.135 -> 0.05", "KLayout DRC (array)", k.count > 0), k.by_rule
 
 
+@pytest.mark.plant("lvs", "match", "past")
 def test_planted_lvs_fault_xor_pins_a_b_swapped(stages, run_dir, planted):
     """The A and B pin labels swapped on a copy of the retargeted hs333 drawing: LVS against the
     hand CDL must fail."""
@@ -71,6 +76,7 @@ def test_planted_lvs_fault_xor_pins_a_b_swapped(stages, run_dir, planted):
     assert planted("hs333 xor2: pin labels A and B swapped", "netgen LVS", not r.match), r.summary
 
 
+@pytest.mark.plant("lvs", "match", "past")
 def test_xor_cdl_fault_fails_on_hs333_too(stages, run_dir, planted):
     """The hand CDL with X0's gate moved from A to A_N: the retargeted hs333 drawing must not match it."""
     from dorow.tools import netgen

@@ -1,4 +1,4 @@
-"""Rung 5b: the retargeter on dense cells (issue 7, SPEC R2). Latches and flip-flops drawn by the
+"""Rung 5b: the retargeter on dense cells (SPEC R2). Latches and flip-flops drawn by the
 project as tightly as a library designer draws them (tests/cases/dense/cases.yaml), each with a
 hand CDL and with no straight free line across its n half, so a row can only stretch along a
 staircase. Each is signed off on hd272 as drawn, retargeted to hs333 (CP-SAT minimum width and
@@ -107,8 +107,10 @@ def test_devices_keep_w_and_l_pins_on_tracks(dense, case):
 
 @pytest.mark.parametrize("layer", ["viali", "polycont", "ndiffc"])
 @pytest.mark.parametrize("case", CASES, ids=case_ids)
+@pytest.mark.plant("retarget_equality", "same cell", "past")
+@pytest.mark.plant("retarget_equality", "same cell", "inside")
 def test_split_contact_gives_the_same_cell(dense, case, layer, run_dir, planted):
-    """Planted (issue 7): a copy of the dense cell with its first interior contact of `layer` stored as
+    """Planted (R11.1): a copy of the dense cell with its first interior contact of `layer` stored as
     two strips retargets to the very same .mag and LEF; moved up 5 nm it does not (the equality sees)."""
     from dorow.paths import run_dir as folder_of
     out = folder_of(f"dense-{case.name}-retarget")
@@ -126,7 +128,7 @@ def test_split_contact_gives_the_same_cell(dense, case, layer, run_dir, planted)
             assert not planted(what, "retarget gives a different cell", not same, must_catch=False)
 
 
-# The planted free-line case (issue 7): the latch with its Q label drawn 30 nm higher (y 0.685 um)
+# The planted free-line case (R11.1): the latch with its Q label drawn 30 nm higher (y 0.685 um)
 # has exactly one straight free line across its n half (at 0.685 um, between the n diffusion's
 # top at 0.655 and the label); a copy edit that moves the label 60 nm down (0.625 um, still on Q's
 # li1 column, now overlapping the diffusion's height) removes that line. Both retarget; the copy,
@@ -135,6 +137,7 @@ Q_RAISED = ("flabel locali s 29 131 63 165 0 FreeSans 340 0 0 0 Q", "flabel loca
 Q_LOWERED = (Q_RAISED[1], "flabel locali s 29 125 63 159 0 FreeSans 340 0 0 0 Q")
 
 
+@pytest.mark.plant("dense_signoff", "free line removed", "inside")
 def test_planted_free_line_removed_still_retargets(stages, run_dir, planted):
     from conftest import case_from
     from dorow import build
@@ -162,6 +165,7 @@ def test_planted_free_line_removed_still_retargets(stages, run_dir, planted):
     assert without.sites == with_line.sites
 
 
+@pytest.mark.plant("drc", "Magic", "past")
 def test_planted_tap_row_too_long_fails_latchup(dense, monkeypatch, run_dir, planted):
     """R11.1 for the contexts' tap rows (dorow.tools.magic.tap_run_units): the widest dense case's
     hs333 array, its rows let run past twice the template's tapcell distance between taps, must fail

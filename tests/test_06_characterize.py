@@ -6,11 +6,16 @@ complementary) in ngspice against the Verilog model in Icarus, the output swing 
 plan's limit, the tap's DC test, arcs re-simulated between table points, leakage free of
 ngspice's gmin floor (the same with gmin lowered), pin limits from each corner's own tables.
 Planted faults on copies: a Liberty delay halved (re-simulation must catch it), tables at 1.055x
-and 0.945x the re-simulated value (caught; 1.045x passes), the tap's n-well tie cut (DC test must
-catch it), a PTL cell's pull-up deleted (swing must catch it), leakage read the old way at one
-gmin (must move), each limit 0.1 % past / inside its value (rectangle check) and off its rule,
-the other corner's limits.
+and 0.945x the re-simulated value (caught; 1.045x passes), the tap's n-well or p-well tie cut (DC
+test must catch it), a PTL cell's pull-up deleted (swing must catch it), leakage read the old way
+at one gmin (must move), each limit 0.1 % past / inside its value (rectangle check) and off its
+rule, the other corner's limits. Planted one item at a time on the real results (R11.1): one
+output sample in one state 1 % past / inside the swing limit of its rail, or the function check's
+logic-1 / logic-0 threshold (exactly that sample named); one term of the tap's DC verdict 1 % past
+/ inside its limit.
 """
+import copy
+import dataclasses
 import itertools
 import math
 import re
@@ -238,13 +243,16 @@ PLAN = functional.load_plan()
 LEAK = PLAN["leakage"]
 
 
+@pytest.mark.plant("leakage_gmin", "relative", "past below")
+@pytest.mark.plant("leakage_gmin", "relative", "inside")
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
 def test_leakage_does_not_move_with_gmin(cell, corner, views, pex, tpl, planted):
-    """Issue 6 item 4: leakage per valid state, extrapolated to gmin = 0 from the plan's gmin pair,
+    """R4, R11.2: leakage per valid state, extrapolated to gmin = 0 from the plan's gmin pair,
     is the Liberty's figure and stays within the plan's tolerance when both gmin values are lowered
     by each factor of leakage.lowered_by (one ngspice session, every gmin). Planted: the old method
-    (one op at the default gmin) read the same way must be caught: it moves when gmin is lowered."""
+    (one op at the default gmin) read the same way must be caught: it moves down when gmin is lowered
+    (the gmin current goes), past the tolerance below."""
     results, _, _ = views(corner)
     r = results[cell.name]
     g1, g2 = LEAK["gmin_s"]
@@ -272,8 +280,12 @@ def test_leakage_does_not_move_with_gmin(cell, corner, views, pex, tpl, planted)
                        bool(moved_new), must_catch=False), moved_new
     assert planted(f"{tpl} {cell.name} {corner}: leakage as one op at gmin {g1:g} (the old method)",
                    "leakage gmin check", bool(moved_old)), "the old method is not caught"
+    assert all(lowered < first for _, _, first, lowered in moved_old), f"the old method moved up: {moved_old}"
 
 
+@pytest.mark.plant("leakage_gmin", "relative", "past above")
+@pytest.mark.plant("leakage_gmin", "relative", "past below")
+@pytest.mark.plant("leakage_gmin", "relative", "inside")
 def test_leakage_gate_limits(planted):
     """R11.1 on the leakage agreement gate, on a measured figure (the largest per-state leakage of the
     committed hd272 tt Liberty): 1.1x its tolerance off either way fails, 0.9x passes."""
@@ -288,7 +300,7 @@ def test_leakage_gate_limits(planted):
                        must_catch=False), inside
 
 
-# ---- pin limits from each corner's own tables (issue 6 item 5) -----------------------------------
+# ---- pin limits from each corner's own tables (R6.3, R11.2) ------------------------------------
 # Everything here is computed apart from dorow.charz.limits (numpy, bisection), from the Liberty as
 # written: the rule of charz_plan.yaml `limits` and the rectangle it promises.
 
@@ -463,6 +475,10 @@ def _with_limit(text, cell_name, pin, attr, value):
     return text[:m.start()] + f"{attr} : {value:.12g};" + text[m.end():]
 
 
+@pytest.mark.plant("pin_limits", "max_transition", "past")
+@pytest.mark.plant("pin_limits", "max_transition", "inside")
+@pytest.mark.plant("pin_limits", "max_capacitance", "past")
+@pytest.mark.plant("pin_limits", "max_capacitance", "inside")
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
 def test_planted_limits_are_caught(cell, corner, views, tpl, run_dir, planted):
@@ -605,6 +621,69 @@ def test_function_matches_verilog(cell, corner, tpl, stages):
     assert not res.mismatches, "\n".join(res.mismatches)
 
 
+# R11.1 on the function and swing checks, one sample at a time: the real result of a built cell
+# (stages.functions) with ONE output sample in one state moved just past, or just inside, a limit
+# while every other sample stays as measured, judged as check_function judges its rows
+# (FunctionResult.judged). "Just": JUST of the limit's own distance.
+JUST = 0.01
+
+
+def _samples(res, level, by):
+    """(state index, output) of every sample of `res` whose value in row[by] is `level` (0 or 1):
+    by "verilog" (Icarus, what the function check compares) or "expected" (the cell's function,
+    whose rail the swing check measures from)."""
+    return [(k, pin) for k, row in enumerate(res.rows) for pin in row["volts"] if str(row[by][pin]) == str(level)]
+
+
+def _with_sample(res, k, pin, volts):
+    """res judged again with the sample of output `pin` in state k set to `volts`, the rest as measured."""
+    rows = copy.deepcopy(res.rows)
+    rows[k]["volts"][pin] = volts
+    return res.judged(rows)
+
+
+def _names_only(problems, res, k, pin):
+    """The verdict's problems are exactly one, and it names state k and output pin."""
+    return len(problems) == 1 and f"inputs {res.rows[k]['inputs']}: {pin} = " in problems[0]
+
+
+def _levels(check, terms):
+    return [pytest.param(level, id=term.replace(" ", "-"), marks=[pytest.mark.plant(check, term, side) for side in ("past", "inside")])
+            for level, term in zip((1, 0), terms)]
+
+
+@pytest.mark.parametrize("level", _levels("function", ("logic 1", "logic 0")))
+@pytest.mark.parametrize("corner", CI_CORNERS)
+@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+def test_planted_one_sample_fails_function(cell, corner, level, tpl, stages, planted):
+    """R11.1 on the function check: in the real result, one sample whose Verilog value is `level`,
+    moved just past its threshold (logic 1: JUST below high_min_v; logic 0: JUST above low_max_v),
+    gives exactly one mismatch naming that state and output; just inside it gives none. Every such
+    sample in turn, the others as measured."""
+    res = stages.functions(tpl)[(cell.name, corner)]
+    fc = PLAN["function_check"]
+    assert (res.high_min_v, res.low_max_v) == (fc["high_fraction"] * res.vdd, fc["low_fraction"] * res.vdd)
+    assert res.judged().mismatches == res.mismatches == [], res.mismatches
+    limit = res.high_min_v if level else res.low_max_v
+    outward = -1 if level else 1          # past: below high_min_v, above low_max_v
+    past, inside = limit * (1 + outward * JUST), limit * (1 - outward * JUST)
+    samples = _samples(res, level, "verilog")
+    assert samples
+    caught, wrongly = [], []
+    for k, pin in samples:
+        v = res.rows[k]["volts"][pin]
+        bad = _with_sample(res, k, pin, past).mismatches
+        good = _with_sample(res, k, pin, inside).mismatches
+        print(f"{tpl} {cell.name} {corner} {res.rows[k]['inputs']} {pin}: measured {v:.4f} V; at {past:.4f} V: {bad}; "
+              f"at {inside:.4f} V: {good}")
+        caught.append(_names_only(bad, res, k, pin))
+        wrongly.append(bool(good))
+    what = f"{tpl} {cell.name} {corner}: one of {len(samples)} logic-{level} samples"
+    assert planted(f"{what} at {past:.4f} V ({'below' if level else 'above'} {limit:.3f} V)", "function check",
+                   all(caught)), caught
+    assert not planted(f"{what} at {inside:.4f} V", "function check", any(wrongly), must_catch=False), wrongly
+
+
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
 def test_output_swing_within_limit(cell, corner, tpl, stages):
@@ -616,7 +695,8 @@ def test_output_swing_within_limit(cell, corner, tpl, stages):
     assert res.swing_passed, "\n".join(res.swing_failures)
 
 
-@pytest.mark.parametrize("rail", ("high", "low"))
+@pytest.mark.parametrize("rail", [pytest.param(r, marks=[pytest.mark.plant("swing", f"{r} level", side)
+                                                         for side in ("past", "inside")]) for r in ("high", "low")])
 @pytest.mark.parametrize("vdd", (1.8, 1.6))
 def test_swing_gate_limits(rail, vdd, planted):
     """R11.1: 0.101 V off the rail (either side of it) fails, 0.099 V passes."""
@@ -649,10 +729,12 @@ def without_pullup(netlist, output, out_path):
     return out_path, cut
 
 
+@pytest.mark.plant("swing", "high level", "past")
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", PTL, ids=lambda c: c.name)
 def test_planted_missing_pullup_fails_swing(cell, corner, views, pex, run_dir, planted, tpl):
-    """R8: a copy of the PTL cell with the pull-up of its first output deleted must fail the swing check."""
+    """R8: a copy of the PTL cell with the pull-up of its first output deleted must fail the swing
+    check (its high level is then a threshold below VDD)."""
     _, _, v_path = views(TT)
     out = next(iter(cell.outputs))
     broken, cut = without_pullup(pex[cell.name], out, run_dir / f"{cell.name}_no_pullup.spice")
@@ -660,6 +742,39 @@ def test_planted_missing_pullup_fails_swing(cell, corner, views, pex, run_dir, p
     print(f"{tpl} {cell.name} {corner} without {cut}: {res.swing_text()}")
     assert planted(f"{tpl} {cell.name}: pull-up of {out} deleted", f"swing check {corner}",
                    not res.swing_passed), res.swing_text()
+
+
+@pytest.mark.parametrize("level", _levels("swing", ("high level", "low level")))
+@pytest.mark.parametrize("corner", CI_CORNERS)
+@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+def test_planted_one_sample_fails_swing(cell, corner, level, tpl, stages, planted):
+    """R11.1 on the swing check (R8): in the real result, one sample that should sit at the rail
+    of `level` (VDD for 1, 0 V for 0), set (1 + JUST) x the limit off that rail (inward: below VDD
+    or above 0 V; and outward, past the rail), fails the swing verdict naming exactly that state and
+    output; (1 - JUST) x the limit off either way passes. Every such sample in turn, the others as
+    measured."""
+    res = stages.functions(tpl)[(cell.name, corner)]
+    limit = res.swing_limit_v
+    assert limit == PLAN["swing"]["max_offset_v"]
+    assert res.judged().swing_failures == res.swing_failures == [] and res.swing_passed, res.swing_failures
+    rail = res.vdd if level else 0.0
+    inward = -1 if level else 1
+    samples = _samples(res, level, "expected")
+    assert samples
+    caught, wrongly = [], []
+    for k, pin in samples:
+        for side in (inward, -inward):
+            bad = _with_sample(res, k, pin, rail + side * (1 + JUST) * limit)
+            good = _with_sample(res, k, pin, rail + side * (1 - JUST) * limit)
+            caught.append(not bad.swing_passed and _names_only(bad.swing_failures, res, k, pin))
+            wrongly.append(not good.swing_passed)
+            print(f"{tpl} {cell.name} {corner} {res.rows[k]['inputs']} {pin}: measured {res.rows[k]['volts'][pin]:.4f} V; "
+                  f"{side * (1 + JUST) * limit * 1e3:+.0f} mV from {rail} V: {bad.swing_failures}; "
+                  f"{side * (1 - JUST) * limit * 1e3:+.0f} mV: {good.swing_failures}")
+    what = f"{tpl} {cell.name} {corner}: one of {len(samples)} samples at the {rail:g} V rail"
+    assert planted(f"{what} {(1 + JUST) * limit * 1e3:.0f} mV inside / outside it", "swing check", all(caught)), caught
+    assert not planted(f"{what} {(1 - JUST) * limit * 1e3:.0f} mV inside / outside it", "swing check", any(wrongly),
+                       must_catch=False), wrongly
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
@@ -671,18 +786,59 @@ def test_tap_dc(cell, corner, tpl, stages):
     assert r.passed, r
 
 
+TAP_TERMS = ("VPB", "VNB", "supply current")       # TapResult.failures names these
+
+
+def _tap_with(r, term, value):
+    """The tap result r with one term of its verdict set to value (mV off the rail, or nA), the
+    well's voltage with it."""
+    if term == "VPB":
+        return dataclasses.replace(r, vpb_offset_mv=value, v_vpb=r.vdd - value * 1e-3)
+    if term == "VNB":
+        return dataclasses.replace(r, vnb_offset_mv=value, v_vnb=value * 1e-3)
+    return dataclasses.replace(r, supply_current_na=value)
+
+
+@pytest.mark.parametrize("term", [pytest.param(t, marks=[pytest.mark.plant("tap_dc", t, side) for side in ("past", "inside")])
+                                  for t in TAP_TERMS])
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", NO_LOGIC, ids=lambda c: c.name)
-def test_planted_untied_well_fails_tap_dc(cell, corner, pex, run_dir, planted, tpl):
-    """A copy of the tap whose VPB port reaches nothing inside must fail the DC test."""
+def test_planted_tap_dc_term(cell, corner, term, tpl, stages, planted):
+    """R11.1 on the tap DC verdict: on the real result, one term alone (1 + JUST) x its limit off
+    either way fails naming that term, the others as measured; (1 - JUST) x passes."""
+    r = stages.timing(tpl)[(cell.name, corner)]["tap_dc"]
+    tp = PLAN["tap_dc"]
+    assert (r.max_offset_mv, r.max_supply_current_na) == (tp["max_offset_mv"], tp["max_supply_current_na"])
+    assert r.passed and r.failures == [], r
+    limit, unit = (r.max_supply_current_na, "nA") if term == "supply current" else (r.max_offset_mv, "mV")
+    measured = {"VPB": r.vpb_offset_mv, "VNB": r.vnb_offset_mv, "supply current": r.supply_current_na}[term]
+    past = [_tap_with(r, term, s * (1 + JUST) * limit) for s in (1, -1)]
+    inside = [_tap_with(r, term, s * (1 - JUST) * limit) for s in (1, -1)]
+    print(f"{tpl} {cell.name} {corner} {term}: measured {measured:.4f} {unit}, limit {limit} {unit}; "
+          f"past: {[p.failures for p in past]}, inside: {[p.failures for p in inside]}")
+    assert planted(f"{tpl} {cell.name} {corner}: {term} {(1 + JUST) * limit:g} {unit} off, either way", "tap DC test",
+                   all(p.failures == [term] and not p.passed for p in past)), [p.failures for p in past]
+    assert not planted(f"{tpl} {cell.name} {corner}: {term} {(1 - JUST) * limit:g} {unit} off, either way", "tap DC test",
+                       any(not p.passed for p in inside), must_catch=False), [p.failures for p in inside]
+
+
+@pytest.mark.parametrize("well", [pytest.param(w, marks=pytest.mark.plant("tap_dc", w, "past")) for w in ("VPB", "VNB")])
+@pytest.mark.parametrize("corner", CI_CORNERS)
+@pytest.mark.parametrize("cell", NO_LOGIC, ids=lambda c: c.name)
+def test_planted_untied_well_fails_tap_dc(cell, corner, well, pex, run_dir, planted, tpl):
+    """A copy of the tap whose `well` port reaches nothing inside must fail the DC test on that well."""
     text = pex[cell.name].read_text()
     lines = text.splitlines()
     k = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt"))
-    cut = [lines[k]] + [re.sub(r"\bVPB\b", "vpb_cut", line) for line in lines[k + 1:]]
-    broken = run_dir / f"{cell.name}_untied.spice"
+    cut = [lines[k]] + [re.sub(rf"\b{well}\b", f"{well.lower()}_cut", line) for line in lines[k + 1:]]
+    assert cut[1:] != lines[k + 1:], f"{pex[cell.name]}: nothing inside reaches {well}"
+    broken = run_dir / f"{cell.name}_untied_{well}.spice"
     broken.write_text("\n".join(lines[:k] + cut) + "\n")
-    r = functional.tap_dc_test(broken, corner, _run(f"tapcut-{tpl}-{cell.name}-{corner}"))
-    assert planted(f"{tpl} tap: VPB untied in the netlist", f"tap DC test {corner}", not r.passed), f"untied VPB not caught: {r}"
+    r = functional.tap_dc_test(broken, corner, _run(f"tapcut-{tpl}-{cell.name}-{corner}-{well}"))
+    print(f"{tpl} {cell.name} {corner} {well} untied: V(VPB) {r.v_vpb:.4g} V, V(VNB) {r.v_vnb:.4g} V, "
+          f"supply {r.supply_current_na:.4g} nA: fails {r.failures}")
+    assert planted(f"{tpl} tap: {well} untied in the netlist", f"tap DC test {corner}",
+                   not r.passed and well in r.failures), f"untied {well} not caught: {r}"
 
 
 def _resim_point():
@@ -701,6 +857,9 @@ def _resim_arcs(cell, lib_path):
 RESIM = PLAN["resimulate"]
 
 
+@pytest.mark.plant("resim", "5 % part", "past above")
+@pytest.mark.plant("resim", "5 % part", "past below")
+@pytest.mark.plant("resim", "5 % part", "inside")
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
 def test_resimulated_arc_within_tolerance(cell, corner, views, pex, tpl, run_dir, planted):
@@ -739,6 +898,12 @@ def test_resimulated_arc_within_tolerance(cell, corner, views, pex, tpl, run_dir
                        any(wrongly), must_catch=False), wrongly
 
 
+@pytest.mark.plant("resim", "5 % part", "past above")
+@pytest.mark.plant("resim", "5 % part", "past below")
+@pytest.mark.plant("resim", "5 % part", "inside")
+@pytest.mark.plant("resim", "2 ps part", "past above")
+@pytest.mark.plant("resim", "2 ps part", "past below")
+@pytest.mark.plant("resim", "2 ps part", "inside")
 def test_resim_gate_both_parts(planted):
     """R11.1 on `5 % or 2 ps`, on measured figures of the committed hd272 tt Liberty: a delay whose
     5 % is above 2 ps (the XOR's slowest cell_rise entry) fails at 1.055x and 0.945x and passes at
@@ -781,6 +946,7 @@ def _scale_table(text, cell_name, pin, related, quantity, sense, when, factor):
     return text[:v0] + scaled + text[v1:]
 
 
+@pytest.mark.plant("resim", "5 % part", "past below")
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
 def test_planted_halved_delay_is_caught(cell, corner, views, pex, run_dir, planted, tpl):
@@ -875,7 +1041,9 @@ def test_sta_when_arcs_under_case_analysis(cell, views, run_dir):
         assert enabled == expected_enabled(cell, constants), (constants, sorted(enabled ^ expected_enabled(cell, constants)))
 
 
-@pytest.mark.parametrize("fault", ["when of one group swapped", "mux function (partner arcs not named)"])
+@pytest.mark.parametrize("fault", [
+    pytest.param("when of one group swapped", marks=pytest.mark.plant("sta_when", "when", "past")),
+    pytest.param("mux function (partner arcs not named)", marks=pytest.mark.plant("sta_when", "function", "past"))])
 @pytest.mark.parametrize("cell", [c for c in LOGIC if c.complements], ids=lambda c: c.name)
 def test_planted_sta_when_faults(cell, fault, views, run_dir, planted):
     """R11.1 on the check above: a Liberty copy with one group's `when` set to the other state of its

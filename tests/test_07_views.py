@@ -1,9 +1,14 @@
 """Rung 7: the views. The committed LEF equals the regenerated one; every entry of each committed
 Liberty equals the regenerated one (header, cells, pins, groups, tables, limits, notes; figures
-within 1 % or 0.5 ps); Verilog delays come from the Liberty; LEF pins sit on their li1 shapes; our
-technology LEF carries our SITE (R1.2, R2.5, R9). Planted on copies (R11.1): each kind of Liberty
-entry changed, each kind of figure 1.1 % off (0.9 % passes), a LEF pin one grid step off its shape
-(shrunk onto it passes)."""
+within 1 % or 0.5 ps); the committed Verilog equals the regenerated text exactly and each of its
+specify delays is the committed tt Liberty's as the writer rounds it (per cell, path and edge, to
+1 ps); LEF pins sit on their li1 shapes; our technology LEF carries our SITE (R1.2, R2.5, R4, R9).
+Planted on copies (R11.1): each kind of Liberty entry changed, each kind of figure 1.1 % off
+(0.9 % passes), one specify delay 1 ps high and 1 ps low (the unchanged file passes), a LEF pin one
+grid step off its shape (shrunk onto it passes), one LEF pin coordinate one grid step off (the
+unchanged LEF passes), a datasheet's largest figure 1.1 % high and low (0.9 % passes) and one word
+of it changed (the unchanged datasheet passes)."""
+import difflib
 import itertools
 import math
 import re
@@ -13,13 +18,12 @@ import pytest
 from conftest import REPO
 from dorow import build, cells, functional, magfile, template
 from dorow.paths import CI_CORNERS
-from dorow.views import lef, liberty, techlef
+from dorow.views import lef, liberty, techlef, verilog
 
 TEMPLATES = ("hd272", "hs333")
 CELL_TABLE = cells.load()
 REGEN = functional.load_plan()["regeneration"]   # 1 % or 0.5 ps (R9), floors per kind
 REL = REGEN["max_relative"]
-ABS_TIME_NS = REGEN["max_abs"]["time_ns"]
 
 
 @pytest.fixture(params=TEMPLATES)
@@ -42,8 +46,41 @@ def close(a, b, abs_tol):
 
 def test_committed_lef_equals_regenerated(tpl):
     name = f"{build.library_name(tpl)}.lef"
-    assert committed(tpl, name).read_text() == regenerated(tpl, name).read_text(), \
-        f"lib/{tpl}/{name} is stale: make library UPDATE=1"
+    bad = text_differences(committed(tpl, name).read_text(), regenerated(tpl, name).read_text())
+    assert not bad, f"lib/{tpl}/{name} is stale (make library UPDATE=1):\n" + "\n".join(bad[:10])
+
+
+def _one_coordinate_moved(text, cell, step_nm):
+    """(LEF text, line number): the first RECT of the first pin of `cell` that has one, its first
+    coordinate moved step_nm."""
+    m = re.search(rf"^MACRO {cell}\s*$.*?^END {cell}\s*$", text, re.M | re.S)
+    r = re.compile(r"RECT ([-\d.]+) ").search(text, m.start(), m.end())
+    assert r and text.rfind("  PIN ", m.start(), r.start()) > text.rfind("  OBS", m.start(), r.start()), \
+        f"{cell}: no pin RECT"
+    moved = f"{(round(float(r.group(1)) * 1000) + step_nm) / 1000:.3f}"
+    return text[:r.start(1)] + moved + text[r.end(1):], text.count("\n", 0, r.start()) + 1
+
+
+@pytest.mark.plant("lef_regeneration", "text", "past")
+@pytest.mark.plant("lef_regeneration", "text", "inside")
+@pytest.mark.parametrize("cell", CELL_TABLE, ids=lambda c: c.name)
+@pytest.mark.parametrize("lef_tpl", TEMPLATES)
+def test_planted_lef_coordinate_is_caught(lef_tpl, cell, planted):
+    """R11.1 on the LEF equality: a copy of the committed LEF with one RECT coordinate of one pin of
+    one cell moved one grid step (the template's, 5 nm) either way differs from the committed file
+    on that line alone; the unchanged copy does not differ."""
+    name = f"{build.library_name(lef_tpl)}.lef"
+    text = committed(lef_tpl, name).read_text()
+    step = template.load(lef_tpl).grid_nm
+    assert not planted(f"{lef_tpl} committed LEF unchanged", "LEF regeneration check",
+                       bool(text_differences(text, text)), must_catch=False)
+    for s in (step, -step):
+        moved, line = _one_coordinate_moved(text, cell.name, s)
+        bad = text_differences(text, moved)
+        print(f"{lef_tpl} {cell.name}: line {line} {text.splitlines()[line - 1].strip()!r} moved {s} nm: {bad}")
+        assert planted(f"{lef_tpl} {cell.name}: one pin RECT coordinate moved {s} nm", "LEF regeneration check",
+                       bool(bad)), s
+        assert len(bad) == 1 and bad[0].startswith(f"line {line}:"), bad
 
 
 def test_committed_retarget_report_equals_regenerated():
@@ -143,6 +180,7 @@ def _reader_misses(path):
         e["group_count"] != len(e["groups"]))
 
 
+@pytest.mark.plant("liberty_regeneration", "exact entry", "past")
 @pytest.mark.parametrize("corner", CI_CORNERS)
 def test_liberty_comparison_reads_every_entry(tpl_views, corner, tmp_path, planted):
     """The comparison sees every statement and group of both files (nothing dropped by the reader);
@@ -258,10 +296,12 @@ PLANTED_ENTRIES = {
 }
 
 
+@pytest.mark.plant("liberty_regeneration", "exact entry", "past")
+@pytest.mark.plant("liberty_regeneration", "exact entry", "inside")
 @pytest.mark.parametrize("what", PLANTED_ENTRIES)
 @pytest.mark.parametrize("lib_tpl", TEMPLATES)
 def test_planted_liberty_entry_is_caught(lib_tpl, what, run_dir, planted):
-    """Issue 6 item 1: a committed Liberty with any one entry changed differs from the regenerated
+    """R9, R11.1: a committed Liberty with any one entry changed differs from the regenerated
     one (here: the committed file itself, so the planted edit is the only difference)."""
     edit, mark = PLANTED_ENTRIES[what]
     bad = _planted_liberty(lib_tpl, run_dir, edit)
@@ -290,7 +330,16 @@ GATE_ENTRIES = {
 }
 
 
-@pytest.mark.parametrize("entry", GATE_ENTRIES)
+# the term of liberty_regeneration (tests/checks.yaml) each kind of figure stands for
+GATE_TERMS = {"delay cell_rise table": "delay", "transition fall_transition table": "transition",
+              "internal power rise_power table": "internal power", "pin rise_capacitance": "capacitance",
+              "output max_capacitance": "capacitance", "leakage of one when-state": "leakage",
+              "cell_leakage_power": "leakage"}
+
+
+@pytest.mark.parametrize("entry", [pytest.param(e, id=e, marks=[pytest.mark.plant("liberty_regeneration", GATE_TERMS[e], side)
+                                                                for side in ("past above", "past below", "inside")])
+                                   for e in GATE_ENTRIES])
 def test_liberty_differences_gate(entry, tmp_path, planted):
     """R11.1 on the 1 % / 0.5 ps comparison, for every kind of figure: the entry 1.1 % high or low
     is caught, 0.9 % high or low is not (the entry's numbers scaled, written with 12 digits)."""
@@ -343,18 +392,217 @@ def numbers_differ(old, new, abs_tol):
             if not close(float(a), float(b), abs_tol)]
 
 
-def test_committed_verilog_matches(tpl):
-    name = f"{build.library_name(tpl)}.v"
-    bad = numbers_differ(committed(tpl, name).read_text(), regenerated(tpl, name).read_text(), ABS_TIME_NS)
-    assert not bad, f"lib/{tpl}/{name}: {bad[:10]}"
+def text_differences(old, new):
+    """Where two texts differ, line by line (difflib): one entry per changed run of lines,
+    `line i: ...` or `lines i-j: committed [...] / regenerated [...]` (1-based, in the committed
+    file); [] when the texts are equal."""
+    if old == new:
+        return []
+    a, b = old.splitlines(), new.splitlines()
+    out = []
+    for op, i1, i2, j1, j2 in difflib.SequenceMatcher(None, a, b, autojunk=False).get_opcodes():
+        if op != "equal":
+            where = f"line {i2}" if i2 - i1 == 1 else f"after line {i1}" if i1 == i2 else f"lines {i1 + 1}-{i2}"
+            out.append(f"{where}: committed {a[i1:i2]} / regenerated {b[j1:j2]}")
+    return out or ["the line endings differ"]
+
+
+def _verilog_name(tpl):
+    return f"{build.library_name(tpl)}.v"
+
+
+SPECIFY_PATH = re.compile(r"^(?:if \((?P<cond>.*)\) )?\((?P<rel>\w+) => (?P<pin>\w+)\) = "
+                          r"\((?P<rise>[^,()]+), (?P<fall>[^,()]+)\);$")
+
+
+def _specify_paths(text):
+    """{module: [(line text, match of SPECIFY_PATH or None)]}: every line of each module's specify block."""
+    out = {}
+    for m in re.finditer(r"^module (\w+) \((.*?)^endmodule", text, re.M | re.S):
+        block = re.search(r"^\s*specify\s*$(.*?)^\s*endspecify\s*$", m.group(2), re.M | re.S)
+        lines = [ln.strip() for ln in block.group(1).splitlines() if ln.strip()] if block else []
+        out[m.group(1)] = [(ln, SPECIFY_PATH.match(ln)) for ln in lines]
+    return out
+
+
+def verilog_liberty_problems(tpl, v_path, lib_root=None):
+    """Each specify delay of the Verilog at v_path against the Liberty its header names (in
+    lib_root, default lib/<tpl>/, the committed tt Liberty): per module, per path (input, output,
+    condition) and per edge, the text must be the writer's own, verilog.specify_delays of that
+    Liberty written as verilog.specify_line writes it (ns to 1 ps). Every module with a path and
+    every Liberty cell with a timing group appear on both sides. Problems name template, cell,
+    path and edge."""
+    lib_root = lib_root or committed(tpl, "")
+    text = v_path.read_text()
+    header = re.match(r"// \S+: dorow cell models; specify delays from (\S+)\n", text)
+    tt = liberty.liberty_filename(tpl, "tt_025C_1v80")
+    if not header:
+        return [f"{tpl} {v_path.name}: no header naming the Liberty of its delays"]
+    if header.group(1) != tt:
+        return [f"{tpl} {v_path.name}: delays from {header.group(1)}, not the tt Liberty {tt}"]
+    lib = liberty.read_liberty(lib_root / tt)
+    modules = _specify_paths(text)
+    timed = {c for c, d in lib["cells"].items() if any(p.get("timing") for p in d["pins"].values())}
+    bad = [f"{tpl} {c}: timing in {tt}, no Verilog module" for c in sorted(timed - set(modules))]
+    for cell, lines in modules.items():
+        want = {}
+        if cell in lib["cells"]:
+            want = {(rel, pin, cond): (rise, fall) for (rel, pin, cond), (rise, fall)
+                    in verilog.specify_delays(lib, cell).items()}
+        elif lines:
+            bad.append(f"{tpl} {cell}: specify paths, no cell in {tt}")
+            continue
+        seen = set()
+        for line, m in lines:
+            if not m:
+                bad.append(f"{tpl} {cell}: specify line not a module path: {line!r}")
+                continue
+            key = (m["rel"], m["pin"], m["cond"])
+            path = verilog.specify_line(*key, 0, 0).split(" = ")[0]
+            if key in seen:
+                bad.append(f"{tpl} {cell} {path}: twice")
+            seen.add(key)
+            if key not in want:
+                bad.append(f"{tpl} {cell} {path}: no timing group in {tt}")
+                continue
+            for edge, got, value in zip(("rise", "fall"), (m["rise"], m["fall"]), want[key]):
+                if got != f"{value:.3f}":
+                    bad.append(f"{tpl} {cell} {path} {edge}: Verilog {got}, Liberty {value:.3f} ns")
+        for rel, pin, cond in sorted(set(want) - seen, key=lambda k: (k[0], k[1], k[2] or "")):
+            bad.append(f"{tpl} {cell} {verilog.specify_line(rel, pin, cond, 0, 0).split(' = ')[0]}: "
+                       f"in {tt}, no specify path")
+    return bad
+
+
+def test_committed_verilog_matches(tpl_views):
+    """The committed Verilog is the regenerated text exactly, and each of its specify delays is the
+    committed tt Liberty's as the writer rounds it (R4, R9)."""
+    tpl, name = tpl_views, _verilog_name(tpl_views)
+    diff = text_differences(committed(tpl, name).read_text(), regenerated(tpl, name).read_text())
+    problems = verilog_liberty_problems(tpl, committed(tpl, name))
+    n = sum(len(v) for v in _specify_paths(committed(tpl, name).read_text()).values())
+    print(f"lib/{tpl}/{name}: {n} specify paths; {len(diff)} differing runs of lines, {len(problems)} delays "
+          f"not the committed Liberty's")
+    assert not diff, f"lib/{tpl}/{name} differs from the regenerated file (make library UPDATE=1):\n" + \
+        "\n".join(diff[:10])
+    assert not problems, "\n".join(problems[:20])
+
+
+def _planted_specify(text, line_no, edge, step_ps):
+    """The Verilog text with the `edge` delay of the specify path on line line_no (0-based) moved
+    by step_ps picoseconds, written as the writer writes it."""
+    lines = text.split("\n")
+    m = SPECIFY_PATH.match(lines[line_no].strip())
+    rise, fall = float(m["rise"]), float(m["fall"])
+    rise, fall = (rise + step_ps / 1000, fall) if edge == "rise" else (rise, fall + step_ps / 1000)
+    indent = lines[line_no][:len(lines[line_no]) - len(lines[line_no].lstrip())]
+    lines[line_no] = indent + verilog.specify_line(m["rel"], m["pin"], m["cond"], rise, fall)
+    return "\n".join(lines)
+
+
+@pytest.mark.plant("verilog_regeneration", "text", "past")
+@pytest.mark.plant("verilog_regeneration", "text", "inside")
+@pytest.mark.plant("verilog_regeneration", "specify delay", "past above")
+@pytest.mark.plant("verilog_regeneration", "specify delay", "past below")
+@pytest.mark.plant("verilog_regeneration", "specify delay", "inside")
+def test_planted_verilog_specify_delay_is_caught(tpl_views, tmp_path, planted):
+    """R11.1 on both Verilog checks: on a copy of the committed file, one specify delay (the rise,
+    then the fall, of the first path of the module with the most paths) 1 ps high and 1 ps low
+    differs from the regenerated text and from the committed Liberty, each check naming that
+    line / that path and edge alone; the unchanged committed file passes both."""
+    tpl, name = tpl_views, _verilog_name(tpl_views)
+    text, regen = committed(tpl, name).read_text(), regenerated(tpl, name).read_text()
+    copy = tmp_path / name
+    copy.write_text(text)
+    assert not planted(f"{tpl} committed Verilog unchanged", "Verilog text equals the regenerated",
+                       bool(text_differences(text, regen)), must_catch=False), text_differences(text, regen)[:5]
+    assert not planted(f"{tpl} committed Verilog unchanged", "Verilog specify delays are the Liberty's",
+                       bool(verilog_liberty_problems(tpl, copy)), must_catch=False), verilog_liberty_problems(tpl, copy)
+    cell, paths = max(_specify_paths(text).items(), key=lambda kv: len(kv[1]))
+    line, m = paths[0]
+    line_no = next(i for i, ln in enumerate(text.split("\n")) if ln.strip() == line)
+    path = line.split(" = ")[0]
+    print(f"{tpl}: planted on {cell} line {line_no + 1}: {line}")
+    for edge in ("rise", "fall"):
+        for step in (1, -1):
+            what = f"{tpl} committed Verilog: {cell} {path} {edge} {step:+d} ps"
+            changed = _planted_specify(text, line_no, edge, step)
+            assert sum(a != b for a, b in zip(changed.split("\n"), text.split("\n"))) == 1
+            diff = text_differences(changed, regen)
+            copy.write_text(changed)
+            problems = verilog_liberty_problems(tpl, copy)
+            print(f"{what}:\n  text: {diff}\n  Liberty: {problems}")
+            assert planted(what, "Verilog text equals the regenerated", bool(diff))
+            assert len(diff) == 1 and diff[0].startswith(f"line {line_no + 1}:") and path in diff[0], diff
+            assert planted(what, "Verilog specify delays are the Liberty's", bool(problems))
+            assert problems == [f"{tpl} {cell} {path} {edge}: Verilog {float(m[edge]) + step / 1000:.3f}, "
+                                f"Liberty {m[edge]} ns"], problems
+
+
+DATASHEET_NUMBER = r"-?\d+\.\d+"       # a datasheet figure: a number printed with decimals
+
+
+def datasheet_differences(old, new):
+    """A committed datasheet against the regenerated one (R4): the text with every figure taken out
+    equal line by line (text_differences), then every figure within 1 % or half of the unit it is
+    printed in (plan regeneration.max_relative, datasheet_max_abs)."""
+    shape_old, shape_new = (re.sub(DATASHEET_NUMBER, "#", t) for t in (old, new))
+    if shape_old != shape_new:
+        return [f"text {d}" for d in text_differences(shape_old, shape_new)]
+    return [f"figure {k}: {a} vs {b}" for k, (a, b) in
+            enumerate(zip(re.findall(DATASHEET_NUMBER, old), re.findall(DATASHEET_NUMBER, new)))
+            if not close(float(a), float(b), REGEN["datasheet_max_abs"])]
 
 
 @pytest.mark.parametrize("cell", CELL_TABLE, ids=lambda c: c.name)
 def test_committed_datasheet_matches(tpl, cell):
     name = f"datasheet/{cell.name}.md"
-    # figures in ps, fJ, fF, um2, nW: within 1 % or 0.5 of the unit
-    bad = numbers_differ(committed(tpl, name).read_text(), regenerated(tpl, name).read_text(), 0.5)
+    bad = datasheet_differences(committed(tpl, name).read_text(), regenerated(tpl, name).read_text())
     assert not bad, f"lib/{tpl}/{name}: {bad[:10]}"
+
+
+@pytest.mark.plant("datasheet_regeneration", "figure", "past above")
+@pytest.mark.plant("datasheet_regeneration", "figure", "past below")
+@pytest.mark.plant("datasheet_regeneration", "figure", "inside")
+@pytest.mark.plant("datasheet_regeneration", "text", "past")
+@pytest.mark.plant("datasheet_regeneration", "text", "inside")
+@pytest.mark.parametrize("cell", CELL_TABLE, ids=lambda c: c.name)
+@pytest.mark.parametrize("sheet_tpl", TEMPLATES)
+def test_planted_datasheet_figure_and_word(sheet_tpl, cell, planted):
+    """R11.1 on the datasheet comparison, on a copy of the committed datasheet against the file
+    itself: its largest figure 1.1 % high or low is caught and 0.9 % passes where 1 % of it is above
+    the floor (else the floor decides: 1.1 / 0.9 times the floor off); the LVS verdict word changed
+    is caught; the unchanged copy passes."""
+    text = committed(sheet_tpl, f"datasheet/{cell.name}.md").read_text()
+    where = f"{sheet_tpl} {cell.name} datasheet"
+    assert not planted(f"{where} unchanged", "datasheet regeneration check", bool(datasheet_differences(text, text)),
+                       must_catch=False)
+    m = max(re.finditer(DATASHEET_NUMBER, text), key=lambda f: abs(float(f.group(0))))
+    x, floor = float(m.group(0)), REGEN["datasheet_max_abs"]
+    relative = REL * abs(x) > floor
+    index = len(re.findall(DATASHEET_NUMBER, text[:m.start()]))
+
+    def off(k):
+        """The figure k x the gate's part that decides at it away from x (k > 0 high, k < 0 low)."""
+        v = x * (1 + k * REL) if relative else x + k * floor
+        return datasheet_differences(text, text[:m.start()] + f"{v:.6f}" + text[m.end():]), v
+    print(f"{where}: largest figure {x} (figure {index}, line {text.count(chr(10), 0, m.start()) + 1}); "
+          f"1 % of it {REL * abs(x):.3g}, floor {floor}: the {'1 %' if relative else 'floor'} part decides")
+    for k, side in ((1.1, "high"), (-1.1, "low")):
+        bad, v = off(k)
+        print(f"  {side} {v:.6f}: {bad}")
+        assert planted(f"{where}: figure {x} -> {v:.6f} ({side})", "datasheet regeneration check", bool(bad)), k
+        assert bad == [f"figure {index}: {m.group(0)} vs {v:.6f}"], bad
+    for k in (0.9, -0.9):
+        bad, v = off(k)
+        assert not planted(f"{where}: figure {x} -> {v:.6f}", "datasheet regeneration check", bool(bad),
+                           must_catch=False), bad
+    lvs = re.search(r"(netgen LVS against \S+: )match$", text, re.M)
+    word = text[:lvs.end(1)] + "mismatch" + text[lvs.end():]
+    bad = datasheet_differences(text, word)
+    print(f"{where}: LVS verdict word changed: {bad}")
+    assert planted(f"{where}: LVS verdict 'match' -> 'mismatch'", "datasheet regeneration check", bool(bad))
+    assert len(bad) == 1 and bad[0].startswith(f"text line {text.count(chr(10), 0, lvs.start()) + 1}:"), bad
 
 
 @pytest.mark.parametrize("cell", CELL_TABLE, ids=lambda c: c.name)
@@ -382,6 +630,8 @@ def _pin_rects_moved(text, cell, pin, move):
     return text[:m.start()] + macro.replace(block, moved) + text[m.end():]
 
 
+@pytest.mark.plant("lef_pins", "pin on its shape", "past")
+@pytest.mark.plant("lef_pins", "pin on its shape", "inside")
 @pytest.mark.parametrize("cell", [c for c in CELL_TABLE if c.inputs], ids=lambda c: c.name)
 def test_planted_lef_pin_moved_off_its_shape(tpl_views, cell, planted):
     """R11.1 on the LEF pin check (R2.5): the first input's port shapes moved one grid step (5 nm)
@@ -419,6 +669,8 @@ def test_tech_lef_has_our_site(tpl):
     layer = re.search(r"LAYER met1\b(.*?)END met1", text, re.S).group(1)
     assert re.search(rf"PITCH\s+{met1['x_pitch']:g}\b|PITCH\s+{met1['x_pitch']:.3f}", layer), layer[:300]
     assert techlef.tech_lef(t) == text
+    name = techlef.tlef_path(tpl, build.lib_dir(tpl)).name
+    assert committed(tpl, name).read_text() == text, f"lib/{tpl}/{name} is stale: make library UPDATE=1"
 
 
 def test_read_liberty_keeps_every_group():

@@ -4,9 +4,9 @@ One fixture builds the block (every logic cell of the table, taps by OpenROAD), 
 router's antenna check, times it from an OpenRCX extraction at SPEC R6.3's corner-RC pairs
 and merges it with Magic; the tests read its result. Planted cases (SPEC R11.1) damage copies:
 a routed segment removed (LVS), the tech LEF under the cell LEF's file stem (a user's OpenROAD
-session), antenna areas off (Magic cross-check, the router's check), constraints and
-corner-RC pairs off R6.3 (R11.3), a period or input delay just past the slack, design limits
-just past the worst value, the extraction left out of the STA script.
+session), antenna areas off (Magic cross-check, the router's check), one value of each row
+of R6.3's table just past it and just inside it (R11.3), a period or input delay just past
+the slack, design limits just past the worst value, the extraction left out of the STA script.
 """
 import dataclasses
 import math
@@ -14,6 +14,7 @@ import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -82,10 +83,11 @@ def test_every_cell_used(built):
 
 
 def test_complementary_inputs_driven():
-    """Each differential cell's complement pins get a net and its inverse (R3.1, issue part 9)."""
+    """Each differential cell's complement pins get a net and its inverse (R3.1, R6.1)."""
     assert not block.complement_problems(VERILOG)
 
 
+@pytest.mark.plant("block_complements", "pair", "past")
 def test_planted_uncomplemented_pair_is_caught(run_dir, planted):
     text = VERILOG.read_text()
     assert ".B_N(bn)" in text
@@ -96,6 +98,7 @@ def test_planted_uncomplemented_pair_is_caught(run_dir, planted):
                    any(".B_N (cn)" in p for p in problems)), problems
 
 
+@pytest.mark.plant("lvs", "match", "past")
 def test_planted_open_fails_lvs(built, planted):
     fault = built.run_dir / "fault"
     fault.mkdir(exist_ok=True)
@@ -110,7 +113,7 @@ def test_planted_open_fails_lvs(built, planted):
         f"LVS matched although net {net} was cut"
 
 
-# -- issue 6 item 6: the views in a user's OpenROAD session, as they are ------------------
+# -- R4: the views in a user's OpenROAD session, as they are ---------------------------
 
 def user_session(tech_lef, cell_lef, liberty, run_dir, verilog=VERILOG):
     """tests/cases/user_reads_views.tcl: read_lef tech, read_lef cells, read_liberty, then the
@@ -152,7 +155,7 @@ def user_session_problems(session, cell_lef, verilog=VERILOG):
 
 @pytest.mark.parametrize("tpl", build.TARGETS)
 def test_user_reads_tech_and_cell_lef(stages, tpl, run_dir):
-    """Issue 6 item 6: tech LEF then cell LEF then Liberty in openroad, and the netlist in
+    """R4: tech LEF then cell LEF then Liberty in openroad, and the netlist in
     OpenROAD's OpenSTA, with the files as the build names them (no links, no copies)."""
     stages.views(tpl)
     lib = lib_view(tpl)
@@ -163,6 +166,7 @@ def test_user_reads_tech_and_cell_lef(stages, tpl, run_dir):
     assert not user_session_problems(session, lib.lef), session["text"][-3000:]
 
 
+@pytest.mark.plant("user_session", "library names", "past")
 def test_planted_tech_lef_same_stem_is_caught(stages, run_dir, planted):
     """The old naming (dorow_T.tlef beside dorow_T.lef) must fail the user session check."""
     stages.views(TEMPLATE)
@@ -174,7 +178,7 @@ def test_planted_tech_lef_same_stem_is_caught(stages, run_dir, planted):
         "the clash went unnoticed"
 
 
-# -- issue 6 item 7: antenna data in the LEF, cross-checked with Magic's own `lef write` ----
+# -- R2.5, R6.2: antenna data in the LEF, cross-checked with Magic's own `lef write` ----
 
 _MAGIC_LEF_WRITE = """
 addpath {{{mag_dir}}}
@@ -226,6 +230,10 @@ def test_lef_antennas_on_every_signal_pin(stages, tpl, cell):
     assert not missing, f"{tpl} {cell}: {missing}"
 
 
+@pytest.mark.plant("lef_antennas", "area", "past above")
+@pytest.mark.plant("lef_antennas", "area", "past below")
+@pytest.mark.plant("lef_antennas", "area", "inside")
+@pytest.mark.plant("lef_antennas", "missing", "past")
 def test_planted_antenna_values_are_caught(magic_lefs, planted):
     tpl = TEMPLATE
     text = lib_view(tpl).lef.read_text()
@@ -267,6 +275,8 @@ def scaled_gate_areas(lef_text, factor):
                   lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.{lef.ANTENNA_DECIMALS}f}", lef_text)
 
 
+@pytest.mark.plant("block_antenna", "ratio", "past")
+@pytest.mark.plant("block_antenna", "ratio", "inside")
 def test_planted_antenna_ratio_is_caught(built, run_dir, planted):
     """Every gate area of a LEF copy scaled so the block's worst ratio lies just past its rule
     (must be caught) and just inside it (must pass)."""
@@ -291,7 +301,15 @@ def test_planted_antenna_ratio_is_caught(built, run_dir, planted):
             assert not planted(what, "router antenna check", caught, must_catch=False)
 
 
-# -- issue 6 item 8, SPEC R6.3 / R11.3: timing from OpenRCX at the corner-RC pairs ----------
+# -- SPEC R6.3 / R11.3: timing from OpenRCX at the corner-RC pairs ----------
+
+# The rows of SPEC R6.3's table, each a term of the comparison (tests/checks.yaml, check r63);
+# OTHER: statements the STA holds that no row names (they fail the comparison too).
+R63_ROWS = ("clock", "input delay", "output delay", "input transition", "output load", "derates", "limits",
+            "corner-RC pairs", "sign-off")
+OTHER = "statements"
+SDC_UNIT = 10 ** -openroad.SDC_DIGITS      # the last digit the STA writes back (write_sdc -digits)
+
 
 def r63_expected(path=R63_TABLE):
     """SPEC R6.3's table (copied verbatim in tests/fixtures) -> the values it requires."""
@@ -323,89 +341,136 @@ def r63_expected(path=R63_TABLE):
             "max_transition": float(limits.group(1)), "max_fanout": float(limits.group(2)),
             "pairs": pairs, "rc_dir": pair_row.group(2),
             "setup": set(re.findall(r"(\w+)\+(\w+)", signoff.group(1))),
-            "hold": set(re.findall(r"(\w+)\+(\w+)", signoff.group(2)))}
+            "hold": set(re.findall(r"(\w+)\+(\w+)", signoff.group(2))),
+            # corners signed off only when their Liberty is built ("ff+min (when ff exists)")
+            "when_built": set(re.findall(r"(\w+)\+\w+\s*\(when \1 exists\)", signoff.group(0)))}
 
 
-def constraint_problems(expected, timing, sdc_source):
-    """The constraints one STA run holds (its write_sdc, its ports and clocks) against R6.3."""
-    tol = 0.5 * 10 ** -openroad.SDC_DIGITS
+def liberty_pin_caps(liberty):
+    """Every pin's max_capacitance in a Liberty file (pF)."""
+    return [float(v) for v in re.findall(r"^\s*max_capacitance\s*:\s*([0-9.eE+-]+)\s*;",
+                                         Path(liberty).read_text(), re.M)]
+
+
+def constraint_problems(expected, timing):
+    """One STA run against R6.3's SDC rows: the constraints it held (its write_sdc, its ports
+    and clocks), the transition its SDC gives a virtual clock (which the STA ignores, STA-0419),
+    and the max_capacitance it checked (a pin's of the Liberty it read).
+    {row: [problems]} for the rows clock .. limits, and OTHER."""
+    tol = 0.5 * SDC_UNIT
     held = block.held_constraints(timing.sdc_as_read.read_text())
-    problems = [f"statement not understood: {line}" for line in held["unknown"].values()]
+    out = {row: [] for row in R63_ROWS[:7]}
+    out[OTHER] = [f"statement not understood: {line}" for line in held["unknown"].values()]
 
-    def same(what, got, want):
-        if got is None or abs(got - want) > tol:
-            problems.append(f"{what}: {got}, R6.3 {want}")
+    def same(row, what, got, want):
+        if got is None or want is None or not abs(got - want) <= tol:
+            out[row].append(f"{what}: {got}, R6.3 {want}")
+
+    def each(row, what, got, want):
+        """Every key R6.3 sets and every key the run holds: one value each."""
+        for k in sorted(set(want) | set(got)):
+            same(row, f"{what} {' '.join(k[1:]) if k[0] != 'design' else ' '.join(k[2:])}".rstrip(),
+                 got.get(k), want.get(k))
     clk = expected["clock"]
+    edges = [(mm, rf) for mm in ("min", "max") for rf in ("rise", "fall")]
     if set(held.get("create_clock", {})) != {("clock", clk)}:
-        problems.append(f"clocks {held.get('create_clock')}, R6.3 only {clk}")
-    same(f"clock {clk} period", held.get("create_clock", {}).get(("clock", clk)), expected["period"])
-    if timing.clocks.get(clk) == []:      # virtual: the STA ignores a transition (STA-0419); the SDC holds it
-        m = re.search(rf"^\s*set_clock_transition\s+(\S+)\s+\[get_clocks\s+\{{?{clk}\}}?\]\s*$", sdc_source, re.M)
-        same(f"clock {clk} transition (SDC)", float(m.group(1)) if m else None, expected["clock_transition"])
+        out["clock"].append(f"clocks {sorted(n for _, n in held.get('create_clock', {}))}, R6.3 only {clk}")
+    same("clock", f"clock {clk} period", held.get("create_clock", {}).get(("clock", clk)), expected["period"])
+    if timing.clocks.get(clk) == []:      # virtual: the transition is the SDC's alone
+        transitions, where = block.held_constraints(timing.sdc.read_text()).get("set_clock_transition", {}), " (SDC)"
     else:
-        for k in (("clock", clk, mm, rf) for mm in ("min", "max") for rf in ("rise", "fall")):
-            same(f"clock transition {k}", held.get("set_clock_transition", {}).get(k), expected["clock_transition"])
-    for check in ("setup", "hold"):
-        same(f"clock uncertainty {check}", held.get("set_clock_uncertainty", {}).get(("clock", clk, check)),
-             expected["uncertainty"])
+        transitions, where = held.get("set_clock_transition", {}), ""
+    each("clock", f"clock transition{where}", transitions,
+         {("clock", clk, mm, rf): expected["clock_transition"] for mm, rf in edges})
+    each("clock", "clock uncertainty", held.get("set_clock_uncertainty", {}),
+         {("clock", clk, check): expected["uncertainty"] for check in ("setup", "hold")})
     clock_ports = {s for srcs in timing.clocks.values() for s in srcs}
     inputs = [p for p, d in timing.ports.items() if d == "input" and p not in clock_ports]
     outputs = [p for p, d in timing.ports.items() if d == "output"]
-    if not inputs or not outputs:
-        problems.append(f"ports {timing.ports}: no inputs or outputs")
-    edges = [(mm, rf) for mm in ("min", "max") for rf in ("rise", "fall")]
-    for cmd, ports, want in (("set_input_delay", inputs, expected["input_delay"]),
-                             ("set_output_delay", outputs, expected["output_delay"])):
-        for p in ports:
-            for mm, rf in edges:
-                v = held.get(cmd, {}).get(("port", p, mm, rf))
-                if v is None or v[1] != clk:
-                    problems.append(f"{cmd} {p} {mm} {rf}: {v}, R6.3 {want} on clock {clk}")
-                else:
-                    same(f"{cmd} {p} {mm} {rf}", v[0], want)
-    for p in inputs:
-        for mm, rf in edges:
-            same(f"input transition {p} {mm} {rf}", held.get("set_input_transition", {}).get(("port", p, mm, rf)),
-                 expected["input_transition"])
-    for p in outputs:
-        for mm in ("min", "max"):
-            same(f"load {p} {mm}", held.get("set_load", {}).get(("port", p, mm, "pin_load")), expected["load"])
-    want_derates = {("design", "", el, kind, path, rf): expected["derate"][el] for el in ("early", "late")
-                    for kind in ("cell_delay", "net_delay") for path in ("clock", "data") for rf in ("rise", "fall")}
-    got_derates = held.get("set_timing_derate", {})
-    for k in sorted(set(want_derates) | set(got_derates)):
-        same(f"derate {' '.join(k[2:])}", got_derates.get(k), want_derates.get(k, math.nan))
-    same("max_transition", held.get("set_max_transition", {}).get(("design", "")), expected["max_transition"])
-    same("max_fanout", held.get("set_max_fanout", {}).get(("design", "")), expected["max_fanout"])
+    for row, cmd, ports, want in (("input delay", "set_input_delay", inputs, expected["input_delay"]),
+                                  ("output delay", "set_output_delay", outputs, expected["output_delay"])):
+        if not ports:
+            out[row].append(f"ports {timing.ports}: none to constrain")
+        got = held.get(cmd, {})
+        wrong_clock = {k: v for k, v in got.items() if v[1] != clk}
+        out[row] += [f"{cmd} {' '.join(k[1:])}: {v[0]} on clock {v[1]}, R6.3 on {clk}"
+                     for k, v in sorted(wrong_clock.items(), key=str)]
+        each(row, cmd, {k: v[0] for k, v in got.items() if k not in wrong_clock},
+             {("port", p, mm, rf): want for p in ports for mm, rf in edges})
+    each("input transition", "input transition", held.get("set_input_transition", {}),
+         {("port", p, mm, rf): expected["input_transition"] for p in inputs for mm, rf in edges})
+    each("output load", "load", held.get("set_load", {}),
+         {("port", p, mm, "pin_load"): expected["load"] for p in outputs for mm in ("min", "max")})
+    each("derates", "derate", held.get("set_timing_derate", {}),
+         {("design", "", el, kind, path, rf): expected["derate"][el] for el in ("early", "late")
+          for kind in ("cell_delay", "net_delay") for path in ("clock", "data") for rf in ("rise", "fall")})
+    each("limits", "max_transition", held.get("set_max_transition", {}), {("design", ""): expected["max_transition"]})
+    each("limits", "max_fanout", held.get("set_max_fanout", {}), {("design", ""): expected["max_fanout"]})
     if held.get("set_max_capacitance"):
-        problems.append(f"max_capacitance set in the SDC {held['set_max_capacitance']}: R6.3 takes the Liberty pin's")
-    return problems
+        out["limits"].append(f"max_capacitance set in the SDC {held['set_max_capacitance']}: "
+                             f"R6.3 takes the Liberty pin's")
+    pin_caps = liberty_pin_caps(timing.liberty)
+    cap = timing.limits["max_capacitance"]["limit"]
+    if not any(abs(cap - v) <= tol for v in pin_caps):
+        out["limits"].append(f"max_capacitance checked against {cap}, not a pin's of {timing.liberty.name} {pin_caps}")
+    return out
 
 
 def pair_problems(expected, plan, timing=None, lib=None):
-    """The plan's corner-RC pairs and sign-off checks, and the decks and Liberty the STA runs
-    read, against R6.3."""
-    problems = []
-    if plan["rc_rules_dir"] != expected["rc_dir"]:
-        problems.append(f"rule deck folder {plan['rc_rules_dir']}, R6.3 {expected['rc_dir']}")
+    """The plan's corner-RC pairs and sign-off checks, the decks and Liberty the STA runs read,
+    and which pairs were timed, against R6.3: {"corner-RC pairs": [...], "sign-off": [...]}.
+    Sign-off is compared by corner (setup at ss, hold at tt and ff); the deck each corner
+    takes is the pairs' row."""
+    pairs, signoff = [], []
+    if Path(plan["rc_rules_dir"]) != Path(expected["rc_dir"]):
+        pairs.append(f"rule deck folder {plan['rc_rules_dir']}, R6.3 {expected['rc_dir']}")
     got = {p.corner: p.rc for p in plan["pairs"]}
-    if got != expected["pairs"]:
-        problems.append(f"corner-RC pairs {got}, R6.3 {expected['pairs']}")
+    pairs += [f"pair of {c}: {got.get(c)}, R6.3 {expected['pairs'].get(c)}"
+              for c in sorted(set(got) | set(expected["pairs"])) if got.get(c) != expected["pairs"].get(c)]
+    corner_of = {c.split("_")[0]: c for c in expected["pairs"]}
     for check in ("setup", "hold"):
-        gated = {(p.corner.split("_")[0], p.rc.split(".")[-2]) for p in plan["pairs"] if check in p.signoff}
-        if gated != expected[check]:
-            problems.append(f"{check} signed off at {sorted(gated)}, R6.3 {sorted(expected[check])}")
+        gated = {p.corner for p in plan["pairs"] if check in p.signoff}
+        want = {corner_of.get(c, c) for c, _ in expected[check]}
+        if gated != want:
+            signoff.append(f"{check} signed off at {sorted(gated)}, R6.3 at "
+                           f"{sorted(f'{c}+{v}' for c, v in expected[check])}")
+    for p in plan["pairs"]:
+        when_built = p.corner.split("_")[0] in expected["when_built"]
+        if p.signoff and p.required == when_built:
+            signoff.append(f"{p.name}: required {p.required}, R6.3 signs it off "
+                           f"{'when its Liberty exists' if when_built else 'always'}")
     for name, t in (timing or {}).items():
         deck = expected["pairs"].get(t.corner, "")
         if not (t.rc_read.endswith(f"/{expected['rc_dir']}/{deck}") and t.rc == deck):
-            problems.append(f"{name}: OpenRCX read {t.rc_read!r}, R6.3 {expected['rc_dir']}/{deck}")
+            pairs.append(f"{name}: OpenRCX read {t.rc_read!r}, R6.3 {expected['rc_dir']}/{deck}")
         if t.liberty_names != [f"dorow_{lib.template}__{t.corner}"]:
-            problems.append(f"{name}: STA read Liberty {t.liberty_names}")
+            pairs.append(f"{name}: STA read Liberty {t.liberty_names}")
     if lib is not None and timing is not None:
+        timed = {t.corner for t in timing.values()}     # the deck each run read is the pairs' row
         for p in plan["pairs"]:
-            if (p.required or lib.liberty(p.corner).is_file()) and p.name not in timing:
-                problems.append(f"pair {p.name} not timed")
-    return problems
+            if (p.required or lib.liberty(p.corner).is_file()) and p.corner not in timed:
+                why = "required" if p.required else "its Liberty exists"
+                if p.signoff:
+                    signoff.append(f"{', '.join(p.signoff)} at {p.name} not timed ({why})")
+                else:
+                    pairs.append(f"pair {p.name} not timed ({why})")
+    return {"corner-RC pairs": pairs, "sign-off": signoff}
+
+
+def r63_problems(expected, plan, timing, lib):
+    """R11.3 over every row of R6.3: {row: [problems]} (and OTHER) from the sign-off plan and
+    every STA run."""
+    out = {row: [] for row in R63_ROWS + (OTHER,)}
+    for row, found in pair_problems(expected, plan, timing, lib).items():
+        out[row] += found
+    for name, t in timing.items():
+        for row, found in constraint_problems(expected, t).items():
+            out[row] += [f"{name}: {p}" for p in found]
+    return out
+
+
+def failing_rows(problems):
+    return [row for row, found in problems.items() if found]
 
 
 def test_r63_table_reads():
@@ -416,23 +481,17 @@ def test_r63_table_reads():
                           "ss_100C_1v60": "rules.openrcx.sky130A.max.calibre",
                           "ff_n40C_1v95": "rules.openrcx.sky130A.min.calibre"}
     assert e["setup"] == {("ss", "max")} and e["hold"] == {("ff", "min"), ("tt", "nom")}
+    assert e["when_built"] == {"ff"}
 
 
 def test_r63_constraints_as_held(built):
     """R11.3: the constraints every STA run held (read back from OpenSTA), the SDC's clock
-    transition, the corner-RC pairs and the decks and Liberty each run read, against R6.3."""
-    expected = r63_expected()
-    problems = pair_problems(expected, block.load_plan(), built.timing, lib_view())
-    for name, t in built.timing.items():
-        problems += [f"{name}: {p}" for p in constraint_problems(expected, t, SDC.read_text())]
-        # max_capacitance from the Liberty pin: the limit the STA checked is one of the corner's pins'
-        pin_caps = [float(v) for v in re.findall(r"^\s*max_capacitance\s*:\s*([0-9.eE+-]+)\s*;",
-                                                 lib_view().liberty(t.corner).read_text(), re.M)]
-        cap = t.limits["max_capacitance"]["limit"]
-        if not any(abs(cap - v) <= 0.5 * 10 ** -openroad.SDC_DIGITS for v in pin_caps):
-            problems.append(f"{name}: max_capacitance checked against {cap}, not a Liberty pin's ({pin_caps})")
-    print(f"pairs timed: {[(n, t.rc_read) for n, t in built.timing.items()]}")
-    assert not problems, "\n".join(problems)
+    transition, the limits, the corner-RC pairs, the decks and Liberty each run read and the
+    sign-off checks, against every row of R6.3."""
+    problems = r63_problems(r63_expected(), block.load_plan(), built.timing, lib_view())
+    print(f"pairs timed: {[(n, t.rc_read, t.liberty_names) for n, t in built.timing.items()]}; "
+          f"rows failing: {failing_rows(problems)}")
+    assert not failing_rows(problems), "\n".join(f"{row}: {p}" for row, found in problems.items() for p in found)
 
 
 def sta_copy(built, sdc, run_dir, tag, check="setup", script=None):
@@ -443,39 +502,218 @@ def sta_copy(built, sdc, run_dir, tag, check="setup", script=None):
                             script=script)[pair.name]
 
 
-def test_planted_r63_values_are_caught(built, run_dir, planted):
-    expected = r63_expected()
-    cases = (("period 3.1 ns", "create_clock -name clk -period 3.0", "create_clock -name clk -period 3.1", True),
-             ("period 3.0000004 ns (below the digits the STA writes)", "create_clock -name clk -period 3.0",
-              "create_clock -name clk -period 3.0000004", False),
-             ("late net derate 1.04", "set_timing_derate -late -net_delay 1.05",
-              "set_timing_derate -late -net_delay 1.04", True),
-             ("late net derate 1.0500004", "set_timing_derate -late -net_delay 1.05",
-              "set_timing_derate -late -net_delay 1.0500004", False))
-    for i, (what, old, new, must) in enumerate(cases):
-        sdc = case_from(SDC, [(old, new)], run_dir / f"r63_{i}.sdc")
-        t = sta_copy(built, sdc, run_dir, f"r63_{i}_")
-        problems = constraint_problems(expected, t, sdc.read_text())
-        print(f"{what}: {problems}")
-        if must:
-            assert planted(f"SDC {what}", "R6.3 comparison", problems)
-        else:
-            assert not planted(f"SDC {what}", "R6.3 comparison", problems, must_catch=False)
-    plan_text = block.PLAN.read_text()
-    swapped = run_dir / "signoff_swapped.yaml"
-    line = next(ln for ln in plan_text.splitlines() if "ss_100C_1v60" in ln)
-    swapped.write_text(plan_text.replace(line, line.replace(".max.", ".min."), 1))
-    problems = pair_problems(expected, block.load_plan(swapped))
-    assert planted("sign-off plan: ss_100C_1v60 paired with the min deck", "R6.3 comparison", problems)
-    lines = plan_text.splitlines()
+# Planted cases of the R6.3 comparison (R11.1), one per test id, each marked with the row it
+# plants. A value case rewrites one value of block/spine.sdc for one item alone (one port, one
+# edge, one min/max) at the setup sign-off pair, the other pairs as built: one unit of the last
+# digit the STA writes past R6.3 on either side (must be caught in that row alone) and 0.4 of it
+# (below the digits written: must pass).
+#   (row, value, line of block/spine.sdc, what replaces it (<line>: the line itself, <v>: the
+#    value, <in>/<out>: one input / output port of the block), R6.3's value in r63_expected)
+R63_SDC_VALUES = (
+    ("clock", "period", "create_clock -name clk -period 3.0", "create_clock -name clk -period <v>", ("period",)),
+    ("clock", "transition rise max", "set_clock_transition 0.10 [get_clocks clk]",
+     "<line>\nset_clock_transition -rise -max <v> [get_clocks clk]", ("clock_transition",)),
+    ("clock", "uncertainty hold", "set_clock_uncertainty 0.05 [get_clocks clk]",
+     "<line>\nset_clock_uncertainty -hold <v> [get_clocks clk]", ("uncertainty",)),
+    ("input delay", "one input max rise", "set_input_delay 0.6 -clock clk [all_inputs -no_clocks]",
+     "<line>\nset_input_delay -max -rise <v> -clock clk [get_ports <in>]", ("input_delay",)),
+    ("output delay", "one output min fall", "set_output_delay 0.6 -clock clk [all_outputs]",
+     "<line>\nset_output_delay -min -fall <v> -clock clk [get_ports <out>]", ("output_delay",)),
+    ("input transition", "one input min", "set_input_transition 0.10 [all_inputs -no_clocks]",
+     "<line>\nset_input_transition -min <v> [get_ports <in>]", ("input_transition",)),
+    ("output load", "one output max", "set_load 0.010 [all_outputs]",
+     "<line>\nset_load -max <v> [get_ports <out>]", ("load",)),
+    ("derates", "early cell clock rise", "set_timing_derate -early -cell_delay 0.95",
+     "<line>\nset_timing_derate -early -cell_delay -clock -rise <v>", ("derate", "early")),
+    ("derates", "late net data fall", "set_timing_derate -late -net_delay 1.05",
+     "<line>\nset_timing_derate -late -net_delay -data -fall <v>", ("derate", "late")),
+    ("limits", "max_transition", "set_max_transition 1.5 [current_design]",
+     "set_max_transition <v> [current_design]", ("max_transition",)),
+    ("limits", "max_fanout", "set_max_fanout 16 [current_design]", "set_max_fanout <v> [current_design]",
+     ("max_fanout",)),
+)
+R63_SIDES = (("past_above", 1.0, "past"), ("past_below", -1.0, "past"), ("inside", 0.4, "inside"))
+# Statements rather than values: (row, id, side, line of block/spine.sdc, what replaces it;
+# <inputs>/<outputs>: every input / output port, <some_inputs>/<some_outputs>: all but the last,
+# <pin_cap>: the largest max_capacitance of the run's Liberty pins)
+R63_SDC_STATEMENTS = (
+    ("clock", "second_clock", "past", "create_clock -name clk -period 3.0",
+     "<line>\ncreate_clock -name clk_2 -period 3.0"),
+    ("clock", "uncertainty_split", "inside", "set_clock_uncertainty 0.05 [get_clocks clk]",
+     "set_clock_uncertainty -setup 0.05 [get_clocks clk]\nset_clock_uncertainty -hold 0.050 [get_clocks {clk}]"),
+    ("input delay", "one_input_left_out", "past", "set_input_delay 0.6 -clock clk [all_inputs -no_clocks]",
+     "set_input_delay 0.6 -clock clk [get_ports <some_inputs>]"),
+    ("input delay", "inputs_by_name", "inside", "set_input_delay 0.6 -clock clk [all_inputs -no_clocks]",
+     "set_input_delay 0.6 -clock clk [get_ports <inputs>]"),
+    ("output load", "one_output_left_out", "past", "set_load 0.010 [all_outputs]",
+     "set_load 0.010 [get_ports <some_outputs>]"),
+    ("output load", "outputs_by_name", "inside", "set_load 0.010 [all_outputs]",
+     "set_load -pin_load 0.01 [get_ports <outputs>]"),
+    ("derates", "cell_check_derate", "past", "set_timing_derate -late -net_delay 1.05",
+     "<line>\nset_timing_derate -late -cell_check 1.05"),
+    ("derates", "two_statements", "inside", "set_timing_derate -early -cell_delay 0.95",
+     "set_timing_derate -early 0.95"),
+    ("limits", "max_capacitance_in_sdc", "past", "set_max_fanout 16 [current_design]",
+     "<line>\nset_max_capacitance <pin_cap> [current_design]"),
+    (OTHER, "false_path_added", "past", "set_max_fanout 16 [current_design]",
+     "<line>\nset_false_path -from [get_ports <in>]"),
+)
+
+
+def _r63_params():
+    out = []
+    for row, value, line, new, key in R63_SDC_VALUES:
+        for side, units, mark in R63_SIDES:
+            case = {"kind": "sdc value", "row": row, "side": side, "what": value, "line": line, "new": new,
+                    "key": key, "units": units}
+            out.append(pytest.param(case, id=f"{row}-{value}-{side}".replace(" ", "_"),
+                                    marks=pytest.mark.plant("r63", row, mark)))
+    for row, what, side, line, new in R63_SDC_STATEMENTS:
+        case = {"kind": "sdc statement", "row": row, "side": side, "what": what, "line": line, "new": new}
+        out.append(pytest.param(case, id=f"{row}-{what}-{side}".replace(" ", "_"),
+                                marks=pytest.mark.plant("r63", row, side)))
+    # (row, id, side, kind): the Liberty a run reads, the deck or Liberty of one run, the
+    # sign-off plan, the pairs timed
+    others = (("limits", "liberty_without_pin_caps", "past", "liberty"),
+              ("corner-RC pairs", "run_with_another_deck", "past", "run"),
+              ("corner-RC pairs", "run_with_another_liberty", "past", "run"),
+              ("corner-RC pairs", "plan_deck_swapped", "past", "plan"),
+              ("corner-RC pairs", "plan_reordered", "inside", "plan"),
+              ("corner-RC pairs", "plan_folder_slash", "inside", "plan"),
+              ("sign-off", "plan_hold_dropped", "past", "plan"),
+              ("sign-off", "plan_always_pair_optional", "past", "plan"),
+              ("sign-off", "optional_liberty_built_not_timed", "past", "timed"),
+              ("sign-off", "optional_liberty_absent_not_timed", "inside", "timed"))
+    for row, what, side, kind in others:
+        out.append(pytest.param({"kind": kind, "row": row, "side": side, "what": what},
+                                id=f"{row}-{what}-{side}".replace(" ", "_"), marks=pytest.mark.plant("r63", row, side)))
+    return out
+
+
+def _r63_plan(case, run_dir, expected):
+    """A copy of block/signoff.yaml with one planted change -> (what, plan)."""
+    text = block.PLAN.read_text()
+    lines = text.splitlines()
     pair_lines = [i for i, ln in enumerate(lines) if ln.lstrip().startswith("- {corner:")]
-    reordered = run_dir / "signoff_reordered.yaml"
-    order = list(reversed(pair_lines))
-    reordered.write_text("\n".join(lines[order[pair_lines.index(i)]] if i in pair_lines else ln
-                                   for i, ln in enumerate(lines)) + "\n")
-    problems = pair_problems(expected, block.load_plan(reordered))
-    assert not planted("sign-off plan: the same pairs in another order", "R6.3 comparison", problems,
-                       must_catch=False)
+    setup_corner, = {c for c in expected["pairs"] if (c.split("_")[0], expected["pairs"][c].split(".")[-2])
+                     in expected["setup"]}
+    always_hold = sorted(c for c in expected["pairs"] if any(c.split("_")[0] == s for s, _ in expected["hold"])
+                         and c.split("_")[0] not in expected["when_built"])[0]
+
+    def line_of(corner):
+        return next(i for i in pair_lines if f"corner: {corner}," in lines[i])
+    what = case["what"]
+    if what == "plan_deck_swapped":          # the setup corner takes another pair's deck
+        i = line_of(setup_corner)
+        other = next(d for c, d in expected["pairs"].items() if c != setup_corner)
+        lines[i] = lines[i].replace(expected["pairs"][setup_corner], other)
+        desc = f"{setup_corner} paired with {other}"
+    elif what == "plan_reordered":
+        order = list(reversed(pair_lines))
+        lines = [lines[order[pair_lines.index(i)]] if i in pair_lines else ln for i, ln in enumerate(lines)]
+        desc = "the same pairs in reverse order"
+    elif what == "plan_folder_slash":
+        i = next(i for i, ln in enumerate(lines) if ln.startswith("rc_rules_dir:"))
+        lines[i] = lines[i].rstrip() + "/"
+        desc = f"deck folder written {lines[i].split(':', 1)[1].strip()!r}"
+    elif what == "plan_hold_dropped":
+        i = line_of(always_hold)
+        assert "signoff: [hold]" in lines[i], lines[i]
+        lines[i] = lines[i].replace("signoff: [hold]", "signoff: []")
+        desc = f"hold no longer signed off at {always_hold}"
+    elif what == "plan_always_pair_optional":
+        i = line_of(always_hold)
+        assert "required: true" in lines[i], lines[i]
+        lines[i] = lines[i].replace("required: true", "required: false")
+        desc = f"{always_hold} timed only when its Liberty exists (required: false)"
+    else:
+        raise AssertionError(what)
+    path = run_dir / f"signoff_{what}.yaml"
+    path.write_text("\n".join(lines) + "\n")
+    return f"block/signoff.yaml copy: {desc}", block.load_plan(path)
+
+
+@pytest.mark.parametrize("case", _r63_params())
+def test_planted_r63_row(built, run_dir, planted, case):
+    """R11.1 on the R6.3 comparison: one value of one row of R6.3 planted in a copy of the SDC,
+    the Liberty, the sign-off plan or the runs; past R6.3 the comparison must fail in that row
+    alone, inside it must pass in every row."""
+    expected = r63_expected()
+    plan, lib, timing = block.load_plan(), lib_view(), dict(built.timing)
+    setup_pair = next(p for p in block.timed_pairs(lib, plan) if "setup" in p.signoff)
+    as_built = built.timing[setup_pair.name]
+    clock_ports = {s for srcs in as_built.clocks.values() for s in srcs}
+    inputs = sorted(p for p, d in as_built.ports.items() if d == "input" and p not in clock_ports)
+    outputs = sorted(p for p, d in as_built.ports.items() if d == "output")
+    kind = case["kind"]
+    if kind.startswith("sdc"):
+        if kind == "sdc value":
+            base = expected[case["key"][0]] if len(case["key"]) == 1 else expected[case["key"][0]][case["key"][1]]
+            v = f"{base + case['units'] * SDC_UNIT:.7f}"
+            what = f"{case['what']} {v} (R6.3 {base:g})"
+        else:
+            v = None
+            what = case["what"].replace("_", " ")
+        fill = {"<line>": case["line"], "<v>": v, "<in>": "{" + inputs[-1] + "}", "<out>": "{" + outputs[-1] + "}",
+                "<inputs>": "{" + " ".join(inputs) + "}", "<outputs>": "{" + " ".join(outputs) + "}",
+                "<some_inputs>": "{" + " ".join(inputs[:-1]) + "}",
+                "<some_outputs>": "{" + " ".join(outputs[:-1]) + "}",
+                "<pin_cap>": f"{max(liberty_pin_caps(as_built.liberty)):.10g}"}
+        new = case["new"]
+        assert "<some_" not in new or (len(inputs) > 1 and len(outputs) > 1), as_built.ports
+        for k, x in fill.items():
+            if k in new:
+                new = new.replace(k, x)
+        sdc = case_from(SDC, [(case["line"], new)], run_dir / "r63.sdc")
+        what = f"SDC {what}: {new!r}"
+        timing[setup_pair.name] = sta_copy(built, sdc, run_dir, "r63_")
+    elif kind == "liberty":           # the corner's Liberty with no max_capacitance on any pin
+        text = as_built.liberty.read_text()
+        copy = run_dir / as_built.liberty.name
+        copy.write_text(re.sub(r"^\s*max_capacitance\s*:.*\n", "", text, flags=re.M))
+        what = f"{copy.name} without its pins' max_capacitance ({len(liberty_pin_caps(as_built.liberty))} removed)"
+        timing[setup_pair.name] = openroad.time_pair(
+            odb=built.odb_path, lib=copy, sdc=SDC, corner=setup_pair.corner, rc_rules=block.rc_rules(plan, setup_pair),
+            run_dir=run_dir, tag="r63_")
+    elif kind == "run":               # the setup pair's run reads another pair's deck or Liberty
+        other = next(p for p in block.timed_pairs(lib, plan) if p.corner != setup_pair.corner)
+        deck = block.rc_rules(plan, other if case["what"] == "run_with_another_deck" else setup_pair)
+        liberty = lib.liberty(other.corner if case["what"] == "run_with_another_liberty" else setup_pair.corner)
+        what = f"the {setup_pair.name} run reads {deck.name} and {liberty.name}"
+        timing[setup_pair.name] = openroad.time_pair(
+            odb=built.odb_path, lib=liberty, sdc=SDC, corner=setup_pair.corner, rc_rules=deck, run_dir=run_dir,
+            tag="r63_")
+    elif kind == "plan":
+        what, plan = _r63_plan(case, run_dir, expected)
+    elif kind == "timed":             # the pairs R6.3 signs off only when built: Liberty there or not, not timed
+        optional = [p for p in plan["pairs"] if p.corner.split("_")[0] in expected["when_built"]]
+        assert optional, "no pair signed off only when its Liberty exists"
+        lib = block.LibView(TEMPLATE, run_dir / "lib")
+        lib.lib_dir.mkdir(exist_ok=True)
+        for p in plan["pairs"]:
+            path = lib.liberty(p.corner)
+            path.unlink(missing_ok=True)
+            if p in optional:
+                timing.pop(p.name, None)
+                if case["side"] == "past":       # built (a copy of the setup pair's Liberty under its name)
+                    shutil.copyfile(as_built.liberty, path)
+            elif p.name in timing:
+                path.symlink_to(timing[p.name].liberty)
+        names = ", ".join(p.name for p in optional)
+        what = (f"{names}: Liberty {'built' if case['side'] == 'past' else 'absent'}, not timed; "
+                f"pairs timed {sorted(timing)}")
+    else:
+        raise AssertionError(kind)
+    problems = r63_problems(expected, plan, timing, lib)
+    failing = failing_rows(problems)
+    print(f"{case['row']} {case['side']}: {what}\n  rows failing: {failing}\n  "
+          + "\n  ".join(f"{row}: {p}" for row, found in problems.items() for p in found))
+    check = f"R6.3 comparison, row {case['row']}"
+    if case["side"].startswith("past"):
+        assert planted(what, check, failing == [case["row"]]), \
+            f"must fail in row {case['row']!r} alone, fails in {failing}: {problems}"
+    else:
+        assert not planted(what, check, failing, must_catch=False), problems
 
 
 def test_signoff_slack(built):
@@ -489,6 +727,10 @@ def test_signoff_slack(built):
     assert not bad, bad
 
 
+@pytest.mark.plant("block_slack", "setup", "past")
+@pytest.mark.plant("block_slack", "setup", "inside")
+@pytest.mark.plant("block_slack", "hold", "past")
+@pytest.mark.plant("block_slack", "hold", "inside")
 def test_planted_slack_just_past_is_caught(built, run_dir, planted):
     """The clock period (setup) or the input delay for hold moved so the sign-off slack is just
     below zero (caught) or just above (passes)."""
@@ -528,6 +770,12 @@ def test_design_limits(built):
         assert t.limit_violations == 0, (name, t.limits)
 
 
+@pytest.mark.plant("block_limits", "max_slew", "past")
+@pytest.mark.plant("block_limits", "max_slew", "inside")
+@pytest.mark.plant("block_limits", "max_capacitance", "past")
+@pytest.mark.plant("block_limits", "max_capacitance", "inside")
+@pytest.mark.plant("block_limits", "max_fanout", "past")
+@pytest.mark.plant("block_limits", "max_fanout", "inside")
 def test_planted_limits_just_past_are_caught(built, run_dir, planted):
     """Each design limit set just below the block's worst value (caught) and just above it
     (passes), in an SDC copy at the setup sign-off pair. The worst values come from a run with
@@ -592,6 +840,7 @@ def test_wire_rc_from_extraction(built):
     assert total["ss_100C_1v60+max"] > total["tt_025C_1v80+nom"], total
 
 
+@pytest.mark.plant("block_wire_rc", "extraction read", "past")
 def test_planted_sta_without_extraction_is_caught(built, run_dir, planted):
     """An STA script without the OpenRCX lines (wires left out) must fail the sign-off."""
     text = (block.BLOCK_DIR / "sta.tcl").read_text()

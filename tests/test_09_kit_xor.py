@@ -1,6 +1,6 @@
 """Rung 9: our cells are our own. A KLayout XOR of diff, poly, li1 and met1 against every kit
 hd cell and every kit hs cell, each cell on its own boundary and ours in the four orientations,
-finds no kit cell whose every layer is at least the plan's similarity limit (R9, issue 6 item 3;
+finds no kit cell whose every layer is at least the plan's similarity limit (R9;
 dorow/kitxor.py, limit and its reason in dorow/kitxor_plan.yaml). The check is proved on the kit's
 own inv_1 moved, mirrored and redrawn (R11.1)."""
 import klayout.db as kdb
@@ -49,7 +49,7 @@ def test_no_kit_cell_equal(reports, tpl, cell):
 def test_below_the_limit_against_its_kit_counterparts(reports, tpl, cell):
     """Against the kit cells it is measured beside (cells.yaml area_kit_hd / area_kit_hs), every
     figure is reported, the worst layer stays below the limit, and no layer is the kit's own
-    (similarity 1; issue 2 part 3: the inverter equals the kit's inv_1 in no layer)."""
+    (similarity 1; R9: the inverter equals the kit's inv_1 in no layer)."""
     r = reports[(tpl, cell.name)]
     for kit in _kit_counterparts(cell):
         m = r.matches[kit]
@@ -130,6 +130,7 @@ PLANTED = {
 
 
 @pytest.mark.parametrize("what", PLANTED)
+@pytest.mark.plant("kit_xor", "similarity", "past")
 def test_planted_kit_inv_1_variant_is_found(run_dir, planted, what):
     """The kit's inv_1, changed as a copier would, offered as ours: it must be equal to the kit's inv_1."""
     regions = PLANTED[what](_kit_inv())
@@ -139,6 +140,7 @@ def test_planted_kit_inv_1_variant_is_found(run_dir, planted, what):
                    KIT_INV in r.equal_cells), r.text()
 
 
+@pytest.mark.plant("kit_xor", "similarity", "past")
 def test_planted_kit_cell_is_found(planted):
     """The check fed the kit's own inv_1 must find it equal to itself, every layer at 1."""
     gds = kit_file("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
@@ -148,6 +150,8 @@ def test_planted_kit_cell_is_found(planted):
                    KIT_INV in r.equal_cells), r.equal_cells
 
 
+@pytest.mark.plant("kit_xor", "similarity", "past")
+@pytest.mark.plant("kit_xor", "similarity", "inside")
 def test_limit_gate_li1_edge_moved(run_dir, planted):
     """R11.1 for the similarity limit: the kit inv_1 with its longest li1 edge moved outward by the
     largest grid step that keeps li1 at or above the limit is equal to the kit inv_1; one grid step

@@ -1,4 +1,4 @@
-"""Rung 10: the PTL XOR2 benches (issue "PTL XOR2" parts 2, 6, 7; R5.1, R5.2, R11.1, R11.2).
+"""Rung 10: the PTL XOR2 benches (R5.1, R5.2, R11.1, R11.2).
 
 Our own ngspice benches (dorow.bench: no measurement code shared with the characterizer) on the
 built libraries: the sizing sweep, the cell beside the kit's xor2_1 / xnor2_1, our bench against
@@ -114,6 +114,7 @@ def _first_group(tpl):
 
 
 @pytest.mark.parametrize("fault", ["halved", "swapped edge", "swapped sense"])
+@pytest.mark.plant("bench_liberty", "fault kind", "past")
 def test_planted_liberty_fault_caught_by_bench(figures, planted, run_dir, fault):
     """A Liberty copy with one arc of A -> X halved, its rise and fall tables swapped, or its
     sense swapped must fail the bench-vs-Liberty check."""
@@ -239,6 +240,7 @@ def _faults(figures, cell):
 
 @pytest.mark.parametrize("entry_type", libcheck.ENTRY_TYPES)
 @pytest.mark.parametrize("cell", LOGIC_CELLS)
+@pytest.mark.plant("bench_liberty", "fault kind", "past")
 def test_planted_liberty_entry_faults(figures, planted, run_dir, cell, entry_type):
     """On a copy of the Liberty, each fault of plant.FAULT_KINDS that applies to this entry type
     (factor 2, rise taken for fall, flipped sense, min taken for max), planted on an entry that
@@ -285,6 +287,11 @@ def test_planted_liberty_entry_faults(figures, planted, run_dir, cell, entry_typ
         assert caught, f"not caught: {f.text()}"
 
 
+@pytest.mark.plant("bench_liberty", "entry", "past above")
+@pytest.mark.plant("bench_liberty", "entry", "past below")
+@pytest.mark.plant("bench_liberty", "entry", "inside")
+@pytest.mark.plant("bench_liberty", "limits", "past")
+@pytest.mark.plant("bench_liberty", "limits", "inside")
 def test_gate_liberty_entries_tolerances(planted):
     """R11.1 for every tolerance of the Liberty-entry check: just past the relative limit on each
     side and just past the absolute floor on each side must fail, just inside must pass."""
@@ -349,6 +356,7 @@ def test_path_check(figures, tpl, corner):
 
 @pytest.mark.gap("G1")
 @pytest.mark.parametrize("tpl", TEMPLATES)
+@pytest.mark.plant("path_check", "halved arc", "past")
 def test_planted_halved_xor_arc_fails_path_check(figures, planted, run_dir, tpl):
     """A Liberty copy with one XOR arc's delays halved must fail the path check at tt on an edge
     the unplanted Liberty passes: a fault is caught only where the check's verdict flips (a check
@@ -416,6 +424,9 @@ def test_datasheet_section(figures):
 
 # ---- R11.1: every gate just past its limit on each side, and just inside -------------------------
 
+@pytest.mark.plant("path_check", "tolerance", "past above")
+@pytest.mark.plant("path_check", "tolerance", "past below")
+@pytest.mark.plant("path_check", "tolerance", "inside")
 def test_gate_path_tolerance(planted):
     tol = PLAN["path"]["max_relative"]
     spice = 200.0
@@ -427,6 +438,9 @@ def test_gate_path_tolerance(planted):
     assert pathcheck.path_agrees(spice * (1 - tol + 0.001), spice, tol)
 
 
+@pytest.mark.plant("bench_liberty", "entry", "past above")
+@pytest.mark.plant("bench_liberty", "entry", "past below")
+@pytest.mark.plant("bench_liberty", "entry", "inside")
 def test_gate_liberty_check_tolerance(planted):
     lc = PLAN["liberty_check"]
     rel, ab = lc["max_relative"], lc["max_abs_ns"] * 1e3
@@ -440,6 +454,9 @@ def test_gate_liberty_check_tolerance(planted):
     assert common.within(small + ab - 0.1, small, rel, ab)
 
 
+@pytest.mark.plant("bench_gates", "gmin", "past above")
+@pytest.mark.plant("bench_gates", "gmin", "past below")
+@pytest.mark.plant("bench_gates", "gmin", "inside")
 def test_gate_gmin(planted):
     m = PLAN["leakage"]["gmin_max_relative"]
     ref = 4.0
@@ -450,6 +467,8 @@ def test_gate_gmin(planted):
     assert common.within(ref * (1 + m - 0.001), ref, m)
 
 
+@pytest.mark.plant("bench_gates", "settled", "past")
+@pytest.mark.plant("bench_gates", "settled", "inside")
 def test_gate_settled(planted):
     f, vdd = PLAN["stimulus"]["settled_fraction"], 1.8
     d = f * vdd
@@ -458,6 +477,8 @@ def test_gate_settled(planted):
     assert common.settled(vdd - d + 0.001, vdd, vdd, f)
 
 
+@pytest.mark.plant("bench_gates", "level", "past")
+@pytest.mark.plant("bench_gates", "level", "inside")
 def test_gate_level(planted):
     lim = PLAN["sizing"]["max_level_loss_v"]
     assert planted("static high 101 mV below VDD", "R8 level", not common.level_ok(1.8 - lim - 0.001, 1.8, lim))
@@ -466,6 +487,10 @@ def test_gate_level(planted):
     assert common.level_ok(1.8 - lim + 0.001, 1.8, lim)
 
 
+@pytest.mark.plant("report_equality", "number", "past above")
+@pytest.mark.plant("report_equality", "number", "past below")
+@pytest.mark.plant("report_equality", "number", "inside")
+@pytest.mark.plant("report_equality", "text", "past")
 def test_gate_report_equality(figures, planted):
     m = PLAN["reports"]["max_relative"]
     text = figures["reports"][bench.REPORTS[1]].read_text()
@@ -481,7 +506,7 @@ def test_gate_report_equality(figures, planted):
                    bool(common.report_differences(text, text.replace("worst", "best", 1), m)))
 
 
-# ---- the issue's figures: width and delay beside the kit's hs cell -------------------------------
+# ---- the goals: width and delay beside the kit's hs cell ----------------------------------------
 
 GOALS = PLAN["goals"]
 
@@ -506,6 +531,10 @@ def test_tpd_goal_beside_kit_hs(stages):
     assert bench.tpd_ok(mine, kit)
 
 
+@pytest.mark.plant("goals", "width", "past")
+@pytest.mark.plant("goals", "width", "inside")
+@pytest.mark.plant("goals", "delay", "past")
+@pytest.mark.plant("goals", "delay", "inside")
 def test_gate_goals(planted):
     limit = GOALS["max_sites"]["hs333"]
     assert planted(f"xor2 {limit + 1} sites on hs333", "width goal", not bench.width_ok(limit + 1, limit))

@@ -1,4 +1,4 @@
-"""Rung 11: the main job tells what it does (issue 6 part 9): one line per finished job
+"""Rung 11: the main job tells what it does (README "The two commands"): one line per finished job
 (template, cell, stage, seconds) and a closing table of every cell with where the results are."""
 import re
 

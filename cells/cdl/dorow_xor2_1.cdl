@@ -1,7 +1,7 @@
 * dorow_xor2_1: differential pass-transistor XOR2/XNOR2 with cross-coupled pull-ups
-* (thesis 000_16bef7018cd28bbf.txt, Figures 2.14 and 3.6a).  X = A ^ B, X_N = !(A ^ B).
+* (the multiple-input PTL XOR thesis, section 2-4-5, Figure 2.14, and section III-3, Figure 3.6a).  X = A ^ B, X_N = !(A ^ B).
 * Inputs come in complementary pairs: A and A_N drive the gates of the pass devices,
-* B and B_N their diffusions (asymmetric inputs, thesis Fig. 3.6a). Four nfet_01v8 pass
+* B and B_N their diffusions (asymmetric inputs, the thesis's Fig. 3.6a). Four nfet_01v8 pass
 * devices form the XOR and the XNOR network; each output's "poor 1" (VDD - Vtn) is restored
 * by a small pfet_01v8_hvt pull-up whose gate is the other output (cross-coupled, Fig. 2.14).
 * No device touches VGND: the cell's only supply current is the pull-ups'.

@@ -1,4 +1,4 @@
-"""Benches of the PTL XOR2 (issue "PTL XOR2" parts 2, 6, 7): our own ngspice benches, sharing no
+"""Benches of the PTL XOR2 (SPEC R5.1, R5.2, R11.2): our own ngspice benches, sharing no
 measurement code with the characterizer, so that they are the independent simulation R11.2 asks.
 
   sizing      R5.1: pass-device and pull-up sizes swept on the CDL topology (tt, ss)

@@ -171,8 +171,9 @@ def rationale(by, ch, plan):
     return (
         f"Pull-ups: minimum, as the thesis argues. During a transition the pull-up on the falling output feeds it "
         f"current against the pass devices, so its W/L should be small, and a small W x L keeps the capacitance it "
-        f"adds to both outputs small (000_16bef7018cd28bbf.txt:849, :851, :954; the thesis sized every device at the "
-        f"minimum, :865). The sweep agrees: W {wide.pullup_w:g} instead of {ch.pullup_w:g} changes the worst tpd by "
+        f"adds to both outputs small (the multiple-input PTL XOR thesis, sections 3-4-3 and III-6; it sized every "
+        f"device at the minimum, section 3-5-1). The sweep agrees: W {wide.pullup_w:g} instead of "
+        f"{ch.pullup_w:g} changes the worst tpd by "
         f"{pct(w.tpd_ps, c.tpd_ps)} at tt and {pct(ws.tpd_ps, cs.tpd_ps)} at ss for {pct(w.energy_fj, c.energy_fj)} "
         f"energy; L {long_.pullup_l:g} (smaller W/L, larger gate) costs {pct(lg.tpd_ps, c.tpd_ps)} tpd at tt "
         f"({pct(lgs.tpd_ps, cs.tpd_ps)} at ss). Restoring needs no strength: every static output of every size sits "

@@ -1,4 +1,4 @@
-"""Leakage per valid input state, free of ngspice's gmin floor (issue 6 item 4).
+"""Leakage per valid input state, free of ngspice's gmin floor (SPEC R4, R11.2: leakage per state).
 
 ngspice puts gmin (default 1e-12 S) across every junction: a node at VDD over a reverse-biased
 junction draws gmin * VDD from VPWR, a few pW per node at 1.8 V, which is more than a small cell

@@ -1,4 +1,4 @@
-"""Pin limits from a corner's own tables (issue 6 item 5; rule in charz_plan.yaml `limits`).
+"""Pin limits from a corner's own tables (SPEC R6.3, R11.2; rule in charz_plan.yaml `limits`).
 
 One rule gives every cell a usable rectangle of (input slew, output load) in which no output
 transition exceeds the output max_transition T = limits.output_max_transition_ns (SPEC R6.3).

@@ -4,7 +4,7 @@ each cell's seconds per stage and the total. A benchmark, never a timed test: th
 printed and recorded (README), not asserted.
 
 Mission limit: every cell in under 10 minutes (R2.7); our aim: under 60 s. z3's proof of each
-cell is timed on its own (issue 7: under 30 s a cell on one core).
+cell is timed on its own (our aim: under 30 s a cell on one core).
 """
 import os
 import shutil

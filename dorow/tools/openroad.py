@@ -133,6 +133,8 @@ class PairTiming:
     unannotated: int = 0          # drivers without (or with partial) parasitics; -1: not reported
     rc_read: str = ""             # the rule deck OpenRCX read (its log line)
     liberty_names: list = field(default_factory=list)   # Liberty libraries the STA read
+    sdc: Path = None              # the SDC the run read (its source text, beside the STA's write_sdc)
+    liberty: Path = None          # the Liberty file the run read
 
     @property
     def limit_violations(self):
@@ -199,7 +201,7 @@ def time_pair(*, odb, lib, sdc, corner, rc_rules, run_dir, tag=None, n_threads=N
         extracted_nets=int(ext.group(1)) if ext else 0,
         unannotated=sum(int(n) for n in unann) if len(unann) == 2 else -1,
         rc_read=deck.group(1) if deck else "",
-        liberty_names=re.findall(r"^dorow: liberty (\S+)", text, re.M))
+        liberty_names=re.findall(r"^dorow: liberty (\S+)", text, re.M), sdc=Path(sdc), liberty=Path(lib))
 
 
 @dataclass

@@ -1,4 +1,4 @@
-"""Our own technology LEF, generated at build time from the kit's metal stack (spine part 2).
+"""Our own technology LEF, generated at build time from the kit's metal stack (SPEC R1.2, R4).
 
 Source: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 (units, layers, cut layers, vias and via rules are taken from it unchanged). Two things

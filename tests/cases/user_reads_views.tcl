@@ -1,4 +1,4 @@
-# A new user's first OpenROAD session with a dorow library (issue 6 item 6): the tech LEF,
+# A new user's first OpenROAD session with a dorow library (SPEC R4: all that a block flow reads): the tech LEF,
 # then the cell LEF, then the Liberty, as the files are named in the build tree; then the
 # same views in OpenROAD's OpenSTA: a netlist of our cells linked and timed.
 # Environment: TECH_LEF CELL_LEF LIB VERILOG TOP

@@ -1,4 +1,4 @@
-* case_dff: positive-edge master-slave D flip-flop, static CMOS (dense test cell, issue 7).
+* case_dff: positive-edge master-slave D flip-flop, static CMOS (dense test cell, SPEC R2).
 * Q takes D at each rising edge of CLK. Clocked-inverter (C2MOS) latches, no transmission
 * gate and no dynamic node: every internal node is driven at all times.
 * CLK_N = !CLK. Master: D -> m1 clocked inverter on while CLK = 0, m2 = !m1, m2 -> m1

@@ -1,5 +1,5 @@
 * case_dffr: positive-edge D flip-flop with asynchronous active-low reset, static CMOS (dense
-* test cell of the retargeter, issue 7). Q takes D at the rising edge of CLK. RESET_B = 0 forces
+* test cell of the retargeter, SPEC R2). Q takes D at the rising edge of CLK. RESET_B = 0 forces
 * Q = 0 at once, whatever CLK does; Q stays 0 after RESET_B rises until the next rising CLK edge.
 *   reset inverter              RESET_B -> R (R = 1 while RESET_B = 0)
 *   CLK inverter, two fingers   CLK -> CLK_N (both fingers drive the one CLK_N node)

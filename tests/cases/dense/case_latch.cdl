@@ -1,4 +1,4 @@
-* case_latch: positive-level D latch, static CMOS (dense test cell of the retargeter, issue 7).
+* case_latch: positive-level D latch, static CMOS (dense test cell of the retargeter, SPEC R2).
 * Transparent while GATE = 1 (Q follows D), holds while GATE = 0. No output buffer: the storage
 * inverter drives Q and the feedback clocked inverter closes the loop from Q.
 *   GATE inverter            GATE -> GATE_N

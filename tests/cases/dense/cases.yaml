@@ -1,7 +1,7 @@
-# Dense test cells of the retargeter (issue 7, SPEC R2): latches and flip-flops drawn by the
+# Dense test cells of the retargeter (SPEC R2): latches and flip-flops drawn by the
 # project as tightly as a library designer draws them (draw_<stem>.py writes <name>.mag), each
 # with a hand-written CDL (<name>.cdl). Kit cells are never inputs of any test.
-# max_sites: the widest a library designer would draw the cell on hd272 (issue 7); on hs333 the
+# max_sites: the widest a library designer would draw the cell on hd272; on hs333 the
 # retargeted cell may take at most one site more than on hd272.
 cases:
   - name: case_latch

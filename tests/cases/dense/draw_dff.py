@@ -1,4 +1,4 @@
-"""Dense test cell case_dff (issue 7): a positive-edge master-slave D flip-flop, static CMOS,
+"""Dense test cell case_dff (SPEC R2): a positive-edge master-slave D flip-flop, static CMOS,
 drawn as tightly as we could on hd272 (14 sites, 6.44 um). Hand CDL: case_dff.cdl (same folder).
 
     PYTHONPATH=. python tests/cases/dense/draw_dff.py          # write case_dff.mag

@@ -1,4 +1,4 @@
-"""Dense test cell case_dffr (issue 7): a positive-edge D flip-flop with asynchronous active-low
+"""Dense test cell case_dffr (SPEC R2): a positive-edge D flip-flop with asynchronous active-low
 reset, static CMOS, drawn on hd272 as tightly as we could (18 sites, 8.28 um).
 Circuit and device sizes: case_dffr.cdl (hand-written, 30 devices, all W 0.42 L 0.15).
 

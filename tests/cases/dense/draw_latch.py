@@ -1,4 +1,4 @@
-"""Dense test cell case_latch (issue 7): a positive-level D latch drawn on hd272 as tightly as a
+"""Dense test cell case_latch (SPEC R2): a positive-level D latch drawn on hd272 as tightly as a
 library designer would draw it. Circuit and device sizes: case_latch.cdl (hand-written).
 
     PYTHONPATH=. python tests/cases/dense/draw_latch.py          # rewrite case_latch.mag

@@ -12,13 +12,14 @@ platform, the tools on PATH), each command makes its own virtual environment (`.
 the pinned `requirements.txt`, Python 3.11) the first time:
 
     make library    # build both templates' libraries from source and sign them off
-    make test       # the test ladder; this is what CI (.ci/run) runs; prints GAPS.md last
+    make test       # the test ladder; this is what CI (.ci/run) runs; prints GAPS.md last,
+                    # with its count of rows
 
 `make library` writes everything under `build/` (never committed): retargeted .mag, GDS,
 extracted netlists, Liberty, LEF, Verilog, datasheets, the routed block, and
 `build/results.json`. It prints one line per finished job (time since the start, template,
 cell, stage, the job's own seconds) and ends with a table of every cell (sites, DRC, LVS, worst
-tt delay) and where the results are. `make library UPDATE=1` also copies the small views (LEF, Liberty,
+tt delay) and where the results are. `make library UPDATE=1` also copies the small views (technology LEF, cell LEF, Liberty,
 Verilog, datasheets, reports) into `lib/`, which is committed; the tests check that the
 committed views equal the regenerated ones. `make corners` characterizes every remaining
 process corner (CI runs tt and ss).
@@ -47,6 +48,28 @@ check of our Liberty in OpenSTA against ngspice). Planted faults sit in the rung
 they prove; the run ends with a summary of every cell's figures (DRC, LVS, sites and z3,
 worst delays and output levels at tt and ss), the path checks, the block and each fault as
 caught, then GAPS.md.
+
+## What is not done: GAPS.md
+
+`GAPS.md` is the one list of what is not done, and CI prints it last. Its first part, kept by
+hand, holds the figures not met (G1 ...), each the row a known-gap test names. Its second part
+is written by `make gaps` (`python -m dorow gaps`) and never edited: one row for each
+deliverable of the specification in `docs/deliverables.yaml` (every R3 central cell, every R4
+cell at each drive with its views, the R5 reports, R6.1-R6.5, R7's corners, R8's six planted
+faults, R10's items, each with its SPEC id) whose evidence is not in the project, and one for
+each planted-case slot of `tests/checks.yaml` that no test fills. Evidence is read from the
+project's state: a cell-table row signed off in both templates (its drawing, hand CDL, sign-off
+tests collected and not marked as a gap, committed LEF, Liberty, Verilog with specify and
+datasheet in each template), a collected test id, a committed report or view. A cell that lands
+removes its row in the same commit: rung 0 fails while the committed GAPS.md differs from what
+the generator writes.
+
+`tests/checks.yaml` lists each check of the ladder with the planted cases it needs (SPEC R11.1):
+for every term of its verdict and every side of its limit, a case in which one item alone is
+past the limit (must fail) or just inside it (must pass). A planted test names the slots it
+fills with `@pytest.mark.plant(check, term, side)`; a test that records a planted case without
+naming a slot stops the collection. `docs/checks.md` (written by `make gaps`) lists every slot
+with its tests.
 
 ## Outside inputs
 
@@ -80,7 +103,7 @@ Tools on PATH: `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `sta`, `iver
 | cell | what | hd272 | hs333 |
 |---|---|---|---|
 | `dorow_inv_1` | inverter x1 (nfet_01v8 0.65, pfet_01v8 1.0) | 3 sites | 3 sites |
-| `dorow_xor2_1` | differential pass-transistor XOR2/XNOR2 (thesis Fig. 2.14, 3.6a): A, A_N gate four nfet_01v8 W 0.42 pass devices, B, B_N drive their diffusions, two cross-coupled pfet_01v8_hvt W 0.42 pull-ups restore X and X_N; every pair must be complementary | 6 sites | 6 sites |
+| `dorow_xor2_1` | differential pass-transistor XOR2/XNOR2 (the multiple-input PTL XOR thesis, sections 2-4-5 and III-3, Figures 2.14 and 3.6a): A, A_N gate four nfet_01v8 W 0.42 pass devices, B, B_N drive their diffusions, two cross-coupled pfet_01v8_hvt W 0.42 pull-ups restore X and X_N; every pair must be complementary | 6 sites | 6 sites |
 | `dorow_tap_1` | well tap | 1 site | 1 site |
 
 The retargeter's dense test cells (`tests/cases/dense/`, drawn by the project with hand CDLs; test
@@ -114,11 +137,14 @@ sizing sweep and the comparison with the kit's xor2_1 / xnor2_1 are in `lib/repo
 | `dorow/kitxor.py`, `dorow/kitxor_plan.yaml` | the XOR against every kit hd and hs cell: each cell normalised to its boundary, ours in the four orientations, per-layer similarity 1 - area(A xor B) / area(A or B); equal to a kit cell when every layer is at or above the plan's limit (0.90, reason in the plan) |
 | `dorow/views/` | LEF (pins, OBS, ANTENNAGATEAREA / ANTENNADIFFAREA traced from the layout), technology LEF (`build/lib/<T>/dorow_<T>_tech.tlef`: its own file stem, so OpenROAD reads it beside the cell LEF), Liberty, Verilog, datasheet writers |
 | `block/` | the routed block (spine: two PTL XOR2 layers fed complementary pairs, and inverters): pnr.tcl (place and route), antenna.tcl (the router's antenna check), sta.tcl (OpenRCX extraction of the routed block and STA at SPEC R6.3's corner-RC pairs), spine.sdc (R6.3's values exactly), signoff.yaml (the pairs and what each signs off) |
-| `lib/<template>/` | committed views: LEF, Liberty (tt, ss), Verilog, datasheets, retarget report |
+| `lib/<template>/` | committed views, all a block flow reads: technology LEF with our SITE, cell LEF, Liberty (tt, ss), Verilog; datasheets, retarget report |
 | `lib/reports/` | committed reports: the PTL XOR2 sizing sweep, the comparison with the kit (incl. the path check), and per logic cell its Liberty against the independent bench (`<cell>_vs_liberty.md`) |
 | `tests/` | the ladder: kit, templates, .mag input, source cells, retarget, target cells, dense cases, characterization, views, block, kit XOR, PTL benches, planted faults |
 | `tests/cases/dense/` | the retargeter's dense test cells (`cases.yaml`: latch, DFF, DFF with reset), each drawn by its `draw_*.py` with a hand CDL; test inputs, not library cells |
-| `GAPS.md` | the one list of figures not yet met |
+| `GAPS.md` | the one list of what is not done: figures not met (kept by hand) and every SPEC item not yet built (generated) |
+| `docs/deliverables.yaml` | every deliverable of the specification with its SPEC id and the evidence that shows it done (`dorow/gaps.py` reads it) |
+| `tests/checks.yaml`, `docs/checks.md` | each check of the ladder and the planted cases it needs (R11.1); the table of slots and their tests (`dorow/checks.py` writes it) |
+| `dorow/citations.py` | the rung-0 scan: no tracked file names a reference document's file or cites an issue, a review or who asked |
 
 ## Packages
 

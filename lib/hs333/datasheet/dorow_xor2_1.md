@@ -1,6 +1,6 @@
 # dorow_xor2_1 (hs333)
 
-Differential pass-transistor XOR2/XNOR2 with cross-coupled level-restoring pull-ups (thesis Fig. 2.14, 3.6a). A and A_N drive the gates of four nfet_01v8 pass devices; B and B_N drive their diffusions; two small pfet_01v8_hvt pull-ups, each gated by the other output, restore the outputs to full swing. Every input pair must be complementary.
+Differential pass-transistor XOR2/XNOR2 with cross-coupled level-restoring pull-ups (the multiple-input PTL XOR thesis, sections 2-4-5 and III-3, Figures 2.14 and 3.6a). A and A_N drive the gates of four nfet_01v8 pass devices; B and B_N drive their diffusions; two small pfet_01v8_hvt pull-ups, each gated by the other output, restore the outputs to full swing. Every input pair must be complementary.
 
 Function: X = (A&!A_N&B_N&!B)|(!A&A_N&B&!B_N), X_N = (A&!A_N&B&!B_N)|(!A&A_N&B_N&!B)
 
