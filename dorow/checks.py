@@ -10,6 +10,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -92,16 +93,17 @@ def collect(root=REPO):
     """Collect the ladder of the project at `root` (pytest --collect-only, nothing run): one
     {"id", "gap", "plants"} per test. A collection that fails is an error naming its output."""
     root = Path(root).resolve()
-    out = root / "build" / "collected-tests.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.unlink(missing_ok=True)
-    env = dict(os.environ, **{COLLECT_ENV: str(out)}, PYTHONPATH=str(root))
-    env.pop("PYTEST_ADDOPTS", None)
-    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
-                        "--rootdir", str(root), str(root / "tests")], cwd=root, env=env, capture_output=True, text=True)
-    if p.returncode != 0 or not out.is_file():
-        raise DorowError(f"collecting the tests of {root} failed (exit {p.returncode}):\n{(p.stdout + p.stderr)[-3000:]}")
-    return json.loads(out.read_text())
+    with tempfile.TemporaryDirectory(prefix="dorow-collect-") as tmp:
+        out = Path(tmp) / "collected-tests.json"
+        env = dict(os.environ, **{COLLECT_ENV: str(out)}, PYTHONPATH=str(root))
+        env.pop("PYTEST_ADDOPTS", None)
+        p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
+                            "--rootdir", str(root), str(root / "tests")], cwd=root, env=env, capture_output=True,
+                           text=True)
+        if p.returncode != 0 or not out.is_file():
+            raise DorowError(f"collecting the tests of {root} failed (exit {p.returncode}):\n"
+                             f"{(p.stdout + p.stderr)[-3000:]}")
+        return json.loads(out.read_text())
 
 
 def function_id(test_id):

@@ -48,14 +48,46 @@ def test_committed_gaps_equals_generated(listing):
     assert gaps.row_count(text) == len(gaps.rows(REPO / "GAPS.md")) + len(rows)
 
 
-def test_every_deliverable_names_a_spec_id():
-    data = gaps.load_deliverables(REPO)
-    spec = (REPO.parent / "shared" / "SPEC.md")
+SPEC_COPY = REPO / "tests" / "fixtures" / "spec.md"
+
+
+def spec_ids(text):
+    """The requirement ids a specification text names: R1.1 ..., and each section id (R4, R7 ...)."""
+    return set(re.findall(r"\bR\d+(?:\.\d+)?\b", text))
+
+
+def uncovered(spec_text, deliverables, registry):
+    """Requirement ids of the specification that no deliverable and no check names (a section id
+    counts as named when one of its items is)."""
+    named = set()
+    for spec in [str(d["spec"]) for d in deliverables] + [c.spec for c in registry.checks.values()]:
+        named |= spec_ids(spec)
+    named |= {i.split(".")[0] for i in named}
+    return sorted(spec_ids(spec_text) - named)
+
+
+def test_every_spec_item_is_listed():
+    """Every requirement id of the specification is named by a deliverable of docs/deliverables.yaml
+    or a check of tests/checks.yaml, and each names only ids the specification has."""
+    text = SPEC_COPY.read_text()
+    data, registry = gaps.load_deliverables(REPO), checks.load(REPO)
+    print(f"SPEC ids {len(spec_ids(text))}; deliverables {len(data['deliverables'])}; checks {len(registry.checks)}")
+    assert uncovered(text, data["deliverables"], registry) == []
     for d in data["deliverables"]:
-        ids = re.findall(r"R\d+(?:\.\d+)?", str(d["spec"]))
-        assert ids, f"{d['id']}: no SPEC id in {d['spec']!r}"
-        if spec.is_file():      # beside the project on the team's machines; a clean clone has none
-            assert all(re.search(rf"\b{re.escape(i)}\b", spec.read_text()) for i in ids), (d["id"], ids)
+        assert spec_ids(str(d["spec"])), f"{d['id']}: no SPEC id in {d['spec']!r}"
+        assert spec_ids(str(d["spec"])) <= spec_ids(text), (d["id"], d["spec"])
+    shared = REPO.parent / "shared" / "SPEC.md"     # beside the project on the team's machines
+    if shared.is_file():
+        assert SPEC_COPY.read_text().split("-->\n", 1)[1] == shared.read_text(), f"{SPEC_COPY} differs from {shared}"
+
+
+@pytest.mark.plant("gaps", "spec item unlisted", "past")
+def test_planted_spec_item_unlisted(planted):
+    """A specification with one more requirement (R7.1) that nothing lists must show it."""
+    text = SPEC_COPY.read_text() + "\n- R7.1 A corner the lists do not name.\n"
+    data, registry = gaps.load_deliverables(REPO), checks.load(REPO)
+    assert planted("a requirement R7.1 added to the specification", "every SPEC item listed",
+                   uncovered(text, data["deliverables"], registry) == ["R7.1"])
 
 
 def test_every_check_test_is_collected(listing):

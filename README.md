@@ -24,8 +24,8 @@ Verilog, datasheets, reports) into `lib/`, which is committed; the tests check t
 committed views equal the regenerated ones. `make corners` characterizes every remaining
 process corner (CI runs tt and ss).
 
-CI (`.ci/run` = `make test`) on a clean clone, on 2 cores (`taskset -c 0,1`): about 11.5
-minutes in all, 11 of them the ladder (598 tests; the XOR's characterization, about a minute
+CI (`.ci/run` = `make test`) on a clean clone, on 2 cores (`taskset -c 0,1`): about 11
+minutes in all, 10.6 of them the ladder (733 tests; the XOR's characterization, about a minute
 per corner and template on one core, the planted DRC/LVS gates, the dense cases' sign-off on
 both rows and the benches dominate); about 9 minutes on 8 cores. `make library` takes about 4 minutes on 8 cores; `make corners`
 adds ff, sf and fs (then the block is also timed for hold at ff+min).
@@ -38,7 +38,9 @@ Measured on 2026-12-17 on one core (`taskset -c 2 make benchmark`): **30.1 s for
 (72 devices); the slowest z3 proof, case_dffr (30 devices), 9.3 s for both checks, 11.2 M of
 its rlimit of 50 M a check.
 
-The ladder climbs as the flow does: 00 kit and tools, 01 templates, 02 .mag input, 03 source
+The ladder climbs as the flow does: 00 kit and tools, the list of what is not done (GAPS.md
+against its generator, with its planted cases) and no file citing a reference document's file or
+an issue, 01 templates, 02 .mag input, 03 source
 cells (DRC, LVS), 04 retarget, 05 target cells (DRC, LVS), 05b the retargeter on dense cells (a
 latch and two flip-flops drawn by the project, signed off on both rows with their z3 verdicts),
 06 characterization (Liberty,

@@ -479,6 +479,7 @@ Applied by: `tests/test_00_gaps.py::test_committed_gaps_equals_generated`
 | evidence test missing | past | `tests/test_00_gaps.py::test_planted_evidence_names_a_missing_test` |
 | one template only | past | `tests/test_00_gaps.py::test_planted_cell_in_one_template_only` |
 | slot without a planted test | past | `tests/test_00_gaps.py::test_planted_check_without_its_plants` |
+| spec item unlisted | past | `tests/test_00_gaps.py::test_planted_spec_item_unlisted` |
 | as committed | inside | `tests/test_00_gaps.py::test_planted_copy_as_it_is_is_current` |
 
 ## file_citations
