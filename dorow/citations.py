@@ -1,10 +1,11 @@
-"""Files speak of the project alone: no tracked file names a reference document's file or cites
-an issue, a review or a requester (SPEC R11.1 plants its cases).
+"""Files speak of the project alone: no tracked file names a reference document's file, and
+every reason is cited by its SPEC requirement id (SPEC R11.1 plants the cases of this scan).
 
 A reference document (../shared/references; its INDEX.md gives titles and sections) is cited
 by its title and section (e.g. "the multiple-input PTL XOR thesis, section III-4"), never by its
-file name or a line number. A reason is cited by its SPEC requirement id (R2, R6.3 ...) or said outright, never as
-an issue's number, a named issue, a review or who wanted it.
+file name or a line number. A reason is cited by its SPEC requirement id (R2, R6.3 ...) or said
+outright, never by a number or a name from outside the project, nor given to a person or a
+meeting.
 
 The patterns are written so that this file's own text does not match them (character classes
 and back-references where a name would otherwise appear whole).
@@ -42,18 +43,20 @@ PATTERNS = [
      "cites a part of an issue; cite the SPEC requirement id or say what it is"),
     (re.compile(r"\b(?:the|this|that|our|same)\s+issue['\u2019]s\b", _I),
      "cites an issue; cite the SPEC requirement id or say what it is"),
-    # -- reviews and requesters ---------------------------------------------------------------
+    # -- reasons given to a person or a meeting ------------------------------------------------
     (re.compile(r"\breviewers?\b|\breviewed\s+by\b", _I),
-     "cites who reviewed it; cite the SPEC requirement id or say what it is"),
+     "gives a reason to a person; cite the SPEC requirement id or say what it is"),
     (re.compile(r"\b(?:the|per|after|from|in|by|during|last|our|their|this|that|code|design|peer)\s+review\b"
                 r"|\breview(?:['\u2019]s)?\s+(?:mends?|fix(?:es)?|items?|points?|comments?|notes?|findings?"
                 r"|rounds?|asked|said|wants?|wanted|requested)\b", _I),
-     "cites a review; cite the SPEC requirement id or say what it is"),
+     "gives a reason to a meeting; cite the SPEC requirement id or say what it is"),
     (re.compile(r"\b(?:as|they|he|she|users?|customers?|clients?|teams?|leads?|maintainers?|owners?"
                 r"|someone|somebody)\s+(?:had\s+|has\s+)?(?:ask|request)ed\b"
                 r"|\b(?:ask|request)ed\s+(?:for|by|that|us|to)\b"
                 r"|\bat\s+(?:the\s+)?request\s+of\b|\bat\s+\w+['\u2019]s\s+request\b|\bper\s+(?:the\s+)?request\b", _I),
-     "cites who wanted it; cite the SPEC requirement id or say what it is"),
+     "gives a reason to a person; cite the SPEC requirement id or say what it is"),
+    (re.compile(r"\b(?:the|our|team|tech|project)\s+le[a]d\s+(?:puts?|wants?|wanted|decided|said|says|asks?|chose)\b", _I),
+     "gives a reason to a person; cite the SPEC requirement id or say what it is"),
 ]
 
 
@@ -75,7 +78,7 @@ def line_problems(text):
 
 def problems(root, paths, stats=None):
     """Every line of the text files `paths` (relative to `root`) that names a reference document's
-    file or cites an issue, a review or a requester, as "path:line: what". Files that are not
+    file or gives a reason by anything but its SPEC id, as "path:line: what". Files that are not
     text (a NUL byte, not UTF-8) and files that are gone are not read. `stats`, a dict when given,
     gets the count of files and lines read."""
     root = Path(root)

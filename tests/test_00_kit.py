@@ -82,7 +82,8 @@ def test_ci_installs_or_names_every_tool():
 
 def test_no_file_cites_a_reference_file_or_an_issue():
     """No tracked text file names a reference document's file (it is cited by its title and
-    section) or cites an issue, a review or who wanted a thing (cite the SPEC requirement id)."""
+    section), and every reason is cited by its SPEC requirement id, never by a number or a name
+    from outside the project."""
     from dorow import citations
     stats = {}
     found = citations.problems(paths.REPO, citations.tracked(paths.REPO), stats)
@@ -119,11 +120,14 @@ PLANTED_CITATIONS = [
                  id="issue-number",
                  marks=[pytest.mark.plant("file_citations", "issue number", "past")]),
     pytest.param("tests/test_08_block.py", "# antenna check mended after the code " + "review",
-                 id="review",
-                 marks=[pytest.mark.plant("file_citations", "review or requester", "past")]),
+                 id="mended-after",
+                 marks=[pytest.mark.plant("file_citations", "reason given to a person", "past")]),
     pytest.param("block/spine.v", "// four inverters buffer the result, as the shuttle team " + "asked",
-                 id="requester",
-                 marks=[pytest.mark.plant("file_citations", "review or requester", "past")]),
+                 id="wanted-by",
+                 marks=[pytest.mark.plant("file_citations", "reason given to a person", "past")]),
+    pytest.param("dorow/bench/kitcompare.py", "# the section the " + "lead puts into the datasheet",
+                 id="put-by",
+                 marks=[pytest.mark.plant("file_citations", "reason given to a person", "past")]),
     pytest.param(None, None, id="clean-copy",
                  marks=[pytest.mark.plant("file_citations", "clean tree", "inside")]),
 ]

@@ -349,7 +349,7 @@ def liberty_check_lines(checks, plan=None):
 
 
 def datasheet_section(bench, checks=None, plan=None):
-    """The markdown section the lead puts into the cell's datasheet (one template)."""
+    """The markdown section of the cell's datasheet from this bench (one template)."""
     plan = plan or common.load_plan()
     lines = [f"## Beside the kit (ngspice bench, {bench['corner']}, "
              f"{plan['stimulus']['input_slew_ns'] * 1e3:g} ps input ramps)", ""]

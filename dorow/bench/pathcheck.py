@@ -465,7 +465,7 @@ def findings(paths, plan=None):
                 "the other pulls the other output down and so turns this output's pull-up on, or releases the device "
                 "that still ties it to the 0); the Liberty therefore has arcs from both pins (each state under its own "
                 "when) and STA times the output from the later pin with a table measured with the pair together. "
-                "That is never optimistic for any skew between a pair, and pessimistic by up to the lead when the "
+                "That is never optimistic for any skew between a pair, and pessimistic by up to the skew when the "
                 "partner switches first, as S does against SN (an inverter delay) and U2.X_N against U2.X. "
                 "The single-rail alternative (each output's function written as the mux of the pins its devices "
                 "connect, (A&B_N)|(A_N&B)) lets STA drop the partner arcs under constants and is optimistic when the "

@@ -146,7 +146,7 @@ sizing sweep and the comparison with the kit's xor2_1 / xnor2_1 are in `lib/repo
 | `GAPS.md` | the one list of what is not done: figures not met (kept by hand) and every SPEC item not yet built (generated) |
 | `docs/deliverables.yaml` | every deliverable of the specification with its SPEC id and the evidence that shows it done (`dorow/gaps.py` reads it) |
 | `tests/checks.yaml`, `docs/checks.md` | each check of the ladder and the planted cases it needs (R11.1); the table of slots and their tests (`dorow/checks.py` writes it) |
-| `dorow/citations.py` | the rung-0 scan: no tracked file names a reference document's file or cites an issue, a review or who asked |
+| `dorow/citations.py` | the rung-0 scan: no tracked file names a reference document's file, and every reason is cited by its SPEC id |
 
 ## Packages
 

@@ -484,7 +484,7 @@ Applied by: `tests/test_00_gaps.py::test_committed_gaps_equals_generated`
 
 ## file_citations
 
-no tracked file names a reference document's file or cites an issue, a review or who asked. SPEC R11.1. Over: tracked files, lines.
+no tracked file names a reference document's file, and every reason is cited by its SPEC id (files speak of the project alone). SPEC R11.1. Over: tracked files, lines.
 
 Applied by: `tests/test_00_kit.py::test_no_file_cites_a_reference_file_or_an_issue`
 
@@ -492,6 +492,6 @@ Applied by: `tests/test_00_kit.py::test_no_file_cites_a_reference_file_or_an_iss
 |---|---|---|
 | reference file name | past | `tests/test_00_kit.py::test_planted_file_citation` [thesis-file-old-name, thesis-file-name] |
 | issue number | past | `tests/test_00_kit.py::test_planted_file_citation` [issue-number] |
-| review or requester | past | `tests/test_00_kit.py::test_planted_file_citation` [review, requester] |
+| reason given to a person | past | `tests/test_00_kit.py::test_planted_file_citation` [mended-after, wanted-by, put-by] |
 | clean tree | inside | `tests/test_00_kit.py::test_planted_file_citation` [clean-copy] |
 

@@ -110,4 +110,4 @@ Each differential stage alone (hs333, tt_025C_1v80; no gate): driven from the pa
 
 ### What the path check shows
 
-The check fails: STA is pessimistic on every edge, worst hd272 tt_025C_1v80 OUT fall +22.0 % (limit 15 %). hd272 OUT rise: STA +44.1 ps in all, the largest part +32.1 ps in U1 A->Y (SN fall). hd272 OUT fall: STA +60.8 ps in all, the largest part +34.1 ps in U2 B_N->X (X1 rise). hd272 U2 with S rise: X1N 64.3 ps with the pair together at the later pin's slew, 75.8 ps with SN's real waveform, 71.9 ps with the partner leading by 24.2 ps. hd272 U2 with S fall: X1 69.3 ps with the pair together at the later pin's slew, 69.5 ps with SN's real waveform, 40.1 ps with the partner leading by 50.1 ps. hd272 U3 with S rise: X2 89.1 ps with the pair together at the later pin's slew, 72.6 ps with X1N's real waveform, 72.4 ps with the partner leading by 31.3 ps. hd272 U3 with S fall: X2 105.2 ps with the pair together at the later pin's slew, 120.6 ps with X1's real waveform, 120.5 ps with the partner leading by 43.5 ps. hs333 OUT rise: STA +40.8 ps in all, the largest part +32.2 ps in U1 A->Y (SN fall). hs333 OUT fall: STA +63.1 ps in all, the largest part +34.9 ps in U2 B_N->X (X1 rise). hs333 U2 with S rise: X1N 70.2 ps with the pair together at the later pin's slew, 82.5 ps with SN's real waveform, 77.8 ps with the partner leading by 24.8 ps. hs333 U2 with S fall: X1 76.3 ps with the pair together at the later pin's slew, 76.5 ps with SN's real waveform, 45.2 ps with the partner leading by 51.1 ps. hs333 U3 with S rise: X2 95.4 ps with the pair together at the later pin's slew, 80.2 ps with X1N's real waveform, 80.1 ps with the partner leading by 35.2 ps. hs333 U3 with S fall: X2 112.9 ps with the pair together at the later pin's slew, 128.6 ps with X1's real waveform, 128.3 ps with the partner leading by 45.9 ps. Why: a rising output of the PTL XOR2 needs both pins of its switching pair (one passes VDD - Vtn, the other pulls the other output down and so turns this output's pull-up on, or releases the device that still ties it to the 0); the Liberty therefore has arcs from both pins (each state under its own when) and STA times the output from the later pin with a table measured with the pair together. That is never optimistic for any skew between a pair, and pessimistic by up to the lead when the partner switches first, as S does against SN (an inverter delay) and U2.X_N against U2.X. The single-rail alternative (each output's function written as the mux of the pins its devices connect, (A&B_N)|(A_N&B)) lets STA drop the partner arcs under constants and is optimistic when the partner lags. Two further effects NLDM cannot carry: a diffusion input's driver sees the load its output drives through the pass device (the pin capacitance assumes the nominal output load), and a rising output's delay grows with the other output's load (the tables load both outputs alike); both make STA pessimistic here (U1 drives U2's diffusion pins while U2's outputs carry only U3's gates; U3.X_N is open) and optimistic where the outputs carry more. A shorter slew for the pass outputs would be optimistic where a pass-1 output drives a gate pair whose own pass device passes a 1 (the tail of the waveform delays it).
+The check fails: STA is pessimistic on every edge, worst hd272 tt_025C_1v80 OUT fall +22.0 % (limit 15 %). hd272 OUT rise: STA +44.1 ps in all, the largest part +32.1 ps in U1 A->Y (SN fall). hd272 OUT fall: STA +60.8 ps in all, the largest part +34.1 ps in U2 B_N->X (X1 rise). hd272 U2 with S rise: X1N 64.3 ps with the pair together at the later pin's slew, 75.8 ps with SN's real waveform, 71.9 ps with the partner leading by 24.2 ps. hd272 U2 with S fall: X1 69.3 ps with the pair together at the later pin's slew, 69.5 ps with SN's real waveform, 40.1 ps with the partner leading by 50.1 ps. hd272 U3 with S rise: X2 89.1 ps with the pair together at the later pin's slew, 72.6 ps with X1N's real waveform, 72.4 ps with the partner leading by 31.3 ps. hd272 U3 with S fall: X2 105.2 ps with the pair together at the later pin's slew, 120.6 ps with X1's real waveform, 120.5 ps with the partner leading by 43.5 ps. hs333 OUT rise: STA +40.8 ps in all, the largest part +32.2 ps in U1 A->Y (SN fall). hs333 OUT fall: STA +63.1 ps in all, the largest part +34.9 ps in U2 B_N->X (X1 rise). hs333 U2 with S rise: X1N 70.2 ps with the pair together at the later pin's slew, 82.5 ps with SN's real waveform, 77.8 ps with the partner leading by 24.8 ps. hs333 U2 with S fall: X1 76.3 ps with the pair together at the later pin's slew, 76.5 ps with SN's real waveform, 45.2 ps with the partner leading by 51.1 ps. hs333 U3 with S rise: X2 95.4 ps with the pair together at the later pin's slew, 80.2 ps with X1N's real waveform, 80.1 ps with the partner leading by 35.2 ps. hs333 U3 with S fall: X2 112.9 ps with the pair together at the later pin's slew, 128.6 ps with X1's real waveform, 128.3 ps with the partner leading by 45.9 ps. Why: a rising output of the PTL XOR2 needs both pins of its switching pair (one passes VDD - Vtn, the other pulls the other output down and so turns this output's pull-up on, or releases the device that still ties it to the 0); the Liberty therefore has arcs from both pins (each state under its own when) and STA times the output from the later pin with a table measured with the pair together. That is never optimistic for any skew between a pair, and pessimistic by up to the skew when the partner switches first, as S does against SN (an inverter delay) and U2.X_N against U2.X. The single-rail alternative (each output's function written as the mux of the pins its devices connect, (A&B_N)|(A_N&B)) lets STA drop the partner arcs under constants and is optimistic when the partner lags. Two further effects NLDM cannot carry: a diffusion input's driver sees the load its output drives through the pass device (the pin capacitance assumes the nominal output load), and a rising output's delay grows with the other output's load (the tables load both outputs alike); both make STA pessimistic here (U1 drives U2's diffusion pins while U2's outputs carry only U3's gates; U3.X_N is open) and optimistic where the outputs carry more. A shorter slew for the pass outputs would be optimistic where a pass-1 output drives a gate pair whose own pass device passes a 1 (the tail of the waveform delays it).
