@@ -3,8 +3,8 @@ the ladder collects, and the table docs/checks.md written from both.
 
 A check applies one verdict to many items; for every term of its verdict and every side of its
 limit it needs a planted case (a slot). A planted test names the slots it fills with
-@pytest.mark.plant(check, term, side). Which tests exist, and what they plant, is read from the
-collected ladder (`collect`), never from a hand-kept list.
+@pytest.mark.plant(check, term, side, ...), one slot per side. Which tests exist, and what they
+plant, is read from the collected ladder (`collect`), never from a hand-kept list.
 """
 import json
 import os

@@ -278,8 +278,7 @@ def _first_device_w(cdl_text):
 LVS_W_PAST, LVS_W_INSIDE = 1.5, 0.9          # x netgen's kit tolerance
 
 
-@pytest.mark.plant("lvs", "no property errors", "past")
-@pytest.mark.plant("lvs", "no property errors", "inside")
+@pytest.mark.plant("lvs", "no property errors", "past", "inside")
 @pytest.mark.parametrize("sign", [1, -1], ids=["wider", "narrower"])
 @pytest.mark.parametrize("cell", [c for c in CELL_TABLE if "w=" in c.cdl.read_text()], ids=lambda c: c.name)
 def test_lvs_gate_device_width(stages, template_name, cell, sign, planted):

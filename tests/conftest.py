@@ -15,13 +15,14 @@ def gap_rows():
 
 
 def plant_slots(item):
-    """The (check, term, side) slots of tests/checks.yaml that a test's plant marks name."""
+    """The (check, term, side) slots of tests/checks.yaml that a test's plant marks name; a mark
+    plant(check, term, side, ...) names one slot per side."""
     out = []
     for mark in item.iter_markers("plant"):
-        args = list(mark.args) + [mark.kwargs[k] for k in ("check", "term", "side") if k in mark.kwargs]
-        if len(args) != 3:
-            raise pytest.UsageError(f"{item.nodeid}: plant mark {mark.args} {mark.kwargs} needs check, term and side")
-        out.append(tuple(args))
+        if len(mark.args) < 3 or mark.kwargs:
+            raise pytest.UsageError(f"{item.nodeid}: plant mark {mark.args} {mark.kwargs} needs check, term and a side")
+        check, term, *sides = mark.args
+        out += [(check, term, side) for side in sides]
     return out
 
 
@@ -46,7 +47,7 @@ def pytest_collection_modifyitems(config, items):
                 raise pytest.UsageError(f"{item.nodeid}: plant mark {slot}: {problem}")
         if "planted" in getattr(item, "fixturenames", ()) and not slots:
             raise pytest.UsageError(f"{item.nodeid} records planted cases but names no slot of tests/checks.yaml "
-                                    f"(@pytest.mark.plant(check, term, side))")
+                                    f"(@pytest.mark.plant(check, term, side, ...))")
         listing.append({"id": item.nodeid, "gap": gap, "plants": [list(s) for s in slots]})
     out = os.environ.get(checks.COLLECT_ENV)
     if out:     # `python -m dorow gaps` collects the ladder to see which tests exist and what they plant
@@ -71,6 +72,18 @@ def run_dir(request):
         if p.is_file():
             p.unlink()
     return d
+
+
+def copy_files(rels, dest, src=REPO):
+    """The files `rels` (paths relative to src) copied into a fresh folder dest; returns dest."""
+    import shutil
+    if dest.exists():
+        shutil.rmtree(dest)
+    for rel in rels:
+        if (src / rel).is_file():
+            (dest / rel).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(src / rel, dest / rel)
+    return dest
 
 
 def case_from(base, replacements, out):

@@ -9,12 +9,11 @@ template only, a check given a slot no test fills: each must make the committed 
 with the right row; the copy as it is must not.
 """
 import re
-import shutil
 import subprocess
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, copy_files
 from dorow import checks, gaps
 
 
@@ -110,14 +109,7 @@ def project_copy(dest):
     """The project's files (tracked, and new ones not ignored) copied into dest."""
     files = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"], cwd=REPO,
                            capture_output=True, text=True, check=True).stdout.splitlines()
-    if dest.exists():
-        shutil.rmtree(dest)
-    for rel in files:
-        src = REPO / rel
-        if src.is_file():
-            (dest / rel).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(src, dest / rel)
-    return dest
+    return copy_files(files, dest)
 
 
 def _stale_with(copy, listing):

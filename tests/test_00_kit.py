@@ -94,17 +94,10 @@ def test_no_file_cites_a_reference_file_or_an_issue():
 
 def _tracked_copy(folder):
     """The tracked files of the repository copied into `folder`; (folder, relative paths)."""
-    import shutil
+    from conftest import copy_files
     from dorow import citations
-    if folder.exists():
-        shutil.rmtree(folder)
     files = citations.tracked(paths.REPO)
-    for rel in files:
-        src = paths.REPO / rel
-        if src.is_file():
-            (folder / rel).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(src, folder / rel)
-    return folder, files
+    return copy_files(files, folder), files
 
 
 # One line each, appended to one tracked file of the copy. Each is built from pieces, so that this

@@ -64,8 +64,7 @@ def test_planted_lvs_fault_polycont_removed(planted):
     assert planted("hd272 inverter's only poly contact removed", "netgen LVS", not r.match), r.summary
 
 
-@pytest.mark.plant("drc", "Magic", "past")
-@pytest.mark.plant("drc", "Magic", "inside")
+@pytest.mark.plant("drc", "Magic", "past", "inside")
 def test_magic_drc_message_without_a_rule_id_counts(planted):
     """Every Magic DRC message counts: one whose rule id cannot be read (the kit's deck writes
     "(P+ poly.1a)" for the hrpoly width) is kept whole and fails the lone-cell check, named; the

@@ -52,8 +52,7 @@ def test_pins_on_li1_tracks(results, cell):
     assert not pins_off_track(magfile.read(out / f"{cell.name}.mag"))
 
 
-@pytest.mark.plant("pin_tracks", "on a track", "past")
-@pytest.mark.plant("pin_tracks", "on a track", "inside")
+@pytest.mark.plant("pin_tracks", "on a track", "past", "inside")
 @pytest.mark.parametrize("cell", [c for c in CELLS if len(c.inputs) + len(c.outputs) > 1], ids=lambda c: c.name)
 def test_planted_pin_off_track_is_caught(results, cell, planted):
     """R11.1 for the track check, one pin of a retargeted cell alone moved while the others stay
@@ -166,8 +165,7 @@ def li1_width_faults(mag_path):
     return region.merged().width_check(LI_WIDTH_NM, False, kdb.Metrics.Euclidian).count()
 
 
-@pytest.mark.plant("no_neck", "li.1 width", "past")
-@pytest.mark.plant("no_neck", "li.1 width", "inside")
+@pytest.mark.plant("no_neck", "li.1 width", "past", "inside")
 def test_polygon_tiles_do_not_neck(monkeypatch, planted, run_dir):
     """tests/cases/mag/case_neck.mag: an li1 polygon of two tiles, the upper one stepping right by
     0.20 um over the lower, with a wire 0.17 um above the lower tile pushing the upper one right.
@@ -195,8 +193,7 @@ def test_fixed_height_across_two_anchors_names_the_line(run_dir):
 
 
 @pytest.mark.parametrize("cell", [c for c in CELLS if c.kind == "logic"], ids=lambda c: c.name)
-@pytest.mark.plant("retarget_equality", "same cell", "past")
-@pytest.mark.plant("retarget_equality", "same cell", "inside")
+@pytest.mark.plant("retarget_equality", "same cell", "past", "inside")
 def test_split_contact_gives_the_same_cell(results, cell, run_dir, planted):
     """Planted (R11.1): a copy with the first poly contact split into two strips retargets to the
     very same .mag and LEF as the drawing."""
@@ -217,8 +214,7 @@ def test_split_contact_gives_the_same_cell(results, cell, run_dir, planted):
 
 
 @pytest.mark.parametrize("cell", [c for c in CELLS if c.kind == "logic"], ids=lambda c: c.name)
-@pytest.mark.plant("z3_limit", "rlimit count", "past")
-@pytest.mark.plant("z3_limit", "rlimit count", "inside")
+@pytest.mark.plant("z3_limit", "rlimit count", "past", "inside")
 def test_z3_count_limit_is_a_gate(results, cell, planted):
     """R11.1 for z3's count limit (rlimit, never seconds): the proof of width - 1 with a limit 10 %
     below the count it used ends "unknown" (no verdict, which test_minimum_width_proved rejects);

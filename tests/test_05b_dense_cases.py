@@ -107,8 +107,7 @@ def test_devices_keep_w_and_l_pins_on_tracks(dense, case):
 
 @pytest.mark.parametrize("layer", ["viali", "polycont", "ndiffc"])
 @pytest.mark.parametrize("case", CASES, ids=case_ids)
-@pytest.mark.plant("retarget_equality", "same cell", "past")
-@pytest.mark.plant("retarget_equality", "same cell", "inside")
+@pytest.mark.plant("retarget_equality", "same cell", "past", "inside")
 def test_split_contact_gives_the_same_cell(dense, case, layer, run_dir, planted):
     """Planted (R11.1): a copy of the dense cell with its first interior contact of `layer` stored as
     two strips retargets to the very same .mag and LEF; moved up 5 nm it does not (the equality sees)."""

@@ -243,8 +243,7 @@ PLAN = functional.load_plan()
 LEAK = PLAN["leakage"]
 
 
-@pytest.mark.plant("leakage_gmin", "relative", "past below")
-@pytest.mark.plant("leakage_gmin", "relative", "inside")
+@pytest.mark.plant("leakage_gmin", "relative", "past below", "inside")
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
 def test_leakage_does_not_move_with_gmin(cell, corner, views, pex, tpl, planted):
@@ -283,9 +282,7 @@ def test_leakage_does_not_move_with_gmin(cell, corner, views, pex, tpl, planted)
     assert all(lowered < first for _, _, first, lowered in moved_old), f"the old method moved up: {moved_old}"
 
 
-@pytest.mark.plant("leakage_gmin", "relative", "past above")
-@pytest.mark.plant("leakage_gmin", "relative", "past below")
-@pytest.mark.plant("leakage_gmin", "relative", "inside")
+@pytest.mark.plant("leakage_gmin", "relative", "past above", "past below", "inside")
 def test_leakage_gate_limits(planted):
     """R11.1 on the leakage agreement gate, on a measured figure (the largest per-state leakage of the
     committed hd272 tt Liberty): 1.1x its tolerance off either way fails, 0.9x passes."""
@@ -475,10 +472,8 @@ def _with_limit(text, cell_name, pin, attr, value):
     return text[:m.start()] + f"{attr} : {value:.12g};" + text[m.end():]
 
 
-@pytest.mark.plant("pin_limits", "max_transition", "past")
-@pytest.mark.plant("pin_limits", "max_transition", "inside")
-@pytest.mark.plant("pin_limits", "max_capacitance", "past")
-@pytest.mark.plant("pin_limits", "max_capacitance", "inside")
+@pytest.mark.plant("pin_limits", "max_transition", "past", "inside")
+@pytest.mark.plant("pin_limits", "max_capacitance", "past", "inside")
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
 def test_planted_limits_are_caught(cell, corner, views, tpl, run_dir, planted):
@@ -648,7 +643,7 @@ def _names_only(problems, res, k, pin):
 
 
 def _levels(check, terms):
-    return [pytest.param(level, id=term.replace(" ", "-"), marks=[pytest.mark.plant(check, term, side) for side in ("past", "inside")])
+    return [pytest.param(level, id=term.replace(" ", "-"), marks=pytest.mark.plant(check, term, "past", "inside"))
             for level, term in zip((1, 0), terms)]
 
 
@@ -695,8 +690,7 @@ def test_output_swing_within_limit(cell, corner, tpl, stages):
     assert res.swing_passed, "\n".join(res.swing_failures)
 
 
-@pytest.mark.parametrize("rail", [pytest.param(r, marks=[pytest.mark.plant("swing", f"{r} level", side)
-                                                         for side in ("past", "inside")]) for r in ("high", "low")])
+@pytest.mark.parametrize("rail", [pytest.param(r, marks=pytest.mark.plant("swing", f"{r} level", "past", "inside")) for r in ("high", "low")])
 @pytest.mark.parametrize("vdd", (1.8, 1.6))
 def test_swing_gate_limits(rail, vdd, planted):
     """R11.1: 0.101 V off the rail (either side of it) fails, 0.099 V passes."""
@@ -799,7 +793,7 @@ def _tap_with(r, term, value):
     return dataclasses.replace(r, supply_current_na=value)
 
 
-@pytest.mark.parametrize("term", [pytest.param(t, marks=[pytest.mark.plant("tap_dc", t, side) for side in ("past", "inside")])
+@pytest.mark.parametrize("term", [pytest.param(t, marks=pytest.mark.plant("tap_dc", t, "past", "inside"))
                                   for t in TAP_TERMS])
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", NO_LOGIC, ids=lambda c: c.name)
@@ -857,9 +851,7 @@ def _resim_arcs(cell, lib_path):
 RESIM = PLAN["resimulate"]
 
 
-@pytest.mark.plant("resim", "5 % part", "past above")
-@pytest.mark.plant("resim", "5 % part", "past below")
-@pytest.mark.plant("resim", "5 % part", "inside")
+@pytest.mark.plant("resim", "5 % part", "past above", "past below", "inside")
 @pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
 def test_resimulated_arc_within_tolerance(cell, corner, views, pex, tpl, run_dir, planted):
@@ -898,12 +890,8 @@ def test_resimulated_arc_within_tolerance(cell, corner, views, pex, tpl, run_dir
                        any(wrongly), must_catch=False), wrongly
 
 
-@pytest.mark.plant("resim", "5 % part", "past above")
-@pytest.mark.plant("resim", "5 % part", "past below")
-@pytest.mark.plant("resim", "5 % part", "inside")
-@pytest.mark.plant("resim", "2 ps part", "past above")
-@pytest.mark.plant("resim", "2 ps part", "past below")
-@pytest.mark.plant("resim", "2 ps part", "inside")
+@pytest.mark.plant("resim", "5 % part", "past above", "past below", "inside")
+@pytest.mark.plant("resim", "2 ps part", "past above", "past below", "inside")
 def test_resim_gate_both_parts(planted):
     """R11.1 on `5 % or 2 ps`, on measured figures of the committed hd272 tt Liberty: a delay whose
     5 % is above 2 ps (the XOR's slowest cell_rise entry) fails at 1.055x and 0.945x and passes at

@@ -61,8 +61,7 @@ def _one_coordinate_moved(text, cell, step_nm):
     return text[:r.start(1)] + moved + text[r.end(1):], text.count("\n", 0, r.start()) + 1
 
 
-@pytest.mark.plant("lef_regeneration", "text", "past")
-@pytest.mark.plant("lef_regeneration", "text", "inside")
+@pytest.mark.plant("lef_regeneration", "text", "past", "inside")
 @pytest.mark.parametrize("cell", CELL_TABLE, ids=lambda c: c.name)
 @pytest.mark.parametrize("lef_tpl", TEMPLATES)
 def test_planted_lef_coordinate_is_caught(lef_tpl, cell, planted):
@@ -296,8 +295,7 @@ PLANTED_ENTRIES = {
 }
 
 
-@pytest.mark.plant("liberty_regeneration", "exact entry", "past")
-@pytest.mark.plant("liberty_regeneration", "exact entry", "inside")
+@pytest.mark.plant("liberty_regeneration", "exact entry", "past", "inside")
 @pytest.mark.parametrize("what", PLANTED_ENTRIES)
 @pytest.mark.parametrize("lib_tpl", TEMPLATES)
 def test_planted_liberty_entry_is_caught(lib_tpl, what, run_dir, planted):
@@ -337,8 +335,8 @@ GATE_TERMS = {"delay cell_rise table": "delay", "transition fall_transition tabl
               "cell_leakage_power": "leakage"}
 
 
-@pytest.mark.parametrize("entry", [pytest.param(e, id=e, marks=[pytest.mark.plant("liberty_regeneration", GATE_TERMS[e], side)
-                                                                for side in ("past above", "past below", "inside")])
+@pytest.mark.parametrize("entry", [pytest.param(e, id=e, marks=pytest.mark.plant("liberty_regeneration", GATE_TERMS[e],
+                                                                                    "past above", "past below", "inside"))
                                    for e in GATE_ENTRIES])
 def test_liberty_differences_gate(entry, tmp_path, planted):
     """R11.1 on the 1 % / 0.5 ps comparison, for every kind of figure: the entry 1.1 % high or low
@@ -383,13 +381,6 @@ def test_added_group_is_a_difference(tmp_path):
     (tmp_path / "two_scaled.lib").write_text(two[:k] + two[k:].replace("values(\"", "values(\"9", 1))
     assert liberty_differences(tmp_path / "two.lib", tmp_path / "two_scaled.lib")
 
-
-def numbers_differ(old, new, abs_tol):
-    num = r"-?\d+\.\d+"
-    if re.sub(num, "#", old) != re.sub(num, "#", new):
-        return ["text differs"]
-    return [f"{a} vs {b}" for a, b in zip(re.findall(num, old), re.findall(num, new))
-            if not close(float(a), float(b), abs_tol)]
 
 
 def text_differences(old, new):
@@ -500,11 +491,8 @@ def _planted_specify(text, line_no, edge, step_ps):
     return "\n".join(lines)
 
 
-@pytest.mark.plant("verilog_regeneration", "text", "past")
-@pytest.mark.plant("verilog_regeneration", "text", "inside")
-@pytest.mark.plant("verilog_regeneration", "specify delay", "past above")
-@pytest.mark.plant("verilog_regeneration", "specify delay", "past below")
-@pytest.mark.plant("verilog_regeneration", "specify delay", "inside")
+@pytest.mark.plant("verilog_regeneration", "text", "past", "inside")
+@pytest.mark.plant("verilog_regeneration", "specify delay", "past above", "past below", "inside")
 def test_planted_verilog_specify_delay_is_caught(tpl_views, tmp_path, planted):
     """R11.1 on both Verilog checks: on a copy of the committed file, one specify delay (the rise,
     then the fall, of the first path of the module with the most paths) 1 ps high and 1 ps low
@@ -561,11 +549,8 @@ def test_committed_datasheet_matches(tpl, cell):
     assert not bad, f"lib/{tpl}/{name}: {bad[:10]}"
 
 
-@pytest.mark.plant("datasheet_regeneration", "figure", "past above")
-@pytest.mark.plant("datasheet_regeneration", "figure", "past below")
-@pytest.mark.plant("datasheet_regeneration", "figure", "inside")
-@pytest.mark.plant("datasheet_regeneration", "text", "past")
-@pytest.mark.plant("datasheet_regeneration", "text", "inside")
+@pytest.mark.plant("datasheet_regeneration", "figure", "past above", "past below", "inside")
+@pytest.mark.plant("datasheet_regeneration", "text", "past", "inside")
 @pytest.mark.parametrize("cell", CELL_TABLE, ids=lambda c: c.name)
 @pytest.mark.parametrize("sheet_tpl", TEMPLATES)
 def test_planted_datasheet_figure_and_word(sheet_tpl, cell, planted):
@@ -630,8 +615,7 @@ def _pin_rects_moved(text, cell, pin, move):
     return text[:m.start()] + macro.replace(block, moved) + text[m.end():]
 
 
-@pytest.mark.plant("lef_pins", "pin on its shape", "past")
-@pytest.mark.plant("lef_pins", "pin on its shape", "inside")
+@pytest.mark.plant("lef_pins", "pin on its shape", "past", "inside")
 @pytest.mark.parametrize("cell", [c for c in CELL_TABLE if c.inputs], ids=lambda c: c.name)
 def test_planted_lef_pin_moved_off_its_shape(tpl_views, cell, planted):
     """R11.1 on the LEF pin check (R2.5): the first input's port shapes moved one grid step (5 nm)

@@ -230,9 +230,7 @@ def test_lef_antennas_on_every_signal_pin(stages, tpl, cell):
     assert not missing, f"{tpl} {cell}: {missing}"
 
 
-@pytest.mark.plant("lef_antennas", "area", "past above")
-@pytest.mark.plant("lef_antennas", "area", "past below")
-@pytest.mark.plant("lef_antennas", "area", "inside")
+@pytest.mark.plant("lef_antennas", "area", "past above", "past below", "inside")
 @pytest.mark.plant("lef_antennas", "missing", "past")
 def test_planted_antenna_values_are_caught(magic_lefs, planted):
     tpl = TEMPLATE
@@ -275,8 +273,7 @@ def scaled_gate_areas(lef_text, factor):
                   lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.{lef.ANTENNA_DECIMALS}f}", lef_text)
 
 
-@pytest.mark.plant("block_antenna", "ratio", "past")
-@pytest.mark.plant("block_antenna", "ratio", "inside")
+@pytest.mark.plant("block_antenna", "ratio", "past", "inside")
 def test_planted_antenna_ratio_is_caught(built, run_dir, planted):
     """Every gate area of a LEF copy scaled so the block's worst ratio lies just past its rule
     (must be caught) and just inside it (must pass)."""
@@ -727,10 +724,8 @@ def test_signoff_slack(built):
     assert not bad, bad
 
 
-@pytest.mark.plant("block_slack", "setup", "past")
-@pytest.mark.plant("block_slack", "setup", "inside")
-@pytest.mark.plant("block_slack", "hold", "past")
-@pytest.mark.plant("block_slack", "hold", "inside")
+@pytest.mark.plant("block_slack", "setup", "past", "inside")
+@pytest.mark.plant("block_slack", "hold", "past", "inside")
 def test_planted_slack_just_past_is_caught(built, run_dir, planted):
     """The clock period (setup) or the input delay for hold moved so the sign-off slack is just
     below zero (caught) or just above (passes)."""
@@ -770,12 +765,9 @@ def test_design_limits(built):
         assert t.limit_violations == 0, (name, t.limits)
 
 
-@pytest.mark.plant("block_limits", "max_slew", "past")
-@pytest.mark.plant("block_limits", "max_slew", "inside")
-@pytest.mark.plant("block_limits", "max_capacitance", "past")
-@pytest.mark.plant("block_limits", "max_capacitance", "inside")
-@pytest.mark.plant("block_limits", "max_fanout", "past")
-@pytest.mark.plant("block_limits", "max_fanout", "inside")
+@pytest.mark.plant("block_limits", "max_slew", "past", "inside")
+@pytest.mark.plant("block_limits", "max_capacitance", "past", "inside")
+@pytest.mark.plant("block_limits", "max_fanout", "past", "inside")
 def test_planted_limits_just_past_are_caught(built, run_dir, planted):
     """Each design limit set just below the block's worst value (caught) and just above it
     (passes), in an SDC copy at the setup sign-off pair. The worst values come from a run with

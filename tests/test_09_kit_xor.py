@@ -150,8 +150,7 @@ def test_planted_kit_cell_is_found(planted):
                    KIT_INV in r.equal_cells), r.equal_cells
 
 
-@pytest.mark.plant("kit_xor", "similarity", "past")
-@pytest.mark.plant("kit_xor", "similarity", "inside")
+@pytest.mark.plant("kit_xor", "similarity", "past", "inside")
 def test_limit_gate_li1_edge_moved(run_dir, planted):
     """R11.1 for the similarity limit: the kit inv_1 with its longest li1 edge moved outward by the
     largest grid step that keeps li1 at or above the limit is equal to the kit inv_1; one grid step

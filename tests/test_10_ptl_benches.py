@@ -287,11 +287,8 @@ def test_planted_liberty_entry_faults(figures, planted, run_dir, cell, entry_typ
         assert caught, f"not caught: {f.text()}"
 
 
-@pytest.mark.plant("bench_liberty", "entry", "past above")
-@pytest.mark.plant("bench_liberty", "entry", "past below")
-@pytest.mark.plant("bench_liberty", "entry", "inside")
-@pytest.mark.plant("bench_liberty", "limits", "past")
-@pytest.mark.plant("bench_liberty", "limits", "inside")
+@pytest.mark.plant("bench_liberty", "entry", "past above", "past below", "inside")
+@pytest.mark.plant("bench_liberty", "limits", "past", "inside")
 def test_gate_liberty_entries_tolerances(planted):
     """R11.1 for every tolerance of the Liberty-entry check: just past the relative limit on each
     side and just past the absolute floor on each side must fail, just inside must pass."""
@@ -424,9 +421,7 @@ def test_datasheet_section(figures):
 
 # ---- R11.1: every gate just past its limit on each side, and just inside -------------------------
 
-@pytest.mark.plant("path_check", "tolerance", "past above")
-@pytest.mark.plant("path_check", "tolerance", "past below")
-@pytest.mark.plant("path_check", "tolerance", "inside")
+@pytest.mark.plant("path_check", "tolerance", "past above", "past below", "inside")
 def test_gate_path_tolerance(planted):
     tol = PLAN["path"]["max_relative"]
     spice = 200.0
@@ -438,9 +433,7 @@ def test_gate_path_tolerance(planted):
     assert pathcheck.path_agrees(spice * (1 - tol + 0.001), spice, tol)
 
 
-@pytest.mark.plant("bench_liberty", "entry", "past above")
-@pytest.mark.plant("bench_liberty", "entry", "past below")
-@pytest.mark.plant("bench_liberty", "entry", "inside")
+@pytest.mark.plant("bench_liberty", "entry", "past above", "past below", "inside")
 def test_gate_liberty_check_tolerance(planted):
     lc = PLAN["liberty_check"]
     rel, ab = lc["max_relative"], lc["max_abs_ns"] * 1e3
@@ -454,9 +447,7 @@ def test_gate_liberty_check_tolerance(planted):
     assert common.within(small + ab - 0.1, small, rel, ab)
 
 
-@pytest.mark.plant("bench_gates", "gmin", "past above")
-@pytest.mark.plant("bench_gates", "gmin", "past below")
-@pytest.mark.plant("bench_gates", "gmin", "inside")
+@pytest.mark.plant("bench_gates", "gmin", "past above", "past below", "inside")
 def test_gate_gmin(planted):
     m = PLAN["leakage"]["gmin_max_relative"]
     ref = 4.0
@@ -467,8 +458,7 @@ def test_gate_gmin(planted):
     assert common.within(ref * (1 + m - 0.001), ref, m)
 
 
-@pytest.mark.plant("bench_gates", "settled", "past")
-@pytest.mark.plant("bench_gates", "settled", "inside")
+@pytest.mark.plant("bench_gates", "settled", "past", "inside")
 def test_gate_settled(planted):
     f, vdd = PLAN["stimulus"]["settled_fraction"], 1.8
     d = f * vdd
@@ -477,8 +467,7 @@ def test_gate_settled(planted):
     assert common.settled(vdd - d + 0.001, vdd, vdd, f)
 
 
-@pytest.mark.plant("bench_gates", "level", "past")
-@pytest.mark.plant("bench_gates", "level", "inside")
+@pytest.mark.plant("bench_gates", "level", "past", "inside")
 def test_gate_level(planted):
     lim = PLAN["sizing"]["max_level_loss_v"]
     assert planted("static high 101 mV below VDD", "R8 level", not common.level_ok(1.8 - lim - 0.001, 1.8, lim))
@@ -487,9 +476,7 @@ def test_gate_level(planted):
     assert common.level_ok(1.8 - lim + 0.001, 1.8, lim)
 
 
-@pytest.mark.plant("report_equality", "number", "past above")
-@pytest.mark.plant("report_equality", "number", "past below")
-@pytest.mark.plant("report_equality", "number", "inside")
+@pytest.mark.plant("report_equality", "number", "past above", "past below", "inside")
 @pytest.mark.plant("report_equality", "text", "past")
 def test_gate_report_equality(figures, planted):
     m = PLAN["reports"]["max_relative"]
@@ -531,10 +518,8 @@ def test_tpd_goal_beside_kit_hs(stages):
     assert bench.tpd_ok(mine, kit)
 
 
-@pytest.mark.plant("goals", "width", "past")
-@pytest.mark.plant("goals", "width", "inside")
-@pytest.mark.plant("goals", "delay", "past")
-@pytest.mark.plant("goals", "delay", "inside")
+@pytest.mark.plant("goals", "width", "past", "inside")
+@pytest.mark.plant("goals", "delay", "past", "inside")
 def test_gate_goals(planted):
     limit = GOALS["max_sites"]["hs333"]
     assert planted(f"xor2 {limit + 1} sites on hs333", "width goal", not bench.width_ok(limit + 1, limit))

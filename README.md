@@ -69,8 +69,8 @@ the generator writes.
 `tests/checks.yaml` lists each check of the ladder with the planted cases it needs (SPEC R11.1):
 for every term of its verdict and every side of its limit, a case in which one item alone is
 past the limit (must fail) or just inside it (must pass). A planted test names the slots it
-fills with `@pytest.mark.plant(check, term, side)`; a test that records a planted case without
-naming a slot stops the collection. `docs/checks.md` (written by `make gaps`) lists every slot
+fills with `@pytest.mark.plant(check, term, side, ...)`, one slot per side; a test that records
+a planted case without naming a slot stops the collection. `docs/checks.md` (written by `make gaps`) lists every slot
 with its tests.
 
 ## Outside inputs
