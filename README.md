@@ -25,7 +25,7 @@ committed views equal the regenerated ones. `make corners` characterizes every r
 process corner (CI runs tt and ss).
 
 CI (`.ci/run` = `make test`) on a clean clone, on 2 cores (`taskset -c 0,1`): about 11 to
-12 minutes in all, 10.6 to 12 of them the ladder (731 tests; the XOR's characterization, about a minute
+12 minutes in all, 10.6 to 12 of them the ladder (732 tests; the XOR's characterization, about a minute
 per corner and template on one core, the planted DRC/LVS gates, the dense cases' sign-off on
 both rows and the benches dominate); about 9 minutes on 8 cores. `make library` takes about 4 minutes on 8 cores; `make corners`
 adds ff, sf and fs (then the block is also timed for hold at ff+min).
