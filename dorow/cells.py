@@ -85,6 +85,7 @@ class DenseCase:
     max_sites: int            # the widest a library designer would draw it on hd272
     kind: str = "logic"
     folder: object = CASES / "dense"
+    free_line: str = ""       # why the n half may have a straight free line (a cell too sparse for none)
 
     @property
     def source_mag(self):

@@ -24,7 +24,7 @@ def cmd_retarget(args):
 
 def cmd_benchmark(args):
     from .retarget import benchmark
-    return benchmark.main()
+    return benchmark.main(["--whole"] if args.whole else [])
 
 
 def cmd_gaps(args):
@@ -51,6 +51,8 @@ def main(argv=None):
     r.add_argument("--stop-after", default="write", choices=["read", "stretch", "constrain", "solve", "write"])
     r.set_defaults(fn=cmd_retarget)
     m = sub.add_parser("benchmark", help="retarget every library and test cell; print seconds per cell and stage")
+    m.add_argument("--whole", action="store_true", help="also z3 at width - 1 on the whole graph (the proof before "
+                   "the projection), for the record")
     m.set_defaults(fn=cmd_benchmark)
     g = sub.add_parser("gaps", help="write GAPS.md and docs/checks.md from the project's state")
     g.add_argument("--check", action="store_true", help="only say whether the committed files are stale")

@@ -88,12 +88,14 @@ def frame(tpl, width_nm, kind="logic", hvt=False, first_port=1):
 
 
 def is_frame_rect(tpl, rect, width_nm):
-    """True if `rect` belongs to the frame: a rail-band shape, or a well."""
+    """True if `rect` belongs to the frame: a well, or a shape inside the rail band of its own
+    layer (the met1 rail, the li1 rail under it, the rail's mcons). An li1 strap that joins a
+    contact to the li1 rail lies in the met1 rail's band but outside the li1 rail: it is the
+    cell's own."""
     if rect.layer in ("nwell", "pwell"):
         return True
-    row_h = um(tpl.row_h)
-    half = um(tpl.get("rails", "met1_width")) // 2
-    for yc in (0, row_h):
-        if rect.layer in ("metal1", "locali", "viali") and yc - half <= rect.y1 and rect.y2 <= yc + half:
-            return True
-    return False
+    half = {"metal1": um(tpl.get("rails", "met1_width")) // 2, "locali": um(tpl.get("rails", "li1_height")) // 2,
+            "viali": um(tpl.get("rails", "mcon_size")) // 2}.get(rect.layer)
+    if half is None:
+        return False
+    return any(yc - half <= rect.y1 and rect.y2 <= yc + half for yc in (0, um(tpl.row_h)))

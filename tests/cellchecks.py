@@ -117,41 +117,12 @@ def split_first_contact(mag_path, out_path, layer, shift=0):
     return out_path
 
 
-def pins_off_track(mag):
-    """Signal pin labels whose centre is off the hs333 li1 x tracks."""
-    from dorow import template
-    tr = template.load("hs333").data["tracks"]["li1"]
-    pitch, offset = round(tr["x_pitch"] * 1000), round(tr["x_offset"] * 1000)
-    return [(lb.text, (lb.rect.x1 + lb.rect.x2) // 2) for lb in mag.labels
-            if lb.port and lb.layer == "locali" and ((lb.rect.x1 + lb.rect.x2) // 2 - offset) % pitch]
-
-
-def pin_spots_blocked(mag, tpl):
-    """Signal pins whose label box, taken as a router's mcon with its met1 pad (m1.4 on two sides,
-    m1.5 on the other two, either way round), comes closer than m1.2 to the cell's met1 (internal
-    met1 and the rails). [] when every pin has a free landing spot (R2.5, the router drops an mcon)."""
-    from dorow.template import um
-    rule = {r.rule: r.nm for r in tpl.rules}
-    space, enc, enc_dir = rule["m1.2"], rule["m1.4"], rule["m1.5"]
-    m1 = [r for r in mag.rects if r.layer in ("metal1", "viali")]
-    blocked = []
-    for lb in mag.labels:
-        if not lb.port or lb.layer != "locali":
-            continue
-        b = lb.rect
-        ok = False
-        for ex, ey in ((enc_dir, enc), (enc, enc_dir)):
-            x1, y1, x2, y2 = b.x1 - ex, b.y1 - ey, b.x2 + ex, b.y2 + ey
-
-            def gap(r):
-                dx = max(r.x1 - x2, x1 - r.x2, 0)
-                dy = max(r.y1 - y2, y1 - r.y2, 0)
-                return (dx * dx + dy * dy) ** 0.5
-            if all(gap(r) >= space for r in m1):
-                ok = True
-        if not ok:
-            blocked.append(lb.text)
-    return blocked
+def pins_unlandable(mag, tpl):
+    """Signal pins of a .mag drawn on `tpl` with no landing spot (dorow.pins: an mcon inside the
+    pin's li1 shape, centred on one of the template's li1 x tracks, its met1 pad m1.2 clear of the
+    cell's met1, rails included). [] when a router can land on every pin (R2.5)."""
+    from dorow import pins
+    return pins.pins_without_spot(mag, tpl)
 
 
 @pytest.mark.parametrize("cell", [c for c in CELL_TABLE if c.inputs or c.outputs], ids=lambda c: c.name)
@@ -159,7 +130,7 @@ def test_pin_landing_spots_clear_of_met1(stages, template_name, cell):
     from dorow import build, template
     stages.prepare(template_name)
     mag = magfile.read(build.mag_dir(template_name) / f"{cell.name}.mag")
-    assert not pin_spots_blocked(mag, template.load(template_name))
+    assert not pins_unlandable(mag, template.load(template_name))
 
 
 # -- gates of the sign-off tools (R11.1): just past a limit fails, at or inside it passes -------

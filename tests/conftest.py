@@ -170,8 +170,9 @@ class Stages:
             for t in build.TEMPLATES:
                 self.prepare(t)
             cases = cells.load_cases()
-            out = {c.name: {"retarget": retarget(c.source_mag, "hd272", "hs333", run_dir(f"dense-{c.name}-retarget"),
-                                                 kind=c.kind)} for c in cases}
+            def move(c):    # CP-SAT and z3 free the interpreter while they solve: the cases run side by side
+                return retarget(c.source_mag, "hd272", "hs333", run_dir(f"dense-{c.name}-retarget"), kind=c.kind)
+            out = {c.name: {"retarget": r} for c, r in zip(cases, build.pool_map(move, [(c,) for c in cases]))}
             jobs = [(c, t) for c in cases for t in build.TEMPLATES]
 
             def one(c, t):
@@ -248,7 +249,7 @@ def pytest_terminal_summary(terminalreporter):
             line = (f"{tpl} {c.name}: DRC Magic {p.get('drc_magic')}, KLayout {p.get('drc_klayout')}; "
                     f"LVS {'match' if p.get('lvs_match') else 'MISMATCH'}")
             if r is not None:
-                line += f"; CP-SAT {r.sites} sites (from {r.src_sites}), z3 width-1 {r.z3}"
+                line += f"; CP-SAT {r.sites} sites (from {r.src_sites}, lower bound {r.lower_bound_sites}), z3 width-1 {r.z3}"
             for k in CI_CORNERS:  # delays at the plan's nominal point, as in the Verilog
                 t = (tim.get((c.name, k)) or {}).get("timing")
                 if t and t.arcs:
@@ -266,9 +267,10 @@ def pytest_terminal_summary(terminalreporter):
         r = d["retarget"]
         sides = "; ".join(f"{t} DRC Magic {d[t]['drc_magic']}, KLayout {d[t]['drc_klayout']}, "
                           f"LVS {'match' if d[t]['lvs_match'] else 'MISMATCH'}" for t in ("hd272", "hs333"))
+        z3 = "; ".join(f"z3 at {r.sites - 1 if c == 'width-1' else r.sites} sites {v} ({n} rlimit, {t:.1f} s)"
+                       for c, (v, n, t) in r.z3_checks.items())
         tr.write_line(f"dense case {name}: {r.devices} devices, hd272 {r.src_sites} sites -> hs333 {r.sites} sites "
-                      f"(CP-SAT), z3 width-1 {r.z3}, width {r.z3_at_width} ({r.z3_rlimit_used} rlimit, "
-                      f"{r.stage_seconds.get('z3', 0):.1f} s); {sides}")
+                      f"(CP-SAT; lower bound {r.lower_bound_sites}); {z3}; {sides}")
     figs = memo.get(("bench",))
     if figs:
         for (tpl, k), r in figs["path"].items():

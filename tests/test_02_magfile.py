@@ -16,6 +16,15 @@ def lineno(path, text):
     return next(i for i, t in enumerate(path.read_text().splitlines(), 1) if text in t)
 
 
+def test_magic_alias_reads_as_its_layer(run_dir):
+    """A layer written under one of its aliases in Magic's technology (polysilicon for poly) reads
+    as that layer: the same interior shapes."""
+    from dorow.retarget import read
+    alias = case_from(CASE, [("<< poly >>", "<< polysilicon >>")], run_dir / "case_pad.mag")
+    tpl = template.load("hd272")
+    assert read.read_source(alias, tpl).rects == read.read_source(CASE, tpl).rects
+
+
 def test_case_reads():
     cell = magfile.read(CASE, known_layers=set(template.load("hd272").layers))
     assert cell.prop("FIXED_BBOX") == "0 0 184 544"
@@ -24,7 +33,18 @@ def test_case_reads():
 
 
 BAD = [  # (replace, with, expected message); the error must name the replaced line
-    ("<< poly >>", "<< polysilicon >>", "unknown layer 'polysilicon'"),
+    ("<< poly >>", "<< polysilikon >>", "unknown layer 'polysilikon'"),
+    # a layer of Magic's technology that the template table has no rules for: refused, with the reason
+    ("<< poly >>\nrect 60 200 124 216", "<< metal2 >>\nrect 60 200 124 216",
+     "layer 'metal2' (Magic metal2 plane) has no entry in the layers table of template hd272"),
+    # a pin label where no li1 lies: a LEF pin with no shape
+    ("flabel locali s 29 216 63 250 0 FreeSans 340 0 0 0 A", "flabel locali s 29 300 63 334 0 FreeSans 340 0 0 0 A",
+     "pin A: its label lies on no li1 shape"),
+    # a pin label moved onto the VGND rail's li1, where the rail's met1 leaves no landing spot
+    ("flabel locali s 29 216 63 250 0 FreeSans 340 0 0 0 A", "flabel locali s 63 -17 97 17 0 FreeSans 340 0 0 0 A",
+     "pin A: no landing spot"),
+    # an li1 rectangle 25 um above the row
+    ("rect 29 250 114 266", "rect 29 250 114 266\nrect 29 5000 80 5034", "lies outside the cell boundary"),
     ("rect 29 216 80 250", "rect 29 216 80", "malformed rect line"),
     ("rect 29 216 80 250", "rect 29 216 2x0 250", "expected 4 integers"),
     ("rect 29 216 80 250", "rect 80 216 29 250", "empty or inverted rect"),
@@ -101,3 +121,33 @@ def test_contact_tiles_not_a_rectangle_name_the_line(run_dir):
     with pytest.raises(InputError, match=rf"case_pad.mag:{line}: polycont tiles .* not a rectangle"):
         retarget(bad, "hd272", "hs333", run_dir / "out")
     assert not (run_dir / "out").exists()
+
+
+# -- pins (R2.5): a pin is an li1 shape; a router must be able to land on it -------------------
+
+@pytest.mark.parametrize("wall_x,refused", [
+    pytest.param(96, True, marks=[pytest.mark.plant("pin_landing", "met1 clearance", "past")]),
+    pytest.param(97, False, marks=[pytest.mark.plant("pin_landing", "met1 clearance", "inside")])])
+def test_pin_without_landing_spot_is_refused(run_dir, planted, wall_x, refused):
+    """R2.5 at the reader, planted (R11.1): a met1 wall right of pin A's li1 (x from wall_x .mag
+    units). A landing spot overlapping A's label can sit no further left than the li1's left edge
+    (centre 0.23 um); its pad turned with the m1.4 sides along x reaches 0.115 um right of that,
+    and the wall must stay m1.2 beyond: at 0.485 um every spot is free of it and the cell
+    retargets, at 0.480 um none is and the reader refuses the cell, naming pin A and its label's
+    line, writing nothing."""
+    bad = case_from(CASE, [("rect 0 17 184 49", f"rect 0 17 184 49\nrect {wall_x} 200 130 320")], run_dir / "case_pad.mag")
+    out = run_dir / "out"
+    try:
+        retarget(bad, "hd272", "hs333", out)
+        error = None
+    except InputError as e:
+        error = str(e)
+    line = lineno(bad, "0 FreeSans 340 0 0 0 A")
+    what = f"met1 wall {wall_x * 5 / 1000:.3f} um beside pin A's li1"
+    if refused:
+        assert planted(what, "reader's landing-spot check", error is not None and f"case_pad.mag:{line}: pin A: no landing "
+                       f"spot" in error), error
+        assert not out.exists() or not any(out.iterdir()), "something was written"
+    else:
+        assert not planted(what, "reader's landing-spot check", error is not None, must_catch=False), error
+        assert (out / "case_pad.mag").is_file()

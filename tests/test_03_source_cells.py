@@ -165,23 +165,28 @@ def test_planted_hvtp4_gate_inside_the_half_space(planted, hvt_space_nm, expect_
     pytest.param(5, True, marks=[pytest.mark.plant("pin_landing", "met1 clearance", "past")]),
     pytest.param(0, False, marks=[pytest.mark.plant("pin_landing", "met1 clearance", "inside")])])
 def test_planted_met1_over_a_pin_landing_spot(planted, closer_nm, expect_caught):
-    """R11.1 for the pin landing check (tests/cellchecks.pin_spots_blocked): a met1 shape added to a copy
-    of the xor2 drawing at m1.4 + m1.2 beside the X_N label (the router's mcon pad turned with its
-    m1.5 sides along y, then met1 spacing) leaves the spot free; 5 nm closer it must be reported."""
-    from cellchecks import pin_spots_blocked
-    from dorow import template
+    """R11.1 for the pin landing check (tests/cellchecks.pins_unlandable): a met1 shape added to a
+    copy of the xor2 drawing beside X_N's landing spots, at m1.4 + m1.2 from the right edge of the
+    mcon on X_N's track (the router's pad turned with its m1.4 sides along x, then met1 spacing),
+    as high as those spots' mcons, leaves the spots free; 5 nm closer every spot of
+    X_N must be reported blocked, and no other pin."""
+    from cellchecks import pins_unlandable
+    from dorow import pins, template
     tpl = template.load("hd272")
     rule = {r.rule: r.nm for r in tpl.rules}
     mag = magfile.read(MAG_DIRS[0] / f"{XOR}.mag")
-    assert not pin_spots_blocked(mag, tpl)
-    lb = next(lb for lb in mag.labels if lb.text == "X_N")
-    x1 = lb.rect.x2 + rule["m1.4"] + rule["m1.2"] - closer_nm
-    mag.rects.append(magfile.Rect("metal1", x1, lb.rect.y1, x1 + 200, lb.rect.y2))
-    blocked = pin_spots_blocked(mag, tpl)
+    assert not pins_unlandable(mag, tpl)
+    spots = pins.cell_pin_spots(mag, tpl)["X_N"]
+    x = max(s[0] for s in spots)
+    lo, hi = min(s[1] for s in spots if s[0] == x), max(s[2] for s in spots if s[0] == x)
+    assert {s[0] for s in spots} == {x}, spots          # one track: a wall beside it blocks them all
+    x1 = x + rule["ct.1"] // 2 + rule["m1.4"] + rule["m1.2"] - closer_nm
+    mag.rects.append(magfile.Rect("metal1", x1, lo - rule["ct.1"] // 2, x1 + 200, hi + rule["ct.1"] // 2))
+    blocked = pins_unlandable(mag, tpl)
     if expect_caught:
         assert planted("met1 5 nm inside X_N's landing clearance", "pin landing check", blocked == ["X_N"]), blocked
     else:
-        assert not planted("met1 at m1.4 + m1.2 from X_N's label", "pin landing check", bool(blocked),
+        assert not planted("met1 at m1.4 + m1.2 from X_N's landing spot", "pin landing check", bool(blocked),
                            must_catch=False), blocked
 
 

@@ -5,7 +5,7 @@ import hashlib
 
 import pytest
 
-from cellchecks import pins_off_track, split_first_contact
+from cellchecks import pins_unlandable, split_first_contact
 from conftest import REPO, case_from
 from dorow import cells as cell_table
 from dorow import magfile, template
@@ -49,28 +49,43 @@ def test_devices_keep_w_and_l(results, cell):
 @pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
 def test_pins_on_li1_tracks(results, cell):
     _, out = results[cell.name]
-    assert not pins_off_track(magfile.read(out / f"{cell.name}.mag"))
+    assert not pins_unlandable(magfile.read(out / f"{cell.name}.mag"), template.load("hs333"))
 
 
 @pytest.mark.plant("pin_tracks", "on a track", "past", "inside")
 @pytest.mark.parametrize("cell", [c for c in CELLS if len(c.inputs) + len(c.outputs) > 1], ids=lambda c: c.name)
 def test_planted_pin_off_track_is_caught(results, cell, planted):
-    """R11.1 for the track check, one pin of a retargeted cell alone moved while the others stay
-    on their tracks: one grid step (5 nm) left or right is caught, naming that pin only; a whole
-    track pitch (onto the next track) passes."""
-    from dorow import template
-    pitch = round(template.load("hs333").data["tracks"]["li1"]["x_pitch"] * 1000)
+    """R11.1 for the track check, one pin of a retargeted cell alone changed while the others stay
+    as written: its li1 shape cut down to one mcon-wide column centred on a track where it has a
+    landing spot passes; the column one grid step (5 nm) left or right of the track is caught,
+    naming that pin only."""
+    import klayout.db as kdb
+    from dorow import pins
+    tpl = template.load("hs333")
     _, out = results[cell.name]
     pin = cell.inputs[0]
-    assert not pins_off_track(magfile.read(out / f"{cell.name}.mag"))
-    for dx, must_catch in ((-5, True), (5, True), (pitch, False)):
+    written = magfile.read(out / f"{cell.name}.mag")
+    assert not pins_unlandable(written, tpl)
+    x, lo, hi = pins.cell_pin_spots(written, tpl)[pin][0]
+    h = pins.spot_rules(tpl).size // 2
+    li_layers = {n for n, spec in tpl.layers.items() if "li" in spec.get("groups", ())}
+    labels = [lb for lb in written.labels if lb.text == pin]
+    mine = pins.pin_li([(r.x1, r.y1, r.x2, r.y2) for r in written.rects if r.layer in li_layers],
+                       (labels[0].rect.x1, labels[0].rect.y1, labels[0].rect.x2, labels[0].rect.y2))
+    for dx, must_catch in ((-5, True), (5, True), (0, False)):
         mag = magfile.read(out / f"{cell.name}.mag")
-        lb = next(lb for lb in mag.labels if lb.text == pin)
-        lb.rect = lb.rect.moved(lb.rect.x1 + dx, lb.rect.y1, lb.rect.x2 + dx, lb.rect.y2)
-        off = pins_off_track(mag)
-        what = f"hs333 {cell.name}: pin {pin} label moved {dx} nm"
+        # every li1 shape of the pin's polygon (contacts too) replaced by one column x +- h, its label on it
+        mag.rects = [r for r in mag.rects if not (r.layer in li_layers and
+                                                  mine.interacting(kdb.Region(kdb.Box(r.x1, r.y1, r.x2, r.y2))).count())]
+        column = magfile.Rect("locali", x - h + dx, lo - h, x + h + dx, hi + h)
+        mag.rects.append(column)
+        first = next(lb for lb in mag.labels if lb.text == pin)
+        first.rect = column
+        mag.labels = [lb for lb in mag.labels if lb.text != pin or lb is first]
+        off = pins_unlandable(mag, tpl)
+        what = f"hs333 {cell.name}: pin {pin} on one mcon-wide li1 column {dx:+d} nm from an li1 track"
         if must_catch:
-            assert planted(what, "li1 track check", [p for p, _ in off] == [pin]), off
+            assert planted(what, "li1 track check", off == [pin]), off
         else:
             assert not planted(what, "li1 track check", bool(off), must_catch=False), off
 
@@ -213,20 +228,106 @@ def test_split_contact_gives_the_same_cell(results, cell, run_dir, planted):
             assert again.sites == res.sites
 
 
+def least_definite_rlimit(check, limit, steps=40):
+    """The least rlimit at which `check(rlimit)` gives a definite verdict (sat or unsat), found by
+    bisection between 1 and `limit` (at most `steps` steps): None if even `limit` gives none."""
+    if check(limit) == "unknown":
+        return None
+    lo, hi = 0, limit            # check(lo) unknown (or lo = 0), check(hi) definite
+    for _ in range(steps):
+        if hi - lo <= 1:
+            return hi
+        mid = (lo + hi) // 2
+        if check(mid) == "unknown":
+            lo = mid
+        else:
+            hi = mid
+    raise AssertionError(f"bisection did not close within {steps} steps ({lo}..{hi})")
+
+
+@pytest.mark.parametrize("which", ["width-1", "width"])
 @pytest.mark.parametrize("cell", [c for c in CELLS if c.kind == "logic"], ids=lambda c: c.name)
 @pytest.mark.plant("z3_limit", "rlimit count", "past", "inside")
-def test_z3_count_limit_is_a_gate(results, cell, planted):
-    """R11.1 for z3's count limit (rlimit, never seconds): the proof of width - 1 with a limit 10 %
-    below the count it used ends "unknown" (no verdict, which test_minimum_width_proved rejects);
-    10 % above, "unsat" again. The count of each check is its own (a fresh z3 context)."""
+def test_z3_count_limit_is_a_gate(results, cell, which, planted):
+    """R11.1 for z3's count limit (rlimit, never seconds), on each of the proof's two checks: the
+    least count at which the check gives its verdict (bisection) is within Z3_RLIMIT; one count
+    less ends "unknown" (no verdict, which test_minimum_width_proved rejects), and at that count
+    the verdict is the proof's again. The count of each check is its own (a fresh z3 context)."""
+    from dorow.retarget import solve
+    res, _ = results[cell.name]
+    problem, x = res.stages["problem"], res.stages["solution"].x
+    if which == "width-1":
+        edges = solve.projection(problem)
+        def check(rlimit):
+            return solve.z3_check(problem, res.sites - 1, rlimit=rlimit, edges=edges)[0]
+        want = "unsat"
+    else:
+        def check(rlimit):
+            return solve.z3_check_full(problem, res.sites, rlimit=rlimit, fixed=x)[0]
+        want = "sat"
+    least = least_definite_rlimit(check, solve.Z3_RLIMIT)
+    assert least is not None, f"{which}: no verdict within rlimit {solve.Z3_RLIMIT}"
+    below, at = check(least - 1), check(least)
+    print(f"{cell.name} {which}: least rlimit for a verdict {least} of {solve.Z3_RLIMIT}; at {least - 1}: {below}, "
+          f"at {least}: {at}")
+    assert planted(f"{cell.name} z3 {which}: rlimit one count below the least that decides", "z3 definite verdict",
+                   below != want)
+    assert not planted(f"{cell.name} z3 {which}: rlimit at the least count that decides", "z3 definite verdict",
+                       at != want, must_catch=False)
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if c.kind == "logic"], ids=lambda c: c.name)
+def test_projection_gives_the_whole_graphs_verdict(results, cell):
+    """R2.4: z3 proves width - 1 on the constraint graph projected onto the origin, the width and
+    the landing spots (solve.projection); on the whole graph, every node a variable, z3 gives the
+    same verdict at width - 1 and at the width."""
     from dorow.retarget import solve
     res, _ = results[cell.name]
     problem = res.stages["problem"]
-    verdict, used = solve.z3_check(problem, res.sites - 1)
-    assert verdict == "unsat" and 0 < used < solve.Z3_RLIMIT
-    below, _ = solve.z3_check(problem, res.sites - 1, rlimit=int(used * 0.9))
-    above, _ = solve.z3_check(problem, res.sites - 1, rlimit=int(used * 1.1))
-    print(f"{cell.name}: z3 width-1 used {used} of {solve.Z3_RLIMIT}; at 0.9x: {below}, at 1.1x: {above}")
-    assert planted(f"{cell.name}: z3 rlimit 10 % below its proof's count", "z3 definite verdict", below != "unsat")
-    assert not planted(f"{cell.name}: z3 rlimit 10 % above its proof's count", "z3 definite verdict", above != "unsat",
-                       must_catch=False)
+    for sites in (res.sites - 1, res.sites):
+        projected, whole = solve.z3_check(problem, sites)[0], solve.z3_check_full(problem, sites)[0]
+        print(f"{cell.name} at {sites} sites: projected {projected}, whole graph {whole}")
+        assert projected == whole != "unknown"
+
+
+@pytest.mark.plant("z3_projection", "same verdict", "past", "inside")
+@pytest.mark.parametrize("cell", [c for c in CELLS if c.kind == "logic"], ids=lambda c: c.name)
+def test_planted_weakened_projection_is_caught(results, cell, planted):
+    """R11.1 for the projection check: the projected constraints with every edge into the width
+    node one site weaker (a projection that lost what sets the width) give "sat" at width - 1
+    where the whole graph gives "unsat"; the projection as computed gives the same verdict."""
+    from dorow.retarget import solve
+    res, _ = results[cell.name]
+    problem = res.stages["problem"]
+    edges = solve.projection(problem)
+    weak = {(u, v): d - problem.site if v == solve.WIDTH else d for (u, v), d in edges.items()}
+    whole = solve.z3_check_full(problem, res.sites - 1)[0]
+    for name, projected, must_catch in (("as computed", edges, False), ("every edge into WIDTH one site weaker", weak, True)):
+        verdict = solve.z3_check(problem, res.sites - 1, edges=projected)[0]
+        what = f"{cell.name}: projection {name}, at {res.sites - 1} sites"
+        if must_catch:
+            assert planted(what, "same verdict as the whole graph", verdict != whole), (verdict, whole)
+        else:
+            assert not planted(what, "same verdict as the whole graph", verdict != whole, must_catch=False), (verdict, whole)
+
+
+@pytest.mark.parametrize("off_grid_steps", [1, 0])
+def test_pin_that_cannot_reach_a_track_is_named(off_grid_steps):
+    """R2.5: the track constraint stays a real constraint. case_pad's one pin with its landing
+    spot held (two added edges) one grid step right of an li1 track: no layout, and the error
+    names pin A and its label's .mag line; held on the track, CP-SAT finds the layout."""
+    from dorow.retarget import solve
+    ctx = retarget(CASE, "hd272", "hs333", None, stages=("read", "stretch", "constrain"))
+    problem = ctx["problem"]
+    pin, spots, pitch, offset = problem.pin_tracks[0]
+    spot = spots[0]
+    held = offset + pitch - (spot.x2 - spot.x1) // 2 + off_grid_steps
+    problem.graph.add_edge(solve.ORIGIN, spot.L, weight=held, why="held for this test")
+    problem.graph.add_edge(spot.L, solve.ORIGIN, weight=-held, why="held for this test")
+    line = next(i for i, t in enumerate(CASE.read_text().splitlines(), 1) if t.startswith("flabel locali") and t.endswith(" A"))
+    if off_grid_steps:
+        with pytest.raises(InputError, match=rf"case_pad.mag:{line}: no layout within \d+ sites: no landing spot of "
+                                             rf"pin A \(label line {line}\) can reach an li1 track"):
+            solve.minimise(problem)
+    else:
+        assert solve.minimise(problem).sites >= 1

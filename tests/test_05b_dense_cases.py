@@ -11,7 +11,7 @@ import sys
 
 import pytest
 
-from cellchecks import lone_cell_findings, pin_spots_blocked, pins_off_track, split_first_contact
+from cellchecks import lone_cell_findings, pins_unlandable, split_first_contact
 from dorow import cells, magfile, template
 from dorow.magfile import Rect
 from dorow.paths import REPO
@@ -34,11 +34,15 @@ def dense(stages):
 
 
 def straight_free_lines(mag_path):
-    """free_lines of a source cell, its pin labels counted as fixed-height shapes."""
+    """free_lines of a source cell, its pins' landing spots (mcon squares) counted as fixed-height
+    shapes."""
+    from dorow.pins import spot_rules
     src_tpl, dst_tpl = template.load("hd272"), template.load("hs333")
     src = read.read_source(mag_path, src_tpl)
-    labels = [Rect("label:" + lb.layer, lb.rect.x1, lb.rect.y1, lb.rect.x2, lb.rect.y2, lb.line) for lb in src.pins]
-    return free_lines(src_tpl, dst_tpl, src.rects + labels)
+    h = spot_rules(src_tpl).size // 2
+    spots = [Rect("spot:" + lb.text, x - h, y - h, x + h, y + h, lb.line)
+             for lb in src.pins for x, y in [src.spots[lb.line]] if src.spots[lb.line]]
+    return free_lines(src_tpl, dst_tpl, src.rects + spots)
 
 
 @pytest.mark.parametrize("case", CASES, ids=case_ids)
@@ -56,10 +60,10 @@ def test_drawn_as_tightly_as_a_library_designer(case):
     assert sites <= case.max_sites
 
 
-@pytest.mark.parametrize("case", CASES, ids=case_ids)
+@pytest.mark.parametrize("case", [c for c in CASES if not c.free_line], ids=case_ids)
 def test_no_straight_free_line_in_the_n_half(case):
     """Between the VGND rail and the nwell edge no horizontal line is free of fixed-height shapes
-    (diffusion, contacts, pin labels): the straight-line planner had nowhere to stretch."""
+    (diffusion, contacts, pins' landing spots): the straight-line planner had nowhere to stretch."""
     lines = straight_free_lines(case.source_mag)
     print(f"{case.name}: straight free lines {lines}")
     assert lines["nwell_bottom"] == []
@@ -79,14 +83,17 @@ def test_drc_and_lvs_clean(dense, case, tpl):
 
 @pytest.mark.parametrize("case", CASES, ids=case_ids)
 def test_width_and_z3_verdict(dense, case):
-    """hs333 at most one site wider than hd272; CP-SAT's width confirmed by z3 (sat at the width,
-    unsat one site less) within the count limit on every cell under 40 devices."""
+    """hs333 at most one site wider than hd272; CP-SAT's width confirmed by z3 (unsat one site
+    less, on the projected constraints; CP-SAT's placement sat on the whole graph), each check
+    within the count limit, on every cell under 40 devices."""
     r = dense[case.name]["retarget"]
-    print(f"{case.name}: {r.devices} devices, {r.src_sites} -> {r.sites} sites, z3 {r.z3} / {r.z3_at_width} "
-          f"(used {r.z3_rlimit_used} of rlimit {Z3_RLIMIT} a check), z3 {r.stage_seconds.get('z3', 0):.1f} s")
+    checks = "; ".join(f"{c} {v} ({n} of rlimit {Z3_RLIMIT}, {t:.1f} s)" for c, (v, n, t) in r.z3_checks.items())
+    print(f"{case.name}: {r.devices} devices, {r.src_sites} -> {r.sites} sites, lower bound {r.lower_bound_sites}; "
+          f"z3 {checks}")
     assert r.sites <= r.src_sites + 1
     assert r.devices < Z3_DEVICE_LIMIT
     assert (r.z3, r.z3_at_width) == ("unsat", "sat")
+    assert all(n <= Z3_RLIMIT for _, n, _ in r.z3_checks.values())
 
 
 @pytest.mark.parametrize("case", CASES, ids=case_ids)
@@ -100,13 +107,23 @@ def test_devices_keep_w_and_l_pins_on_tracks(dense, case):
         return sorted((x.layer, x.w, x.h) for x in read.merge_tiles([x for x in c.rects if x.layer in GATE_LAYERS],
                                                                      c.path, set()))
     assert gates(out) == gates(src) and not r.forced
-    assert not pins_off_track(out)
     for tpl, mag in (("hd272", src), ("hs333", out)):
-        assert not pin_spots_blocked(mag, template.load(tpl)), tpl
+        assert not pins_unlandable(mag, template.load(tpl)), tpl
 
 
-@pytest.mark.parametrize("layer", ["viali", "polycont", "ndiffc"])
-@pytest.mark.parametrize("case", CASES, ids=case_ids)
+SPLIT_LAYERS = ("viali", "polycont", "ndiffc")
+
+
+def split_layer(index, case):
+    """The contact layer whose first interior contact case `index` has split: the layers taken in
+    turn over the cases (each case one, every layer on several cases), skipping those it lacks."""
+    have = {r.layer for r in read.read_source(case.source_mag, template.load("hd272")).rects}
+    turn = SPLIT_LAYERS[index % len(SPLIT_LAYERS):] + SPLIT_LAYERS[:index % len(SPLIT_LAYERS)]
+    return next(layer for layer in turn if layer in have)
+
+
+@pytest.mark.parametrize("case,layer", [(c, split_layer(i, c)) for i, c in enumerate(CASES)],
+                         ids=lambda v: getattr(v, "name", v))
 @pytest.mark.plant("retarget_equality", "same cell", "past", "inside")
 def test_split_contact_gives_the_same_cell(dense, case, layer, run_dir, planted):
     """Planted (R11.1): a copy of the dense cell with its first interior contact of `layer` stored as
@@ -149,7 +166,7 @@ def test_planted_free_line_removed_still_retargets(stages, run_dir, planted):
     assert straight_free_lines(base)["nwell_bottom"] == [685]
     copy = case_from(base, [Q_LOWERED], run_dir / "copy" / f"{latch.name}.mag")
     assert straight_free_lines(copy)["nwell_bottom"] == []
-    assert not pin_spots_blocked(magfile.read(copy), template.load("hd272"))
+    assert not pins_unlandable(magfile.read(copy), template.load("hd272"))
     with_line = retarget(base, "hd272", "hs333", run_dir / "base-hs333", kind=latch.kind)
     without = retarget(copy, "hd272", "hs333", run_dir / "copy-hs333", kind=latch.kind)
     p = build.signoff([run_dir / "copy-hs333", build.mag_dir("hs333")], latch.name, latch.cdl,

@@ -34,6 +34,7 @@ class Result:
     stage_seconds: dict = field(default_factory=dict)   # stage -> wall seconds (the benchmark's figures)
     devices: int = 0
     z3_rlimit_used: int = 0
+    z3_checks: dict = field(default_factory=dict)      # check -> (verdict, rlimit count, seconds)
     files: dict = field(default_factory=dict)
     stages: dict = field(default_factory=dict, repr=False)   # every stage's output, for inspection
 
@@ -45,7 +46,7 @@ def stage_read(ctx):
 def stage_stretch(ctx):
     src = ctx["source"]
     ctx["snapped"] = []
-    ctx["shapes"] = shapes.make(ctx["src_tpl"], ctx["dst_tpl"], src.rects, src.pins, ctx["snapped"])
+    ctx["shapes"] = shapes.make(ctx["src_tpl"], ctx["dst_tpl"], src.rects, src.pins, ctx["snapped"], src.spots)
     ctx["rules"] = shapes.Rules(ctx["src_tpl"], ctx["dst_tpl"])
     ctx["components"] = shapes.Components(ctx["shapes"])    # the per-layer graphs, from the source
     ctx["y_graph"] = stretch.solve(ctx["shapes"], ctx["rules"], ctx["components"], ctx["src_tpl"], ctx["dst_tpl"],
@@ -106,5 +107,5 @@ def retarget(src_mag, src, dst, out_dir=None, kind="logic", stages=tuple(STAGES)
                   z3=s.z3, z3_at_width=s.z3_at_width, forced=p.forced, snapped=p.snapped,
                   constraints=p.graph.number_of_edges(), shapes=len(p.shapes),
                   seconds=time.perf_counter() - t0, stage_seconds=ctx["stage_seconds"],
-                  devices=device_count(ctx["source"], src_tpl), z3_rlimit_used=s.z3_rlimit_used, files={str(k): v for k, v in ctx.get("texts", {}).items()},
+                  devices=device_count(ctx["source"], src_tpl), z3_rlimit_used=s.z3_rlimit_used, z3_checks=s.z3_checks, files={str(k): v for k, v in ctx.get("texts", {}).items()},
                   stages=ctx)

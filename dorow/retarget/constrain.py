@@ -20,7 +20,7 @@ import networkx as nx
 
 from ..errors import InputError
 from ..template import um
-from .shapes import PIN_GROUP, longest_paths, near_pairs, needed
+from .shapes import LABEL_GROUP, PIN_GROUP, longest_paths, near_pairs, needed
 
 ORIGIN, WIDTH = "ORIGIN", "WIDTH"
 
@@ -32,12 +32,13 @@ class Problem:
     graph: nx.MultiDiGraph
     grid_nm: int
     site: int                       # grid units
-    pin_tracks: list                # (shape, pitch, offset) in grid units
+    pin_tracks: list                # (pin, [its landing spot shapes], pitch, offset) in grid units
     src_sites: int
     forced: list = field(default_factory=list)   # forced changes (R2.6)
     snapped: list = field(default_factory=list)
     groups: dict = field(default_factory=dict)   # group -> nx.Graph of shapes (the per-layer graphs)
     dst_path: object = None
+    src_path: object = None
     y_graph: object = None                       # the stretch stage's constraints
 
 
@@ -76,7 +77,11 @@ def build(cell_name, src_tpl, dst_tpl, shapes, rules, comps, src_width_nm, src_p
                       pin_tracks=[], src_sites=src_width_nm // um(src_tpl.site_w), snapped=list(snapped))
     tracks = dst_tpl.data["tracks"]["li1"]
     pitch, offset = um(tracks["x_pitch"]) // grid, um(tracks["x_offset"]) // grid
-    problem.pin_tracks = [(s, pitch, offset) for s in shapes if PIN_GROUP in s.groups]
+    spots = {}
+    for s in shapes:
+        if PIN_GROUP in s.groups:
+            spots.setdefault(s.text, []).append(s)
+    problem.pin_tracks = [(pin, spots[pin], pitch, offset) for pin in sorted(spots)]
 
     g = problem.graph
     g.add_node(ORIGIN)
@@ -95,6 +100,7 @@ def build(cell_name, src_tpl, dst_tpl, shapes, rules, comps, src_width_nm, src_p
         edge(v, u, 0, why)
 
     problem.dst_path = dst_tpl.path
+    problem.src_path = src_path
     problem.groups = comps.graphs
 
     abut = dst_tpl.data["abutment"]
@@ -131,6 +137,9 @@ def build(cell_name, src_tpl, dst_tpl, shapes, rules, comps, src_width_nm, src_p
                     if (s.x2 - s.x1) * (s.y2 - s.y1) * grid * grid < 2 * rule.value * 1e6:
                         edge(s.L, s.R, src_w, rules.why(rule))
             edge(s.L, s.R, 1 if src_w > 0 else 0, "shape keeps a positive width")
+            if LABEL_GROUP in s.groups:      # a label keeps its drawn width (in y it stretches with its li1)
+                edge(s.L, s.R, src_w, "pin label keeps its drawn width")
+                edge(s.R, s.L, -src_w, "pin label keeps its drawn width")
         # abutment: half the spacing rule from both cell edges
         for grp in s.groups:
             spec = abut.get(grp)
@@ -151,28 +160,42 @@ def build(cell_name, src_tpl, dst_tpl, shapes, rules, comps, src_width_nm, src_p
 
 
 def _pin_landing(shapes, rules, edge):
-    """R2.5: a router reaches a pin by an mcon on its label box; that mcon's met1 pad (m1.5 in x,
-    m1.4 in y) keeps m1.2 from the cell's own met1 (jumpers, reported as OBS), as it did in the
-    source drawing. Without this the compactor may slide internal met1 over a pin's landing spot
-    (met1 and li1 labels share no rule)."""
+    """R2.5: a router reaches a pin by an mcon on a landing spot (dorow.pins); that mcon's met1 pad
+    keeps m1.2 from the cell's own met1 (jumpers, reported as OBS). Each spot keeps its pad the
+    way round it is clear of every met1 in the source (m1.5 in x and m1.4 in y, else m1.4 in x
+    and m1.5 in y, as the checks try them): met1 beside it in x keeps the distance that pad
+    needs at the target y gap; met1 above or below it keeps its y gap (the y stage). Without this
+    the compactor may slide internal met1 over a landing spot (met1 and li1 share no rule)."""
     space = rules.spacing.get(("m1", "m1"), [])
     enc = rules.encl.get(("m1", "mcon"), [])
     enc_dir = rules.encl_dir.get(("m1", "mcon"), [])
     if not (space and enc and enc_dir):
         return
-    (sp, sp_src, sp_rule), (ey, ey_src, _), (ex, ex_src, _) = (max(e, key=lambda t: t[0]) for e in (space, enc, enc_dir))
+    (sp, sp_src, sp_rule), (e4, e4_src, _), (e5, e5_src, _) = (max(e, key=lambda t: t[0]) for e in (space, enc, enc_dir))
     why = f"{sp_rule.rule} from a pin's landing mcon pad ({rules.dst_name}:{sp_rule.line})"
-    for pin in (s for s in shapes if PIN_GROUP in s.groups):
-        for m1 in (s for s in shapes if "m1" in s.groups):
-            gap = max(m1.y1 - (pin.y2 + ey), (pin.y1 - ey) - m1.y2)
+    metal = [s for s in shapes if "m1" in s.groups]
+
+    def clear_in_source(spot, m1, ex, ey):
+        dx = max(m1.x1 - (spot.x2 + ex), (spot.x1 - ex) - m1.x2, 0)
+        dy = max(m1.sy1 - (spot.sy2 + ey), (spot.sy1 - ey) - m1.sy2, 0)
+        return dx * dx + dy * dy >= sp_src * sp_src
+
+    for spot in (s for s in shapes if PIN_GROUP in s.groups):
+        ways = [((e5, e4), (e5_src, e4_src)), ((e4, e5), (e4_src, e5_src))]
+        way = next(((ex, ey) for (ex, ey), (ex_s, ey_s) in ways
+                    if all(clear_in_source(spot, m1, ex_s, ey_s) for m1 in metal)), None)
+        if way is None:
+            continue            # the reader gives a pin spots that are clear in the source
+        ex, ey = way
+        for m1 in metal:
+            gap = max(m1.y1 - (spot.y2 + ey), (spot.y1 - ey) - m1.y2)
             if gap >= sp:
                 continue
             need = needed(sp, gap) + ex
-            need_src = needed(sp_src, max(m1.sy1 - (pin.sy2 + ey_src), (pin.sy1 - ey_src) - m1.sy2)) + ex_src
-            if m1.x2 <= pin.x1 and pin.x1 - m1.x2 >= need_src:
-                edge(m1.R, pin.L, need, why)
-            elif pin.x2 <= m1.x1 and m1.x1 - pin.x2 >= need_src:
-                edge(pin.R, m1.L, need, why)
+            if m1.x2 <= spot.x1:
+                edge(m1.R, spot.L, need, why)
+            elif spot.x2 <= m1.x1:
+                edge(spot.R, m1.L, need, why)
 
 
 def _keep_order(a, b, edge, equal, why):
@@ -204,8 +227,27 @@ def no_neck(a, b, gap, rules, comps, edge, equal):
         edge(inner_l.L, inner_r.R, min(overlap, width), f"{why}: overlap kept to the {grp} width")
 
 
+def _spot_on_li(a, b, edge):
+    """A landing spot stays inside the li1 shapes it lies on (one or several side by side, which
+    stay joined as tiles of one polygon), and is free to slide along them: it keeps no order with
+    their edges, since where it sits is chosen by the li1 track it must meet."""
+    spot, other = (a, b) if PIN_GROUP in a.groups else (b, a)
+    if "li" not in other.groups:
+        return
+    overlaps_y = min(spot.sy2, other.sy2) > max(spot.sy1, other.sy1)     # as drawn
+    overlaps_x = min(spot.x2, other.x2) > max(spot.x1, other.x1)
+    if overlaps_y and overlaps_x:
+        if other.x1 <= spot.x1:
+            edge(other.L, spot.L, 0, "landing spot stays on its li1 shape")
+        if spot.x2 <= other.x2:
+            edge(spot.R, other.R, 0, "landing spot stays on its li1 shape")
+
+
 def _pair(a, b, rules, edge, equal, comps, shapes, cache):
     if not rules.related(a, b):
+        return
+    if PIN_GROUP in a.groups + b.groups:
+        _spot_on_li(a, b, edge)
         return
     gap = _gap(a, b)
     no_neck(a, b, gap, rules, comps, edge, equal)
@@ -235,7 +277,7 @@ def _pair(a, b, rules, edge, equal, comps, shapes, cache):
     _keep_order(a, b, edge, equal, None)
     for outer, inner in ((a, b), (b, a)):
         plain = rules.enclosures(outer, inner, rules.encl)
-        if PIN_GROUP in inner.groups and "li" in outer.groups:
+        if LABEL_GROUP in inner.groups and "li" in outer.groups:
             plain = plain + [(0, 0, None)]
         directional = rules.enclosures(outer, inner, rules.encl_dir)
         if directional and not _met_in_y(inner, directional, shapes, cache):

@@ -1,6 +1,11 @@
 """Stage `read`: a source .mag on its template -> interior shapes, pins and the cell frame size.
 
 The frame (rails, wells, implants) is dropped here and drawn again from the target table.
+Every layer of Magic's sky130A technology is read (dorow.magtech), under its name or an alias; a
+layer the template table has no entry for is refused with the reason, naming its line, and a name
+the technology does not define is an unknown layer (R2.8). Every other shape lies inside the cell
+boundary. Every signal pin label lies on li1, and each pin has a landing spot near one of its
+labels (dorow.pins): an mcon inside its li1 shape whose met1 pad keeps clear of the cell's met1.
 Magic stores one shape as several tiles wherever another layer's edge cuts across its planes
 (a 0.17 um viali as strips of 0.065 and 0.105 um): the tiles of each layer are merged into the
 regions they form and written out again as maximal horizontal strips, one canonical set of
@@ -9,9 +14,10 @@ merge into whole rectangles.
 """
 from dataclasses import dataclass, field
 
-from .. import magfile
+from .. import magfile, magtech, pins as pin_spots
 from ..errors import InputError
 from ..rowframe import POWER_PORTS, is_frame_rect
+from ..spans import merge
 from ..template import um
 
 LABEL_LAYERS = ("locali",)  # signal pins are li1 shapes (R2.5)
@@ -27,11 +33,19 @@ class SourceCell:
     pins: list                       # signal pin Labels
     hvt: bool = False
     dropped: list = field(default_factory=list)
+    spots: dict = field(default_factory=dict)    # label line -> (x, y) nm: its landing spot's centre, or None
 
 
 def read_source(path, src_tpl, kind="logic"):
-    known = set(src_tpl.layers)
-    cell = magfile.read(path, known_layers=known)
+    cell = magfile.read(path, known_layers=set(magtech.types()))
+    cell.rects = [r.moved(r.x1, r.y1, r.x2, r.y2) if r.layer == magtech.canonical(r.layer) else
+                  magfile.Rect(magtech.canonical(r.layer), r.x1, r.y1, r.x2, r.y2, r.line) for r in cell.rects]
+    for r in cell.rects:
+        if r.layer not in src_tpl.layers:
+            t = magtech.types()[r.layer]
+            raise InputError(path, r.line, f"layer '{r.layer}' (Magic {t.plane} plane) has no entry in the layers "
+                             f"table of template {src_tpl.name} ({src_tpl.path.name}:{src_tpl.line('layers')}): no "
+                             f"rule says how it may move, so it is not retargeted")
     bbox = cell.prop("FIXED_BBOX")
     if bbox is None:
         raise InputError(path, None, "no FIXED_BBOX property: the cell boundary is unknown")
@@ -51,6 +65,10 @@ def read_source(path, src_tpl, kind="logic"):
         role = src_tpl.layers[r.layer].get("role")
         if role == "template" or is_frame_rect(src_tpl, r, x2):
             dropped.append(r)
+        elif r.x1 < 0 or r.y1 < 0 or r.x2 > x2 or r.y2 > y2:
+            raise InputError(path, r.line, f"{r.layer} {r.x1 / 1000:g} {r.y1 / 1000:g} {r.x2 / 1000:g} {r.y2 / 1000:g} um "
+                             f"lies outside the cell boundary (FIXED_BBOX {x2 / 1000:g} x {y2 / 1000:g} um); only the "
+                             f"frame (rails, wells, implants) may reach beyond it")
         else:
             interior.append(r)
     power = {name for name, _, _ in POWER_PORTS}
@@ -64,7 +82,48 @@ def read_source(path, src_tpl, kind="logic"):
     interior = merge_tiles(interior, path, {name for name, spec in src_tpl.layers.items() if spec.get("fixed")})
     hvt = any(src_tpl.layers[r.layer].get("device", "").endswith("_hvt") for r in interior)
     return SourceCell(name=cell.name, path=path, kind=kind, width_nm=x2, rects=interior, pins=pins,
-                      hvt=hvt, dropped=dropped)
+                      hvt=hvt, dropped=dropped, spots=landing_spots(path, src_tpl, cell.rects, pins))
+
+
+def landing_spots(path, src_tpl, rects, pins):
+    """{label line: (x, y) nm}: each label's landing spot (dorow.pins) in the source, the centre
+    nearest the label's centre among those whose mcon square overlaps the label; None for a label
+    with none. A label on no li1 shape, or a pin none of whose labels has a spot, is refused."""
+    groups = {name: set(spec.get("groups", ())) for name, spec in src_tpl.layers.items()}
+    li = [(r.x1, r.y1, r.x2, r.y2) for r in rects if "li" in groups.get(r.layer, ())]
+    m1 = [(r.x1, r.y1, r.x2, r.y2) for r in rects if "m1" in groups.get(r.layer, ())]
+    rules = pin_spots.spot_rules(src_tpl)
+    h = rules.size // 2
+    grid = src_tpl.grid_nm
+    out = {}
+    for lb in pins:
+        b = lb.rect
+        region = pin_spots.pin_li(li, (b.x1, b.y1, b.x2, b.y2))
+        if region.is_empty():
+            raise InputError(path, lb.line, f"pin {lb.text}: its label lies on no li1 shape (a pin is an li1 "
+                             f"shape; a label only names it)")
+        cx, cy = (b.x1 + b.x2) / 2, (b.y1 + b.y2) / 2
+        xs = range((b.x1 - h) // grid * grid, b.x2 + h + grid, grid)
+        best = None
+        for x in sorted(xs, key=lambda v: (abs(v - cx), v)):
+            if best is not None and abs(x - cx) > best[0]:
+                break
+            for lo, hi in pin_spots.centres_at(region, m1, x, rules):
+                lo, hi = max(lo, b.y1 - h), min(hi, b.y2 + h)      # the square overlaps the label
+                if lo > hi:
+                    continue
+                y = min(max(round(cy / grid) * grid, -(-lo // grid) * grid), hi // grid * grid)
+                if lo <= y <= hi:
+                    cand = (abs(x - cx) + abs(y - cy), x, y)
+                    best = min(best, cand) if best else cand
+        out[lb.line] = best[1:] if best else None
+    for name in sorted({lb.text for lb in pins}):
+        mine = [lb for lb in pins if lb.text == name]
+        if all(out[lb.line] is None for lb in mine):
+            raise InputError(path, mine[0].line, f"pin {name}: no landing spot on its li1 shape at its label"
+                             f"{'s' if len(mine) > 1 else ''} (lines {', '.join(str(lb.line) for lb in mine)}): "
+                             f"nowhere does an mcon fit whose met1 pad keeps the met1 spacing from the cell's met1")
+    return out
 
 
 def _strips(rects):
@@ -73,13 +132,7 @@ def _strips(rects):
     ys = sorted({y for r in rects for y in (r.y1, r.y2)})
     done, open_ = [], {}                # open_: (x1, x2) -> y1 of the strip still growing
     for lo, hi in zip(ys, ys[1:]):
-        spans = sorted((r.x1, r.x2) for r in rects if r.y1 <= lo and hi <= r.y2)
-        merged = []
-        for x1, x2 in spans:
-            if merged and x1 <= merged[-1][1]:
-                merged[-1][1] = max(merged[-1][1], x2)
-            else:
-                merged.append([x1, x2])
+        merged = merge((r.x1, r.x2) for r in rects if r.y1 <= lo and hi <= r.y2)
         now = {}
         for x1, x2 in merged:
             now[(x1, x2)] = open_.pop((x1, x2), lo)

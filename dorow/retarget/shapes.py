@@ -1,7 +1,8 @@
 """The shapes both constraint stages work on, the rule lookups, and which shapes interact.
 
-A Shape is one rectangle of the source (after tile merging) or one pin label, in target grid
-units. Its x edges are what the x stage (constrain.py) moves; its y edges are what the y stage
+A Shape is one rectangle of the source (after tile merging), one pin label, or one label's
+landing spot (dorow.pins: an mcon square on the pin's li1 where a router lands; not drawn), in
+target grid units. Its x edges are what the x stage (constrain.py) moves; its y edges are what the y stage
 (stretch.py) sets. Both stages read the rules through `Rules` and ask `related` and
 `Components` the same questions, so they agree on which pairs interact.
 """
@@ -13,7 +14,8 @@ import networkx as nx
 from ..errors import InputError
 from ..template import um
 
-PIN_GROUP = "pin"  # signal pin labels: stay on their li1 shape, on an li1 track
+PIN_GROUP = "pin"      # landing spots: stay inside their li1 shape; one of each pin's on an li1 track
+LABEL_GROUP = "label"  # pin labels: stay on their li1 shape, keep their size
 
 
 @dataclass
@@ -21,7 +23,7 @@ class Shape:
     idx: int
     layer: str
     groups: tuple
-    fixed: bool        # a contact or pin label: its size is kept
+    fixed: bool        # a contact, device body or landing spot: its size is kept
     x1: int            # source x, target grid units
     x2: int
     y1: int            # source y, then (after the y stage) target y, target grid units
@@ -49,13 +51,14 @@ class Shape:
 
     @property
     def fixed_height(self):
-        """Height kept in y: a contact or label, or diffusion (the device W)."""
+        """Height kept in y: a contact, a device body or landing spot, or diffusion (the device W)."""
         return self.fixed or "diff" in self.groups
 
 
-def make(src_tpl, dst_tpl, rects, pins, snapped):
-    """Shapes of the interior rects and the pin labels, snapped to the target grid (each snap
-    recorded in `snapped` as (what, line, old nm, new nm))."""
+def make(src_tpl, dst_tpl, rects, pins, snapped, spots=None):
+    """Shapes of the interior rects, the pin labels and their landing spots (`spots`: label line
+    -> (x, y) nm of the spot's centre in the source, or None), snapped to the target grid (each
+    snap recorded in `snapped` as (what, line, old nm, new nm))."""
     grid = dst_tpl.grid_nm
 
     def snap(v, what, line):
@@ -74,10 +77,25 @@ def make(src_tpl, dst_tpl, rects, pins, snapped):
     for lb in pins:
         r = lb.rect
         box = [snap(v, "label", lb.line) for v in (r.x1, r.x2, r.y1, r.y2)]
-        shapes.append(Shape(len(shapes), "label:" + lb.layer, (PIN_GROUP,), True, *box, lb.line, text=lb.text))
+        # a label names its li1: it keeps its width (constrain.py) and stretches with the li1 in y
+        shapes.append(Shape(len(shapes), "label:" + lb.layer, (LABEL_GROUP,), False, *box, lb.line, text=lb.text))
+    size = spot_size(dst_tpl)
+    for lb in pins:
+        centre = (spots or {}).get(lb.line)
+        if centre is None:
+            continue
+        x1, y1 = centre[0] - size // 2, centre[1] - size // 2
+        box = [snap(v, "landing spot", lb.line) for v in (x1, x1 + size, y1, y1 + size)]
+        shapes.append(Shape(len(shapes), "spot:" + lb.text, (PIN_GROUP,), True, *box, lb.line, text=lb.text))
     for s in shapes:
         s.sy1, s.sy2 = s.y1, s.y2
     return shapes
+
+
+def spot_size(tpl):
+    """A landing spot's edge (nm): the template's exact mcon size."""
+    from ..pins import spot_rules
+    return spot_rules(tpl).size
 
 
 def needed(space, gap):
@@ -148,14 +166,22 @@ class Rules:
         """The width rule of a group (target grid units), 0 if it has none."""
         return max([v for v, _, _ in self.width.get(group, [])], default=0)
 
+    def pad_reach(self):
+        """How far in x a landing spot's met1 pad (the one-direction m1/mcon enclosure) and the
+        met1 spacing beyond it reach from the spot (target grid units)."""
+        enc_dir = max([v for v, _, _ in self.encl_dir.get(("m1", "mcon"), [])], default=0)
+        space = max([v for v, _, _ in self.spacing.get(("m1", "m1"), [])], default=0)
+        return enc_dir + space
+
     def related(self, a, b):
-        """Do two shapes interact at all: a common group, a spacing or enclosure rule, or a pin
-        label on li1."""
+        """Do two shapes interact at all: a common group, a spacing or enclosure rule, a pin
+        label or landing spot on li1, or a landing spot and met1 (its pad's clearance)."""
         if set(a.groups) & set(b.groups):
             return True
         if self.spacings(a, b) or self.enclosures(a, b, self.encl) or self.enclosures(b, a, self.encl):
             return True
-        return PIN_GROUP in a.groups + b.groups and "li" in a.groups + b.groups
+        both = a.groups + b.groups
+        return (PIN_GROUP in both or LABEL_GROUP in both) and "li" in both or PIN_GROUP in both and "m1" in both
 
 
 class Components:

@@ -6,7 +6,7 @@ nwell edge, row top) are fixed at their target values; between them the row stre
 staircase through stretchable shapes (wires, poly between devices) wherever no straight line
 is free of fixed-height shapes. The hard constraints, each from the source drawing:
 
-  1. A fixed-height shape (diffusion, so device W; a contact; a pin label) keeps its height;
+  1. A fixed-height shape (diffusion, so device W; a contact or device body; a landing spot) keeps its height;
      any other shape keeps at least its height.
   2. Every shape edge keeps at least its distance from the anchor below it and the anchor
      above it (a shape beyond the row edge moves with it).
@@ -16,7 +16,8 @@ is free of fixed-height shapes. The hard constraints, each from the source drawi
   4. Two tiles of one polygon (same group component) closer in x than the group's width keep
      their y edges as in 3, so a cross-section through them never drops below the width.
   5. Two interacting shapes side by side in x, closer than their spacing window and apart in
-     y, keep at least their y gap (the x stage then needs no more x than the source had).
+     y, keep at least their y gap (the x stage then needs no more x than the source had). A
+     landing spot and met1 count as interacting within the reach of the spot's met1 pad.
 
 So every y distance that any rule reads is kept or grows, and every y rule the source met is
 met by construction. Shapes side by side that overlap in y are left free in y: the x stage
@@ -39,7 +40,7 @@ from ortools.sat.python import cp_model
 
 from ..errors import InputError
 from ..template import um
-from .shapes import longest_paths, near_pairs
+from .shapes import PIN_GROUP, longest_paths, near_pairs
 
 ROW_BOTTOM = "row_bottom"
 CONTACT_PAIR_COST = 100     # per grid unit of a near contact pair's y offset, against 1 for a wire's
@@ -128,6 +129,8 @@ def constraints(shapes, rules, comps, anchors, src_name):
                     keep(ea, pa, eb, pb, f"{why} keep their y order and distances")
             continue
         window = rules.window(a, b)
+        if PIN_GROUP in a.groups + b.groups and "m1" in a.groups + b.groups:
+            window = rules.pad_reach()      # a landing spot's met1 pad keeps its clearance in y
         if xgap >= window:
             continue
         if b.sy1 >= a.sy2:      # b above a

@@ -1,11 +1,18 @@
 """Cell LEF from a .mag cell (R2.5): pins on their li1 shapes, power pins on the met1 rails,
 OBS for the rest of li1 and met1, our SITE, SYMMETRY, CLASS, and antenna data per signal pin
 (ANTENNAGATEAREA, ANTENNADIFFAREA) as Magic's `lef write` computes it: the gate area (poly over
-diffusion) and the source/drain diffusion area of the pin's net inside the cell."""
+diffusion) and the source/drain diffusion area of the pin's net inside the cell.
+
+A signal pin's PORT is its li1 shape: every li1 polygon one of its labels lies on (dorow.pins),
+whatever the labels' size or number. A router lands on it at a landing spot, an mcon on one of
+the template's li1 x tracks inside that shape with its met1 pad clear of the cell's met1; a pin
+without one (or without any li1 under its labels) is refused, never written with an empty PORT."""
 import re
 
 import klayout.db as kdb
 
+from ..errors import InputError
+from ..pins import pin_li, pins_without_spot
 from ..rowframe import POWER_PORTS
 from ..template import um
 
@@ -36,16 +43,25 @@ def _layer_region(cell, tpl, group):
 
 
 def pin_shapes(cell, tpl):
-    """Signal pin name -> li1 rects (nm) of the li1 polygons its label sits on."""
-    li = _layer_region(cell, tpl, "li")
+    """Signal pin name -> li1 rects (nm) of the li1 polygons its labels lie on (dorow.pins.pin_li)."""
+    li = [(r.x1, r.y1, r.x2, r.y2) for r in cell.rects if "li" in tpl.layers.get(r.layer, {}).get("groups", ())]
     out = {}
     for lb in cell.labels:
         if not lb.port or lb.text in dict((p[0], p) for p in POWER_PORTS):
             continue
-        probe = kdb.Region(kdb.Box(lb.rect.x1, lb.rect.y1, lb.rect.x2, lb.rect.y2))
-        hit = li.interacting(probe)
+        hit = pin_li(li, (lb.rect.x1, lb.rect.y1, lb.rect.x2, lb.rect.y2))
         out.setdefault(lb.text, kdb.Region()).insert(hit)
     return {name: _rects(reg) for name, reg in out.items()}
+
+
+def _refuse_unlandable(cell, tpl):
+    """InputError for the first signal pin with no landing spot on the template's li1 tracks."""
+    missing = pins_without_spot(cell, tpl)
+    if missing:
+        lb = next(lb for lb in cell.labels if lb.port and lb.text == missing[0])
+        raise InputError(cell.path or cell.name, lb.line or None, f"pin {missing[0]} of {cell.name}: no landing spot "
+                         f"on an li1 track of {tpl.name} (an mcon inside its li1 shape, its met1 pad clear of the "
+                         f"cell's met1): no LEF is written")
 
 
 # LEF antenna keywords, and the digits they are written with (um2; Magic writes six as well).
@@ -124,6 +140,7 @@ def cell_lef(cell, tpl):
              f"  SIZE {_fmt(width_nm)} BY {_fmt(row_h)} ;",
              f"  SYMMETRY {cell.prop('LEFsymmetry') or 'X Y'} ;",
              f"  SITE {site['name']} ;"]
+    _refuse_unlandable(cell, tpl)
     pins = pin_shapes(cell, tpl)
     antennas = antenna_areas(cell, tpl)
     uses = {lb.text: lb.port_use for lb in cell.labels if lb.port}

@@ -17,13 +17,13 @@ MACRO dorow_inv_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 0.155 1.355 0.435 1.685 ;
+        RECT 0.155 1.355 0.455 1.685 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.462000 ;
+    ANTENNADIFFAREA 0.429000 ;
     PORT
       LAYER li1 ;
         RECT 0.635 0.580 0.805 2.745 ;
@@ -66,8 +66,8 @@ MACRO dorow_inv_1
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
-      RECT 0.085 0.085 0.425 0.830 ;
-      RECT 0.085 2.155 0.425 3.245 ;
+      RECT 0.135 0.085 0.465 0.830 ;
+      RECT 0.135 2.155 0.465 3.245 ;
       RECT 0.000 3.245 1.440 3.415 ;
   END
 END dorow_inv_1
@@ -85,7 +85,7 @@ MACRO dorow_xor2_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.740 1.555 2.145 1.725 ;
+        RECT 0.865 1.555 2.195 1.725 ;
     END
   END A
   PIN A_N
@@ -94,51 +94,51 @@ MACRO dorow_xor2_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.425 0.780 0.595 1.465 ;
-        RECT 0.595 0.860 1.665 1.030 ;
+        RECT 0.465 0.780 0.635 1.465 ;
+        RECT 0.635 0.860 1.675 1.030 ;
     END
   END A_N
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.151200 ;
+    ANTENNADIFFAREA 0.138600 ;
     PORT
       LAYER li1 ;
-        RECT 0.635 0.280 0.835 0.610 ;
+        RECT 0.635 0.280 0.845 0.610 ;
     END
   END B
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.138600 ;
+    ANTENNADIFFAREA 0.155400 ;
     PORT
       LAYER li1 ;
-        RECT 1.625 0.280 2.245 0.610 ;
+        RECT 1.675 0.280 2.245 0.610 ;
     END
   END B_N
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.063000 ;
-    ANTENNADIFFAREA 0.474600 ;
+    ANTENNADIFFAREA 0.453600 ;
     PORT
       LAYER li1 ;
-        RECT 0.085 0.280 0.345 0.610 ;
-        RECT 0.085 0.610 0.255 2.345 ;
-        RECT 0.085 2.345 0.345 2.675 ;
+        RECT 0.125 0.280 0.385 0.610 ;
+        RECT 0.125 0.610 0.295 2.345 ;
+        RECT 0.125 2.345 0.385 2.675 ;
     END
   END X
   PIN X_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.063000 ;
-    ANTENNADIFFAREA 0.651000 ;
+    ANTENNADIFFAREA 0.247800 ;
     PORT
       LAYER li1 ;
-        RECT 0.425 1.815 0.595 2.065 ;
-        RECT 0.595 1.895 1.485 2.065 ;
-        RECT 1.485 1.895 1.655 2.675 ;
-        RECT 0.425 2.065 0.595 2.145 ;
+        RECT 0.465 1.815 0.635 2.065 ;
+        RECT 0.635 1.895 2.075 2.065 ;
+        RECT 2.075 1.895 2.245 2.675 ;
+        RECT 0.465 2.065 0.635 2.145 ;
     END
   END X_N
   PIN VGND
@@ -179,19 +179,19 @@ MACRO dorow_xor2_1
     LAYER li1 ;
       RECT 0.000 -0.085 2.880 0.085 ;
       RECT 2.415 0.280 2.585 1.815 ;
-      RECT 1.175 0.335 1.345 0.665 ;
+      RECT 1.185 0.335 1.355 0.665 ;
       RECT 2.415 1.815 2.595 2.145 ;
-      RECT 0.595 2.345 0.765 3.245 ;
+      RECT 0.635 2.345 0.805 3.245 ;
       RECT 2.495 2.345 2.665 3.245 ;
       RECT 0.000 3.245 2.880 3.415 ;
     LAYER met1 ;
-      RECT 1.005 0.385 1.405 0.970 ;
-      RECT 1.160 0.970 1.300 1.865 ;
-      RECT 1.965 1.635 2.645 1.865 ;
-      RECT 1.005 1.865 1.375 2.095 ;
+      RECT 1.125 0.385 1.415 0.970 ;
+      RECT 1.200 0.970 1.340 1.865 ;
+      RECT 2.355 1.635 2.645 1.865 ;
+      RECT 1.125 1.865 1.415 2.095 ;
       RECT 2.430 1.865 2.570 2.625 ;
-      RECT 0.070 2.395 0.405 2.485 ;
-      RECT 0.070 2.485 2.430 2.625 ;
+      RECT 0.155 2.395 0.445 2.485 ;
+      RECT 0.155 2.485 2.430 2.625 ;
   END
 END dorow_xor2_1
 

@@ -34,7 +34,7 @@ import sys
 from pathlib import Path
 
 from dorow import draw
-from dorow.draw import compose, pin
+from dorow.draw import Sketch, compose, pin
 
 NAME = "case_dff"
 
@@ -110,50 +110,35 @@ def layout(space=SPACE):
     width = -(-(x + 60 + 135) // 460) * 460
     c = {k: (v[0] + v[1]) // 2 for k, v in X.items()}
 
-    s, cont, via = [], [], []
-
-    def r(layer, x1, y1, x2, y2):
-        assert x1 < x2 and y1 < y2, (layer, x1, y1, x2, y2)
-        assert all(v % 5 == 0 for v in (x1, y1, x2, y2)), (layer, x1, y1, x2, y2)
-        s.append((layer, x1, y1, x2, y2))
+    sk = Sketch()
 
     # -- devices ----------------------------------------------------------------------------
     for a, b in segs:
-        r("ndiff", a, ND[0], b, ND[1])
-        r("pdiff", a, PD[0], b, PD[1])
+        sk.add("ndiff", a, ND[0], b, ND[1])
+        sk.add("pdiff", a, PD[0], b, PD[1])
     gates = [k for k in X if k.startswith("G")]
     for g in gates:
         gl, gr = X[g]
-        r("scnmos", gl, ND[0], gr, ND[1])
-        r("scpmos", gl, PD[0], gr, PD[1])
-        r("poly", gl, POLY_LO, gr, ND[0])
-        r("poly", gl, PD[1], gr, POLY_HI)
+        sk.add("scnmos", gl, ND[0], gr, ND[1])
+        sk.add("scpmos", gl, PD[0], gr, PD[1])
+        sk.add("poly", gl, POLY_LO, gr, ND[0])
+        sk.add("poly", gl, PD[1], gr, POLY_HI)
 
     def full(g):                 # a gate column shared by its n and p device
-        r("poly", X[g][0], ND[1], X[g][1], PD[0])
+        sk.col(X[g][0], ND[1], PD[0])
 
     def nstub(g, top):           # n gate poly up to `top`
-        r("poly", X[g][0], ND[1], X[g][1], top)
+        sk.col(X[g][0], ND[1], top)
 
     def pstub(g, bot):
-        r("poly", X[g][0], bot, X[g][1], PD[0])
+        sk.col(X[g][0], bot, PD[0])
 
-    def pcon(xc, y, pad_x=None, pad_y=None):
-        """poly contact at (xc, y) (centre, y = bottom), with its poly pad: (x1, x2) / (y1, y2)."""
-        x1, y1 = xc - 85, y
-        cont.append(("polycont", x1, y1, x1 + 170, y1 + 170))
-        px = pad_x or (x1 - 50, x1 + 220)
-        py = pad_y or (y1 - 80, y1 + 250)
-        r("poly", px[0], py[0], px[1], py[1])
+    def pcon(g, y, dx=0):
+        """poly contact on gate column g at y (bottom), centred on it and shifted by dx."""
+        return sk.pad(X[g][0], (y, y + 170), dx)
 
-    def li(x1, y1, x2, y2):
-        r("locali", x1, y1, x2, y2)
-
-    def m1(x1, y1, x2, y2):
-        r("metal1", x1, y1, x2, y2)
-
-    def mcon(xc, y):
-        via.append(("viali", xc - 85, y, xc + 85, y + 170))
+    def mcon(xc, y, pad=False):  # an mcon centred at xc, y = bottom; pad: with its met1 pad
+        sk.via(xc - 85, y, xc + 85, y + 170, pad=pad)
 
     # diffusion contacts: supply straps, output contacts, met1 straps (mcon stacked on them)
     supply = ("q1", "q3", "q5", "q7")
@@ -163,107 +148,106 @@ def layout(space=SPACE):
             continue
         x1, x2 = X[q]
         if q in straps:
-            cont += [("ndiffc", x1, NCS[0], x2, NCS[1]), ("pdiffc", x1, PCS[0], x2, PCS[1])]
-            li(x1 - 80, NCS[0], x2 + 80, NCS[1])
-            li(x1 - 80, PCS[0], x2 + 80, PCS[1])
+            sk.contact("ndiffc", x1, NCS[0], x2, NCS[1])
+            sk.contact("pdiffc", x1, PCS[0], x2, PCS[1])
+            sk.li(x1 - 80, NCS[0], x2 + 80, NCS[1])
+            sk.li(x1 - 80, PCS[0], x2 + 80, PCS[1])
             mcon(c[q], NCS[0])
             mcon(c[q], PCS[0])
             # strap: 0.23 at its mcons, up to 0.75 (its step sits beside the D pin box, not in
             # the 0.655-0.70 band no fixed shape covers), 0.14 through the middle band
-            m1(x1 - 30, NCS[0] - 60, x2 + 30, 750)
-            m1(x1 - 30, 1980, x2 + 30, PCS[1] + 60)
-            m1(c[q] - 70, 750, c[q] + 70, 1980)
+            sk.m1(x1 - 30, NCS[0] - 60, x2 + 30, 750)
+            sk.m1(x1 - 30, 1980, x2 + 30, PCS[1] + 60)
+            sk.m1(c[q] - 70, 750, c[q] + 70, 1980)
         else:
-            cont += [("ndiffc", x1, NC[0], x2, NC[1]), ("pdiffc", x1, PC[0], x2, PC[1])]
+            sk.contact("ndiffc", x1, NC[0], x2, NC[1])
+            sk.contact("pdiffc", x1, PC[0], x2, PC[1])
             if q in supply:
-                li(x1, 85, x2, NC[1] + 80)
-                li(x1, PC[0] - 80, x2, 2635)
+                sk.li(x1, 85, x2, NC[1] + 80)
+                sk.li(x1, PC[0] - 80, x2, 2635)
             else:
-                li(max(85, x1 - 80), NC[0], min(width - 85, x2 + 80), NC[1])
-                li(max(85, x1 - 80), PC[0], min(width - 85, x2 + 80), PC[1])
+                sk.li(max(85, x1 - 80), NC[0], min(width - 85, x2 + 80), NC[1])
+                sk.li(max(85, x1 - 80), PC[0], min(width - 85, x2 + 80), PC[1])
 
     G = {k: X[k] for k in X if k.startswith("G")}
 
     def hli(x1, x2, y):           # horizontal li wire, y = bottom, 0.17 high
-        li(min(x1, x2), y, max(x1, x2), y + 170)
+        sk.li(min(x1, x2), y, max(x1, x2), y + 170)
 
     # -- left end: the m1 -> m2 inverter (m2 | m1 | P) ------------------------------------
-    li(85, NC[0], 255, PC[1])                       # m2: n and p contacts joined at the edge
+    sk.li(85, NC[0], 255, PC[1])                    # m2: n and p contacts joined at the edge
     full("G1")
     g1c = max(c["G1"], 255 + 170 + 85)
-    pcon(g1c, 1605)                                 # m1 (arm) on the inverter gate
-    li(g1c - 85, 1525, g1c + 85, 1855)
-    mcon(g1c, 1605)
-    m1(g1c - 115, 1545, g1c + 115, 1835)
+    pcon("G1", 1605, dx=g1c - c["G1"])              # m1 (arm) on the inverter gate
+    sk.li(g1c - 85, 1525, g1c + 85, 1855)
+    mcon(g1c, 1605, pad=True)
     # -- master: P | D . A_M | m1 | m2 . B_M | P --------------------------------------------
     full("G2")                                      # D
-    pcon(c["G2"], LO[0])
-    li(PIN_X["D"] - 85, LO[0], c["G2"] + 165, LO[1])   # D pin on its track, low
-    li(PIN_X["D"] - 85, DPIN[0], PIN_X["D"] + 85, LO[0])
+    pcon("G2", LO[0])
+    sk.li(PIN_X["D"] - 85, LO[0], c["G2"] + 165, LO[1])  # D pin on its track, low
+    sk.li(PIN_X["D"] - 85, DPIN[0], PIN_X["D"] + 85, LO[0])
     a = G["G3"]                                     # A_M: n CLK_N (LO), p CLK (HI), pads to the right
     nstub("G3", 765)
     pstub("G3", 1910)
-    pcon(a[0] + 135, LO[0], pad_x=(a[0], a[1] + 120))
-    pcon(a[0] + 135, HI[0], pad_x=(a[0], a[1] + 120))
-    li(a[0] - 30, LO[0], a[0] + 300, LO[1])
-    li(a[0] - 30, HI[0], a[0] + 300, HI[1])
-    m1(g1c - 115, 1620, c["q2"], 1760)              # m1 arm to the strap
+    pcon("G3", LO[0], dx=60)
+    pcon("G3", HI[0], dx=60)
+    sk.li(a[0] - 30, LO[0], a[0] + 300, LO[1])
+    sk.li(a[0] - 30, HI[0], a[0] + 300, HI[1])
+    sk.m1(g1c - 115, 1620, c["q2"], 1760)           # m1 arm to the strap
     full("G4")                                      # m2 gate of the master feedback
-    pcon(c["G4"], M2[0])
-    li(c["G4"] - 165, M2[0], c["G4"] + 165, M2[1])
-    mcon(c["G4"], M2[0])
+    pcon("G4", M2[0])
+    sk.li(c["G4"] - 165, M2[0], c["G4"] + 165, M2[1])
+    mcon(c["G4"], M2[0], pad=True)
     b = G["G5"]                                     # B_M: n CLK by the bar, p CLK_N
     nstub("G5", BAR[1])
-    r("poly", b[0], BAR[0], G["G6"][1], BAR[1])
+    sk.add("poly", b[0], BAR[0], G["G6"][1], BAR[1])
     pstub("G5", 1420)
-    pcon(c["G5"], BP[0])
-    li(c["G5"] - 85, RLO[0], c["G5"] + 85, BP[1] + 80)
+    pcon("G5", BP[0])
+    sk.li(c["G5"] - 85, RLO[0], c["G5"] + 85, BP[1] + 80)
     # -- CLK inverter: CLK_N joined in li at the break, CLK over it in poly ------------------
     g6 = G["G6"]
     nstub("G6", BAR[1])
     full("G6")
-    pcon(g6[1] - 135, HI[0], pad_x=(g6[0] - 120, g6[1]))    # CLK for the master side
-    li(g6[1] - 220, HI[0] - 80, g6[1] - 50, HI[1] + 80)
+    pcon("G6", HI[0], dx=-60)                       # CLK for the master side
+    sk.li(g6[1] - 220, HI[0] - 80, g6[1] - 50, HI[1] + 80)
     xn = g6[1] - 50 + 170                           # CLK_N: n and p contacts joined in li
-    li(xn, NC[0], xn + 170, PC[1])
+    sk.li(xn, NC[0], xn + 170, PC[1])
     b7 = G["G7"]
-    r("poly", g6[0], BAR[0], b7[1], BAR[1])
+    sk.add("poly", g6[0], BAR[0], b7[1], BAR[1])
     xb = xn + 170 + 170 + 85                        # CLK for the slave side, off the bar
-    r("poly", xb - 75, BAR[1], xb + 75, 1580)
-    pcon(xb, HI[0], pad_x=(xb - 135, xb + 135))
-    li(xb - 85, HI[0] - 80, xb + 85, HI[1] + 80)
+    sk.col(xb - 75, BAR[1], 1580)
+    sk.pad(xb - 75, HI)
+    sk.li(xb - 85, HI[0] - 80, xb + 85, HI[1] + 80)
     # -- slave: P | B_S . m2 | s1 | A_S . Q | P ---------------------------------------------
     nstub("G7", BAR[1])
     pstub("G7", 1420)
-    pcon(c["G7"], BP[0])
-    li(c["G7"] - 85, RLO[0], c["G7"] + 85, BP[1] + 80)
+    pcon("G7", BP[0])
+    sk.li(c["G7"] - 85, RLO[0], c["G7"] + 85, BP[1] + 80)
     full("G8")
-    pcon(c["G8"], M8[0])
-    li(c["G8"] - 165, M8[0], c["G8"] + 165, M8[1])
-    mcon(c["G8"], M8[0])
-    m1(c["G4"] - 115, M2[0] - 60, c["G4"] + 115, M2[1] + 60)     # m2 over the centre in met1
-    m1(c["G8"] - 115, M8[0] - 60, c["G8"] + 115, M8[1] + 60)
-    m1(c["G4"], M8[1] - 80, c["G8"], M8[1] + 60)
+    pcon("G8", M8[0])
+    sk.li(c["G8"] - 165, M8[0], c["G8"] + 165, M8[1])
+    mcon(c["G8"], M8[0], pad=True)
+    sk.m1(c["G4"], M8[1] - 80, c["G8"], M8[1] + 60)  # m2 over the centre in met1
     xs1 = c["q6"] + 200                             # s1 off its strap, beside the strap
     mcon(xs1, M2S[0])
-    li(xs1 - 85, M2S[0], xs1 + 85, M2S[1])
-    m1(c["q6"] - 70, M2S[0] - 60, xs1 + 115, M2S[1] + 60)
+    sk.li(xs1 - 85, M2S[0], xs1 + 85, M2S[1])
+    sk.m1(c["q6"] - 70, M2S[0] - 60, xs1 + 115, M2S[1] + 60)
     a = G["G9"]                                     # A_S, pads to the left
     nstub("G9", LOS[0] - 80)
     pstub("G9", 1910)
-    pcon(a[1] - 135, LOS[0], pad_x=(a[0] - 120, a[1]))
-    pcon(a[1] - 135, HI[0], pad_x=(a[0] - 120, a[1]))
-    li(a[1] - 300, RLO[0], a[1] + 30, LOS[1])
-    li(a[1] - 300, HI[0], a[1] + 30, HI[1])
+    pcon("G9", LOS[0], dx=-60)
+    pcon("G9", HI[0], dx=-60)
+    sk.li(a[1] - 300, RLO[0], a[1] + 30, LOS[1])
+    sk.li(a[1] - 300, HI[0], a[1] + 30, HI[1])
     full("G10")                                     # Q gate of the slave feedback
-    pcon(c["G10"], LO[0])
-    li(c["G10"] - 85, LO[0] - 80, c["G10"] + 85, LO[1] + 80)
+    pcon("G10", LO[0])
+    sk.li(c["G10"] - 85, LO[0] - 80, c["G10"] + 85, LO[1] + 80)
     full("G11")                                     # s1 into the output inverter
-    pcon(c["G11"], G11C)
-    li(c["G11"] - 85, G11C - 80, c["G11"] + 85, G11C + 250)
+    pcon("G11", G11C)
+    sk.li(c["G11"] - 85, G11C - 80, c["G11"] + 85, G11C + 250)
     xq = c["q8"] + 45                               # Q: n and p contacts joined at the edge
-    li(xq, NC[0], xq + 170, PC[1])
-    li(PIN_X["Q"] - 85, NC[0], xq + 170, RLO[0])    # Q pin on its track, low
+    sk.li(xq, NC[0], xq + 170, PC[1])
+    sk.li(PIN_X["Q"] - 85, NC[0], xq + 170, RLO[0])  # Q pin on its track, low
 
     # -- rivers and locals ------------------------------------------------------------------
     hli(G["G3"][0] + 50, G["G9"][1] - 50, RLO[0])   # CLK_N
@@ -275,7 +259,7 @@ def layout(space=SPACE):
     hli(xs1 - 85, c["G11"] + 85, M2S[0])
     # Q: edge -> under the output inverter's gate contact -> Q gate of the slave feedback
     hli(c["G10"] - 85, xq + 170, RLO[0])
-    return s, cont, via, X, c, width
+    return sk.shapes, sk.contacts, sk.vias, X, c, width
 
 
 def case_dff(tpl):

@@ -23,6 +23,8 @@ sharing an uncontacted node, || the one diffusion break, in the p row only; gate
 Columns 1-3 are the reset inverter and the master NOR (its p pull-up m2 - m1 - R - VPWR ends at
 m2, hence the p break), 4-7 the master's clocked inverters, 8-9 the CLK fingers around the CLK_N
 contacts, 10-13 the slave's clocked inverters, 14-15 the slave NOR ending at Q on the right edge.
+The master/slave core (m1, m2's wiring to the slave, the clocks and s1, columns 3-14) is drawn by
+ffcore.py, which case_dffsr and case_sdff share.
 
 Clocks: the CLK fingers feed column 7's p gate by a poly bar under the p diffusion and column
 10's n gate by a poly bar over the n diffusion; column 7's n gate and column 10's p gate take
@@ -49,36 +51,24 @@ import sys
 from pathlib import Path
 
 from dorow import draw
-from dorow.draw import compose, pin
+from dorow.draw import Sketch, compose, pin
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))   # ffcore beside this file, however it is run
+import ffcore                                                # noqa: E402
+from ffcore import HI, LO, NC, NCU, PC, RLO                  # noqa: E402
 
 L = 150                              # gate length
 ND = (235, 655)                      # n diffusion (W 0.42)
 PD = (2065, 2485)                    # p diffusion (W 0.42)
 POLY_BOT, POLY_TOP = 105, 2615       # gate end caps 0.13 past the diffusion
-NC = (275, 445)                      # n diffusion contact
-NCU = (355, 525)                     # n contact whose li rises (li.3 above the li rail)
-PC = (2275, 2445)                    # p diffusion contact
 PCR = (2135, 2305)                   # R p contact at the edge, under an mcon (licon.5c in y)
-PCC = (2190, 2360)                   # CLK_N p contact (li enclosed in y, clear of the li rail)
-RLO = (785, 955)                     # low river (li)
-RHI = (1765, 1935)                   # high river (li)
-LO = (845, 1015)                     # low poly contact (licon.14 above the n diffusion)
-MID = (1185, 1355)                   # middle poly contact
-HI = (1660, 1830)                    # high poly contact (licon.9 + psdm.5a below the p diffusion)
 RBL = (1015, 1185)                   # RESET_B contact and pin (between LO and MID)
 QL = (1265, 1435)                    # Q wire between column 14's two s1 contacts
 DL = (1265, 1435)                    # D contact and pin
-C7 = (1335, 1505)                    # column 7's n gate contact (CLK_N)
-C11 = (1205, 1375)                   # column 11's contact (m2)
-C10 = (1170, 1340)                   # column 10's p gate contact (CLK_N), 0.21 above the bottom bar
 NCR = (295, 465)                     # n contact at the right edge (licon.5c in y)
 PCE = (2245, 2415)                   # p contact 0.04 from a diffusion end (licon.5c in y)
-PCM = (2125, 2295)                   # m2 p contact under an mcon, 0.04 from the break
-BAR = (730, 880)                     # bottom poly bar (poly.4 above the n diffusion)
-TBAR = (1840, 1990)                  # top poly bar (poly.4 below the p diffusion)
 MLINE_R = (400, 540)                 # R met1 line over the n contacts (m1.2 above the VGND rail)
 RV = (600, 770)                      # R mcon at the left edge (straddles the n diffusion top)
-MLINE_M2 = (2165, 2305)              # m2 met1 line over the p contacts
 
 # gate pitches (nm): left edge to column 1, then column to column (see case_dffr()). Each is the
 # least the poly contacts, their li and the diffusion contacts between the columns allow, except
@@ -102,12 +92,6 @@ def columns():
     return xs, width
 
 
-def via(x1, y1, x2, y2, ydir=True):
-    """An mcon and its met1 pad (m1.4 0.03 all round, m1.5 0.06 in one direction)."""
-    m = ("metal1", x1 - 30, y1 - 60, x2 + 30, y2 + 60) if ydir else ("metal1", x1 - 60, y1 - 30, x2 + 60, y2 + 30)
-    return ("viali", x1, y1, x2, y2), m
-
-
 def case_dffr(tpl):
     """D flip-flop with reset, 30 devices, 18 sites (see the module docstring).
 
@@ -120,155 +104,82 @@ def case_dffr(tpl):
        |11| s1 |12| pf |13| VPWR |14| ps |15| Q
     """
     X, W = columns()
-    s, cont, vias = [], [], []
-
-    def c(layer, x1, y1, x2, y2):
-        cont.append((layer, x1, y1, x2, y2))
-
-    def v(x1, y1, x2, y2, ydir=True):
-        a, m = via(x1, y1, x2, y2, ydir)
-        vias.append(a)
-        s.append(m)
-
-    def pad(x, lev, dx=0, encx=50, ency=80):
-        """Poly contact on the column at x, shifted by dx; returns the contact rect."""
-        cx1, cx2 = x - 10 + dx, x + 160 + dx
-        s.append(("poly", min(x, cx1 - encx), lev[0] - ency, max(x + L, cx2 + encx), lev[1] + ency))
-        c("polycont", cx1, lev[0], cx2, lev[1])
-        return cx1, lev[0], cx2, lev[1]
-
-    def col(x, y1=POLY_BOT, y2=POLY_TOP):
-        s.append(("poly", x, y1, x + L, y2))
+    sk = Sketch(poly=(POLY_BOT, POLY_TOP), gate_l=L)
 
     # ---- poly columns ---------------------------------------------------------------------
     for i in (1, 2, 3, 4, 6, 8, 9, 11, 13, 14, 15):
-        col(X[i])
-    # split columns: n part / p part
-    col(X[5], POLY_BOT, LO[1] + 80); col(X[5], HI[0] - 80, POLY_TOP)
-    col(X[7], POLY_BOT, C7[1] + 80); col(X[7], TBAR[0], POLY_TOP)
-    col(X[10], POLY_BOT, BAR[1]); col(X[10], C10[0] - 80, POLY_TOP)
-    col(X[12], POLY_BOT, LO[1] + 80); col(X[12], HI[0] - 80, POLY_TOP)
-    s.append(("poly", X[8], BAR[0], X[10] + L, BAR[1]))      # CLK fingers and column 10's n gate
-    s.append(("poly", X[7], TBAR[0], X[8] + L, TBAR[1]))     # column 7's p gate from finger 8
+        sk.col(X[i])
+    ffcore.split_columns(sk, X)                              # 5, 7, 10, 12 and the CLK bars
 
     # ---- diffusion and gates --------------------------------------------------------------------
     xb = X[3] + 410                                         # end of the first p strip
-    s.append(("ndiff", 135, ND[0], W - 135, ND[1]))
-    s.append(("pdiff", 135, PD[0], xb, PD[1]))
-    s.append(("pdiff", xb + 270, PD[0], W - 135, PD[1]))
+    sk.add("ndiff", 135, ND[0], W - 135, ND[1])
+    sk.add("pdiff", 135, PD[0], xb, PD[1])
+    sk.add("pdiff", xb + 270, PD[0], W - 135, PD[1])
     for i in range(1, 16):
-        s.append(("scnmos", X[i], ND[0], X[i] + L, ND[1]))
-        s.append(("scpmos", X[i], PD[0], X[i] + L, PD[1]))
+        sk.add("scnmos", X[i], ND[0], X[i] + L, ND[1])
+        sk.add("scpmos", X[i], PD[0], X[i] + L, PD[1])
 
     # ---- supply contacts and straps -------------------------------------------------------------
     vg = [X[1] + 200, X[4] - 220, X[8] - 220, X[9] + 200, X[14] - 220]
     vp = [X[1] + 200, X[8] - 220, X[9] + 200, X[14] - 220]
     for x in vg:
-        c("ndiffc", x, NC[0], x + 170, NC[1]); s.append(("locali", x, 85, x + 170, NC[1] + 80))
+        sk.contact("ndiffc", x, NC[0], x + 170, NC[1]); sk.li(x, 85, x + 170, NC[1] + 80)
     for x in vp:
-        c("pdiffc", x, PC[0], x + 170, PC[1]); s.append(("locali", x, PC[0] - 80, x + 170, 2635))
+        sk.contact("pdiffc", x, PC[0], x + 170, PC[1]); sk.li(x, PC[0] - 80, x + 170, 2635)
     x = X[15] + 200                                         # right edge VGND, 0.04 from the diffusion end
-    c("ndiffc", x, NCR[0], x + 170, NCR[1]); s.append(("locali", x, 85, x + 170, NCR[1] + 80))
+    sk.contact("ndiffc", x, NCR[0], x + 170, NCR[1]); sk.li(x, 85, x + 170, NCR[1] + 80)
     x = X[4] - 220                                          # VPWR after the p break
-    c("pdiffc", x, PCE[0], x + 170, PCE[1]); s.append(("locali", x, PCE[0] - 80, x + 170, 2635))
+    sk.contact("pdiffc", x, PCE[0], x + 170, PCE[1]); sk.li(x, PCE[0] - 80, x + 170, 2635)
 
     # ---- R: left edge contacts joined in met1, column 2, met1 line to column 15 -----------------
-    c("ndiffc", 175, NCU[0], 345, NCU[1]); v(175, RV[0], 345, RV[1])
-    s.append(("locali", 175, NCU[0] - 80, 345, RV[1]))
-    c("pdiffc", 175, PCR[0], 345, PCR[1]); v(175, PCR[0], 345, PCR[1], ydir=False)
-    s.append(("metal1", 145, RV[0], 375, PCR[1]))
-    p2 = pad(X[2], HI)
-    s.append(("locali", 175, HI[0], 345, PCR[1] + 80))
-    s.append(("locali", 175, HI[0], p2[2], HI[1]))
-    s.append(("locali", p2[0], HI[0] - 80, p2[2], HI[1] + 80))
-    p15 = pad(X[15], LO, dx=130)
-    v(*p15)
-    s.append(("locali", p15[0], LO[0] - 80, p15[2], LO[1] + 80))
-    s.append(("metal1", 145, MLINE_R[0], p15[2] + 30, MLINE_R[1]))
-    s.append(("metal1", p15[0] - 30, MLINE_R[0], p15[2] + 30, LO[1] + 60))
+    sk.contact("ndiffc", 175, NCU[0], 345, NCU[1]); sk.via(175, RV[0], 345, RV[1])
+    sk.li(175, NCU[0] - 80, 345, RV[1])
+    sk.contact("pdiffc", 175, PCR[0], 345, PCR[1]); sk.via(175, PCR[0], 345, PCR[1], ydir=False)
+    sk.m1(145, RV[0], 375, PCR[1])
+    p2 = sk.pad(X[2], HI)
+    sk.li(175, HI[0], 345, PCR[1] + 80)
+    sk.li(175, HI[0], p2[2], HI[1])
+    sk.li(p2[0], HI[0] - 80, p2[2], HI[1] + 80)
+    p15 = sk.pad(X[15], LO, dx=130)
+    sk.via(*p15)
+    sk.li(p15[0], LO[0] - 80, p15[2], LO[1] + 80)
+    sk.m1(145, MLINE_R[0], p15[2] + 30, MLINE_R[1])
+    sk.m1(p15[0] - 30, MLINE_R[0], p15[2] + 30, LO[1] + 60)
 
     # ---- RB: column 1 pad, pin ----------------------------------------------------------------------
-    p1 = pad(X[1], RBL)
-    s.append(("locali", p1[0] - 80, RBL[0], RB_PIN[0] + 85, RBL[1]))
+    p1 = sk.pad(X[1], RBL)
+    sk.li(p1[0] - 80, RBL[0], RB_PIN[0] + 85, RBL[1])
 
     # ---- m2: n contact 2|3 in li to column 4 (offset left); p contact 3|b and column 11 in met1 ----
-    xm = X[2] + 200
-    c("ndiffc", xm, NCU[0], xm + 170, NCU[1])
-    s.append(("locali", xm, NCU[0] - 80, xm + 170, MID[1]))
-    p4 = pad(X[4], MID, dx=-290)
-    s.append(("locali", xm, MID[0], p4[2] + 80, MID[1]))
-    v(*p4)
-    s.append(("metal1", p4[0] - 30, MID[0] - 60, p4[2] + 30, MLINE_M2[1]))
-    c("pdiffc", X[3] + 200, PCM[0], X[3] + 370, PCM[1]); v(X[3] + 200, PCM[0], X[3] + 370, PCM[1], ydir=False)
-    s.append(("locali", X[3] + 120, PCM[0], X[3] + 450, PCM[1]))
-    s.append(("metal1", X[3] + 170, MLINE_M2[0], X[11] + 190, MLINE_M2[1]))
-    p11 = pad(X[11], C11)
-    v(*p11)
-    s.append(("locali", p11[0], C11[0] - 80, p11[2], C11[1] + 80))
-    s.append(("metal1", X[11] - 40, C11[0] - 60, X[11] + 190, MLINE_M2[1]))
+    ffcore.master_out(sk, X, xn=X[2] + 200, xp=X[3] + 200)
 
     # ---- m1: contacts 5|6 escape left along both diffusions, vertical over column 4, column 3 -------
-    xm1 = X[5] + 200
-    c("ndiffc", xm1, NC[0], xm1 + 170, NC[1]); c("pdiffc", xm1, PC[0], xm1 + 170, PC[1])
-    s.append(("locali", X[4] + 120, NC[0], xm1 + 250, NC[1]))
-    s.append(("locali", X[4] + 120, PC[0], xm1 + 250, PC[1]))
-    s.append(("locali", X[4] + 120, NC[0], X[4] + 290, PC[1]))
-    p3 = pad(X[3], LO, dx=140)
-    s.append(("locali", p3[0] - 80, LO[0], X[4] + 290, LO[1]))
+    ffcore.m1_escape(sk, X)
 
-    # ---- clocks --------------------------------------------------------------------------------------
-    xc = X[8] + 250                                          # CLK_N contacts
-    c("ndiffc", xc, NCU[0], xc + 170, NCU[1]); c("pdiffc", xc, PCC[0], xc + 170, PCC[1])
-    s.append(("locali", xc, NCU[0] - 80, xc + 170, PCC[1] + 80))
-    p5l = pad(X[5], LO); p5h = pad(X[5], HI)
-    p12l = pad(X[12], LO); p12h = pad(X[12], HI)
-    for p in (p5l, p12l):
-        s.append(("locali", p[0], LO[0] - 80, p[2], LO[1] + 80))
-    for p in (p5h, p12h):
-        s.append(("locali", p[0], HI[0] - 80, p[2], HI[1] + 80))
-    p8 = pad(X[8], LO, dx=-80)                               # CLK, left low river
-    s.append(("locali", p8[0], LO[0] - 80, p8[2], LO[1] + 80))
-    s.append(("locali", p5l[0], RLO[0], p8[2], RLO[1]))      # CLK low river, master
-    s.append(("locali", CLK_PIN[0] - 85, CLK_PIN[1] - 85, CLK_PIN[0] + 85, RLO[0] + 20))   # CLK pin tab
-    s.append(("locali", p5h[0], RHI[0], xc + 170, RHI[1]))   # CLK_N high river, master
-    p9 = pad(X[9], HI, dx=40)                                # CLK, right high river
-    s.append(("locali", p9[0], HI[0] - 80, p9[2], HI[1] + 80))
-    s.append(("locali", p9[0], RHI[0], p12h[2], RHI[1]))     # CLK high river, slave
-    s.append(("locali", xc, RLO[0], p12l[2], RLO[1]))        # CLK_N low river, slave
-    p7 = pad(X[7], C7)                                       # column 7 n gate, CLK_N
-    s.append(("locali", p7[0], C7[0] - 80, p7[2], C7[1] + 80))
-    s.append(("locali", p7[0], C7[0], xc + 170, C7[1]))
-    p10 = pad(X[10], C10, dx=-10)                            # column 10 p gate, CLK_N (npc.2)
-    s.append(("locali", xc, C10[0], p10[2] + 80, C10[1]))
+    # ---- clocks, and the CLK pin's tab under the master's low CLK river -----------------------------
+    ffcore.clocks(sk, X)
+    sk.li(CLK_PIN[0] - 85, CLK_PIN[1] - 85, CLK_PIN[0] + 85, RLO[0] + 20)
 
     # ---- D: column 6 ------------------------------------------------------------------------------------
-    p6 = pad(X[6], DL)
-    s.append(("locali", p6[0] - 80, DL[0], p6[2] + 80, DL[1]))
+    p6 = sk.pad(X[6], DL)
+    sk.li(p6[0] - 80, DL[0], p6[2] + 80, DL[1])
 
     # ---- s1: contacts 11|12 escape right along both diffusions to column 14, split in two pads ------
-    xs1 = X[11] + 200
-    c("ndiffc", xs1, NC[0], xs1 + 170, NC[1]); c("pdiffc", xs1, PC[0], xs1 + 170, PC[1])
-    s.append(("locali", xs1 - 80, NC[0], X[13] + 30, NC[1]))
-    s.append(("locali", xs1 - 80, PC[0], X[13] + 30, PC[1]))
-    s.append(("locali", X[13] - 140, NC[0], X[13] + 30, LO[1]))
-    s.append(("locali", X[13] - 140, HI[0], X[13] + 30, PC[1]))
-    p14l = pad(X[14], LO, dx=-20); p14h = pad(X[14], HI)
-    s.append(("locali", X[13] - 140, LO[0], p14l[2], LO[1]))
-    s.append(("locali", p14l[0], LO[0] - 80, p14l[2], LO[1] + 80))
-    s.append(("locali", X[13] - 140, HI[0], p14h[2] + 80, HI[1]))
+    ffcore.s1_escape(sk, X, lo_dx=-20, hi_dx=0, lo_pad_li=True)
 
     # ---- Q: n contact 14|15 up to QL, left to column 13, right over column 15 and up the edge to the
     #      p contact --------------------------------------------------------------------------------
     xq = X[15] - 220
-    c("ndiffc", xq, NCU[0], xq + 170, NCU[1])
-    s.append(("locali", xq, NCU[0] - 80, xq + 170, QL[1]))
-    c("pdiffc", X[15] + 200, PCE[0], X[15] + 370, PCE[1])
-    s.append(("locali", X[15] + 200, QL[0], X[15] + 370, PCE[1]))
-    s.append(("locali", X[15] + 120, PCE[0], X[15] + 450, PCE[1]))
-    p13 = pad(X[13], QL)
-    s.append(("locali", p13[0] - 80, QL[0], X[15] + 370, QL[1]))
+    sk.contact("ndiffc", xq, NCU[0], xq + 170, NCU[1])
+    sk.li(xq, NCU[0] - 80, xq + 170, QL[1])
+    sk.contact("pdiffc", X[15] + 200, PCE[0], X[15] + 370, PCE[1])
+    sk.li(X[15] + 200, QL[0], X[15] + 370, PCE[1])
+    sk.li(X[15] + 120, PCE[0], X[15] + 450, PCE[1])
+    p13 = sk.pad(X[13], QL)
+    sk.li(p13[0] - 80, QL[0], X[15] + 370, QL[1])
 
-    interior = s + cont + vias
+    interior = sk.interior()
     half = 85
     pins = [pin("CLK", 1, "nsew signal input", *CLK_PIN, half),
             pin("D", 2, "nsew signal input", *D_PIN, half),

@@ -25,24 +25,31 @@ committed views equal the regenerated ones. `make corners` characterizes every r
 process corner (CI runs tt and ss).
 
 CI (`.ci/run` = `make test`) on a clean clone, on 2 cores (`taskset -c 0,1`): about 11 to
-12 minutes in all, 10.6 to 12 of them the ladder (732 tests; the XOR's characterization, about a minute
+12 minutes in all, 10.6 to 12 of them the ladder (780 tests; the XOR's characterization, about a minute
 per corner and template on one core, the planted DRC/LVS gates, the dense cases' sign-off on
 both rows and the benches dominate); about 9 minutes on 8 cores. `make library` takes about 4 minutes on 8 cores; `make corners`
 adds ff, sf and fs (then the block is also timed for hold at ff+min).
 
 `make benchmark` (R2.7, a benchmark, never a timed test) retargets every library cell and every
 test cell hd272 -> hs333 in one process on one core and prints each cell's seconds per stage
-(read, stretch, constrain, solve with its CP-SAT and z3 parts, write), z3's verdicts and the
-count of work each proof used, and the total; mission limit 10 minutes, our aim under 60 s.
-Measured on 2026-12-17 on one core (`taskset -c 2 make benchmark`): **30.1 s for all 8 cells**
-(72 devices); the slowest z3 proof, case_dffr (30 devices), 9.3 s for both checks, 11.2 M of
-its rlimit of 50 M a check.
+(read, stretch, constrain, solve with its CP-SAT and z3 parts, write), its width and lower bound,
+and for each of z3's two checks its verdict, count of work (rlimit) and seconds; mission limit
+10 minutes, our aim under 60 s. `python -m dorow benchmark --whole` also runs z3 at width - 1 on
+the whole constraint graph, every node a variable (the proof before the projection), for the
+record. Measured on 2026-12-17 on one core (`taskset -c 7 make benchmark`): **96 s for all 12
+cells** (174 devices; our aim of 60 s not met: the 36- and 38-device flip-flops take 25 s each,
+most of it CP-SAT). The slowest z3 check is case_sdff's at its width (CP-SAT's placement on the
+whole graph): 3.8 s, 2.1 M of its rlimit of 10 M; every width - 1 proof (projected) takes under
+0.03 s and at most 2,039 counts. On the whole graph (`--whole`), z3 at width - 1 answered
+"unknown" past 50 M counts on case_dffsr (36 devices, 50 s) and case_sdff (38 devices, 54 s), and
+needed 5.0 M on case_dffr and case_fa.
 
 The ladder climbs as the flow does: 00 kit and tools, the list of what is not done (GAPS.md
 against its generator, with its planted cases) and no file citing a reference document's file or
 an issue, 01 templates, 02 .mag input, 03 source
 cells (DRC, LVS), 04 retarget, 05 target cells (DRC, LVS), 05b the retargeter on dense cells (a
-latch and two flip-flops drawn by the project, signed off on both rows with their z3 verdicts),
+latch, flip-flops, a full adder and a tie cell drawn by the project, signed off on both rows with
+their widths, lower bounds and z3 verdicts),
 06 characterization (Liberty,
 Verilog, function and swing, tap DC), 07 views against the committed ones, 08 the routed block,
 09 XOR against the kit's cells (robust to position and orientation, a per-layer similarity and its limit), 10 the PTL XOR2 benches (sizing, beside the kit, the path
@@ -109,14 +116,29 @@ Tools on PATH: `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `sta`, `iver
 | `dorow_tap_1` | well tap | 1 site | 1 site |
 
 The retargeter's dense test cells (`tests/cases/dense/`, drawn by the project with hand CDLs; test
-inputs, not library cells), each with no straight free line across its n half, DRC and LVS clean
-on both rows between taps and in an array, z3 proving one site less impossible:
+inputs, not library cells), each (but the tie cell) with no straight free line across its n half,
+DRC and LVS clean on both rows between taps and in an array, z3 proving one site less impossible.
+The newer ones are drawn the way other designers draw: pins labelled as wide as their li1 shapes,
+several labels on one pin, label widths of an odd number of 5 nm units, a poly resistor (Magic
+`rmp`) in the tie cell:
 
 | case | what | devices | hd272 | hs333 | drawn within |
 |---|---|---|---|---|---|
 | `case_latch` | positive-level D latch, clocked-inverter input and feedback | 12 | 8 sites | 8 sites | 12 sites |
 | `case_dff` | positive-edge master-slave DFF | 22 | 14 sites | 14 sites | 16 sites |
 | `case_dffr` | positive-edge DFF, asynchronous active-low reset (NOR storage gates) | 30 | 18 sites | 18 sites | 20 sites |
+| `case_tie` | constant cell: HI and LO each through a poly resistor (`rmp`, sky130_fd_pr__res_generic_po) | 0 | 3 sites | 3 sites | 3 sites |
+| `case_dffsr` | positive-edge DFF, asynchronous active-low set and reset (reset wins), Q and Q_N (AOI21 storage gates) | 36 | 23 sites | 23 sites | 26 sites |
+| `case_fa` | full adder, 28-transistor mirror adder | 28 | 16 sites | 16 sites | 16 sites |
+| `case_sdff` | positive-edge scan DFF (Q takes SCD while SCE = 1, else D), Q and Q_N | 38 | 23 sites | 23 sites | 24 sites |
+
+Pins (R2.5, `dorow/pins.py`): a pin is the li1 shape its port labels lie on, whatever the labels'
+size or number; a label only names it. A router lands on a pin at a landing spot: an mcon inside
+that shape, centred on an li1 x track, its met1 pad clear of the cell's met1 by m1.2. The reader
+refuses a label on no li1 and a pin with no spot near its labels; the compactor keeps each label
+on its li1 (its width kept, its height stretching with the li1) and puts one spot of each pin on
+a track, sliding it along its li1; the LEF writer refuses a pin with no spot on a track, and the
+checks test every written cell for one.
 
 A differential cell declares its complementary pairs and its diffusion inputs in the cell
 table; characterization, function checks and the Verilog model apply only states in which
@@ -132,7 +154,9 @@ sizing sweep and the comparison with the kit's xor2_1 / xnor2_1 are in `lib/repo
 | `cells/cells.yaml` | the cell table: one row per cell drives every per-cell check |
 | `cells/hd272/*.mag` | the source drawings (drawn by `cells/draw_cells.py`) |
 | `cells/cdl/*.cdl` | hand-written schematics (LVS reference for both templates) |
-| `dorow/retarget/` | the compactor: `read` (tiles of each layer merged into maximal strips) -> `stretch` (the y stage: every y edge a variable of one system of difference constraints, anchors fixed at the target row, every y distance kept or grown, so a row stretches along a staircase where no straight line is free) -> `constrain` (the x stage: per-layer constraint graphs, networkx; tiles of one polygon never neck) -> `solve` (CP-SAT minimum width, z3 proof in difference logic under an rlimit count) -> `write` (.mag, LEF); `benchmark.py` times it (`make benchmark`) |
+| `dorow/retarget/` | the compactor: `read` (every layer of Magic's sky130A technology, by name or alias; a layer the template table has no entry for is refused with the reason and line; tiles of each layer merged into maximal strips; shapes outside the cell boundary and labels on no li1 refused) -> `stretch` (the y stage: every y edge a variable of one system of difference constraints, anchors fixed at the target row, every y distance kept or grown, so a row stretches along a staircase where no straight line is free) -> `constrain` (the x stage: per-layer constraint graphs, networkx; tiles of one polygon never neck) -> `solve` (CP-SAT minimum width with each pin's landing spot on a track; z3 proof in difference logic under an rlimit count: width - 1 on the graph projected onto the width and the landing spots, CP-SAT's placement on the whole graph) -> `write` (.mag, LEF); `benchmark.py` times it (`make benchmark`) |
+| `dorow/pins.py` | what a pin is (R2.5): the li1 shape its labels lie on, of any size and number; a landing spot is an mcon inside it on an li1 x track, its met1 pad clear of the cell's met1. The reader, the compactor, the LEF writer and the checks read this one definition |
+| `dorow/magtech.py` | the layer names (and aliases) of Magic's sky130A technology, read from the kit's tech file |
 | `dorow/tools/` | one module per tool and task: magic (DRC, extraction, GDS), klayout_drc, netgen, ngspice, openroad |
 | `dorow/charz/` | NLDM characterization, one module per kind of work: events (input states, arcs), bench (ngspice deck), measure, tables, leakage (per state, extrapolated to gmin = 0), limits (each corner's max_transition / max_capacitance from its own tables by the plan's rule), resim; numbers in `dorow/charz_plan.yaml` |
 | `dorow/bench/` | the central cells' own benches, sharing no measurement code with `dorow/charz`: sizing (R5.1), kitcompare (R5.2, and our Liberty against it), pathcheck (OpenSTA against ngspice), libcheck (every Liberty entry type of every logic cell against our own simulation at a point between table indices, SPEC R11.2); numbers in `dorow/bench/bench_plan.yaml` |
@@ -142,7 +166,7 @@ sizing sweep and the comparison with the kit's xor2_1 / xnor2_1 are in `lib/repo
 | `lib/<template>/` | committed views, all a block flow reads: technology LEF with our SITE, cell LEF, Liberty (tt, ss), Verilog; datasheets, retarget report |
 | `lib/reports/` | committed reports: the PTL XOR2 sizing sweep, the comparison with the kit (incl. the path check), and per logic cell its Liberty against the independent bench (`<cell>_vs_liberty.md`) |
 | `tests/` | the ladder: kit, templates, .mag input, source cells, retarget, target cells, dense cases, characterization, views, block, kit XOR, PTL benches, planted faults |
-| `tests/cases/dense/` | the retargeter's dense test cells (`cases.yaml`: latch, DFF, DFF with reset), each drawn by its `draw_*.py` with a hand CDL; test inputs, not library cells |
+| `tests/cases/dense/` | the retargeter's dense test cells (`cases.yaml`: latch, DFF, DFF with reset, DFF with set and reset, scan DFF, full adder, tie cell with poly resistors), each drawn by its `draw_*.py` with a hand CDL; test inputs, not library cells |
 | `GAPS.md` | the one list of what is not done: figures not met (kept by hand) and every SPEC item not yet built (generated) |
 | `docs/deliverables.yaml` | every deliverable of the specification with its SPEC id and the evidence that shows it done (`dorow/gaps.py` reads it) |
 | `tests/checks.yaml`, `docs/checks.md` | each check of the ladder and the planted cases it needs (R11.1); the table of slots and their tests (`dorow/checks.py` writes it) |

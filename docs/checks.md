@@ -328,8 +328,8 @@ Applied by: `tests/test_03_source_cells.py::test_pin_landing_spots_clear_of_met1
 
 | term | side | planted tests |
 |---|---|---|
-| met1 clearance | past | `tests/test_03_source_cells.py::test_planted_met1_over_a_pin_landing_spot` [5-True] |
-| met1 clearance | inside | `tests/test_03_source_cells.py::test_planted_met1_over_a_pin_landing_spot` [0-False] |
+| met1 clearance | past | `tests/test_02_magfile.py::test_pin_without_landing_spot_is_refused` [96-True]<br>`tests/test_03_source_cells.py::test_planted_met1_over_a_pin_landing_spot` [5-True] |
+| met1 clearance | inside | `tests/test_02_magfile.py::test_pin_without_landing_spot_is_refused` [97-False]<br>`tests/test_03_source_cells.py::test_planted_met1_over_a_pin_landing_spot` [0-False] |
 
 ## retarget_equality
 
@@ -339,8 +339,8 @@ Applied by: `tests/test_04_retarget.py::test_same_answer_every_run`
 
 | term | side | planted tests |
 |---|---|---|
-| same cell | past | `tests/test_04_retarget.py::test_split_contact_gives_the_same_cell` [dorow_inv_1, dorow_xor2_1]<br>`tests/test_05b_dense_cases.py::test_split_contact_gives_the_same_cell` [9 cases] |
-| same cell | inside | `tests/test_04_retarget.py::test_split_contact_gives_the_same_cell` [dorow_inv_1, dorow_xor2_1]<br>`tests/test_05b_dense_cases.py::test_split_contact_gives_the_same_cell` [9 cases] |
+| same cell | past | `tests/test_04_retarget.py::test_split_contact_gives_the_same_cell` [dorow_inv_1, dorow_xor2_1]<br>`tests/test_05b_dense_cases.py::test_split_contact_gives_the_same_cell` [7 cases] |
+| same cell | inside | `tests/test_04_retarget.py::test_split_contact_gives_the_same_cell` [dorow_inv_1, dorow_xor2_1]<br>`tests/test_05b_dense_cases.py::test_split_contact_gives_the_same_cell` [7 cases] |
 
 ## no_neck
 
@@ -355,14 +355,25 @@ Applied by: `tests/test_04_retarget.py::test_polygon_tiles_do_not_neck`
 
 ## z3_limit
 
-z3's proof of width - 1 ends definite within the count limit (R2.4). SPEC R2.4, R11.1. Over: cells.
+each of z3's two checks (width - 1 unsat, CP-SAT's placement sat) ends definite within the count limit (R2.4). SPEC R2.4, R11.1. Over: cells, checks.
 
 Applied by: `tests/test_04_retarget.py::test_minimum_width_proved`
 
 | term | side | planted tests |
 |---|---|---|
-| rlimit count | past | `tests/test_04_retarget.py::test_z3_count_limit_is_a_gate` [dorow_inv_1, dorow_xor2_1] |
-| rlimit count | inside | `tests/test_04_retarget.py::test_z3_count_limit_is_a_gate` [dorow_inv_1, dorow_xor2_1] |
+| rlimit count | past | `tests/test_04_retarget.py::test_z3_count_limit_is_a_gate` [dorow_inv_1-width-1, dorow_inv_1-width, dorow_xor2_1-width-1, dorow_xor2_1-width] |
+| rlimit count | inside | `tests/test_04_retarget.py::test_z3_count_limit_is_a_gate` [dorow_inv_1-width-1, dorow_inv_1-width, dorow_xor2_1-width-1, dorow_xor2_1-width] |
+
+## z3_projection
+
+the projected constraints z3 proves width - 1 on give the whole graph's verdict (R2.4). SPEC R2.4, R11.1. Over: cells, widths.
+
+Applied by: `tests/test_04_retarget.py::test_projection_gives_the_whole_graphs_verdict`
+
+| term | side | planted tests |
+|---|---|---|
+| same verdict | past | `tests/test_04_retarget.py::test_planted_weakened_projection_is_caught` [dorow_inv_1, dorow_xor2_1] |
+| same verdict | inside | `tests/test_04_retarget.py::test_planted_weakened_projection_is_caught` [dorow_inv_1, dorow_xor2_1] |
 
 ## dense_signoff
 

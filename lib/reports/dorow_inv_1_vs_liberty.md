@@ -17,5 +17,5 @@ Point between indices: 35.0 ps, 15.558 fF. Each cell: entries that agree / entri
 | capacitance | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % |
 | leakage_power | 2 / 2, 0.0 % | 2 / 2, 0.0 % | 2 / 2, 0.0 % | 2 / 2, 0.0 % |
 | cell_leakage_power | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % | 1 / 1, 0.0 % |
-| max_transition | 2 / 2, 0.2 % | 2 / 2, 2.0 % | 2 / 2, 0.3 % | 2 / 2, 2.0 % |
-| max_capacitance | 1 / 1, 0.2 % | 1 / 1, 2.0 % | 1 / 1, 0.3 % | 1 / 1, 2.0 % |
+| max_transition | 2 / 2, 0.2 % | 2 / 2, 2.0 % | 2 / 2, 0.2 % | 2 / 2, 2.0 % |
+| max_capacitance | 1 / 1, 0.2 % | 1 / 1, 2.0 % | 1 / 1, 0.2 % | 1 / 1, 2.0 % |

@@ -23,8 +23,8 @@ Our Liberty against this bench (an independent simulation, R11.2) at 50 ps / 5 f
 
 | cell (netlist) | area um2 | worst tpd @5 fF ps | @20 fF ps | energy/cycle @5 fF fJ | leakage pW |
 |---|---|---|---|---|---|
-| dorow_xor2_1 (hs333, extracted) | 9.59 | 127.5 | 321.5 | 68.8 | 4.2 |
-| dorow_xor2_1 + 2 x dorow_inv_1 (hs333, extracted) | 19.18 | 183.7 | 413.2 | 83.8 | 508.8 |
+| dorow_xor2_1 (hs333, extracted) | 9.59 | 125.0 | 319.0 | 66.7 | 4.2 |
+| dorow_xor2_1 + 2 x dorow_inv_1 (hs333, extracted) | 19.18 | 178.6 | 408.1 | 81.5 | 508.8 |
 | kit sky130_fd_sc_hd__xor2_1 (kit SPICE) | 8.76 | 153.1 | 381.5 | 46.8 | 2.5 |
 | kit sky130_fd_sc_hd__xor2_1 (Magic-extracted kit layout) | 8.76 | 183.9 | 412.0 | 59.6 | 2.4 |
 | kit sky130_fd_sc_hd__xnor2_1 (kit SPICE) | 8.76 | 153.1 | 381.9 | 45.9 | 3.7 |
@@ -34,11 +34,11 @@ Our Liberty against this bench (an independent simulation, R11.2) at 50 ps / 5 f
 | kit sky130_fd_sc_hs__xor2_1 (Liberty tt) | 12.79 | 138.8 | 296.3 | 97.6 | 76.9 |
 | kit sky130_fd_sc_hs__xnor2_1 (Liberty tt) | 11.19 | 127.0 | 278.3 | 79.7 | 70.0 |
 
-Our Liberty against this bench (an independent simulation, R11.2) at 50 ps / 5 fF: 32 of 32 delay tables within 5 % or 2 ps; the largest difference B->X_N positive_unate cell_rise: Liberty 117.1 ps, bench 116.5 ps.
+Our Liberty against this bench (an independent simulation, R11.2) at 50 ps / 5 fF: 32 of 32 delay tables within 5 % or 2 ps; the largest difference B->X_N positive_unate cell_rise: Liberty 114.3 ps, bench 113.7 ps.
 
 ## What it shows
 
-hd272: our cell gives X and X_N in 7.51 um2 against 8.76 um2 for the kit's hd xor2_1 alone; its worst delay is 124 / 318 ps at 5 / 20 fF against 184 / 412 ps for the extracted kit xor2_1 and 179 / 408 ps for xnor2_1, and costs 65.6 fJ per cycle against 59.6 fJ (two loaded outputs against one: the kit needs xor2_1 and xnor2_1, 117.5 fJ and 17.52 um2, for both polarities). Leakage 4.2 pW against 2.4 pW. Where only A and B exist, the two inverters that make A_N and B_N bring it to 15.01 um2, 176 / 406 ps, 79.7 fJ and 509 pW (our inverter's pfet_01v8 leaks; the kit uses pfet_01v8_hvt). hs333: our cell gives X and X_N in 9.59 um2 against 8.76 um2 for the kit's hd xor2_1 alone (12.79 um2 for the kit's hs xor2_1); its worst delay is 128 / 322 ps at 5 / 20 fF against 184 / 412 ps for the extracted kit xor2_1 and 179 / 408 ps for xnor2_1 (the kit's hs Liberty gives its xor2_1 139 / 296 ps), and costs 68.8 fJ per cycle against 59.6 fJ (two loaded outputs against one: the kit needs xor2_1 and xnor2_1, 117.5 fJ and 17.52 um2, for both polarities). Leakage 4.2 pW against 2.4 pW. Where only A and B exist, the two inverters that make A_N and B_N bring it to 19.18 um2, 184 / 413 ps, 83.8 fJ and 509 pW (our inverter's pfet_01v8 leaks; the kit uses pfet_01v8_hvt). The kit's own SPICE netlist of xor2_1 reads 153 ps where its extracted layout reads 184 ps: comparing extracted cells with the raw kit netlists would flatter the kit.
+hd272: our cell gives X and X_N in 7.51 um2 against 8.76 um2 for the kit's hd xor2_1 alone; its worst delay is 124 / 318 ps at 5 / 20 fF against 184 / 412 ps for the extracted kit xor2_1 and 179 / 408 ps for xnor2_1, and costs 65.6 fJ per cycle against 59.6 fJ (two loaded outputs against one: the kit needs xor2_1 and xnor2_1, 117.5 fJ and 17.52 um2, for both polarities). Leakage 4.2 pW against 2.4 pW. Where only A and B exist, the two inverters that make A_N and B_N bring it to 15.01 um2, 176 / 406 ps, 79.7 fJ and 509 pW (our inverter's pfet_01v8 leaks; the kit uses pfet_01v8_hvt). hs333: our cell gives X and X_N in 9.59 um2 against 8.76 um2 for the kit's hd xor2_1 alone (12.79 um2 for the kit's hs xor2_1); its worst delay is 125 / 319 ps at 5 / 20 fF against 184 / 412 ps for the extracted kit xor2_1 and 179 / 408 ps for xnor2_1 (the kit's hs Liberty gives its xor2_1 139 / 296 ps), and costs 66.7 fJ per cycle against 59.6 fJ (two loaded outputs against one: the kit needs xor2_1 and xnor2_1, 117.5 fJ and 17.52 um2, for both polarities). Leakage 4.2 pW against 2.4 pW. Where only A and B exist, the two inverters that make A_N and B_N bring it to 19.18 um2, 179 / 408 ps, 81.5 fJ and 509 pW (our inverter's pfet_01v8 leaks; the kit uses pfet_01v8_hvt). The kit's own SPICE netlist of xor2_1 reads 153 ps where its extracted layout reads 184 ps: comparing extracted cells with the raw kit netlists would flatter the kit.
 
 ## Path check: OpenSTA on our Liberty against ngspice
 
@@ -48,13 +48,13 @@ Path: S -> U1 dorow_inv_1 -> SN; U2 dorow_xor2_1 with A = 1, A_N = 0 (tied), B =
 |---|---|---|---|---|---|---|---|---|
 | hd272 | tt_025C_1v80 | 274.3 | 230.2 | +19.1 % | 336.7 | 275.9 | +22.0 % | FAIL |
 | hd272 | ss_100C_1v60 | 462.5 | 396.1 | +16.8 % | 583.7 | 481.1 | +21.3 % | FAIL |
-| hs333 | tt_025C_1v80 | 287.7 | 246.9 | +16.5 % | 354.4 | 291.3 | +21.7 % | FAIL |
-| hs333 | ss_100C_1v60 | 491.5 | 429.3 | +14.5 % | 621.2 | 511.3 | +21.5 % | FAIL |
+| hs333 | tt_025C_1v80 | 279.3 | 236.6 | +18.0 % | 343.9 | 282.5 | +21.8 % | FAIL |
+| hs333 | ss_100C_1v60 | 472.3 | 407.7 | +15.9 % | 598.1 | 493.0 | +21.3 % | FAIL |
 
 Diagnosis (no gate): the same path without U1, U2's pair driven by two ideal ramps at the same time (as the Liberty characterizes a pair, no skew between B and B_N):
 
 - hd272 tt_025C_1v80: OUT rise: STA 219.9 ps, ngspice 205.9 ps (+6.8 %); OUT fall: STA 281.1 ps, ngspice 260.7 ps (+7.8 %)
-- hs333 tt_025C_1v80: OUT rise: STA 232.2 ps, ngspice 221.2 ps (+5.0 %); OUT fall: STA 297.5 ps, ngspice 276.5 ps (+7.6 %)
+- hs333 tt_025C_1v80: OUT rise: STA 224.3 ps, ngspice 211.4 ps (+6.1 %); OUT fall: STA 287.4 ps, ngspice 266.9 ps (+7.7 %)
 
 Stage by stage along the worst STA path (hd272, tt_025C_1v80): each stage's delay is its output's arrival minus its input's (ps); ngspice takes the edge each net makes when OUT makes that edge; in slew is the 20-80 % time of the stage's input.
 
@@ -86,28 +86,28 @@ Stage by stage along the worst STA path (hs333, tt_025C_1v80): each stage's dela
 
 | OUT edge | stage (STA arc) | output edge | STA in slew | STA delay | ngspice in slew | ngspice delay | STA - ngspice | STA arrival | ngspice arrival |
 |---|---|---|---|---|---|---|---|---|---|
-| rise | U1 A->Y | SN fall | 50.0 | 57.0 | 50.0 | 24.8 | +32.2 | 57.0 | 24.8 |
-| rise | U2 B_N->X_N | X1N rise | 45.4 | 77.0 | 19.3 | 77.7 | -0.7 | 134.1 | 102.5 |
-| rise | U3 A_N->X | X2 fall | 152.3 | 88.6 | 182.0 | 80.1 | +8.6 | 222.7 | 182.6 |
-| rise | U4 A->Y | OUT rise | 65.3 | 65.0 | 62.4 | 64.3 | +0.7 | 287.7 | 246.9 |
-| fall | U1 A->Y | SN rise | 50.0 | 57.0 | 50.0 | 51.1 | +5.9 | 57.0 | 51.1 |
-| fall | U2 B_N->X | X1 rise | 49.8 | 80.0 | 37.3 | 45.2 | +34.9 | 137.0 | 96.3 |
-| fall | U3 A->X | X2 rise | 156.9 | 148.0 | 114.6 | 128.3 | +19.7 | 285.0 | 224.6 |
-| fall | U4 A->Y | OUT fall | 172.6 | 69.4 | 138.1 | 66.7 | +2.7 | 354.4 | 291.3 |
+| rise | U1 A->Y | SN fall | 50.0 | 56.8 | 50.0 | 24.7 | +32.1 | 56.8 | 24.7 |
+| rise | U2 B_N->X_N | X1N rise | 45.1 | 73.1 | 19.3 | 73.6 | -0.6 | 129.8 | 98.3 |
+| rise | U3 A_N->X | X2 fall | 143.0 | 85.3 | 172.1 | 75.2 | +10.0 | 215.1 | 173.6 |
+| rise | U4 A->Y | OUT rise | 63.4 | 64.2 | 58.6 | 63.1 | +1.1 | 279.3 | 236.6 |
+| fall | U1 A->Y | SN rise | 50.0 | 56.7 | 50.0 | 50.9 | +5.7 | 56.7 | 50.9 |
+| fall | U2 B_N->X | X1 rise | 49.4 | 76.2 | 36.4 | 41.4 | +34.8 | 132.8 | 92.3 |
+| fall | U3 A->X | X2 rise | 151.4 | 142.5 | 110.6 | 123.9 | +18.6 | 275.3 | 216.2 |
+| fall | U4 A->Y | OUT fall | 168.1 | 68.6 | 133.8 | 66.2 | +2.4 | 343.9 | 282.5 |
 
 Each differential stage alone (hs333, tt_025C_1v80; no gate): driven from the path's own waveforms with its downstream cells as in the path, delays (ps) from the 50 % point of the pair's later pin (the pin STA times the output from) to each output: both pins as ideal ramps together at the later pin's real 20-80 % time (what the Liberty tables describe); the later pin's real waveform with an ideal mirror on its partner; both real waveforms (the partner leading as it does in the path).
 
 | S edge | stage | later pin | its slew | partner leads by | output | together | real later pin | real pair |
 |---|---|---|---|---|---|---|---|---|
-| rise | U2 | SN fall | 19.3 | 24.8 | X1 | 34.7 | 44.3 | 42.6 |
-| rise | U2 | SN fall | 19.3 | 24.8 | X1N | 70.2 | 82.5 | 77.8 |
-| fall | U2 | SN rise | 37.3 | 51.1 | X1 | 76.3 | 76.5 | 45.2 |
-| fall | U2 | SN rise | 37.3 | 51.1 | X1N | 41.4 | 41.4 | -0.7 |
-| rise | U3 | X1N rise | 182.0 | 35.2 | X2 | 95.4 | 80.2 | 80.1 |
-| rise | U3 | X1N rise | 182.0 | 35.2 | X2N | 141.9 | 126.0 | 124.8 |
-| fall | U3 | X1 rise | 114.6 | 45.9 | X2 | 112.9 | 128.6 | 128.3 |
-| fall | U3 | X1 rise | 114.6 | 45.9 | X2N | 56.9 | 58.7 | 59.6 |
+| rise | U2 | SN fall | 19.3 | 24.7 | X1 | 33.9 | 43.2 | 41.6 |
+| rise | U2 | SN fall | 19.3 | 24.7 | X1N | 66.1 | 77.8 | 73.7 |
+| fall | U2 | SN rise | 36.4 | 50.9 | X1 | 71.4 | 71.6 | 41.3 |
+| fall | U2 | SN rise | 36.4 | 50.9 | X1N | 38.2 | 38.1 | -3.3 |
+| rise | U3 | X1N rise | 172.1 | 32.1 | X2 | 91.7 | 75.4 | 75.3 |
+| rise | U3 | X1N rise | 172.1 | 32.1 | X2N | 133.9 | 116.0 | 114.7 |
+| fall | U3 | X1 rise | 110.6 | 44.7 | X2 | 108.4 | 124.2 | 123.9 |
+| fall | U3 | X1 rise | 110.6 | 44.7 | X2N | 52.2 | 54.2 | 55.0 |
 
 ### What the path check shows
 
-The check fails: STA is pessimistic on every edge, worst hd272 tt_025C_1v80 OUT fall +22.0 % (limit 15 %). hd272 OUT rise: STA +44.1 ps in all, the largest part +32.1 ps in U1 A->Y (SN fall). hd272 OUT fall: STA +60.8 ps in all, the largest part +34.1 ps in U2 B_N->X (X1 rise). hd272 U2 with S rise: X1N 64.3 ps with the pair together at the later pin's slew, 75.8 ps with SN's real waveform, 71.9 ps with the partner leading by 24.2 ps. hd272 U2 with S fall: X1 69.3 ps with the pair together at the later pin's slew, 69.5 ps with SN's real waveform, 40.1 ps with the partner leading by 50.1 ps. hd272 U3 with S rise: X2 89.1 ps with the pair together at the later pin's slew, 72.6 ps with X1N's real waveform, 72.4 ps with the partner leading by 31.3 ps. hd272 U3 with S fall: X2 105.2 ps with the pair together at the later pin's slew, 120.6 ps with X1's real waveform, 120.5 ps with the partner leading by 43.5 ps. hs333 OUT rise: STA +40.8 ps in all, the largest part +32.2 ps in U1 A->Y (SN fall). hs333 OUT fall: STA +63.1 ps in all, the largest part +34.9 ps in U2 B_N->X (X1 rise). hs333 U2 with S rise: X1N 70.2 ps with the pair together at the later pin's slew, 82.5 ps with SN's real waveform, 77.8 ps with the partner leading by 24.8 ps. hs333 U2 with S fall: X1 76.3 ps with the pair together at the later pin's slew, 76.5 ps with SN's real waveform, 45.2 ps with the partner leading by 51.1 ps. hs333 U3 with S rise: X2 95.4 ps with the pair together at the later pin's slew, 80.2 ps with X1N's real waveform, 80.1 ps with the partner leading by 35.2 ps. hs333 U3 with S fall: X2 112.9 ps with the pair together at the later pin's slew, 128.6 ps with X1's real waveform, 128.3 ps with the partner leading by 45.9 ps. Why: a rising output of the PTL XOR2 needs both pins of its switching pair (one passes VDD - Vtn, the other pulls the other output down and so turns this output's pull-up on, or releases the device that still ties it to the 0); the Liberty therefore has arcs from both pins (each state under its own when) and STA times the output from the later pin with a table measured with the pair together. That is never optimistic for any skew between a pair, and pessimistic by up to the skew when the partner switches first, as S does against SN (an inverter delay) and U2.X_N against U2.X. The single-rail alternative (each output's function written as the mux of the pins its devices connect, (A&B_N)|(A_N&B)) lets STA drop the partner arcs under constants and is optimistic when the partner lags. Two further effects NLDM cannot carry: a diffusion input's driver sees the load its output drives through the pass device (the pin capacitance assumes the nominal output load), and a rising output's delay grows with the other output's load (the tables load both outputs alike); both make STA pessimistic here (U1 drives U2's diffusion pins while U2's outputs carry only U3's gates; U3.X_N is open) and optimistic where the outputs carry more. A shorter slew for the pass outputs would be optimistic where a pass-1 output drives a gate pair whose own pass device passes a 1 (the tail of the waveform delays it).
+The check fails: STA is pessimistic on every edge, worst hd272 tt_025C_1v80 OUT fall +22.0 % (limit 15 %). hd272 OUT rise: STA +44.1 ps in all, the largest part +32.1 ps in U1 A->Y (SN fall). hd272 OUT fall: STA +60.8 ps in all, the largest part +34.1 ps in U2 B_N->X (X1 rise). hd272 U2 with S rise: X1N 64.3 ps with the pair together at the later pin's slew, 75.8 ps with SN's real waveform, 71.9 ps with the partner leading by 24.2 ps. hd272 U2 with S fall: X1 69.3 ps with the pair together at the later pin's slew, 69.5 ps with SN's real waveform, 40.1 ps with the partner leading by 50.1 ps. hd272 U3 with S rise: X2 89.1 ps with the pair together at the later pin's slew, 72.6 ps with X1N's real waveform, 72.4 ps with the partner leading by 31.3 ps. hd272 U3 with S fall: X2 105.2 ps with the pair together at the later pin's slew, 120.6 ps with X1's real waveform, 120.5 ps with the partner leading by 43.5 ps. hs333 OUT rise: STA +42.7 ps in all, the largest part +32.1 ps in U1 A->Y (SN fall). hs333 OUT fall: STA +61.5 ps in all, the largest part +34.8 ps in U2 B_N->X (X1 rise). hs333 U2 with S rise: X1N 66.1 ps with the pair together at the later pin's slew, 77.8 ps with SN's real waveform, 73.7 ps with the partner leading by 24.7 ps. hs333 U2 with S fall: X1 71.4 ps with the pair together at the later pin's slew, 71.6 ps with SN's real waveform, 41.3 ps with the partner leading by 50.9 ps. hs333 U3 with S rise: X2 91.7 ps with the pair together at the later pin's slew, 75.4 ps with X1N's real waveform, 75.3 ps with the partner leading by 32.1 ps. hs333 U3 with S fall: X2 108.4 ps with the pair together at the later pin's slew, 124.2 ps with X1's real waveform, 123.9 ps with the partner leading by 44.7 ps. Why: a rising output of the PTL XOR2 needs both pins of its switching pair (one passes VDD - Vtn, the other pulls the other output down and so turns this output's pull-up on, or releases the device that still ties it to the 0); the Liberty therefore has arcs from both pins (each state under its own when) and STA times the output from the later pin with a table measured with the pair together. That is never optimistic for any skew between a pair, and pessimistic by up to the skew when the partner switches first, as S does against SN (an inverter delay) and U2.X_N against U2.X. The single-rail alternative (each output's function written as the mux of the pins its devices connect, (A&B_N)|(A_N&B)) lets STA drop the partner arcs under constants and is optimistic when the partner lags. Two further effects NLDM cannot carry: a diffusion input's driver sees the load its output drives through the pass device (the pin capacitance assumes the nominal output load), and a rising output's delay grows with the other output's load (the tables load both outputs alike); both make STA pessimistic here (U1 drives U2's diffusion pins while U2's outputs carry only U3's gates; U3.X_N is open) and optimistic where the outputs carry more. A shorter slew for the pass outputs would be optimistic where a pass-1 output drives a gate pair whose own pass device passes a 1 (the tail of the waveform delays it).

@@ -6,7 +6,7 @@ Function: Y = !A
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| A | input | 0.00260 |
+| A | input | 0.00258 |
 | Y | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
 | VPB, VNB | n-well, p-substrate | |
@@ -32,24 +32,24 @@ Function: Y = !A
 
 | corner | state | leakage pW |
 |---|---|---|
-| ss_100C_1v60 | !A | 6.656 |
-| ss_100C_1v60 | A | 2822.834 |
+| ss_100C_1v60 | !A | 6.552 |
+| ss_100C_1v60 | A | 2822.774 |
 | tt_025C_1v80 | !A | 0.205 |
 | tt_025C_1v80 | A | 504.409 |
 
 | corner | pin | direction | max_transition ns | max_capacitance fF |
 |---|---|---|---|---|
 | ss_100C_1v60 | A | input | 1.500 |  |
-| ss_100C_1v60 | Y | output | 1.500 | 135.778 |
+| ss_100C_1v60 | Y | output | 1.500 | 135.804 |
 | tt_025C_1v80 | A | input | 1.500 |  |
-| tt_025C_1v80 | Y | output | 1.500 | 176.163 |
+| tt_025C_1v80 | Y | output | 1.500 | 176.187 |
 
 ## Beside the kit (Liberty figures, 50 ps input slew)
 
 | | area um2 | worst tpd @5 fF ps | @20 fF ps | internal energy/cycle @5 fF fJ | leakage nW |
 |---|---|---|---|---|---|
-| dorow_inv_1 tt | 4.795 | 59.5 | 142.9 | 5.82 | 0.2523 |
-| dorow_inv_1 ss | 4.795 | 72.6 | 179.2 | 5.05 | 1.4147 |
+| dorow_inv_1 tt | 4.795 | 59.3 | 142.7 | 5.74 | 0.2523 |
+| dorow_inv_1 ss | 4.795 | 72.4 | 179.0 | 4.98 | 1.4147 |
 | kit sky130_fd_sc_hs__inv_1 tt | 4.795 | 48.1 | 111.6 | 13.50 | 0.1563 |
 
 Thresholds: delay 50%-50%, slew 20-80%; internal energy excludes the load's C*V^2.

@@ -6,10 +6,10 @@ Function: X = (A&!A_N&B_N&!B)|(!A&A_N&B&!B_N), X_N = (A&!A_N&B&!B_N)|(!A&A_N&B_N
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| A | input | 0.00193 |
-| A_N | input | 0.00177 |
-| B | input | 0.00685 |
-| B_N | input | 0.00688 |
+| A | input | 0.00187 |
+| A_N | input | 0.00165 |
+| B | input | 0.00678 |
+| B_N | input | 0.00684 |
 | X | output | |
 | X_N | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
@@ -50,36 +50,36 @@ Function: X = (A&!A_N&B_N&!B)|(!A&A_N&B&!B_N), X_N = (A&!A_N&B&!B_N)|(!A&A_N&B_N
 
 | corner | state | leakage pW |
 |---|---|---|
-| ss_100C_1v60 | !A&A_N&!B&B_N | 4.240 |
-| ss_100C_1v60 | !A&A_N&B&!B_N | 10.765 |
-| ss_100C_1v60 | A&!A_N&!B&B_N | 10.765 |
-| ss_100C_1v60 | A&!A_N&B&!B_N | 4.239 |
+| ss_100C_1v60 | !A&A_N&!B&B_N | 4.239 |
+| ss_100C_1v60 | !A&A_N&B&!B_N | 7.145 |
+| ss_100C_1v60 | A&!A_N&!B&B_N | 7.145 |
+| ss_100C_1v60 | A&!A_N&B&!B_N | 4.240 |
 | tt_025C_1v80 | !A&A_N&!B&B_N | 4.108 |
-| tt_025C_1v80 | !A&A_N&B&!B_N | 4.111 |
-| tt_025C_1v80 | A&!A_N&!B&B_N | 4.111 |
+| tt_025C_1v80 | !A&A_N&B&!B_N | 4.109 |
+| tt_025C_1v80 | A&!A_N&!B&B_N | 4.109 |
 | tt_025C_1v80 | A&!A_N&B&!B_N | 4.108 |
 
 | corner | pin | direction | max_transition ns | max_capacitance fF |
 |---|---|---|---|---|
 | ss_100C_1v60 | A | input | 1.500 |  |
 | ss_100C_1v60 | A_N | input | 1.500 |  |
-| ss_100C_1v60 | B | input | 0.772 |  |
-| ss_100C_1v60 | B_N | input | 0.772 |  |
-| ss_100C_1v60 | X | output | 1.500 | 16.202 |
-| ss_100C_1v60 | X_N | output | 1.500 | 16.214 |
+| ss_100C_1v60 | B | input | 0.778 |  |
+| ss_100C_1v60 | B_N | input | 0.778 |  |
+| ss_100C_1v60 | X | output | 1.500 | 16.270 |
+| ss_100C_1v60 | X_N | output | 1.500 | 16.380 |
 | tt_025C_1v80 | A | input | 1.500 |  |
 | tt_025C_1v80 | A_N | input | 1.500 |  |
-| tt_025C_1v80 | B | input | 0.851 |  |
-| tt_025C_1v80 | B_N | input | 0.851 |  |
-| tt_025C_1v80 | X | output | 1.500 | 28.912 |
-| tt_025C_1v80 | X_N | output | 1.500 | 28.932 |
+| tt_025C_1v80 | B | input | 0.854 |  |
+| tt_025C_1v80 | B_N | input | 0.854 |  |
+| tt_025C_1v80 | X | output | 1.500 | 28.970 |
+| tt_025C_1v80 | X_N | output | 1.500 | 29.088 |
 
 ## Beside the kit (Liberty figures, 50 ps input slew)
 
 | | area um2 | worst tpd @5 fF ps | @20 fF ps | internal energy/cycle @5 fF fJ | leakage nW |
 |---|---|---|---|---|---|
-| dorow_xor2_1 tt | 9.590 | 127.7 | 321.6 | 0.96 | 0.0041 |
-| dorow_xor2_1 ss | 9.590 | 228.9 | 602.8 | 1.60 | 0.0075 |
+| dorow_xor2_1 tt | 9.590 | 125.1 | 319.1 | 0.50 | 0.0041 |
+| dorow_xor2_1 ss | 9.590 | 223.2 | 597.1 | 1.15 | 0.0057 |
 | kit sky130_fd_sc_hs__xor2_1 tt | 12.787 | 138.8 | 296.3 | 37.79 | 0.0769 |
 
 Thresholds: delay 50%-50%, slew 20-80%; internal energy excludes the load's C*V^2.
@@ -88,8 +88,8 @@ Thresholds: delay 50%-50%, slew 20-80%; internal energy excludes the load's C*V^
 
 | cell (netlist) | area um2 | worst tpd @5 fF ps | @20 fF ps | energy/cycle @5 fF fJ | leakage pW |
 |---|---|---|---|---|---|
-| dorow_xor2_1 (hs333, extracted) | 9.59 | 127.5 | 321.5 | 68.8 | 4.2 |
-| dorow_xor2_1 + 2 x dorow_inv_1 (hs333, extracted) | 19.18 | 183.7 | 413.2 | 83.8 | 508.8 |
+| dorow_xor2_1 (hs333, extracted) | 9.59 | 125.0 | 319.0 | 66.7 | 4.2 |
+| dorow_xor2_1 + 2 x dorow_inv_1 (hs333, extracted) | 19.18 | 178.6 | 408.1 | 81.5 | 508.8 |
 | kit sky130_fd_sc_hd__xor2_1 (kit SPICE) | 8.76 | 153.1 | 381.5 | 46.8 | 2.5 |
 | kit sky130_fd_sc_hd__xor2_1 (Magic-extracted kit layout) | 8.76 | 183.9 | 412.0 | 59.6 | 2.4 |
 | kit sky130_fd_sc_hd__xnor2_1 (kit SPICE) | 8.76 | 153.1 | 381.9 | 45.9 | 3.7 |
@@ -101,4 +101,4 @@ Thresholds: delay 50%-50%, slew 20-80%; internal energy excludes the load's C*V^
 
 Energy per cycle: VDD x (charge from VPWR + charge each input's driver delivers while rising or high), so what the diffusion inputs draw from their drivers is counted; loads' C x VDD^2 included. Leakage: mean over the valid input states. Kit SPICE rows carry no parasitics and no junction areas; the Magic-extracted kit rows are comparable with ours. Details: lib/reports/dorow_xor2_1_vs_kit.md.
 
-Our Liberty against this bench (an independent simulation, R11.2) at 50 ps / 5 fF: 32 of 32 delay tables within 5 % or 2 ps; the largest difference B->X_N positive_unate cell_rise: Liberty 117.1 ps, bench 116.5 ps.
+Our Liberty against this bench (an independent simulation, R11.2) at 50 ps / 5 fF: 32 of 32 delay tables within 5 % or 2 ps; the largest difference B->X_N positive_unate cell_rise: Liberty 114.3 ps, bench 113.7 ps.
