@@ -112,7 +112,7 @@ PLANTED_CITATIONS = [
     pytest.param("dorow/charz/leakage.py", "# gmin floor: see " + "issue" + " 12 item 3",
                  id="issue-number",
                  marks=[pytest.mark.plant("file_citations", "issue number", "past")]),
-    pytest.param("tests/test_08_block.py", "# antenna check mended after the code " + "review",
+    pytest.param("tests/test_08_block.py", "# antenna check mended after the code r" + "eview",
                  id="mended-after",
                  marks=[pytest.mark.plant("file_citations", "reason given to a person", "past")]),
     pytest.param("block/spine.v", "// four inverters buffer the result, as the shuttle team " + "asked",

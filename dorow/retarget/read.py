@@ -38,8 +38,8 @@ class SourceCell:
 
 def read_source(path, src_tpl, kind="logic"):
     cell = magfile.read(path, known_layers=set(magtech.types()))
-    cell.rects = [r.moved(r.x1, r.y1, r.x2, r.y2) if r.layer == magtech.canonical(r.layer) else
-                  magfile.Rect(magtech.canonical(r.layer), r.x1, r.y1, r.x2, r.y2, r.line) for r in cell.rects]
+    # an alias reads as the type's own name
+    cell.rects = [magfile.Rect(magtech.canonical(r.layer), r.x1, r.y1, r.x2, r.y2, r.line) for r in cell.rects]
     for r in cell.rects:
         if r.layer not in src_tpl.layers:
             t = magtech.types()[r.layer]

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 import networkx as nx
 
 from ..errors import InputError
+from ..pins import spot_rules
 from ..template import um
 
 PIN_GROUP = "pin"      # landing spots: stay inside their li1 shape; one of each pin's on an li1 track
@@ -94,7 +95,6 @@ def make(src_tpl, dst_tpl, rects, pins, snapped, spots=None):
 
 def spot_size(tpl):
     """A landing spot's edge (nm): the template's exact mcon size."""
-    from ..pins import spot_rules
     return spot_rules(tpl).size
 
 

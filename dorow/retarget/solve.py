@@ -13,10 +13,12 @@ rlimit), so the same input gives the same answer on any machine.
 import time
 from dataclasses import dataclass, field
 
+import networkx as nx
 from ortools.sat.python import cp_model
 
 from ..errors import InputError
 from .constrain import ORIGIN, WIDTH, lower_bound
+from .shapes import longest_paths
 
 CPSAT_SEED = 20261216
 CPSAT_MAX_DETERMINISTIC_TIME = 60.0     # deterministic seconds (a count of work, not wall time)
@@ -92,7 +94,7 @@ def _untrackable(problem, sites_max):
     or all of them when only together they cannot)."""
     alone = []
     for pin, spots, _, _ in problem.pin_tracks:
-        m, _, sites = _model(problem, sites_max=sites_max, pins={pin})
+        m = _model(problem, sites_max=sites_max, pins={pin})[0]
         if cpsat_solver().Solve(m) == cp_model.INFEASIBLE:
             alone.append((pin, spots))
     named = alone or [(pin, spots) for pin, spots, _, _ in problem.pin_tracks]
@@ -122,7 +124,6 @@ def minimise(problem):
     sites_max = max(problem.src_sites, lb_sites) + MAX_EXTRA_SITES
     # the least width: each width from the graph's lower bound up, until one fits; every width
     # below it is infeasible (a definite answer, never a stop at the count limit)
-    from .shapes import longest_paths
     least, _ = longest_paths(problem.graph, ORIGIN)
     best = None
     for n in range(lb_sites, sites_max + 1):
@@ -162,8 +163,6 @@ def projection(problem):
     positive weight, and every such cycle is made of longest paths between them. The whole
     graph has no positive cycle of its own (lower_bound). Longest paths: Dijkstra on the weights
     reduced by the least solution from the origin (Johnson), all of them >= 0."""
-    import networkx as nx
-    from .shapes import longest_paths
     keys = [ORIGIN, WIDTH] + [s.L for _, spots, _, _ in problem.pin_tracks for s in spots]
     pot, cycle = longest_paths(problem.graph, ORIGIN)
     if cycle:

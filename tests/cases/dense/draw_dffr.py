@@ -48,6 +48,7 @@ contacts 0.845-1.015, RESET_B 1.015-1.185, 1.17-1.375 contacts), so no straight 
 crosses the n half free of fixed-height shapes.
 """
 import sys
+from itertools import accumulate
 from pathlib import Path
 
 from dorow import draw
@@ -84,10 +85,7 @@ SITE = 460
 
 def columns():
     """Gate x (left edge) of columns 1..15 and the cell width, in nm."""
-    xs, x = [None], 0
-    for p in PITCH:
-        x += p
-        xs.append(x)
+    xs = [None, *accumulate(PITCH)]
     width = -(-(xs[-1] + RIGHT) // SITE) * SITE        # whole sites
     return xs, width
 

@@ -55,6 +55,7 @@ met1 line), the low poly contacts (0.845-1.015), RESET_B's contact (1.015-1.185)
 contacts (1.185-1.355, over the nwell edge at 1.305) overlap in y.
 """
 import sys
+from itertools import accumulate
 from pathlib import Path
 
 from dorow import draw
@@ -94,10 +95,7 @@ LABEL_W = (185, 190)                 # a 0.375 um label (75 units) from 0.185 le
 
 def columns():
     """Gate x (left edge) of columns 0..17, the diffusion end and the cell width, in nm."""
-    xs, x = [], 0
-    for p in PITCH:
-        x += p
-        xs.append(x)
+    xs = list(accumulate(PITCH))
     end = xs[-1] + RIGHT
     return xs, end, -(-(end + 135) // SITE) * SITE      # difftap.3 half space to the edge, whole sites
 

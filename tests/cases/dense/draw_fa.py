@@ -52,6 +52,7 @@ the n half: n diffusion to 0.655, con's mcon 0.615-0.785, the COUT label and its
 them.
 """
 import sys
+from itertools import accumulate
 from pathlib import Path
 
 from dorow import draw
@@ -89,11 +90,7 @@ A_TRACK, B_TRACK, CIN_TRACK = 2530, 2990, 2070
 
 def columns():
     """Gate x (left edge) of columns 1..14, in nm."""
-    xs, x = [None], 0
-    for p in PITCH:
-        x += p
-        xs.append(x)
-    return xs
+    return [None, *accumulate(PITCH)]
 
 
 def case_fa(tpl):

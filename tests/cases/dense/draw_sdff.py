@@ -60,6 +60,7 @@ low poly contacts (0.845-1.015), column 6's contact (1.00-1.17) and column 13's 
 the nwell edge at 1.305) overlap in y.
 """
 import sys
+from itertools import accumulate
 from pathlib import Path
 
 from dorow import draw
@@ -100,10 +101,7 @@ COLUMN_W = 375                       # Q_N's li column at the right edge (li.3 h
 
 def columns():
     """Gate x (left edge) of columns 0..18, the diffusion end and the cell width, in nm."""
-    xs, x = [], 0
-    for p in PITCH:
-        x += p
-        xs.append(x)
+    xs = list(accumulate(PITCH))
     end = xs[-1] + RIGHT
     return xs, end - 135, -(-end // SITE) * SITE
 
