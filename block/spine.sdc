@@ -1,9 +1,9 @@
 # dorow spine block constraints: exactly the sign-off values of SPEC R6.3 (a test reads them
 # back from OpenSTA and compares them with the table, tests/fixtures/spec_r63_timing.md).
-# The spine is combinational, so clk is a virtual clock: the paths run from the inputs,
-# launched 0.6 ns after clk, to the outputs, captured 0.6 ns before the next clk edge.
+# The spine is registered: clk is the clock port of its flip-flops; the inputs are launched
+# 0.6 ns after clk and the outputs captured 0.6 ns before the next clk edge.
 # Units are the Liberty's: ns, pF.
-create_clock -name clk -period 3.0
+create_clock -name clk -period 3.0 [get_ports clk]
 set_clock_transition 0.10 [get_clocks clk]
 set_clock_uncertainty 0.05 [get_clocks clk]
 

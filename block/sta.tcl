@@ -28,6 +28,12 @@ foreach clk [all_clocks] {
     set sources {}
     foreach src [get_property $clk sources] { lappend sources [get_full_name $src] }
     puts "dorow: clock [get_full_name $clk] virtual [get_property $clk is_virtual] sources [join $sources ,]"
+    # the ideal clock's transition per edge and min/max as held (write_sdc leaves it out when they differ)
+    foreach rf {rise fall} {
+        foreach mm {min max} {
+            puts "dorow: clock_transition [get_full_name $clk] $mm $rf [sta::format_time [$clk slew $rf $mm] [env SDC_DIGITS]]"
+        }
+    }
 }
 
 # ---- paths and limits

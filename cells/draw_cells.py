@@ -16,6 +16,9 @@ from pathlib import Path
 from dorow import draw
 from dorow.draw import compose, pin
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))   # draw_dffsr beside this file, however it is run
+from draw_dffsr import dffsr_1                              # noqa: E402
+
 OUT = Path(__file__).resolve().parent / "hd272"
 
 
@@ -153,7 +156,7 @@ def tap_1(tpl):
     return compose(tpl, "dorow_tap_1", 460, "tap", interior, [])
 
 
-CELLS = (inv_1, xor2_1, tap_1)
+CELLS = (inv_1, xor2_1, tap_1, dffsr_1)
 
 
 if __name__ == "__main__":

@@ -313,6 +313,12 @@ def _complementary_pairs(cell):
     that is its negation (an inverter), or two outputs whose functions are each other's negation."""
     import itertools
     from .functional import evaluate, parse_function
+    if cell.is_sequential:      # outputs of the ff state variables; complementary unless both forced alike
+        ff = cell.ff
+        state = dict(zip(ff["state"], ("IQ", "IQ_N")))
+        outs = {state.get(f) for f in cell.outputs.values()}
+        apart = ff.get("clear_preset_var1", "L") != ff.get("clear_preset_var2", "H")
+        return [tuple(cell.outputs)] if outs == {"IQ", "IQ_N"} and apart and len(cell.outputs) == 2 else []
     ins = cell.independent_inputs
     states = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
     for pin, partner in cell.complements.items():     # the pairs' own inverses, for evaluation

@@ -247,8 +247,13 @@ def function_checks(tpl_name, corners):
 
     def one(c, corner):
         pex = lib_dir(tpl_name) / "spice" / f"{c.name}.pex.spice"
-        return (c.name, corner), functional.check_function(c, pex, corner, verilog,
-                                                           run_dir(f"{tpl_name}-{c.name}-{corner}-function"))
+        rd = run_dir(f"{tpl_name}-{c.name}-{corner}-function")
+        if c.is_sequential:     # clock-edge sequences, released near the Liberty's constraints
+            from . import sequences
+            from .views import liberty
+            lib = lib_dir(tpl_name) / liberty.liberty_filename(tpl_name, corner)
+            return (c.name, corner), sequences.check_sequence(c, pex, corner, verilog, lib, rd)
+        return (c.name, corner), functional.check_function(c, pex, corner, verilog, rd)
     return dict(pool_map(one, jobs, label=lambda c, corner: f"{tpl_name} {c.name} function+swing {corner}"))
 
 
@@ -271,8 +276,14 @@ def benches():
 def bench_sections(figs):
     """{template: {cell: datasheet lines}} from the benches' figures."""
     from . import bench
-    cell = bench.common.load_plan()["kit_compare"]["cell"]
-    return {t: {cell: bench.datasheet_section(figs, t).splitlines()} for t in BENCH_TEMPLATES}
+    plan = bench.common.load_plan()
+    cell, dff = plan["kit_compare"]["cell"], plan["kit_compare_dff"]["cell"]
+    out = {t: {cell: bench.datasheet_section(figs, t).splitlines()} for t in BENCH_TEMPLATES}
+    for t in BENCH_TEMPLATES:
+        if t in figs.get("kit_dff", {}):
+            section = bench.kitdff.datasheet_section(figs["kit_dff"][t], t, plan)
+            out[t][dff] = section.splitlines() if isinstance(section, str) else list(section)
+    return out
 
 
 def bench_lines(figs):
@@ -404,9 +415,9 @@ def worst_delays(timing):
     from .functional import load_plan
     nom = load_plan()["nominal"]
     out = []
-    for q in ("cell_rise", "cell_fall"):
+    for q in ("cell_rise", "cell_fall"):     # a clear or preset arc may have one edge only
         v, a = max(((interpolate(a.index_1, a.index_2, a.tables[q], nom["input_transition_ns"], nom["output_load_pf"]), a)
-                    for a in timing.arcs), key=lambda va: va[0])
+                    for a in timing.arcs if a.tables.get(q)), key=lambda va: va[0])
         out.append((q, v, f"{a.related_pin}->{a.pin}"))
     return out
 

@@ -21,6 +21,9 @@ class Cell:
     complements: dict = field(default_factory=dict)      # pin -> partner it is the inverse of
     diffusion_inputs: list = field(default_factory=list)  # inputs on pass-device diffusions
     kit_compare: list = field(default_factory=list)       # kit hd cells for the R5.2 bench
+    # sequential cells (kind seq): the Liberty ff group, {state: [IQ, IQ_N], clocked_on, next_state,
+    # clear, preset, clear_preset_var1, clear_preset_var2}; outputs name the state variables
+    ff: dict = field(default_factory=dict)
 
     @property
     def source_mag(self):
@@ -33,6 +36,19 @@ class Cell:
     @property
     def has_logic(self):
         return bool(self.outputs)
+
+    @property
+    def is_sequential(self):
+        return self.kind == "seq"
+
+    @property
+    def is_combinational(self):
+        return self.kind == "logic"
+
+    @property
+    def clock(self):
+        """The clock pin of a sequential cell (its ff group's clocked_on), else None."""
+        return self.ff.get("clocked_on") if self.ff else None
 
     @property
     def independent_inputs(self):
@@ -61,6 +77,12 @@ def load(path=CELLS / "cells.yaml"):
             if pin not in cell.inputs or partner not in cell.inputs or partner in cell.complements:
                 raise InputError(path, None, f"cell {cell.name}: complements {pin}: {partner} must pair an "
                                              f"input with an independent input")
+        if (cell.kind == "seq") != bool(cell.ff):
+            raise InputError(path, None, f"cell {cell.name}: a sequential cell (kind seq) has an ff group, no other has")
+        if cell.ff:
+            need = {"state", "clocked_on", "next_state"}
+            if not need <= set(cell.ff) or cell.ff["clocked_on"] not in cell.inputs:
+                raise InputError(path, None, f"cell {cell.name}: ff needs {sorted(need)}, clocked_on an input")
         for pin in cell.diffusion_inputs:
             if pin not in cell.inputs:
                 raise InputError(path, None, f"cell {cell.name}: diffusion input {pin} is not an input")

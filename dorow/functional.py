@@ -211,6 +211,12 @@ def logic_level(volts, high_min_v, low_max_v):
     return "1" if volts >= high_min_v else "0" if volts <= low_max_v else "X"
 
 
+def row_text(row):
+    """How a verdict names a row: its input state; a sequential check's row (several rows share a
+    state) also by its step, `step <name>, inputs {...}`."""
+    return (f"step {row['step']}, " if "step" in row else "") + f"inputs {row['inputs']}"
+
+
 def mismatches(rows, high_min_v, low_max_v):
     """Every output sample of `rows` ({"inputs", "volts", "verilog"}) whose ngspice level
     (logic_level) is not the Verilog model's value in that state."""
@@ -219,7 +225,7 @@ def mismatches(rows, high_min_v, low_max_v):
         for pin, v in row["volts"].items():
             level = logic_level(v, high_min_v, low_max_v)
             if level != row["verilog"][pin]:
-                bad.append(f"inputs {row['inputs']}: {pin} = {v:.3f} V ({level}) in ngspice, "
+                bad.append(f"{row_text(row)}: {pin} = {v:.3f} V ({level}) in ngspice, "
                            f"{row['verilog'][pin]} in Verilog")
     return bad
 
@@ -232,7 +238,7 @@ def swing_failures(rows, vdd, limit_v):
         for pin, v in row["volts"].items():
             rail = vdd if row["expected"][pin] else 0.0
             if not within_swing(v, rail, limit_v):
-                bad.append(f"inputs {row['inputs']}: {pin} = {v:.4f} V, {abs(v - rail) * 1e3:.1f} mV from "
+                bad.append(f"{row_text(row)}: {pin} = {v:.4f} V, {abs(v - rail) * 1e3:.1f} mV from "
                            f"the {rail} V rail (limit {limit_v * 1e3:.1f} mV)")
     return bad
 
@@ -349,7 +355,6 @@ def check_function(cell, pex_netlist, corner, verilog_path, run_dir, plan=None):
 
 def run_verilog(cell, verilog_path, combos, hold_ns, run_dir):
     """Apply each combination to the Verilog model in Icarus; outputs after hold_ns each."""
-    iverilog, vvp = tool("iverilog"), tool("vvp")
     run_dir = Path(run_dir)
     ins, outs = cell.inputs, list(cell.outputs)
     tb = ["`timescale 1ns/1ps", "module tb;"]
@@ -361,9 +366,17 @@ def run_verilog(cell, verilog_path, combos, hold_ns, run_dir):
         tb += [f"    #{hold_ns};", f'    $display("DOROW {k}' + "".join(f" %b" for _ in outs) + '"'
                + "".join(f", {p}" for p in outs) + ");"]
     tb += ["    $finish;", "  end", "endmodule"]
-    tb_path = run_dir / f"tb_{cell.name}.v"
-    tb_path.write_text("\n".join(tb) + "\n")
-    exe = run_dir / f"tb_{cell.name}.vvp"
+    return run_icarus(cell, tb, verilog_path, run_dir, f"tb_{cell.name}", len(combos))
+
+
+def run_icarus(cell, tb_lines, verilog_path, run_dir, stem, count):
+    """Compile the testbench lines with the Verilog model in Icarus and run it: the outputs of each
+    `$display("DOROW <k> %b ...")` line, [{output: "0" | "1" | "X" | "Z"}] for k = 0 .. count - 1."""
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    outs = list(cell.outputs)
+    tb_path = Path(run_dir) / f"{stem}.v"
+    tb_path.write_text("\n".join(tb_lines) + "\n")
+    exe = Path(run_dir) / f"{stem}.vvp"
     # -gspecify: apply the specify delays (the model as STA-facing users see it).
     subprocess.run([iverilog, "-g2012", "-gspecify", "-o", str(exe), str(tb_path), str(verilog_path)],
                    check=True, capture_output=True, text=True)
@@ -373,9 +386,9 @@ def run_verilog(cell, verilog_path, combos, hold_ns, run_dir):
         parts = line.split()
         if parts and parts[0] == "DOROW":
             got[int(parts[1])] = dict(zip(outs, [b.upper() for b in parts[2:]]))
-    if len(got) != len(combos):
-        raise RuntimeError(f"Icarus printed {len(got)} of {len(combos)} rows for {cell.name}:\n{proc.stdout}{proc.stderr}")
-    return [got[k] for k in range(len(combos))]
+    if len(got) != count:
+        raise RuntimeError(f"Icarus printed {len(got)} of {count} rows for {cell.name}:\n{proc.stdout}{proc.stderr}")
+    return [got[k] for k in range(count)]
 
 
 # ---- tap DC test ---------------------------------------------------------------------

@@ -91,6 +91,7 @@ OUTSIDE_INPUTS = (
     ("kit", ("libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef"), "metal stack of our technology LEF"),
     ("kit", ("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds"), "kit-XOR: the kit's hd cells"),
     ("kit", ("libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib"), "kit comparison: hd Liberty"),
+    ("kit", ("libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__ss_100C_1v60.lib"), "kit comparison: hd Liberty at ss (flip-flop)"),
     ("kit", ("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef"), "kit comparison: hd cell areas"),
     ("kit", ("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice"), "kit comparison: hd SPICE netlists"),
     ("kit", ("libs.ref", "sky130_fd_sc_hd", "mag"), "kit comparison: hd layouts extracted by Magic"),

@@ -59,13 +59,13 @@ def test_lvs_against_hand_cdl(stages, template_name, cell):
 
 @pytest.mark.parametrize("cell", CELL_TABLE, ids=lambda c: c.name)
 def test_contexts_put_every_logic_cell_beside(stages, template_name, cell):
-    """tapped and array place the cell left and right of every other logic cell of the table
-    (array: in both row orientations), every row between taps; driven by the cell table alone."""
+    """tapped and array place the cell left and right of every other logic or sequential cell of
+    the table (array: in both row orientations), every row between taps; driven by the cell table alone."""
     from dorow import build
     stages.prepare(template_name)
     mags = [build.mag_dir(template_name)]
     tap = next(c.name for c in CELL_TABLE if c.kind == "tap")
-    others = [c.name for c in CELL_TABLE if c.kind == "logic" and c.name != cell.name]
+    others = [c.name for c in CELL_TABLE if c.kind in magic.NEIGHBOUR_KINDS and c.name != cell.name]
     for context in SIGNOFF_CONTEXTS:
         rows = {}
         for name, x, y, flipped in magic.placements(mags, cell.name, context, tap):
@@ -283,3 +283,134 @@ def test_lvs_gate_device_width(stages, template_name, cell, sign, planted):
             assert planted(what, "netgen LVS", not r.match), r.summary
         else:
             assert not planted(what, "netgen LVS", not r.match, must_catch=False), r.summary
+
+
+# -- a node of a cell cut (R8, R9): a copy in which one met1 wire no longer joins its contacts ------
+
+def _met1_wires(cell, tpl):
+    """The cell's met1 wires off the rails: [(merged kdb.Polygon, [(mcon box, what is under it)])],
+    what is under an mcon: the contact type stacked under it (polycont, pdiffc, ndiffc, ...) or
+    "locali"."""
+    import klayout.db as kdb
+    from dorow.rowframe import is_frame_rect
+    width = int(cell.prop("FIXED_BBOX").split()[2]) * 5
+    inner = [r for r in cell.rects if not is_frame_rect(tpl, r, width)]
+    m1 = kdb.Region()
+    for r in inner:
+        if r.layer in ("metal1", "viali"):
+            m1.insert(kdb.Box(r.x1, r.y1, r.x2, r.y2))
+    mcons = kdb.Region()
+    for r in inner:
+        if r.layer == "viali":
+            mcons.insert(kdb.Box(r.x1, r.y1, r.x2, r.y2))
+    contacts = [r for r in inner if r.layer in LI_PLANE and r.layer not in ("locali", "viali")]
+    wires = []
+    for poly in m1.merged().each():
+        vias = []
+        for v in mcons.merged().each():        # an mcon stored as several tiles is one square
+            b = v.bbox()
+            if not kdb.Region(poly).interacting(kdb.Region(b)).is_empty():
+                under = {r.layer for r in contacts if r.x1 < b.right and b.left < r.x2 and r.y1 < b.top and b.bottom < r.y2}
+                vias.append(((b.left, b.bottom, b.right, b.top), under.pop() if len(under) == 1 else "locali"))
+        wires.append((poly, sorted(vias)))
+    return wires
+
+
+def _cut_wire(cell, tpl, poly, at_x):
+    """`cell` with a window m1.2 wide (the template's met1 spacing) centred on x `at_x` taken out
+    of the met1 wire `poly`, which must cross that window as one horizontal strip and no mcon.
+    Returns the window (x1, y1, x2, y2) in nm."""
+    import klayout.db as kdb
+    gap = next(r.nm for r in tpl.rules if r.rule == "m1.2")
+    half = gap // 2
+    x1, x2 = at_x - half, at_x - half + gap
+    box = poly.bbox()
+    crossing = kdb.Region(poly) & kdb.Region(kdb.Box(x1, box.bottom, x2, box.top))
+    parts = list(crossing.merged().each())
+    assert len(parts) == 1 and parts[0].is_box() and parts[0].bbox().left == x1 and parts[0].bbox().right == x2, \
+        f"the met1 wire does not cross x {x1}..{x2} nm as one strip"
+    y1, y2 = parts[0].bbox().bottom, parts[0].bbox().top
+    out = []
+    for r in cell.rects:
+        if r.layer == "viali" and r.x1 < x2 and x1 < r.x2 and r.y1 < y2 and y1 < r.y2:
+            raise AssertionError(f"an mcon lies in the cut window x {x1}..{x2} nm")
+        if r.layer == "metal1" and r.x1 < x2 and x1 < r.x2 and y1 <= r.y1 and r.y2 <= y2:
+            out += [r.moved(r.x1, r.y1, x1, r.y2)] if r.x1 < x1 else []
+            out += [r.moved(x2, r.y1, r.x2, r.y2)] if x2 < r.x2 else []
+        else:
+            out.append(r)
+    cell.rects = out
+    return x1, y1, x2, y2
+
+
+def _read_text(mag_text):
+    import tempfile
+    with tempfile.TemporaryDirectory() as d:
+        path = Path(d) / "cell.mag"
+        path.write_text(mag_text)
+        return magfile.read(path)
+
+
+def cut_master_to_slave(mag_text):
+    """A copy of a flip-flop's .mag text with its master-to-slave node (m2: the master's output,
+    which gates the slave's input clocked inverter, X20/X22 in dorow_dffsr_1.cdl) cut in two
+    (R8). Our flip-flops carry m2 from the master to the slave on one met1 wire
+    (dorow.draw_ff.master_out and slave_in): its mcons sit on the master's p output contact, on
+    the master's feedback gate contact and, at the far end, on the slave input's gate contact;
+    the li1 and poly at either end are pads. The wire is found by that signature (the one met1
+    wire with an mcon on a p diffusion contact and two on poly contacts), not by coordinates, so
+    the same cut applies to a retargeted copy (the retargeter keeps the order of every edge):
+    a window of m1.2 is taken out of it halfway between the slave's gate contact (the poly
+    contact farthest from the p contact) and the mcon before it. Returns (text, description)."""
+    from dorow import template
+    cell = _read_text(mag_text)
+    tpl = template.by_site(cell.prop("LEFsite"))
+    found = [(poly, vias) for poly, vias in _met1_wires(cell, tpl)
+             if [u for _, u in vias].count("polycont") == 2 and "pdiffc" in [u for _, u in vias]]
+    assert len(found) == 1, f"{len(found)} met1 wires with a p contact and two poly contacts (the m2 signature)"
+    poly, vias = found[0]
+    p_contact = next(b for b, u in vias if u == "pdiffc")
+    slave = max((b for b, u in vias if u == "polycont"), key=lambda b: abs(b[0] - p_contact[0]))
+    before = max((b for b, _ in vias if b[2] <= slave[0]), key=lambda b: b[2]) if slave[0] > p_contact[0] else \
+        min((b for b, _ in vias if b[0] >= slave[2]), key=lambda b: b[0])
+    at_x = (before[2] + slave[0]) // 2 if slave[0] > p_contact[0] else (slave[2] + before[0]) // 2
+    at_x -= at_x % tpl.grid_nm
+    x1, y1, x2, y2 = _cut_wire(cell, tpl, poly, at_x)
+    what = (f"{tpl.name}: master-to-slave node m2 cut, its met1 wire opened at x {x1 / 1000:.3f}.."
+            f"{x2 / 1000:.3f} um, y {y1 / 1000:.3f}..{y2 / 1000:.3f} um, between the slave input's gate contact "
+            f"and the master")
+    return magfile.format_mag(cell), what
+
+
+def cut_inner_node(mag_text):
+    """A copy of a cell's .mag text with an inner node (a net on no pin) cut in two (R9): of the
+    met1 wires none of whose mcons lands on a pin's li1 shape (dorow.pins), the longest, opened by
+    a window of m1.2 halfway across the widest x gap between its mcons. Found by connectivity,
+    not coordinates, so it applies to a retargeted copy as well. A cell with no such wire raises
+    (its inner nodes then need a cut of their own). Returns (text, description)."""
+    from dorow import pins, template
+    cell = _read_text(mag_text)
+    tpl = template.by_site(cell.prop("LEFsite"))
+    li = [(r.x1, r.y1, r.x2, r.y2) for r in cell.rects if r.layer in LI_PLANE]
+    pin_li = [pins.pin_li(li, (lb.rect.x1, lb.rect.y1, lb.rect.x2, lb.rect.y2)) for lb in cell.labels
+              if lb.port and lb.layer == "locali"]
+
+    def on_pin(box):
+        import klayout.db as kdb
+        return any(not (reg & kdb.Region(kdb.Box(*box))).is_empty() for reg in pin_li)
+    inner = [(poly, vias) for poly, vias in _met1_wires(cell, tpl)
+             if len(vias) >= 2 and not any(on_pin(b) for b, _ in vias)]
+    assert inner, "no met1 wire of an inner node"
+    poly, vias = max(inner, key=lambda w: w[0].bbox().width())
+    edges = sorted(vias)
+    reach, best = edges[0][0][2], None
+    for b, _ in edges[1:]:
+        if best is None or b[0] - reach > best[1] - best[0]:
+            best = (reach, b[0])
+        reach = max(reach, b[2])
+    at_x = (best[0] + best[1]) // 2
+    at_x -= at_x % tpl.grid_nm
+    x1, y1, x2, y2 = _cut_wire(cell, tpl, poly, at_x)
+    what = (f"{tpl.name}: inner node cut, the met1 wire joining {len(vias)} contacts opened at x "
+            f"{x1 / 1000:.3f}..{x2 / 1000:.3f} um, y {y1 / 1000:.3f}..{y2 / 1000:.3f} um")
+    return magfile.format_mag(cell), what

@@ -228,6 +228,23 @@ def _worst_delays(timing, corner):
         f"{q.split('_')[1]} {v * 1e3:.1f} ps ({arc})" for q, v, arc in worst_delays(timing))
 
 
+def _sequential_lines(tpl, cell):
+    """A sequential cell's figures per CI corner from its Liberty at the plan's nominal point."""
+    from dorow import build
+    from dorow.functional import load_plan
+    from dorow.paths import CI_CORNERS
+    from dorow.views import datasheet, liberty
+    out = []
+    for k in CI_CORNERS:
+        path = build.lib_dir(tpl) / liberty.liberty_filename(tpl, k)
+        if not path.is_file():
+            continue
+        figs = datasheet.sequential_figures(liberty.read_liberty(path)["cells"][cell.name], load_plan())
+        out.append(f"{tpl} {cell.name} {k.split('_')[0]} Liberty: " + "; ".join(
+            f"{name} {' / '.join(f'{v:.1f}' for v in values)} {unit}" for name, (unit, values) in figs.items()))
+    return out
+
+
 def pytest_terminal_summary(terminalreporter):
     tr = terminalreporter
     memo = STAGES.memo
@@ -263,6 +280,9 @@ def pytest_terminal_summary(terminalreporter):
                              f"(worst {fr.worst_offset_v * 1e3:.1f} mV off a rail, limit {fr.swing_limit_v * 1e3:.0f} mV"
                              f"{'' if fr.swing_passed else ', FAIL'})")
             tr.write_line(line)
+            if c.is_sequential and memo.get(("views", tpl)):
+                for line in _sequential_lines(tpl, c):
+                    tr.write_line(line)
     for name, d in (memo.get(("dense",)) or {}).items():
         r = d["retarget"]
         sides = "; ".join(f"{t} DRC Magic {d[t]['drc_magic']}, KLayout {d[t]['drc_klayout']}, "
@@ -276,6 +296,10 @@ def pytest_terminal_summary(terminalreporter):
         for (tpl, k), r in figs["path"].items():
             tr.write_line(f"path check {tpl} {k} (inv_1 -> xor2 -> xor2 -> inv_1, STA vs ngspice, "
                           f"limit {r.max_relative * 100:.0f} %): {r.text()}: {'pass' if r.passed else 'FAIL'}")
+    if figs and figs.get("kit_dff"):
+        from dorow.bench import kitdff
+        for line in kitdff.summary_lines(figs["kit_dff"]):
+            tr.write_line(f"flip-flop beside the kit, {line}")
     b = memo.get(("block", "hs333"))
     if b:
         tr.write_line(f"block hs333 ({sum(b.cells_placed.values())} cells): DRC Magic {b.drc_magic}, KLayout {b.drc_klayout}; "

@@ -12,6 +12,7 @@ import pytest
 from cellchecks import *  # noqa: F401,F403  (the per-cell checks, for this rung's template)
 from cellchecks import swap_pin_labels
 from dorow import cells, magfile
+from dorow.build import TEMPLATES
 from dorow.draw import compose
 from dorow.paths import CELLS, REPO, run_dir
 from dorow.tools import klayout_drc, magic, netgen
@@ -210,3 +211,73 @@ def test_lvs_verdict_reads_every_final_result(run_dir, planted, finals, props, e
         assert not planted(what, "netgen LVS verdict", not r.match, must_catch=False), r.summary
     else:
         assert planted(what, "netgen LVS verdict", not r.match), r.summary
+
+
+# -- a node cut in a flip-flop and in every cell with an inner node (R8, R9) --------------------
+
+TABLE_ROWS = cells.load()
+SEQ_CELLS = [c for c in TABLE_ROWS if c.is_sequential]
+
+
+def inner_nets(cdl):
+    """The nets of a hand CDL's devices that are no port of its .subckt."""
+    ports, nets = set(), set()
+    for line in cdl.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            ports = set(words[2:])
+        elif words and words[0][0] in "Xx":
+            nets.update(words[1:5])
+    return sorted(nets - ports)
+
+
+INNER_NODE_CELLS = [c for c in TABLE_ROWS if inner_nets(c.cdl)]
+
+
+def _mag_on(stages, cell, tpl):
+    """A cell's .mag on a template: its source drawing on hd272, the library's retargeted copy on a
+    target."""
+    from dorow import build
+    if tpl == build.SOURCE:
+        return cell.source_mag
+    stages.prepare(tpl)
+    return build.mag_dir(tpl) / f"{cell.name}.mag"
+
+
+def _lvs_of_cut(cell, text, rd):
+    """netgen LVS of a cut copy (.mag text) of a cell against its hand CDL, in the run folder rd."""
+    out = rd / "mag"
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    (out / f"{cell.name}.mag").write_text(text)
+    spice = magic.extract_lvs([out], cell.name, rd / "lvs")
+    return netgen.lvs(spice, cell.name, cell.cdl, cell.name, rd / "netgen")
+
+
+@pytest.mark.plant("lvs", "match", "past")
+@pytest.mark.parametrize("tpl", TEMPLATES)
+@pytest.mark.parametrize("cell", SEQ_CELLS, ids=lambda c: c.name)
+def test_planted_master_slave_cut_fails_lvs(stages, planted, cell, tpl):
+    """R8: the master-to-slave node (m2, the master's output that gates the slave's input) cut in
+    a copy of the drawing (tests/cellchecks.cut_master_to_slave: its met1 wire opened between the
+    master and the slave input's gate contact) must fail LVS against the hand CDL, on the source
+    drawing and on the retargeted hs333 drawing (cut after retargeting: the copy is the drawing the
+    hs333 sign-off reads, and the cut finds the wire by its contacts, not by coordinates)."""
+    from cellchecks import cut_master_to_slave
+    text, what = cut_master_to_slave(_mag_on(stages, cell, tpl).read_text())
+    r = _lvs_of_cut(cell, text, run_dir(f"cells-test03-fault-m2-cut-{cell.name}-{tpl}"))
+    assert planted(f"{cell.name} {what}", "netgen LVS", not r.match), r.summary
+
+
+@pytest.mark.plant("lvs", "match", "past")
+@pytest.mark.parametrize("tpl", TEMPLATES)
+@pytest.mark.parametrize("cell", INNER_NODE_CELLS, ids=lambda c: c.name)
+def test_planted_inner_node_cut_fails_lvs(stages, planted, cell, tpl):
+    """R9: an inner node (a net on no pin; the cells whose hand CDL has one) cut in a copy of the
+    drawing (tests/cellchecks.cut_inner_node: the longest met1 wire of an inner node opened) must
+    fail LVS against the hand CDL, on the source drawing and on the retargeted hs333 drawing."""
+    from cellchecks import cut_inner_node
+    text, what = cut_inner_node(_mag_on(stages, cell, tpl).read_text())
+    r = _lvs_of_cut(cell, text, run_dir(f"cells-test03-fault-inner-cut-{cell.name}-{tpl}"))
+    assert planted(f"{cell.name} {what}", "netgen LVS", not r.match), r.summary

@@ -38,7 +38,7 @@ def test_planted_spacing_below_deck_fails_drc(stages, run_dir, planted):
     it is (difftap.3 kept as 0.135 um from each cell edge, the rule exactly) gives an array that
     both tools pass. (The 5 nm gate on a copy of each cell is cellchecks.test_drc_gate_li1_spacing.)"""
     good = stages.physical(TEMPLATE)   # the good library (its tap and GDS) is built
-    for c in (c for c in cells.load() if c.kind == "logic"):
+    for c in (c for c in cells.load() if c.has_logic):
         for tool, key in (("Magic", "drc_magic"), ("KLayout", "drc_klayout")):
             n = good[c.name][key]["array"]
             assert not planted(f"hs333 table as it is: difftap.3 half space 0.135 ({c.name} array, {n} errors)",

@@ -29,7 +29,9 @@ from dorow.views import liberty, verilog
 
 TEMPLATES = ("hd272", "hs333")
 CELL_TABLE = cells.load()
-LOGIC = [c for c in CELL_TABLE if c.has_logic]
+LOGIC = [c for c in CELL_TABLE if c.is_combinational]
+SEQ = [c for c in CELL_TABLE if c.is_sequential]   # flip-flops: own benches (charz.sequential)
+TIMED = LOGIC + SEQ                                # cells with Liberty timing groups
 NO_LOGIC = [c for c in CELL_TABLE if not c.has_logic]
 PTL = [c for c in LOGIC if c.diffusion_inputs]   # pass-transistor cells: restored by pull-ups
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -180,6 +182,8 @@ def test_measured_figures(cell, corner, views):
     if not cell.has_logic:
         assert r.arcs == [] and r.leakage == [], f"{cell.name} has no outputs: it gets no timing"
         return
+    if cell.is_sequential:
+        return check_sequential_figures(cell, corner, r, lib_path)
     groups = {(a.related_pin, a.pin, a.sense, a.when) for a in r.arcs}
     assert groups == expected_groups(cell)
     assert len(groups) == len(r.arcs), "two timing groups of one related pin, sense and state"
@@ -237,6 +241,170 @@ def test_measured_figures(cell, corner, views):
                 flat = [v for row in pg.tables[tab] for v in row]
                 assert [v for row in power[(pg.related_pin, pg.when)][q]["values"] for v in row] == \
                     pytest.approx(flat, rel=1e-5, abs=1e-7), (pg.related_pin, pg.when, q)
+
+
+# ---- sequential cells: what the Liberty must hold, from the ff group alone ---------------------
+
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
+
+
+def _ff_pins(cell):
+    """(clock, data, clear pin, preset pin, Q, Q_N, clear wins) read from the ff group here (active-low
+    clear and preset, `!PIN`, as the project's flops have them)."""
+    ff = cell.ff
+    assert ff["clear"].startswith("!") and ff["preset"].startswith("!"), ff
+    by_var = {v: o for o, v in cell.outputs.items()}
+    return (ff["clocked_on"], ff["next_state"], ff["clear"][1:], ff["preset"][1:], by_var[ff["state"][0]],
+            by_var[ff["state"][1]], ff["clear_preset_var1"] == "L")
+
+
+def expected_seq_groups(cell):
+    """{(related, output): (timing_type, sense, tables)}: rising_edge from the clock, non_unate, every
+    table; from the clear / preset pin, the group named by the value it forces on that output (0:
+    clear, falling with the active-low pin: positive_unate; 1: preset, negative_unate), the forced
+    edge's tables, and the other edge's where the pin wins (released while the other is asserted)."""
+    clock, _, clear, preset, q, qn, clear_wins = _ff_pins(cell)
+    out = {(clock, o): ("rising_edge", "non_unate", set(DELAY_TABLES)) for o in (q, qn)}
+    for pin, forces_q in ((clear, 0), (preset, 1)):
+        wins = clear_wins == (pin == clear)
+        for o, forced in ((q, forces_q), (qn, 1 - forces_q)):
+            edge, other = ("rise", "fall") if forced else ("fall", "rise")
+            tabs = {f"cell_{edge}", f"{edge}_transition"}
+            if wins:
+                tabs |= {f"cell_{other}", f"{other}_transition"}
+            out[(pin, o)] = ("preset" if forced else "clear", "negative_unate" if forced else "positive_unate", tabs)
+    return out
+
+
+def expected_seq_checks(cell):
+    """{(pin, timing_type, related_pin): (related_output_pin, tables, 2-D?)}."""
+    clock, data, clear, preset, q, _, _ = _ff_pins(cell)
+    out = {(data, t, clock): (None, set(CONSTRAINTS), True) for t in ("setup_rising", "hold_rising")}
+    for pin in (clear, preset):       # the release edge of an active-low pin rises
+        out.update({(pin, t, clock): (None, {"rise_constraint"}, True) for t in ("recovery_rising", "removal_rising")})
+        out[(pin, "min_pulse_width", pin)] = (q, {"fall_constraint"}, False)
+    out[(clock, "min_pulse_width", clock)] = (q, set(CONSTRAINTS), False)
+    return out
+
+
+def expected_seq_states(cell):
+    """[when] of the reachable states, enumerated here: every input combination and Q both ways,
+    kept where no asynchronous pin contradicts Q (both asserted: the winner's value)."""
+    _, _, clear, preset, q, qn, clear_wins = _ff_pins(cell)
+    out = []
+    for st in expected_states(cell):
+        for qv in (0, 1):
+            on_clear, on_preset = st[clear] == 0, st[preset] == 0
+            forced = (0 if clear_wins else 1) if on_clear and on_preset else 0 if on_clear else 1 if on_preset else None
+            if forced is None or forced == qv:
+                out.append(_state_when({**st, q: qv, qn: 1 - qv}))
+    return out
+
+
+def _edges(tables):
+    """The output edges a group's tables are of: {"rise", "fall"}."""
+    return {"rise" if "rise" in q else "fall" for q in tables}
+
+
+def _monotone_in_load(table, where):
+    for i, row in enumerate(table):
+        assert all(b >= x for x, b in zip(row, row[1:])), f"{where} slew index {i}: not monotone in load: {row}"
+
+
+def check_sequential_figures(cell, corner, r, lib_path):
+    """test_measured_figures for a flip-flop: its groups are the ff group's, every table finite
+    (delays and transitions positive, growing with load), the timing checks consistent with each
+    other (setup + hold >= 0 for each data edge, recovery + removal >= 0, a pulse at least its ramp),
+    leakage per reachable state, and the Liberty holds exactly what was measured."""
+    slews = PLAN["grid"]["input_transition_ns"]
+    span = PLAN["thresholds"]["slew_upper_threshold_pct"] - PLAN["thresholds"]["slew_lower_threshold_pct"]
+    groups = expected_seq_groups(cell)
+    assert {(a.related_pin, a.pin): (a.timing_type, a.sense, set(a.tables)) for a in r.arcs} == groups
+    assert len(r.arcs) == len(groups)
+    for a in r.arcs:
+        for q, tab in a.tables.items():
+            where = f"{cell.name} {corner} {a.related_pin}->{a.pin} {a.timing_type} {q}"
+            assert all(math.isfinite(v) and v > 0 for row in tab for v in row), f"{where}: {tab}"
+            _monotone_in_load(tab, where)
+        print(f"{cell.name} {corner} {a.related_pin}->{a.pin} {a.timing_type} at {slews[0]} ns / 0.5 fF: "
+              + ", ".join(f"{q} {tab[0][0] * 1e3:.1f} ps" for q, tab in a.tables.items()))
+    assert {(g.related_pin, g.pin): _edges(g.tables) for g in r.power} == \
+        {k: _edges(tabs) for k, (_, _, tabs) in groups.items()}, "power groups do not follow the timing groups' edges"
+    for g in r.power:
+        assert all(math.isfinite(v) for tab in g.tables.values() for row in tab for v in row), (g.related_pin, g.pin)
+    checks = expected_seq_checks(cell)
+    got = {(c.pin, c.timing_type, c.related_pin): (c.related_output_pin, set(c.tables), c.index_2 is not None)
+           for c in r.constraints}
+    assert got == checks and len(r.constraints) == len(checks)
+    index = PLAN["sequential"]["constraint_index_ns"]
+    for c in r.constraints:
+        assert c.index_1 == index and c.index_2 in (index, None)
+        for q, tab in c.tables.items():
+            print(f"{cell.name} {corner} {c.timing_type} {c.pin} / {c.related_pin} {q} (ps): "
+                  f"{[[round(v * 1e3, 1) for v in row] for row in tab]}")
+            assert all(math.isfinite(v) for row in tab for v in row), (c.pin, c.timing_type, q, tab)
+            if c.timing_type == "min_pulse_width":
+                ramps = [s / (span / 100) for s in c.index_1]
+                assert all(v >= ramp * (1 - 1e-6) for v, ramp in zip(tab[0], ramps)), (c.pin, q, tab, ramps)
+    clock, data, clear, preset, _, _, _ = _ff_pins(cell)
+    con = {(c.pin, c.timing_type): c for c in r.constraints}
+    for first, second, pins in (("setup_rising", "hold_rising", [data]), ("recovery_rising", "removal_rising", [clear, preset])):
+        for pin in pins:
+            for q in con[(pin, first)].tables:
+                a, b = con[(pin, first)].tables[q], con[(pin, second)].tables[q]
+                window = [[x + y for x, y in zip(ra, rb)] for ra, rb in zip(a, b)]
+                assert all(w >= 0 for row in window for w in row), f"{pin} {first} + {second} {q} < 0: {window}"
+    assert {p.pin: set(p.tables) for p in r.input_power} == {p: {"rise_energy", "fall_energy"} for p in cell.inputs}
+    for p in r.input_power:
+        assert p.index_1 == slews and all(math.isfinite(v) and len(tab[0]) == len(slews) for tab in p.tables.values()
+                                          for v in tab[0]), p
+    for pin, (rise, fall) in r.pin_capacitance.items():
+        print(f"{cell.name} {corner} {pin}: capacitance rise {rise * 1e3:.3f} fF, fall {fall * 1e3:.3f} fF")
+        assert 0 < rise < 0.1 and 0 < fall < 0.1, f"{cell.name} {pin} capacitance {rise}, {fall} pF"
+    assert [w for w, _ in r.leakage] == expected_seq_states(cell)
+    assert all(math.isfinite(v) and v >= 0 for _, v in r.leakage), r.leakage
+    print(f"{cell.name} {corner}: leakage mean {r.cell_leakage_nw:.4f} nW over {len(r.leakage)} states")
+    # the Liberty holds what was measured, every group of it
+    c = liberty.read_liberty(lib_path)["cells"][cell.name]
+    assert c["ff"] == dict(cell.ff)
+    assert c["leakage"] == pytest.approx(dict(r.leakage), rel=1e-5, abs=1e-9)
+    assert {p for p, d in c["pins"].items() if d.get("clock") == "true"} == {clock}
+    for pin, var in cell.outputs.items():
+        assert c["pins"][pin]["function"] == var
+        lib_groups = {(g["related_pin"], pin): g for g in c["pins"][pin]["timing"]}
+        assert len(lib_groups) == len(c["pins"][pin]["timing"])
+        for a in (a for a in r.arcs if a.pin == pin):
+            g = lib_groups.pop((a.related_pin, pin))
+            assert (g["timing_type"], g["sense"]) == (a.timing_type, a.sense)
+            assert {q for q in DELAY_TABLES if q in g} == set(a.tables)
+            for q, tab in a.tables.items():
+                assert [v for row in g[q]["values"] for v in row] == pytest.approx([v for row in tab for v in row],
+                                                                                    rel=1e-5, abs=1e-7), q
+        assert not lib_groups, f"{pin}: groups the results do not have: {list(lib_groups)}"
+        power = {ip["related_pin"]: ip for ip in c["pins"][pin]["internal_power"]}
+        for pg in (g for g in r.power if g.pin == pin):
+            for q, tab in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+                assert (q in power[pg.related_pin]) == (tab in pg.tables), (pin, pg.related_pin, q)
+                if tab in pg.tables:
+                    assert [v for row in power[pg.related_pin][q]["values"] for v in row] == \
+                        pytest.approx([v for row in pg.tables[tab] for v in row], rel=1e-5, abs=1e-7)
+    for pin in cell.inputs:
+        d = c["pins"][pin]
+        ip = next(p for p in r.input_power if p.pin == pin)
+        (lib_ip,) = d["internal_power"]
+        for q, tab in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+            assert lib_ip[q]["index_2"] is None and lib_ip[q]["index_1"] == pytest.approx(slews)
+            assert lib_ip[q]["values"][0] == pytest.approx(ip.tables[tab][0], rel=1e-5, abs=1e-7)
+        lib_checks = {(g["timing_type"], g["related_pin"]): g for g in d["timing"]}
+        assert len(lib_checks) == len(d["timing"])
+        assert set(lib_checks) == {(cc.timing_type, cc.related_pin) for cc in r.constraints if cc.pin == pin}
+        for cc in (cc for cc in r.constraints if cc.pin == pin):
+            g = lib_checks[(cc.timing_type, cc.related_pin)]
+            assert g["related_output_pin"] == cc.related_output_pin
+            assert {q for q in CONSTRAINTS if q in g} == set(cc.tables)
+            for q, tab in cc.tables.items():
+                assert g[q]["index_2"] == cc.index_2
+                assert g[q]["values"] == [pytest.approx(row, rel=1e-5, abs=1e-7) for row in tab]
 
 
 PLAN = functional.load_plan()
@@ -321,14 +489,15 @@ def limit_violations(cell_data):
     """The rectangle check: each output's transitions on the whole rectangle of its limits (input
     slew up to the related pin's max_transition, load up to the output's max_capacitance), read
     linear between indices, at or below the output's max_transition; a limit past the tables'
-    largest index is one too (the tables do not describe that point). A bilinear surface peaks at
-    a corner of a grid cell, so the points checked are the indices inside the rectangle and its
-    edges at the limits."""
+    largest index is one too (the tables do not describe that point), as is, for a flop's timing
+    check, a related or constrained pin's max_transition past the check table's indices. A bilinear
+    surface peaks at a corner of a grid cell, so the points checked are the indices inside the
+    rectangle and its edges at the limits."""
     out = []
     for name, pin in cell_data["pins"].items():
         for g in pin["timing"]:
             slew_max = cell_data["pins"][g["related_pin"]]["max_transition"]
-            for q in TRANSITIONS:
+            for q in (q for q in TRANSITIONS if q in g):    # a flop's preset arc: one edge; checks: none
                 tab = g[q]
                 if slew_max > max(tab["index_1"]) or pin["max_capacitance"] > max(tab["index_2"]):
                     out.append((name, g["related_pin"], g["when"], q, "limit past the table", slew_max,
@@ -339,13 +508,19 @@ def limit_violations(cell_data):
                         v = _surface(tab, s, c)
                         if v > pin["max_transition"]:
                             out.append((name, g["related_pin"], g["sense"], g["when"], q, s, c, v))
+            # a timing check (a flop's input): both pins' limits inside its table's indices
+            for q in (q for q in CONSTRAINTS if q in g):
+                tab = g[q]
+                if slew_max > max(tab["index_1"]) or (tab["index_2"] and pin["max_transition"] > max(tab["index_2"])):
+                    out.append((name, g["related_pin"], g["timing_type"], q, "limit past the check table", slew_max,
+                                pin["max_transition"]))
     return out
 
 
 def largest_within(cell_data, name):
     """The largest transition of output `name` on the rectangle of its limits."""
     pin = cell_data["pins"][name]
-    return max(_surface(g[q], s, c) for g in pin["timing"] for q in TRANSITIONS
+    return max(_surface(g[q], s, c) for g in pin["timing"] for q in TRANSITIONS if q in g
                for s in _upto(g[q]["index_1"], cell_data["pins"][g["related_pin"]]["max_transition"])
                for c in _upto(g[q]["index_2"], pin["max_capacitance"]))
 
@@ -365,7 +540,7 @@ def _bisect(admissible, lo, hi, tolerance):
 def derived_target_capacitance(cell_data, name):
     """C_target of an output: the plan's fraction of C_fast, the largest load at which no arc into
     it exceeds the output max_transition at the smallest slew index; at least the smallest load."""
-    tabs = [g[q] for g in cell_data["pins"][name]["timing"] for q in TRANSITIONS]
+    tabs = [g[q] for g in cell_data["pins"][name]["timing"] for q in TRANSITIONS if q in g]
     loads = tabs[0]["index_2"]
     t_max = LIM["output_max_transition_ns"]
     fast = _bisect(lambda c: all(_surface(t, t["index_1"][0], x) <= t_max for t in tabs for x in _upto(t["index_2"], c)),
@@ -377,7 +552,7 @@ def derived_input_max_transition(cell_data, name):
     """An input's max_transition by the rule: the largest slew, up to the top index, at which no
     arc from the pin exceeds the output max_transition at its output's C_target, by bisection."""
     arcs = [(g[q], derived_target_capacitance(cell_data, out)) for out, pin in cell_data["pins"].items()
-            for g in pin["timing"] if g["related_pin"] == name for q in TRANSITIONS]
+            for g in pin["timing"] if g["related_pin"] == name for q in TRANSITIONS if q in g]
     slews = PLAN["grid"]["input_transition_ns"]
     if not arcs:
         return max(slews)
@@ -393,7 +568,8 @@ def derived_max_capacitance(cell_data, name):
     it at or below the output max_transition on every load up to C at every slew up to its related
     pin's max_transition (as the Liberty holds it)."""
     pin = cell_data["pins"][name]
-    tabs = [(g[q], cell_data["pins"][g["related_pin"]]["max_transition"]) for g in pin["timing"] for q in TRANSITIONS]
+    tabs = [(g[q], cell_data["pins"][g["related_pin"]]["max_transition"]) for g in pin["timing"] for q in TRANSITIONS
+            if q in g]
     loads = tabs[0][0]["index_2"]
     t_max = LIM["output_max_transition_ns"]
     return _bisect(lambda c: all(_surface(t, s, x) <= t_max for t, slew_max in tabs for s in _upto(t["index_1"], slew_max)
@@ -437,7 +613,7 @@ def drives_one_input(pin, lib):
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
-@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
 def test_limits_from_own_tables(cell, corner, views, tpl):
     """Each pin's max_transition / max_capacitance follow the plan's rule from this corner's own
     tables (recomputed apart), no transition on the rectangle of the limits exceeds the output's
@@ -475,7 +651,7 @@ def _with_limit(text, cell_name, pin, attr, value):
 @pytest.mark.plant("pin_limits", "max_transition", "past", "inside")
 @pytest.mark.plant("pin_limits", "max_capacitance", "past", "inside")
 @pytest.mark.parametrize("corner", CI_CORNERS)
-@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
 def test_planted_limits_are_caught(cell, corner, views, tpl, run_dir, planted):
     """R11.1 on the limit checks. Rectangle check: each limit 0.1 % past its value is caught (where
     it binds the transition at the rectangle's corner passes max_transition; where it sits at the
@@ -638,8 +814,9 @@ def _with_sample(res, k, pin, volts):
 
 
 def _names_only(problems, res, k, pin):
-    """The verdict's problems are exactly one, and it names state k and output pin."""
-    return len(problems) == 1 and f"inputs {res.rows[k]['inputs']}: {pin} = " in problems[0]
+    """The verdict's problems are exactly one, and it names row k (its state; a sequence check's
+    row also its step) and output pin."""
+    return len(problems) == 1 and f"{functional.row_text(res.rows[k])}: {pin} = " in problems[0]
 
 
 def _levels(check, terms):
@@ -649,7 +826,7 @@ def _levels(check, terms):
 
 @pytest.mark.parametrize("level", _levels("function", ("logic 1", "logic 0")))
 @pytest.mark.parametrize("corner", CI_CORNERS)
-@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
 def test_planted_one_sample_fails_function(cell, corner, level, tpl, stages, planted):
     """R11.1 on the function check: in the real result, one sample whose Verilog value is `level`,
     moved just past its threshold (logic 1: JUST below high_min_v; logic 0: JUST above low_max_v),
@@ -680,13 +857,15 @@ def test_planted_one_sample_fails_function(cell, corner, level, tpl, stages, pla
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
-@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
 def test_output_swing_within_limit(cell, corner, tpl, stages):
-    """R8: every output within swing.max_offset_v of its rail in every valid state."""
+    """R8: every output within swing.max_offset_v of its rail in every valid state (a flip-flop:
+    every sample of its sequence)."""
     res = stages.functions(tpl)[(cell.name, corner)]
     print(f"{tpl} {cell.name} {corner}: {res.swing_text()}")
     assert res.swing_limit_v == PLAN["swing"]["max_offset_v"]
-    assert len(res.rows) == len(expected_states(cell))
+    if cell.is_combinational:
+        assert len(res.rows) == len(expected_states(cell))
     assert res.swing_passed, "\n".join(res.swing_failures)
 
 
@@ -740,7 +919,7 @@ def test_planted_missing_pullup_fails_swing(cell, corner, views, pex, run_dir, p
 
 @pytest.mark.parametrize("level", _levels("swing", ("high level", "low level")))
 @pytest.mark.parametrize("corner", CI_CORNERS)
-@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
 def test_planted_one_sample_fails_swing(cell, corner, level, tpl, stages, planted):
     """R11.1 on the swing check (R8): in the real result, one sample that should sit at the rail
     of `level` (VDD for 1, 0 V for 0), set (1 + JUST) x the limit off that rail (inward: below VDD
@@ -853,7 +1032,7 @@ RESIM = PLAN["resimulate"]
 
 @pytest.mark.plant("resim", "5 % part", "past above", "past below", "inside")
 @pytest.mark.parametrize("corner", CI_CORNERS)
-@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
 def test_resimulated_arc_within_tolerance(cell, corner, views, pex, tpl, run_dir, planted):
     """R9: arcs re-simulated between table points agree with the table within 5 % or 2 ps. R11.1 on
     that gate, on the Liberty itself: a copy whose table of the slowest re-simulated arc is scaled so
@@ -899,7 +1078,7 @@ def test_resim_gate_both_parts(planted):
     either way and passes 1.9 ps off."""
     lib = liberty.read_liberty(LIB / "hd272" / liberty.liberty_filename("hd272", TT))
     entries = [v for c in lib["cells"].values() for p in c["pins"].values() for g in p["timing"]
-               for q in ("cell_rise", "cell_fall") for row in g[q]["values"] for v in row]
+               for q in ("cell_rise", "cell_fall") if q in g for row in g[q]["values"] for v in row]
     large, small = max(entries), min(entries)
     tol_abs, tol_rel = RESIM["max_abs_ns"], RESIM["max_relative"]
     print(f"largest delay entry {large * 1e3:.2f} ps (5 % = {large * tol_rel * 1e3:.2f} ps), smallest "
@@ -914,6 +1093,64 @@ def test_resim_gate_both_parts(planted):
                    all(caught))
     assert not planted(f"table 1.9 ps above a measured {small * 1e3:.1f} ps", "re-simulation gate (2 ps part)",
                        not charz.resim_agrees(small, small + 0.95 * tol_abs), must_catch=False)
+
+
+# ---- the sequential timing checks' criterion and bisection, on synthetic trials ------------------
+# (no simulation: the verdict and the search are plain functions of what a trial measured)
+
+class _Scenes:
+    """What charz.sequential.searches.verdict reads of a Scenes: the plan section, VDD, the rail band."""
+    def __init__(self, vdd=1.8):
+        self.sq, self.vdd = PLAN["sequential"], vdd
+        self.settled = PLAN["stimulus"]["settled_fraction"] * vdd
+
+    def at_rail(self, volts, level):
+        return abs(volts - level * self.vdd) <= self.settled
+
+
+def test_sequential_check_criterion_limits():
+    """The failure criterion of every timing check (charz_plan.yaml sequential): a delay 1 % of the
+    allowed push-out past (1 + degrade_pct / 100) x the reference fails, 1 % inside passes; Q 1 %
+    past / inside the settled band of its rail at the end fails / passes; a removal trial whose Q
+    leaves its forced rail by 1 % more / less than glitch_fraction x VDD fails / passes."""
+    from dorow.charz.sequential.searches import verdict
+    sc, sq = _Scenes(), PLAN["sequential"]
+    ref = 0.2
+    limit = (1 + sq["degrade_pct"] / 100) * ref
+    trial = {"value": 1, "end": sc.vdd, "delay": ref, "excursion": math.nan}
+    assert verdict(sc, trial, ref)
+    assert not verdict(sc, {**trial, "delay": limit * 1.01}, ref)
+    assert verdict(sc, {**trial, "delay": limit * 0.99}, ref)
+    assert not verdict(sc, {**trial, "delay": math.nan}, ref), "Q never got there"
+    for level in (0, 1):
+        inward = -1 if level else 1
+        at = {**trial, "value": level}
+        assert not verdict(sc, {**at, "end": level * sc.vdd + inward * sc.settled * 1.01}, ref)
+        assert verdict(sc, {**at, "end": level * sc.vdd + inward * sc.settled * 0.99}, ref)
+    glitch = sq["glitch_fraction"] * sc.vdd
+    removal = {"value": 0, "end": 0.0, "delay": math.nan}
+    assert not verdict(sc, {**removal, "excursion": glitch * 1.01}, None)
+    assert verdict(sc, {**removal, "excursion": glitch * 0.99}, None)
+    assert not verdict(sc, {**removal, "excursion": 0.0, "end": sc.vdd}, None), "the clock loaded D"
+
+
+def test_sequential_bisection_resolution_and_bracket():
+    """charz.sequential.searches.smallest_passing: a boundary inside the bracket is found within one
+    resolution, on its passing side; a boundary outside the bracket (or within one resolution of
+    an end) stops the characterization; a pulse's floor that passes is the answer."""
+    from dorow.charz.sequential.searches import smallest_passing
+    steps = PLAN["sequential"]["bisection_steps"]
+    low, high = PLAN["sequential"]["brackets_ns"]["setup"]
+    resolution = (high - low) / 2 ** steps
+    for boundary in (-0.4321, 0.0, 0.2468):
+        x, runs = smallest_passing(lambda v: v >= boundary, low, high, steps, "synthetic")
+        assert boundary <= x < boundary + resolution and runs == steps + 1, (boundary, x, runs)
+    for boundary in (low - 0.1, low + 0.5 * resolution, high - 0.5 * resolution, high + 0.1):
+        with pytest.raises(RuntimeError, match="bracket"):
+            smallest_passing(lambda v: v >= boundary, low, high, steps, "synthetic")
+    assert smallest_passing(lambda v: True, 0.5, 1.5, steps, "synthetic", floor=True) == (0.5, 2)
+    x, _ = smallest_passing(lambda v: v >= 0.7, 0.5, 1.5, steps, "synthetic", floor=True)
+    assert 0.7 <= x < 0.7 + 1.0 / 2 ** steps
 
 
 def _scale_table(text, cell_name, pin, related, quantity, sense, when, factor):
@@ -936,7 +1173,7 @@ def _scale_table(text, cell_name, pin, related, quantity, sense, when, factor):
 
 @pytest.mark.plant("resim", "5 % part", "past below")
 @pytest.mark.parametrize("corner", CI_CORNERS)
-@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
 def test_planted_halved_delay_is_caught(cell, corner, views, pex, run_dir, planted, tpl):
     _, lib_path, _ = views(corner)
     slew, load = _resim_point()

@@ -22,6 +22,7 @@ from dorow.views import lef, liberty, techlef, verilog
 
 TEMPLATES = ("hd272", "hs333")
 CELL_TABLE = cells.load()
+SEQUENTIAL = {c.name: c for c in CELL_TABLE if c.is_sequential}
 REGEN = functional.load_plan()["regeneration"]   # 1 % or 0.5 ps (R9), floors per kind
 REL = REGEN["max_relative"]
 
@@ -436,6 +437,12 @@ def verilog_liberty_problems(tpl, v_path, lib_root=None):
     timed = {c for c, d in lib["cells"].items() if any(p.get("timing") for p in d["pins"].values())}
     bad = [f"{tpl} {c}: timing in {tt}, no Verilog module" for c in sorted(timed - set(modules))]
     for cell, lines in modules.items():
+        if cell in SEQUENTIAL:     # edge paths and timing checks: the writer's lines from this Liberty
+            want = set(verilog.seq_specify(lib, SEQUENTIAL[cell])) if cell in lib["cells"] else set()
+            got = {ln for ln, _ in lines if not ln.startswith("//")}
+            bad += [f"{tpl} {cell}: specify line not from {tt}: {ln}" for ln in sorted(got - want)]
+            bad += [f"{tpl} {cell}: in {tt}, no specify line {ln}" for ln in sorted(want - got)]
+            continue
         want = {}
         if cell in lib["cells"]:
             want = {(rel, pin, cond): (rise, fall) for (rel, pin, cond), (rise, fall)
@@ -506,7 +513,8 @@ def test_planted_verilog_specify_delay_is_caught(tpl_views, tmp_path, planted):
                        bool(text_differences(text, regen)), must_catch=False), text_differences(text, regen)[:5]
     assert not planted(f"{tpl} committed Verilog unchanged", "Verilog specify delays are the Liberty's",
                        bool(verilog_liberty_problems(tpl, copy)), must_catch=False), verilog_liberty_problems(tpl, copy)
-    cell, paths = max(_specify_paths(text).items(), key=lambda kv: len(kv[1]))
+    modules = _specify_paths(text)
+    cell, paths = max(((c, p) for c, p in modules.items() if c not in SEQUENTIAL), key=lambda kv: len(kv[1]))
     line, m = paths[0]
     line_no = next(i for i, ln in enumerate(text.split("\n")) if ln.strip() == line)
     path = line.split(" = ")[0]
@@ -525,6 +533,22 @@ def test_planted_verilog_specify_delay_is_caught(tpl_views, tmp_path, planted):
             assert planted(what, "Verilog specify delays are the Liberty's", bool(problems))
             assert problems == [f"{tpl} {cell} {path} {edge}: Verilog {float(m[edge]) + step / 1000:.3f}, "
                                 f"Liberty {m[edge]} ns"], problems
+    # a sequential module: the first figure of each kind of line (an edge path, a timing check) 1 ps off
+    for cell in sorted(set(modules) & set(SEQUENTIAL)):
+        for kind in ("(", "$setuphold", "$recrem", "$width"):
+            line = next(ln for ln, _ in modules[cell] if ln.startswith(kind))
+            line_no = next(i for i, ln in enumerate(text.split("\n")) if ln.strip() == line)
+            number = re.search(r"-?\d+\.\d{3}", line)
+            for step in (1, -1):
+                moved = f"{float(number.group()) + step / 1000:.3f}"
+                lines = text.split("\n")
+                lines[line_no] = lines[line_no].replace(line, line[:number.start()] + moved + line[number.end():])
+                copy.write_text("\n".join(lines))
+                problems = verilog_liberty_problems(tpl, copy)
+                what = f"{tpl} committed Verilog: {cell} {kind} line {step:+d} ps"
+                print(f"{what}: {problems}")
+                assert planted(what, "Verilog specify delays are the Liberty's", bool(problems))
+                assert len(problems) == 2 and all(cell in p for p in problems), problems
 
 
 DATASHEET_NUMBER = r"-?\d+\.\d+"       # a datasheet figure: a number printed with decimals

@@ -90,12 +90,27 @@ def test_complementary_inputs_driven():
 @pytest.mark.plant("block_complements", "pair", "past")
 def test_planted_uncomplemented_pair_is_caught(run_dir, planted):
     text = VERILOG.read_text()
-    assert ".B_N(bn)" in text
+    assert ".B_N(qbn)" in text
     bad = run_dir / f"{block.TOP}.v"
-    bad.write_text(text.replace(".B_N(bn)", ".B_N(cn)", 1))
+    bad.write_text(text.replace(".B_N(qbn)", ".B_N(qcn)", 1))
     problems = block.complement_problems(bad)
     assert planted("block netlist: an XOR's B_N tied to another input's inverse", "complement check",
-                   any(".B_N (cn)" in p for p in problems)), problems
+                   any(".B_N (qcn)" in p for p in problems)), problems
+
+
+def test_nets_differing_only_in_case_are_refused(run_dir):
+    """SPICE names are case-blind: a net named as a port but for case (a for A) would merge with it
+    in the LVS schematic; the netlist writer refuses it, naming the file and line."""
+    from dorow.errors import InputError
+    from dorow.paths import CELLS
+    from dorow.tools.verilog2spice import block_spice
+    lines = VERILOG.read_text().splitlines()
+    k = next(i for i, ln in enumerate(lines) if ".Q(qa)" in ln)
+    bad = run_dir / f"{block.TOP}.v"
+    bad.write_text("\n".join(ln.replace("(qa)", "(a)") for ln in lines) + "\n")
+    with pytest.raises(InputError, match=rf"{block.TOP}.v:{k + 1}: net a and net A \(a port\) differ only in case"):
+        block_spice(bad, CELLS / "cdl")
+    assert block_spice(VERILOG, CELLS / "cdl")
 
 
 @pytest.mark.plant("lvs", "match", "past")
@@ -115,11 +130,11 @@ def test_planted_open_fails_lvs(built, planted):
 
 # -- R4: the views in a user's OpenROAD session, as they are ---------------------------
 
-def user_session(tech_lef, cell_lef, liberty, run_dir, verilog=VERILOG):
+def user_session(tech_lef, cell_lef, liberty, run_dir, verilog=VERILOG, sdc=SDC):
     """tests/cases/user_reads_views.tcl: read_lef tech, read_lef cells, read_liberty, then the
-    netlist linked and timed in OpenROAD's OpenSTA. Returns what the session reported."""
+    netlist linked and timed with its SDC in OpenROAD's OpenSTA. Returns what the session reported."""
     env = dict(os.environ, TECH_LEF=str(tech_lef), CELL_LEF=str(cell_lef), LIB=str(liberty),
-               VERILOG=str(verilog), TOP=parse_verilog(verilog).name)
+               VERILOG=str(verilog), TOP=parse_verilog(verilog).name, SDC=str(sdc))
     p = subprocess.run([tool("openroad"), "-no_splash", "-exit", str(USER_SCRIPT)], cwd=run_dir, env=env,
                        capture_output=True, text=True, timeout=300)
     text = p.stdout + p.stderr
@@ -375,8 +390,8 @@ def constraint_problems(expected, timing):
     same("clock", f"clock {clk} period", held.get("create_clock", {}).get(("clock", clk)), expected["period"])
     if timing.clocks.get(clk) == []:      # virtual: the transition is the SDC's alone
         transitions, where = block.held_constraints(timing.sdc.read_text()).get("set_clock_transition", {}), " (SDC)"
-    else:
-        transitions, where = held.get("set_clock_transition", {}), ""
+    else:                                 # as the STA holds it, per edge and min/max (sta.tcl)
+        transitions, where = timing.clock_transitions, ""
     each("clock", f"clock transition{where}", transitions,
          {("clock", clk, mm, rf): expected["clock_transition"] for mm, rf in edges})
     each("clock", "clock uncertainty", held.get("set_clock_uncertainty", {}),
@@ -727,13 +742,14 @@ def test_signoff_slack(built):
 @pytest.mark.plant("block_slack", "setup", "past", "inside")
 @pytest.mark.plant("block_slack", "hold", "past", "inside")
 def test_planted_slack_just_past_is_caught(built, run_dir, planted):
-    """The clock period (setup) or the input delay for hold moved so the sign-off slack is just
-    below zero (caught) or just above (passes)."""
+    """The clock period (setup) or the clock's hold uncertainty (hold: every hold path, the
+    registered block's flop-to-flop ones too) moved so the sign-off slack is just below zero
+    (caught) or just above (passes)."""
     margin = block.load_plan()["planted"]["slack_ns"]
     src = SDC.read_text()
     clock_line = re.search(r"^(create_clock -name \S+ -period )(\S+)(.*)$", src, re.M)
     period = float(clock_line.group(2))
-    delay_line = re.search(r"^set_input_delay (\S+) (.*)$", src, re.M)
+    uncertainty_line = re.search(r"^set_clock_uncertainty (\S+) (.*)$", src, re.M)
     for check in ("setup", "hold"):
         pair = next(p for p in block.timed_pairs(lib_view(), block.load_plan()) if check in p.signoff)
         slack = built.signoff_slack[f"{check} at {pair.name}"]
@@ -743,12 +759,12 @@ def test_planted_slack_just_past_is_caught(built, run_dir, planted):
                 sdc = case_from(SDC, [(clock_line.group(0), f"{clock_line.group(1)}{new_period:.6f}{clock_line.group(3)}")],
                                 run_dir / f"{check}_{label}.sdc")
                 what = f"clock period {new_period:.4f} ns"
-            else:                     # hold slack moves one for one with the earliest input arrival
-                new_delay = float(delay_line.group(1)) - slack + shift
-                sdc = case_from(SDC, [(delay_line.group(0), delay_line.group(0) +
-                                       f"\nset_input_delay -min {new_delay:.6f} {delay_line.group(2)}")],
+            else:                     # hold slack moves one for one against the hold uncertainty
+                new_u = float(uncertainty_line.group(1)) + slack - shift
+                sdc = case_from(SDC, [(uncertainty_line.group(0), uncertainty_line.group(0) +
+                                       f"\nset_clock_uncertainty -hold {new_u:.6f} {uncertainty_line.group(2)}")],
                                 run_dir / f"{check}_{label}.sdc")
-                what = f"min input delay {new_delay:.4f} ns"
+                what = f"hold uncertainty {new_u:.4f} ns"
             t = sta_copy(built, sdc, run_dir, f"{check}_{label}_", check=check)
             got = t.setup_slack_ns if check == "setup" else t.hold_slack_ns
             print(f"{check} {label}: {what} -> slack {got:.4f} ns")

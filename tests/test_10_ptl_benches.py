@@ -16,8 +16,10 @@ import pytest
 
 import dorow.bench as bench
 from dorow import build, cells
-from dorow.bench import common, kitcompare, libcheck, pathcheck, plant
+from dorow.bench import common, entries, kitcompare, libcheck, pathcheck, plant
 from dorow.paths import LIB
+
+import entrygates
 
 TEMPLATES = ("hd272", "hs333")
 PLAN = common.load_plan()
@@ -150,11 +152,7 @@ def test_liberty_entries(figures, cell, tpl, corner, group):
     template and corner agrees with our own simulation of the extracted netlist (R11.2); the timing
     group also covers every arc the bench sees (no group missing, none twice)."""
     c = _entries(figures, cell, tpl, corner)
-    kinds = ENTRY_GROUPS[group] + (("timing group",) if group == "timing" else ())
-    mine = [e for e in c.entries if e.kind in kinds]
-    for e in mine:
-        print(f"{tpl} {corner} {cell} {'ok  ' if e.passed else 'MISS'} {e.text()}")
-    missing = [k for k in ENTRY_GROUPS[group] if not any(e.kind == k for e in mine)]
+    mine, missing = c.select(ENTRY_GROUPS[group], ("timing group",) if group == "timing" else ())
     assert not missing, f"{cell}: no entry of {missing} compared"
     assert all(e.passed for e in mine), [e.text() for e in mine if not e.passed]
 
@@ -189,7 +187,7 @@ def test_liberty_entries_leakage_gmin_independent(figures, cell, tpl, corner):
 
 def _tolerance_of(kind):
     t = PLAN["liberty_entries"]["tolerance"][libcheck.TOLERANCE_OF[kind]]
-    return libcheck._abs(t)
+    return entries.with_floor(t)
 
 
 def _limit_caught(lib, fault):
@@ -256,20 +254,11 @@ def test_planted_liberty_entry_faults(figures, planted, run_dir, cell, entry_typ
     for kind, where in ((k, w) for k in plant.FAULT_KINDS for w in classes):
         mine = [(c, f) for c, f in faults if f.kind == kind and (where is None or f.target.split()[0] == where)]
         kind_text = kind if where is None else f"{kind} ({where} pins)"
-        if not mine:
-            print(f"{cell} {entry_type} {kind_text}: does not apply")
+        best = plant.farthest(mine, f"{cell} {entry_type} {kind_text}")
+        assert best or kind != "factor 2", f"{cell} {entry_type}: a factor of 2 lies inside the tolerance"
+        if not best:
             continue
-        close = [(c, f) for c, f in mine if not f.distinguishable]
-        far = [(c, f) for c, f in mine if f.distinguishable]
-        if close:
-            c, f = max(close, key=lambda cf: cf[1].margin)
-            print(f"{cell} {entry_type} {kind_text}: {len(close)} of {len(mine)} candidates TOO CLOSE to tell apart; "
-                  f"the farthest, {c.template} {c.corner}: {f.text()}")
-        if kind == "factor 2":
-            assert far, f"{cell} {entry_type}: a factor of 2 lies inside the tolerance"
-        if not far:
-            continue
-        c, f = max(far, key=lambda cf: cf[1].margin)
+        c, f = best
         src = Path(c.liberty)
         lib = run_dir / f"planted_{cell}_{c.template}_{c.corner}_{entry_type}_{kind_text.replace(' ', '_')}.lib"
         lib.write_text(f.edit(src.read_text()))
@@ -293,48 +282,9 @@ def test_gate_liberty_entries_tolerances(planted):
     """R11.1 for every tolerance of the Liberty-entry check: just past the relative limit on each
     side and just past the absolute floor on each side must fail, just inside must pass."""
     tols = PLAN["liberty_entries"]["tolerance"]
-    step = 0.001
     for name in ("delay", "transition", "power", "capacitance", "leakage"):
-        t = libcheck._abs(tols[name])
-        rel, ab = t["max_relative"], t["max_abs"]
-        big = 10 * ab / rel                          # the relative limit rules here (rel * big > ab)
-        for sign, word in ((1, "over"), (-1, "under")):
-            v = big * (1 + sign * (rel + step))
-            assert planted(f"{name} {100 * (rel + step):.1f} % {word} the bench", f"Liberty {name} tolerance",
-                           not libcheck.agrees(v, big, t))
-            v = big * (1 + sign * (rel - step))
-            assert not planted(f"{name} {100 * (rel - step):.1f} % {word} the bench", f"Liberty {name} tolerance",
-                               not libcheck.agrees(v, big, t), must_catch=False)
-        small = ab / rel / 10                        # the absolute floor rules here
-        for sign, word in ((1, "over"), (-1, "under")):
-            assert planted(f"{name} {(1 + step) * ab:g} {word} a small bench value", f"Liberty {name} floor",
-                           not libcheck.agrees(small + sign * ab * (1 + step), small, t))
-            assert not planted(f"{name} {(1 - step) * ab:g} {word} a small bench value", f"Liberty {name} floor",
-                               not libcheck.agrees(small + sign * ab * (1 - step), small, t), must_catch=False)
-    r = tols["limits"]["max_relative"]
-    mt = 1.5
-    # below the top load index the worst transition must reach max_transition within the tolerance
-    for below in (True, False):
-        where = "below the top load" if below else "at the top load"
-        assert planted(f"limit transition {100 * (r + step):.1f} % over max_transition ({where})", "Liberty limits",
-                       not libcheck.limit_agrees(mt * (1 + r + step), mt, below, tols["limits"]))
-        assert not planted(f"limit transition {100 * (r - step):.1f} % over max_transition ({where})", "Liberty limits",
-                           not libcheck.limit_agrees(mt * (1 + r - step), mt, below, tols["limits"]), must_catch=False)
-    assert planted(f"limit transition {100 * (r + step):.1f} % under max_transition below the top load", "Liberty limits",
-                   not libcheck.limit_agrees(mt * (1 - r - step), mt, True, tols["limits"]))
-    assert not planted(f"limit transition {100 * (r - step):.1f} % under max_transition below the top load",
-                       "Liberty limits", not libcheck.limit_agrees(mt * (1 - r + step), mt, True, tols["limits"]),
-                       must_catch=False)
-    # a limit equal to the figure its rule names (an index, the plan's output max_transition)
-    m = tols["index_match_relative"]
-    for sign, word in ((1, "above"), (-1, "below")):
-        assert planted(f"limit {m * 1.1:g} relative {word} its rule's figure", "Liberty limit rule",
-                       not libcheck.index_equal(mt * (1 + sign * 1.1 * m), mt, m))
-        assert not planted(f"limit {m * 0.9:g} relative {word} its rule's figure", "Liberty limit rule",
-                           not libcheck.index_equal(mt * (1 + sign * 0.9 * m), mt, m), must_catch=False)
-    # at the top load index a transition well under the limit is right (the rule's "else")
-    assert not planted("limit transition half of max_transition at the top load", "Liberty limits",
-                       not libcheck.limit_agrees(mt * 0.5, mt, False, tols["limits"]), must_catch=False)
+        entrygates.plant_tolerance(planted, name, entries.with_floor(tols[name]))
+    entrygates.plant_limits(planted, tols["limits"], tols["index_match_relative"], "load")
 
 
 # ---- part 3: the path check ----------------------------------------------------------------------

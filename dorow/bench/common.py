@@ -302,6 +302,25 @@ def run(deck_text, tran_text, run_dir, name):
     return got
 
 
+def run_files(deck_text, files, run_dir, name, raws):
+    """Run a deck that sources circuit files ({file name: text}, written first) in its own folder;
+    raws {kind: raw file name} must all be written (stale ones are removed first). Returns
+    {kind: raw dictionary}."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for fname, body in files.items():
+        (run_dir / fname).write_text(body)
+    for fname in raws.values():
+        (run_dir / fname).unlink(missing_ok=True)
+    out = ngspice.results(ngspice.run(deck_text, run_dir, name))
+    if out.get("done") != 1:
+        raise RuntimeError(f"ngspice deck {name} in {run_dir} did not finish")
+    missing = [f for f in raws.values() if not (run_dir / f).is_file()]
+    if missing:
+        raise RuntimeError(f"ngspice deck {name} in {run_dir} wrote no {missing}")
+    return {k: read_raw(run_dir / f) for k, f in raws.items()}
+
+
 # ---- measurements (Python, on the waveforms) ------------------------------------------------
 
 def crossing(t, v, level, rising, t_from, t_to):

@@ -1,4 +1,4 @@
-"""R11.2: every Liberty entry type of every logic cell against our own ngspice bench.
+"""R11.2: every Liberty entry type of every combinational cell against our own ngspice bench.
 
 For each logic cell of the cell table (cells/cells.yaml), each template and each CI corner, one
 job (one single-threaded ngspice process) simulates the cell's Magic-extracted netlist
@@ -49,7 +49,8 @@ from .. import cells as cell_table
 from ..functional import evaluate, header, parse_function, state_text
 from ..functional import load_plan as load_charz_plan
 from ..paths import CI_CORNERS
-from . import common
+from . import common, entries
+from .entries import agrees, dedupe, fmt, index_equal, liberty_path, limit_agrees, when_holds, with_floor
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
@@ -67,11 +68,8 @@ UNIT = {"delay": "ns", "transition": "ns", "power": "pJ", "capacitance": "pF", "
 
 
 def logic_cells():
-    return [c for c in cell_table.load() if c.has_logic]
-
-
-def liberty_path(lib_dir, tpl_name, corner):
-    return Path(lib_dir) / f"dorow_{tpl_name}__{corner}.lib"
+    # combinational cells only: sequential cells have their own bench (seqcheck)
+    return [c for c in cell_table.load() if c.is_combinational]
 
 
 def charz_limits():
@@ -244,21 +242,8 @@ def deck(cell, netlist, corner, name, transients, plan):
 
 
 def run_deck(text, files, run_dir, name, kinds):
-    from ..tools import ngspice
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
     raws = {"op": f"{name}_op.raw", "op_check": f"{name}_opcheck.raw", **{k: f"{name}_{k}.raw" for k in kinds}}
-    for fname, body in files.items():
-        (run_dir / fname).write_text(body)
-    for fname in raws.values():
-        (run_dir / fname).unlink(missing_ok=True)
-    out = ngspice.results(ngspice.run(text, run_dir, name))
-    if out.get("done") != 1:
-        raise RuntimeError(f"ngspice deck {name} in {run_dir} did not finish")
-    missing = [f for f in raws.values() if not (run_dir / f).is_file()]
-    if missing:
-        raise RuntimeError(f"ngspice deck {name} in {run_dir} wrote no {missing}")
-    return {k: common.read_raw(run_dir / f) for k, f in raws.items()}
+    return common.run_files(text, files, run_dir, name, raws)
 
 
 # ---- measurements ---------------------------------------------------------------------------
@@ -333,13 +318,8 @@ def measure(cell, tr, raw, vdd, plan):
 
 
 @dataclass
-class Figures:
-    """What the bench measured for one cell, template and corner (no Liberty comparison)."""
-    cell: str
-    template: str
-    corner: str
-    vdd: float
-    point: tuple                 # (slew ns, load pF) of the timing/power transient
+class Figures(entries.BenchFigures):
+    """What the bench measured (point: of the timing/power transient)."""
     edges: list                  # Edge, timing transient
     steps: list                  # StepFigures, timing transient
     cap: dict                    # pin -> {"rise": pF, "fall": pF}
@@ -512,74 +492,9 @@ def resimulate_limits(fig, cell, lib_dir, run_dir, liberty, plan=None):
 
 # ---- the comparison -------------------------------------------------------------------------
 
-@dataclass
-class Entry:
-    """One Liberty entry against the bench."""
-    kind: str            # entry type (ENTRY_TYPES) or "timing group" (coverage, duplicates)
-    where: str           # the group, pin or state
-    liberty: float
-    bench: float
-    passed: bool
-    note: str = ""
-    key: tuple = ()      # what a planted copy edits: ("timing", related, pin, sense, when),
-                         # ("power", related, pin, when), ("pin", pin), ("leakage", when), ("cell",)
-    deviation: float = None   # a relative figure where Liberty and bench are not the same quantity
-    bench_unit: str = None    # where the bench figure is another quantity (a limit's worst transition)
-
-    @property
-    def check(self):
-        """The check's name, as a GAPS.md row would name it."""
-        return f"Liberty {self.kind} vs bench"
-
-    def text(self):
-        unit = UNIT.get(self.kind) or UNIT.get(TOLERANCE_OF.get(self.kind, ""), "")
-        return (f"{self.kind} {self.where}: Liberty {_g(self.liberty)} {unit}, bench {_g(self.bench)} "
-                f"{self.bench_unit or unit}"
-                + (f" ({self.note})" if self.note else "")).replace("  ", " ")
-
-    @property
-    def relative(self):
-        """(Liberty - bench) / |bench|, or the entry's own deviation where the two are not the same
-        quantity (the limits: the worst transition at the limit against the output max_transition)."""
-        if self.deviation is not None:
-            return self.deviation
-        if not (math.isfinite(self.liberty) and math.isfinite(self.bench)) or self.bench == 0:
-            return math.nan
-        return (self.liberty - self.bench) / abs(self.bench)
-
-
-def _g(x):
-    return "-" if x is None or not math.isfinite(x) else f"{x:.5g}"
-
-
-def agrees(liberty, bench, tol):
-    """The gate of one entry: |Liberty - bench| within tol's max_relative of the bench value or
-    within its absolute floor (max_abs, in the entry's unit)."""
-    if not (math.isfinite(liberty) and math.isfinite(bench)):
-        return False
-    return common.within(liberty, bench, tol["max_relative"], tol.get("max_abs", 0.0))
-
-
-def limit_agrees(worst_ns, max_transition, below_top, tol):
-    """The limits gate: the worst output transition at (input max_transition, max_capacitance)
-    not above max_transition by more than tol, and within tol of it where max_capacitance is
-    below the top load index (there the limit is where the transition reaches max_transition)."""
-    if not (math.isfinite(worst_ns) and math.isfinite(max_transition)):
-        return False
-    r = tol["max_relative"]
-    if worst_ns > max_transition * (1 + r):
-        return False
-    return not below_top or worst_ns >= max_transition * (1 - r)
-
-
-def index_equal(value, reference, match):
-    """A Liberty limit equal to the value its rule names (an index, the plan's figure), within the
-    printing of 7 digits: |value - reference| <= match * reference."""
-    return math.isfinite(value) and abs(value - reference) <= match * abs(reference)
-
-
-def _when_holds(when, pins):
-    return when is None or bool(evaluate(parse_function(when), pins))
+class Entry(entries.Entry):
+    units = UNIT
+    tolerance_of = TOLERANCE_OF
 
 
 def compare(fig, cell, liberty, plan=None, limits=None):
@@ -602,11 +517,11 @@ def compare(fig, cell, liberty, plan=None, limits=None):
     for e in fig.edges:
         sense = "positive_unate" if e.positive else "negative_unate"
         pair = {p for p, _ in pins_of(cell, e.pin if e.pin not in cell.complements else cell.complements[e.pin])}
-        if not any(g.related in pair and g.pin == e.output and g.sense == sense and _when_holds(g.when, e.before)
+        if not any(g.related in pair and g.pin == e.output and g.sense == sense and when_holds(g.when, e.before)
                    for g in lib.timing):
             out.append(Entry("timing group", f"{e.pin}->{e.output} {sense} in state {state_text(e.before)}",
                              math.nan, math.nan, False, "an arc the bench sees has no Liberty group"))
-    out = _dedupe(out)
+    out = dedupe(out)
 
     for g in lib.timing:
         label = f"{g.related}->{g.pin} {g.sense}" + (f" when {g.when}" if g.when else "")
@@ -616,12 +531,12 @@ def compare(fig, cell, liberty, plan=None, limits=None):
             rising = q in ("cell_rise", "rise_transition")
             match = [e for e in fig.edges if e.pin == g.related and e.output == g.pin and e.out_rising == rising
                      and (g.sense != "positive_unate" or e.positive) and (g.sense != "negative_unate" or not e.positive)
-                     and _when_holds(g.when, e.before)]
+                     and when_holds(g.when, e.before)]
             vals = [e.delay_ns if q.startswith("cell_") else e.transition_ns for e in match]
             bench = max(vals) if vals else math.nan      # worst over the group's states
             lv = common.lookup(g.tables[q], slew, load)
             tol = tols[TOLERANCE_OF[q]]
-            out.append(Entry(q, label, lv, bench, agrees(lv, bench, _abs(tol)),
+            out.append(Entry(q, label, lv, bench, agrees(lv, bench, with_floor(tol)),
                              "" if vals else "no bench edge of this pin, output, sense and state",
                              ("timing", g.related, g.pin, g.sense, g.when)))
 
@@ -634,10 +549,10 @@ def compare(fig, cell, liberty, plan=None, limits=None):
                 continue
             rising = q == "rise_power"
             vals = [sf.energy_pj[pin] for sf in fig.steps if sf.switched.get(pin) is rising
-                    and related in dict(pins_of(cell, sf.toggled)) and _when_holds(when, sf.before)]
+                    and related in dict(pins_of(cell, sf.toggled)) and when_holds(when, sf.before)]
             bench = sum(vals) / len(vals) if vals else math.nan       # mean over the group's states
             lv = common.lookup(tabs[q], slew, load)
-            out.append(Entry(q, label, lv, bench, agrees(lv, bench, _abs(tols["power"])),
+            out.append(Entry(q, label, lv, bench, agrees(lv, bench, with_floor(tols["power"])),
                              "" if vals else "no bench event of this pin, output and state", ("power", related, pin, when)))
 
     for pin in cell.inputs:
@@ -648,7 +563,7 @@ def compare(fig, cell, liberty, plan=None, limits=None):
         libv = {"rise_capacitance": lib.rise_caps.get(pin, math.nan), "fall_capacitance": lib.fall_caps.get(pin, math.nan),
                 "capacitance": lib.caps.get(pin, math.nan)}
         for q in CAPS:
-            out.append(Entry(q, f"pin {pin}", libv[q], vals[q], agrees(libv[q], vals[q], _abs(tols["capacitance"])),
+            out.append(Entry(q, f"pin {pin}", libv[q], vals[q], agrees(libv[q], vals[q], with_floor(tols["capacitance"])),
                              note, ("pin", pin)))
 
     lk = plan["leakage"]
@@ -656,17 +571,17 @@ def compare(fig, cell, liberty, plan=None, limits=None):
     for pins, vp, vi, vp2, vi2 in fig.leakage:
         gmin_ok = common.within(vp2, vp, lk["gmin_max_relative"])
         mean.setdefault("vpwr", []).append(vp)
-        matches = [w for w in lib.leakage_when if w is not None and _when_holds(w, pins)]
+        matches = [w for w in lib.leakage_when if w is not None and when_holds(w, pins)]
         lv = lib.leakage_when[matches[0]] if len(matches) == 1 else math.nan
         note = (f"VPWR only; the inputs held high supply {vi * 1e3:.3g} pW more; at gmin {lk['gmin_check']:g} "
                 f"{vp2 * 1e3:.4g} pW" + ("" if gmin_ok else ", NOT gmin-independent")
                 + ("" if len(matches) == 1 else f"; {len(matches)} Liberty groups name this state"))
         out.append(Entry("leakage_power", f"when {state_text(pins)}", lv, vp,
-                         gmin_ok and len(matches) == 1 and agrees(lv, vp, _abs(tols["leakage"])), note,
+                         gmin_ok and len(matches) == 1 and agrees(lv, vp, with_floor(tols["leakage"])), note,
                          ("leakage", matches[0] if len(matches) == 1 else None)))
     bench_mean = sum(mean["vpwr"]) / len(mean["vpwr"])
     out.append(Entry("cell_leakage_power", "mean over the valid states", lib.leakage_nw, bench_mean,
-                     agrees(lib.leakage_nw, bench_mean, _abs(tols["leakage"])), "", ("cell",)))
+                     agrees(lib.leakage_nw, bench_mean, with_floor(tols["leakage"])), "", ("cell",)))
 
     # limits: the transitions at the rectangle's corner (each input at its max_transition, each
     # output at its max_capacitance) from the bench, against the plan's output max_transition
@@ -711,7 +626,7 @@ def compare(fig, cell, liberty, plan=None, limits=None):
                              and limit_agrees(f["worst"], out_max, True, tols["limits"])))
             e.passed = e.passed and any(ok for _, _, ok in fast)
             e.note += "; bound, so C_fast = max_capacitance / min_capacitance_fraction must hold on an output: " + ", ".join(
-                f"{o} {_g(f['claimed'])} pF (simulated at {_g(f['load'])} pF, smallest slew): worst {_g(f['worst'])} ns"
+                f"{o} {fmt(f['claimed'])} pF (simulated at {fmt(f['load'])} pF, smallest slew): worst {fmt(f['worst'])} ns"
                 + ("" if ok else " MISS") for o, f, ok in fast)
         out.append(e)
     for o in cell.outputs:
@@ -722,51 +637,13 @@ def compare(fig, cell, liberty, plan=None, limits=None):
         rec = lims["outputs"][o]
         slews = ", ".join(f"{n} {s:g} ns" for n, s in rec["slews"].items())
         out.append(limit_entry("max_capacitance", f"output {o}", mc, top_load, "pF", rec["worst"], ("pin", o),
-                               f"at {_g(mc)} pF, {slews}"))
+                               f"at {fmt(mc)} pF, {slews}"))
     return out
-
-
-def _abs(tol):
-    """A tolerance with its absolute floor under the common name max_abs."""
-    t = {"max_relative": tol["max_relative"]}
-    key = next((k for k in tol if k.startswith("max_abs")), None)
-    if key:
-        t["max_abs"] = tol[key]
-    return t
-
-
-def _dedupe(entries):
-    out, seen = [], set()
-    for e in entries:
-        if (e.kind, e.where, e.note) not in seen:
-            seen.add((e.kind, e.where, e.note))
-            out.append(e)
-    return out
-
-
-@dataclass
-class CellCheck:
-    cell: str
-    template: str
-    corner: str
-    liberty: str
-    figures: Figures
-    entries: list
-
-    @property
-    def passed(self):
-        return all(e.passed for e in self.entries)
-
-    def misses(self):
-        return [e for e in self.entries if not e.passed]
 
 
 def check(cell, tpl_name, corner, lib_dir, run_dir, plan=None):
     """One job: simulate and compare with the library's Liberty."""
-    plan = plan or common.load_plan()
-    lib = liberty_path(lib_dir, tpl_name, corner)
-    fig = simulate(cell, tpl_name, corner, lib_dir, run_dir, plan)
-    return CellCheck(cell.name, tpl_name, corner, str(lib), fig, compare(fig, cell, lib, plan))
+    return entries.check_cell(simulate, compare, cell, tpl_name, corner, lib_dir, run_dir, plan or common.load_plan())
 
 
 def jobs(templates, corners=CI_CORNERS):

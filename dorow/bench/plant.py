@@ -226,6 +226,22 @@ class Fault:
                 f"{self.bench:.5g} ({self.margin:.2f} x the tolerance)")
 
 
+def farthest(candidates, label):
+    """Of [(check, Fault)] of one fault kind: the candidate farthest outside the tolerance, or None.
+    Prints a kind that does not apply, and the farthest candidate too close to the bench value to
+    tell apart."""
+    if not candidates:
+        print(f"{label}: does not apply")
+        return None
+    close = [cf for cf in candidates if not cf[1].distinguishable]
+    far = [cf for cf in candidates if cf[1].distinguishable]
+    if close:
+        c, f = max(close, key=lambda cf: cf[1].margin)
+        print(f"{label}: {len(close)} of {len(candidates)} candidates TOO CLOSE to tell apart; the farthest, "
+              f"{c.template} {c.corner}: {f.text()}")
+    return max(far, key=lambda cf: cf[1].margin) if far else None
+
+
 def _group_of(key):
     """(kind, pin, related, when, sense) of a libcheck entry key of a timing or power group."""
     if key[0] == "timing":

@@ -15,6 +15,8 @@ One module per kind of work:
   leakage  leakage per state free of ngspice's gmin floor
   limits   each pin's max_transition / max_capacitance from the corner's own tables
   resim    one arc re-simulated between table points (R9)
+  sequential  flip-flops (kind seq): their own session, benches and Liberty groups; characterize()
+             and resimulate_arc() hand a sequential cell to it
 """
 from .bench import Bench
 from .events import SENSES, Arc, Event, arcs_of, events_of, flip

@@ -23,6 +23,19 @@ def _pwl(points):
     return f"[ {' '.join(f'{x:.6e}' for x in points)} ]"
 
 
+def dut_lines(cell, netlist, head, vdd):
+    """The circuit every characterization deck drives: the header, the extracted netlist, VPWR, the
+    cell with each input on a PWL source V<pin> at node in_<pin> (its waveform set by alter) and
+    each output loaded by Cl_<pin> at node out_<pin> (its value set by alter)."""
+    nodes = supply_nodes()
+    nodes.update({p: f"in_{p}" for p in cell.inputs})
+    nodes.update({p: f"out_{p}" for p in cell.outputs})
+    xline, _ = instance_line(cell, netlist, nodes)
+    lines = [head, f'.include "{Path(netlist).resolve()}"', f"Vvpwr vpwr 0 {vdd}", xline]
+    lines += [f"V{p} in_{p} 0 PWL(0 0 1 0)" for p in cell.inputs]
+    return lines + [f"Cl_{p} out_{p} 0 1f" for p in cell.outputs]
+
+
 class Bench:
     """Builds the deck text: an op per leakage state, one transient per (event, slew, load)."""
 
@@ -30,20 +43,13 @@ class Bench:
         self.cell, self.corner, self.plan = cell, corner, plan
         self.th, self.st = plan["thresholds"], plan["stimulus"]
         self.head, self.vdd = header(corner, f"characterization of {cell.name}")
-        nodes = supply_nodes()
-        nodes.update({p: f"in_{p}" for p in cell.inputs})
-        nodes.update({p: f"out_{p}" for p in cell.outputs})
-        self.xline, _ = instance_line(cell, netlist, nodes)
-        self.netlist_path = Path(netlist).resolve()
+        self.dut = dut_lines(cell, netlist, self.head, self.vdd)
         self.outputs = list(cell.outputs)
         self.ctrl = []
         self.meas = {}     # meas name -> key tuple
 
     def netlist(self):
-        lines = [self.head, f'.include "{self.netlist_path}"', f"Vvpwr vpwr 0 {self.vdd}", self.xline]
-        lines += [f"V{p} in_{p} 0 PWL(0 0 1 0)" for p in self.cell.inputs]
-        lines += [f"Cl_{p} out_{p} 0 1f" for p in self.outputs]
-        return "\n".join(lines)
+        return "\n".join(self.dut)
 
     def _m(self, name, key, text):
         self.meas[name] = key

@@ -22,6 +22,9 @@ the grid), as STA reads it:
               grow with load (checked: the build stops if not).
 
 Where a limit binds, the transition at the rectangle's corner (S_i, max_capacitance) reaches T.
+A sequential cell's arcs into an output are its rising_edge, clear and preset groups, each with the
+transition tables it has (a preset arc into Q only rise_transition); timing checks are no arcs (an
+input without arcs, D, gets the largest slew index).
 Each row or column is walked from its smallest index: its first entry above T ends the admissible
 range, at the point where the straight line from the previous entry reaches T.
 """
@@ -88,7 +91,7 @@ def pin_limits(res, plan=None, written=lambda v: v):
     for pin in res.functions:
         fast = max(loads)
         for a in (a for a in res.arcs if a.pin == pin):
-            for q in TRANSITION_TABLES:
+            for q in (q for q in TRANSITION_TABLES if q in a.tables):
                 try:
                     c = first_crossing(index(a.index_2), table(a, q)[0], t_max)
                 except ValueError as e:
@@ -101,7 +104,7 @@ def pin_limits(res, plan=None, written=lambda v: v):
     for pin in res.inputs:
         slew_max = written(input_max_transition(plan))
         for a in (a for a in res.arcs if a.related_pin == pin):
-            for q in TRANSITION_TABLES:
+            for q in (q for q in TRANSITION_TABLES if q in a.tables):
                 column = column_at(index(a.index_1), index(a.index_2), table(a, q), target[a.pin])
                 try:
                     s = first_crossing(index(a.index_1), column, t_max)
@@ -114,7 +117,7 @@ def pin_limits(res, plan=None, written=lambda v: v):
         cap = None
         for a in (a for a in res.arcs if a.pin == pin):
             slew_max = out[a.related_pin]["max_transition"]
-            for q in TRANSITION_TABLES:
+            for q in (q for q in TRANSITION_TABLES if q in a.tables):
                 tab, slews = table(a, q), index(a.index_1)
                 rows = [(s, row) for s, row in zip(slews, tab) if s < slew_max]
                 rows.append((slew_max, row_at(slews, index(a.index_2), tab, slew_max)))

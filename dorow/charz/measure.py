@@ -53,7 +53,11 @@ def group_states(cell, events):
 
 def characterize(cell, netlist, corner, run_dir, plan=None):
     """One ngspice process: leakage per valid input state (at gmin = 0, charz.leakage), NLDM
-    tables for every arc, pin capacitances (plan `nominal`)."""
+    tables for every arc, pin capacitances (plan `nominal`). A sequential cell (cell.is_sequential)
+    goes to charz.sequential.characterize_sequential, which returns a SeqCellTiming."""
+    if cell.is_sequential:      # its own session and benches (charz.sequential)
+        from .sequential import characterize_sequential
+        return characterize_sequential(cell, netlist, corner, run_dir, plan)
     plan = plan or load_plan()
     t0 = time.monotonic()
     _, temp, vdd = CORNERS[corner]

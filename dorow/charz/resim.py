@@ -47,8 +47,11 @@ def resimulate_arc(cell, netlist, corner, liberty_path, arc, slew, load, run_dir
     rise_transition, fall_transition; the sense and the when are needed where related_pin -> pin
     has several groups. Returns (simulated, table_interpolated) in ns; the simulated value is the
     worst over the sensitizing states of the group (its `when` state, else every state of that
-    sense), as in characterize().
+    sense), as in characterize(). A sequential cell: charz.sequential.resimulate_sequential_arc.
     """
+    if cell.is_sequential:      # its own transients (charz.sequential)
+        from .sequential import resimulate_sequential_arc
+        return resimulate_sequential_arc(cell, netlist, corner, liberty_path, arc, slew, load, run_dir, plan)
     plan = plan or load_plan()
     related, pin, quantity = arc[:3]
     group, interpolated = table_value(liberty_path, cell.name, arc, slew, load)

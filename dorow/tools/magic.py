@@ -81,11 +81,16 @@ def bbox_units(mag_dirs, cell):
     return x2 - x1, y2 - y1
 
 
+# Row cells that stand beside each other in a placed row: combinational and sequential alike.
+NEIGHBOUR_KINDS = ("logic", "seq")
+
+
 def neighbours(cell):
-    """Cells placed next to `cell` in the tapped and array contexts: every other logic cell of
-    the cell table (so a cell added to the table is checked against all the others for free)."""
+    """Cells placed next to `cell` in the tapped and array contexts: every other logic or
+    sequential cell of the cell table (so a cell added to the table is checked against all the
+    others for free)."""
     from .. import cells as cell_table
-    return [c.name for c in cell_table.load() if c.kind == "logic" and c.name != cell]
+    return [c.name for c in cell_table.load() if c.kind in NEIGHBOUR_KINDS and c.name != cell]
 
 
 def _rows(cell, context, tap_cell, others):
@@ -133,11 +138,11 @@ def placements(mag_dirs, cell, context, tap_cell, others=None):
     """[(cell, x, y, mirror_x)] in .mag units for a context (the lower-left of each row slot).
 
     alone: the cell. tapped: the cell between taps, then a row tap | N | cell | N | tap for each
-    other logic cell N of the cell table (`others`, default: neighbours()), rows kept apart by one
+    other logic or sequential cell N of the cell table (`others`, default: neighbours()), rows kept apart by one
     row height. array: for each N a pair of abutting rows tap | N | cell | N | cell | cell | tap,
     the upper one flipped about x, then a row tap | cell x ARRAY_CELLS | tap (three such rows when
-    there is no other logic cell); every other row is flipped so abutting rows share a rail, as a
-    placer does. So each cell sits left and right of every other logic cell and of itself, in
+    there is no other such cell); every other row is flipped so abutting rows share a rail, as a
+    placer does. So each cell sits left and right of every other such cell and of itself, in
     both row orientations, and under and over other cells across the shared rails.
     """
     if context not in CONTEXTS:

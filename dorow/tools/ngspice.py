@@ -1,6 +1,7 @@
-"""ngspice in batch: the single-section model library, one run, and output parsing.
+"""ngspice: the single-section model library, one batch run, one interactive session, output parsing.
 
-Every run is one single-threaded `ngspice -b` process in its own run folder. The models come
+Every run is one single-threaded `ngspice -b` process in its own run folder; a Session is one
+single-threaded `ngspice -p` process driven command by command. The models come
 from a one-section copy of the kit's combined library written once into build/models/
 (loads in 0.2 s instead of 4-5 s for the whole file, identical results).
 """
@@ -79,8 +80,7 @@ def run(deck_text, run_dir, name, timeout=None):
     (run_dir / f"{name}.log").write_text(log)
     # A failed .meas prints "Error: measure ..." and leaves its value empty (parsed as nan);
     # only errors that stop an analysis fail the run.
-    fatal = re.search(r"fatal error|Timestep too small|doAnalyses:|simulation\(s\) aborted|"
-                      r"singular matrix|Unable to find definition", log, re.I)
+    fatal = FATAL.search(log)
     if proc.returncode != 0 or fatal:
         tail = "\n".join(log.splitlines()[-25:])
         raise RuntimeError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{tail}")
@@ -122,3 +122,92 @@ def subckt(netlist_path):
     if not m:
         raise ValueError(f"{netlist_path}: no .subckt line")
     return m.group(1), m.group(2).split()
+
+
+# Errors that stop an analysis (a failed .meas only prints "Error: measure ..." and leaves its
+# value empty, parsed as nan): the same list for a batch run and a session.
+FATAL = re.compile(r"fatal error|Timestep too small|doAnalyses:|simulation\(s\) aborted|"
+                   r"singular matrix|Unable to find definition", re.I)
+
+
+class Session:
+    """One interactive ngspice process (`ngspice -p`, pipe mode) on one thread: the deck (netlist
+    only, no .control) is loaded once, models included; commands go to stdin and the reply of each
+    batch is read from stdout up to a sentinel `echo` line (matched as a whole line: ngspice also
+    echoes its prompt with the command text). For work that needs decisions between runs
+    (bisection) in one process per cell and corner (R7).
+
+        with Session(deck_text, run_dir, name) as s:
+            s.send(["alter ...", "tran ..."])          # -> the reply text
+            s.measure(["meas tran d ...", "echo DOROW d $&d"])   # -> {key: float}
+
+    Every command and reply is logged to run_dir/<name>.log. A reply with a fatal error (as run()
+    detects them) raises RuntimeError naming the deck and the log; so does ngspice exiting."""
+
+    def __init__(self, deck_text, run_dir, name):
+        self.run_dir = Path(run_dir)
+        self.name = name
+        self.deck_text = deck_text
+        self.proc = None
+        self.count = 0
+
+    def __enter__(self):
+        exe = tool("ngspice")
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        (self.run_dir / ".spiceinit").write_text(KIT_SPINIT + "set num_threads=1\n")
+        self.deck = self.run_dir / f"{self.name}.cir"
+        self.deck.write_text(self.deck_text)
+        self.log_path = self.run_dir / f"{self.name}.log"
+        self.log = self.log_path.open("w")
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        self.proc = subprocess.Popen([exe, "-p", self.deck.name], cwd=self.run_dir, env=env, text=True, bufsize=1,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.send([])          # the deck loaded (models parsed) before the first command
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
+
+    def close(self):
+        if self.proc is None:
+            return
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.close()
+        except (BrokenPipeError, ValueError):
+            pass
+        self.proc.wait()
+        self.log.write(f"# ngspice exit {self.proc.returncode}\n")
+        self.log.close()
+        self.proc = None
+
+    def send(self, commands):
+        """Run `commands` (a list of lines); the reply text up to this batch's sentinel."""
+        self.count += 1
+        sentinel = f"DOROW_SENTINEL_{self.count}"
+        self.log.write("".join(f"> {c}\n" for c in commands))
+        self.proc.stdin.write("".join(f"{c}\n" for c in commands) + f"echo {sentinel}\n")
+        self.proc.stdin.flush()
+        reply = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.log.write("".join(reply))
+                self.log.flush()
+                tail = "".join(reply[-25:])
+                raise RuntimeError(f"ngspice session {self.deck} ended (log {self.log_path}):\n{tail}")
+            if line.rstrip("\r\n") == sentinel:
+                break
+            reply.append(line)
+        text = "".join(reply)
+        self.log.write(text)
+        self.log.flush()
+        if FATAL.search(text):
+            tail = "\n".join(text.splitlines()[-25:])
+            raise RuntimeError(f"ngspice failed in session {self.deck} (log {self.log_path}):\n{tail}")
+        return text
+
+    def measure(self, commands):
+        """Run `commands`; {key: value} of the `DOROW key value` lines they echo (nan where unmeasured)."""
+        return results(self.send(commands))

@@ -135,6 +135,7 @@ class PairTiming:
     liberty_names: list = field(default_factory=list)   # Liberty libraries the STA read
     sdc: Path = None              # the SDC the run read (its source text, beside the STA's write_sdc)
     liberty: Path = None          # the Liberty file the run read
+    clock_transitions: dict = field(default_factory=dict)   # ("clock", name, min|max, rise|fall) -> ns held
 
     @property
     def limit_violations(self):
@@ -201,7 +202,9 @@ def time_pair(*, odb, lib, sdc, corner, rc_rules, run_dir, tag=None, n_threads=N
         extracted_nets=int(ext.group(1)) if ext else 0,
         unannotated=sum(int(n) for n in unann) if len(unann) == 2 else -1,
         rc_read=deck.group(1) if deck else "",
-        liberty_names=re.findall(r"^dorow: liberty (\S+)", text, re.M), sdc=Path(sdc), liberty=Path(lib))
+        liberty_names=re.findall(r"^dorow: liberty (\S+)", text, re.M), sdc=Path(sdc), liberty=Path(lib),
+        clock_transitions={("clock", c, mm, rf): _number(v, f"clock {c} transition {mm} {rf}", log) for c, mm, rf, v
+                           in re.findall(r"^dorow: clock_transition (\S+) (\S+) (\S+) (\S+)", text, re.M)})
 
 
 @dataclass

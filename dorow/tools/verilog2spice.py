@@ -116,6 +116,14 @@ def block_spice(verilog, cdl_dir, out=None):
         pins_of[cell], text = cdl_subckt(f, cell)
         parts.append(text)
     ports = mod.ports + [s for s in BLOCK_SUPPLIES if s not in mod.ports]
+    # SPICE names are case-blind: two Verilog nets differing only in case would be one net in LVS
+    seen = {p.lower(): (p, "a port") for p in ports}
+    for inst in mod.instances:
+        for net in (n for n in inst.conns.values() if n):
+            other = seen.setdefault(net.lower(), (net, f"line {inst.line}"))
+            if other[0] != net:
+                raise InputError(verilog, inst.line, f"net {net} and net {other[0]} ({other[1]}) differ only in "
+                                                     f"case: one net in SPICE")
     parts.append(f".subckt {mod.name} {' '.join(ports)}\n")
     for inst in mod.instances:
         nets = []

@@ -64,6 +64,18 @@ def _table(name, template, index_1, index_2, table, pad):
             f'{pad}}}\n')
 
 
+def _table_1d(name, template, index_1, row, pad):
+    """A table over index_1 alone (timing check over one transition, input-pin power)."""
+    return (f'{pad}{name} ("{template}") {{\n'
+            f'{pad}  index_1({_row(index_1)});\n'
+            f'{pad}  values({_row(row)});\n'
+            f'{pad}}}\n')
+
+
+def is_sequential(res):
+    return bool(getattr(res, "ff", None))
+
+
 def write_liberty(library_name, corner, template, results, widths=None, plan=None):
     """Liberty text for `results` (charz.CellTiming list) at `corner` on `template`.
 
@@ -77,7 +89,7 @@ def write_liberty(library_name, corner, template, results, widths=None, plan=Non
     vdd, temp = first.vdd, first.temperature
     out = [f'library ("{library_name}") {{',
            '  /* dorow: characterized with ngspice on Magic-extracted netlists with parasitics */',
-           *header_notes(plan),
+           *header_notes(plan, sequential=any(is_sequential(r) for r in results)),
            '  technology ("cmos");',
            '  delay_model : "table_lookup";',
            '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
@@ -110,6 +122,16 @@ def write_liberty(library_name, corner, template, results, widths=None, plan=Non
                 else '    variable_1 : "input_transition_time";',
                 '    variable_2 : "total_output_net_capacitance";',
                 f'    index_1 ({_row(range(1, n1 + 1))});', f'    index_2 ({_row(range(1, n2 + 1))});', '  }']
+    if any(is_sequential(r) for r in results):
+        sq = plan["sequential"]
+        n_check = len(sq["constraint_index_ns"])
+        out += [f'  lu_table_template ("{sq["constraint_template"]}") {{',
+                '    variable_1 : "related_pin_transition";', '    variable_2 : "constrained_pin_transition";',
+                f'    index_1 ({_row(range(1, n_check + 1))});', f'    index_2 ({_row(range(1, n_check + 1))});', '  }',
+                f'  lu_table_template ("{sq["pulse_template"]}") {{', '    variable_1 : "related_pin_transition";',
+                f'    index_1 ({_row(range(1, n_check + 1))});', '  }',
+                f'  power_lut_template ("{sq["input_power_template"]}") {{', '    variable_1 : "input_transition_time";',
+                f'    index_1 ({_row(range(1, n1 + 1))});', '  }']
     site_h = template.row_h
     for res in results:
         w = widths.get(res.cell) or res.width_um or mag_width_um(CELLS / template.name / f"{res.cell}.mag")
@@ -125,10 +147,14 @@ def plan_notes(plan, topics=None):
             if topics is None or line.split(":", 1)[0] in topics]
 
 
-def header_notes(plan):
+def header_notes(plan, sequential=False):
     """The plan's method_notes (how inputs were driven, the capacitance, energy and leakage
-    conventions, the limits rule) as Liberty comments, plan numbers filled in."""
-    return [f"  /* {line} */" for line in plan_notes(plan)]
+    conventions, the limits rule) as Liberty comments, plan numbers filled in; with `sequential`
+    also sequential.method_notes (the sequential benches, written where the library has a flop)."""
+    lines = plan_notes(plan)
+    if sequential:
+        lines += [line.format(**plan) for line in plan["sequential"]["method_notes"]]
+    return [f"  /* {line} */" for line in lines]
 
 
 def _cell(res, area, grid, plan):
@@ -141,6 +167,12 @@ def _cell(res, area, grid, plan):
     out.append(f"{p}cell_leakage_power : {_num(res.cell_leakage_nw)};")
     for when, nw in res.leakage:
         out += [f"{p}leakage_power () {{", f'{p}  when : "{when}";', f"{p}  value : {_num(nw)};", f"{p}}}"]
+    seq = is_sequential(res)
+    if seq:
+        ff = res.ff
+        out.append(f'{p}ff ({", ".join(chr(34) + s + chr(34) for s in ff["state"])}) {{')
+        out += [f'{p}  {key} : "{ff[key]}";' for key in FF_KEYS if key in ff]
+        out.append(f"{p}}}")
     for name, kind, bias in SUPPLY_PINS:
         out += [f'{p}pg_pin ("{name}") {{', f'{p}  pg_type : "{kind}";', f'{p}  voltage_name : "{name}";']
         if bias:
@@ -148,27 +180,34 @@ def _cell(res, area, grid, plan):
         else:
             out.append(f'{p}  physical_connection : "device_layer";')
         out.append(f"{p}}}")
+    pad = p + "    "
     for pin in res.inputs:
         rise, fall = res.pin_capacitance.get(pin, (0.0, 0.0))
-        out += [f'{p}pin ("{pin}") {{', f'{p}  direction : "input";',
-                f"{p}  capacitance : {_num((rise + fall) / 2)};",
+        out += [f'{p}pin ("{pin}") {{', f'{p}  direction : "input";']
+        if seq and pin in res.clocks:
+            out.append(f'{p}  clock : "true";')
+        out += [f"{p}  capacitance : {_num((rise + fall) / 2)};",
                 f"{p}  rise_capacitance : {_num(rise)};", f"{p}  fall_capacitance : {_num(fall)};",
                 f"{p}  max_transition : {_num(limits[pin]['max_transition'])};",
-                f'{p}  related_power_pin : "VPWR";', f'{p}  related_ground_pin : "VGND";', f"{p}}}"]
+                f'{p}  related_power_pin : "VPWR";', f'{p}  related_ground_pin : "VGND";']
+        if seq:
+            out += _input_groups(res, pin, plan, p, pad)
+        out.append(f"{p}}}")
     for pin, func in res.functions.items():
-        out += [f'{p}pin ("{pin}") {{', f'{p}  direction : "output";', f'{p}  function : "({func})";',
+        function = func if seq else f"({func})"      # a flop's outputs name its state variables
+        out += [f'{p}pin ("{pin}") {{', f'{p}  direction : "output";', f'{p}  function : "{function}";',
                 f"{p}  max_capacitance : {_num(limits[pin]['max_capacitance'])};",
                 f"{p}  max_transition : {_num(limits[pin]['max_transition'])};",
                 f'{p}  related_power_pin : "VPWR";', f'{p}  related_ground_pin : "VGND";',
                 f'{p}  power_down_function : "(!VPWR + VGND)";']
-        pad = p + "    "
         for rel in res.inputs:
             for arc in (a for a in res.arcs if a.pin == pin and a.related_pin == rel):
                 out += [f"{p}  timing () {{", f'{p}    related_pin : "{arc.related_pin}";',
                         f'{p}    timing_sense : "{arc.sense}";', f'{p}    timing_type : "{arc.timing_type}";']
                 if arc.when:
                     out += [f'{p}    when : "{arc.when}";', f'{p}    sdf_cond : "{arc.sdf_cond}";']
-                for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                # a sequential arc has the tables of the edges it times (a preset into Q: rise only)
+                for q in (q for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if q in arc.tables):
                     out.append(_table(q, grid["template_name"], arc.index_1, arc.index_2, arc.tables[q], pad).rstrip("\n"))
                 out.append(f"{p}  }}")
             for pg in (g for g in res.power if g.pin == pin and g.related_pin == rel):
@@ -176,11 +215,40 @@ def _cell(res, area, grid, plan):
                 if pg.when:
                     out.append(f'{p}    when : "{pg.when}";')
                 for q, tab in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
-                    out.append(_table(q, grid["power_template_name"], pg.index_1, pg.index_2,
-                                      pg.tables[tab], pad).rstrip("\n"))
+                    if tab in pg.tables:
+                        out.append(_table(q, grid["power_template_name"], pg.index_1, pg.index_2,
+                                          pg.tables[tab], pad).rstrip("\n"))
                 out.append(f"{p}  }}")
         out.append(f"{p}}}")
     out.append("  }")
+    return out
+
+
+FF_KEYS = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+
+
+def _input_groups(res, pin, plan, p, pad):
+    """A sequential cell's input pin: its internal power (1-D over its transition) and the timing
+    checks it is the constrained pin of (charz.sequential.ConstraintTiming)."""
+    sq = plan["sequential"]
+    out = []
+    for ip in (g for g in res.input_power if g.pin == pin):
+        out.append(f"{p}  internal_power () {{")
+        for q, tab in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+            if tab in ip.tables:
+                out.append(_table_1d(q, sq["input_power_template"], ip.index_1, ip.tables[tab][0], pad).rstrip("\n"))
+        out.append(f"{p}  }}")
+    for c in (c for c in res.constraints if c.pin == pin):
+        out += [f"{p}  timing () {{", f'{p}    related_pin : "{c.related_pin}";']
+        if c.related_output_pin:
+            out.append(f'{p}    related_output_pin : "{c.related_output_pin}";')
+        out.append(f'{p}    timing_type : "{c.timing_type}";')
+        for q in (q for q in ("rise_constraint", "fall_constraint") if q in c.tables):
+            if c.index_2 is None:
+                out.append(_table_1d(q, sq["pulse_template"], c.index_1, c.tables[q][0], pad).rstrip("\n"))
+            else:
+                out.append(_table(q, sq["constraint_template"], c.index_1, c.index_2, c.tables[q], pad).rstrip("\n"))
+        out.append(f"{p}  }}")
     return out
 
 
@@ -195,11 +263,17 @@ def read_liberty(path):
      "cell_leakage_power", "pg_pins": {name: pg_type}, "pins": {pin: {"direction",
      "function", "capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
      "max_capacitance",
-     "timing": [{"related_pin", "sense", "timing_type", "when", "sdf_cond",
+     "clock": "true" | "false" (inputs that state it),
+     "timing": [{"related_pin", "sense", "timing_type", "when", "sdf_cond", "related_output_pin",
                  table: {"index_1", "index_2", "values"}, ...}, ...],
-     "internal_power": [{"related_pin", "when", "rise_power", "fall_power"}, ...]}}}}}
+     "internal_power": [{"related_pin", "when", "rise_power", "fall_power"}, ...]}},
+     "ff": {"state": [IQ, IQ_N], "clocked_on", "next_state", "clear", "preset",
+            "clear_preset_var1", "clear_preset_var2"} (sequential cells; absent keys: absent)}}}
     in file order; absent attributes are None (a pin's attributes: absent keys). Tables are
-    lists of lists (values[slew][load]); a 1-D table has index_2 None and one row.
+    lists of lists (values[slew][load]); a 1-D table has index_2 None and one row. Timing tables:
+    cell_rise, cell_fall, rise_transition, fall_transition and, for timing checks (setup_rising,
+    hold_rising, recovery_rising, removal_rising, min_pulse_width), rise_constraint and
+    fall_constraint (index_1 the related pin's transition, index_2 the constrained pin's).
     Every entry of the file, each once, for comparing two files: liberty_entries().
     """
     from liberty.parser import parse_liberty
@@ -211,7 +285,9 @@ def read_liberty(path):
             for g in group.get_groups(name):
                 # a 1-D table (the kit hs library's input-pin power) has no index_2: None
                 i2 = g.get_array("index_2") if g["index_2"] is not None else None
-                d[name] = {"index_1": [float(x) for x in g.get_array("index_1")[0]],
+                # a scalar table (the kit's "scalar" template) has no index_1 either: None
+                i1 = g.get_array("index_1") if g["index_1"] is not None else None
+                d[name] = {"index_1": [float(x) for x in i1[0]] if i1 is not None else None,
                            "index_2": [float(x) for x in i2[0]] if i2 is not None else None,
                            "values": [[float(x) for x in row] for row in g.get_array("values")]}
         return d
@@ -229,18 +305,26 @@ def read_liberty(path):
             c["leakage"][_text(lp["when"])] = float(lp["value"])
         for pg in cell.get_groups("pg_pin"):
             c["pg_pins"][_text(pg.args[0])] = _text(pg["pg_type"])
+        for ff in cell.get_groups("ff"):
+            c["ff"] = {"state": [_text(a) for a in ff.args]}
+            for key in ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+                if ff[key] is not None:
+                    c["ff"][key] = _text(ff[key])
         for pin in cell.get_groups("pin"):
             d = {"direction": _text(pin["direction"]), "timing": [], "internal_power": []}
             if pin["function"] is not None:
                 d["function"] = _text(pin["function"])
+            if pin["clock"] is not None:
+                d["clock"] = str(_text(pin["clock"])).lower()
             for cap in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"):
                 if pin[cap] is not None:
                     d[cap] = float(pin[cap])
             for t in pin.get_groups("timing"):
                 d["timing"].append({"related_pin": attr(t, "related_pin"), "sense": attr(t, "timing_sense"),
                                     "timing_type": attr(t, "timing_type"), "when": attr(t, "when"),
-                                    "sdf_cond": attr(t, "sdf_cond"),
-                                    **tables(t, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))})
+                                    "sdf_cond": attr(t, "sdf_cond"), "related_output_pin": attr(t, "related_output_pin"),
+                                    **tables(t, ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                                 "rise_constraint", "fall_constraint"))})
             for ip in pin.get_groups("internal_power"):
                 d["internal_power"].append({"related_pin": attr(ip, "related_pin"), "when": attr(ip, "when"),
                                             **tables(ip, ("rise_power", "fall_power"))})

@@ -245,4 +245,188 @@ MACRO dorow_tap_1
   END
 END dorow_tap_1
 
+MACRO dorow_dffsr_1
+  CLASS CORE ;
+  FOREIGN dorow_dffsr_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.960 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE dorow_hd272_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.504000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.485 1.580 5.655 1.765 ;
+        RECT 6.865 1.580 7.035 1.935 ;
+        RECT 5.485 1.765 6.865 1.935 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.825 1.265 4.155 1.435 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.429000 ;
+    PORT
+      LAYER li1 ;
+        RECT 11.175 0.575 11.355 2.135 ;
+    END
+  END Q
+  PIN Q_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.676500 ;
+    PORT
+      LAYER li1 ;
+        RECT 10.655 0.575 10.895 2.135 ;
+    END
+  END Q_N
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.515 0.695 0.775 1.265 ;
+    END
+  END RESET_B
+  PIN SET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    PORT
+      LAYER li1 ;
+        RECT 8.825 1.185 9.515 1.515 ;
+    END
+  END SET_B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.245 11.960 0.245 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.085 11.960 1.015 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 12.150 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.475 11.960 2.965 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 11.960 0.085 ;
+      RECT 0.595 0.085 0.765 0.525 ;
+      RECT 2.715 0.085 2.885 0.525 ;
+      RECT 4.675 0.085 4.845 0.525 ;
+      RECT 5.655 0.085 5.825 0.525 ;
+      RECT 7.545 0.085 7.715 0.525 ;
+      RECT 9.975 0.085 10.145 0.525 ;
+      RECT 11.595 0.085 11.765 0.545 ;
+      RECT 0.175 0.275 0.345 0.770 ;
+      RECT 1.145 0.275 1.315 1.355 ;
+      RECT 3.055 0.275 3.855 0.445 ;
+      RECT 5.145 0.275 5.315 0.785 ;
+      RECT 6.515 0.275 7.205 0.445 ;
+      RECT 7.205 0.275 7.375 0.845 ;
+      RECT 9.035 0.275 9.205 0.695 ;
+      RECT 3.055 0.445 3.225 2.275 ;
+      RECT 8.485 0.695 10.295 0.865 ;
+      RECT 10.295 0.695 10.465 1.330 ;
+      RECT 3.395 0.765 3.565 0.785 ;
+      RECT 4.805 0.765 4.975 1.095 ;
+      RECT 6.865 0.765 7.035 1.095 ;
+      RECT 3.395 0.785 4.805 0.955 ;
+      RECT 5.145 0.785 6.865 0.955 ;
+      RECT 1.485 0.845 1.815 1.015 ;
+      RECT 2.045 0.845 3.055 1.015 ;
+      RECT 7.205 0.845 8.315 1.015 ;
+      RECT 8.485 0.865 8.655 2.440 ;
+      RECT 9.035 0.865 9.205 1.015 ;
+      RECT 3.395 0.955 3.565 1.095 ;
+      RECT 5.145 0.955 5.315 2.440 ;
+      RECT 11.525 1.000 11.695 1.330 ;
+      RECT 9.685 1.035 10.015 1.205 ;
+      RECT 6.385 1.125 6.555 1.455 ;
+      RECT 5.315 1.170 6.145 1.340 ;
+      RECT 1.315 1.185 2.885 1.355 ;
+      RECT 7.275 1.225 8.485 1.395 ;
+      RECT 4.385 1.255 4.555 1.335 ;
+      RECT 4.385 1.335 5.145 1.505 ;
+      RECT 4.385 1.505 4.555 1.585 ;
+      RECT 0.805 1.580 0.975 1.910 ;
+      RECT 3.395 1.580 3.565 1.765 ;
+      RECT 0.175 1.660 0.805 1.830 ;
+      RECT 7.205 1.660 8.315 1.830 ;
+      RECT 3.395 1.765 5.145 1.935 ;
+      RECT 1.145 1.785 2.195 1.955 ;
+      RECT 2.195 1.785 2.365 2.440 ;
+      RECT 0.175 1.830 0.345 2.385 ;
+      RECT 7.205 1.830 7.375 2.445 ;
+      RECT 1.145 1.955 1.315 2.440 ;
+      RECT 1.615 2.125 1.945 2.295 ;
+      RECT 7.985 2.125 8.315 2.295 ;
+      RECT 8.955 2.125 9.285 2.295 ;
+      RECT 2.715 2.165 2.885 2.635 ;
+      RECT 7.545 2.165 7.715 2.635 ;
+      RECT 11.595 2.165 11.765 2.635 ;
+      RECT 0.595 2.195 0.765 2.635 ;
+      RECT 4.675 2.195 4.845 2.635 ;
+      RECT 5.655 2.195 5.825 2.635 ;
+      RECT 9.975 2.195 10.145 2.635 ;
+      RECT 3.055 2.275 3.855 2.445 ;
+      RECT 6.515 2.275 7.205 2.445 ;
+      RECT 0.000 2.635 11.960 2.805 ;
+    LAYER met1 ;
+      RECT 0.145 0.400 9.735 0.540 ;
+      RECT 9.735 0.400 9.965 1.265 ;
+      RECT 0.145 0.540 0.375 2.105 ;
+      RECT 1.535 0.680 8.795 0.820 ;
+      RECT 8.795 0.680 9.025 1.235 ;
+      RECT 1.535 0.820 1.765 1.075 ;
+      RECT 11.495 1.020 11.725 1.860 ;
+      RECT 2.605 1.125 2.835 2.165 ;
+      RECT 6.355 1.145 6.585 2.305 ;
+      RECT 8.765 1.235 9.055 1.465 ;
+      RECT 8.005 1.630 11.495 1.860 ;
+      RECT 1.635 2.095 1.925 2.165 ;
+      RECT 8.005 2.095 8.295 2.165 ;
+      RECT 8.975 2.095 9.265 2.325 ;
+      RECT 0.115 2.105 0.405 2.335 ;
+      RECT 1.635 2.165 1.925 2.325 ;
+      RECT 1.925 2.165 6.355 2.305 ;
+      RECT 8.005 2.165 8.975 2.305 ;
+      RECT 8.005 2.305 8.295 2.325 ;
+  END
+END dorow_dffsr_1
+
 END LIBRARY

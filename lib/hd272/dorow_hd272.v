@@ -102,3 +102,68 @@ module dorow_tap_1 (
 `endif
 endmodule
 `endcelldefine
+
+`celldefine
+module dorow_dffsr_1 (
+    CLK,
+    D,
+    RESET_B,
+    SET_B,
+    Q,
+    Q_N
+`ifdef USE_POWER_PINS
+   ,VPWR, VGND, VPB, VNB
+`endif
+);
+  input CLK;
+  input D;
+  input RESET_B;
+  input SET_B;
+  output Q;
+  output Q_N;
+`ifdef USE_POWER_PINS
+  inout VPWR;
+  inout VGND;
+  inout VPB;
+  inout VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+  reg IQ, IQ_N;
+  reg notifier;
+  always @(posedge CLK)
+    if (!(!RESET_B) && !(!SET_B)) begin IQ <= D; IQ_N <= !(D); end
+  always @(RESET_B or SET_B)
+    if ((!RESET_B) && (!SET_B)) begin IQ <= 1'b0; IQ_N <= 1'b1; end
+    else if (!RESET_B) begin IQ <= 1'b0; IQ_N <= 1'b1; end
+    else if (!SET_B) begin IQ <= 1'b1; IQ_N <= 1'b0; end
+  always @(notifier) begin IQ <= 1'bx; IQ_N <= 1'bx; end
+  assign Q = IQ;
+  assign Q_N = IQ_N;
+  // specify, ns, rounded to 1 ps: paths = Liberty cell_rise, cell_fall (one figure where the
+  // group has one edge) at input transition 0.05 ns, load 0.005 pF; timing checks = the
+  // constraint tables at transition 0.05 ns on the related and the constrained pin:
+  // $setuphold setup_rising / hold_rising, $recrem recovery_rising / removal_rising, $width
+  // min_pulse_width (posedge: high pulse, negedge: low pulse). Icarus parses the timing checks
+  // and ignores them (warning "Timing checks are not supported"); notifier then never moves.
+  specify
+    (posedge CLK => (Q +: D)) = (0.151, 0.324);
+    (posedge CLK => (Q_N -: D)) = (0.458, 0.414);
+    (RESET_B +=> Q) = (0.502, 0.548);
+    (RESET_B -=> Q_N) = (0.271, 0.354);
+    (SET_B -=> Q) = 0.424;
+    (SET_B +=> Q_N) = 0.277;
+    $recrem(posedge RESET_B, posedge CLK, 0.431, -0.124, notifier);
+    $recrem(posedge SET_B, posedge CLK, 0.037, -0.011, notifier);
+    $setuphold(posedge CLK, negedge D, 0.211, -0.146, notifier);
+    $setuphold(posedge CLK, posedge D, 0.407, -0.044, notifier);
+    $width(negedge CLK, 0.499, 0, notifier);
+    $width(negedge RESET_B, 0.273, 0, notifier);
+    $width(negedge SET_B, 0.344, 0, notifier);
+    $width(posedge CLK, 0.329, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine

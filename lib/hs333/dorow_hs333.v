@@ -102,3 +102,68 @@ module dorow_tap_1 (
 `endif
 endmodule
 `endcelldefine
+
+`celldefine
+module dorow_dffsr_1 (
+    CLK,
+    D,
+    RESET_B,
+    SET_B,
+    Q,
+    Q_N
+`ifdef USE_POWER_PINS
+   ,VPWR, VGND, VPB, VNB
+`endif
+);
+  input CLK;
+  input D;
+  input RESET_B;
+  input SET_B;
+  output Q;
+  output Q_N;
+`ifdef USE_POWER_PINS
+  inout VPWR;
+  inout VGND;
+  inout VPB;
+  inout VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+  reg IQ, IQ_N;
+  reg notifier;
+  always @(posedge CLK)
+    if (!(!RESET_B) && !(!SET_B)) begin IQ <= D; IQ_N <= !(D); end
+  always @(RESET_B or SET_B)
+    if ((!RESET_B) && (!SET_B)) begin IQ <= 1'b0; IQ_N <= 1'b1; end
+    else if (!RESET_B) begin IQ <= 1'b0; IQ_N <= 1'b1; end
+    else if (!SET_B) begin IQ <= 1'b1; IQ_N <= 1'b0; end
+  always @(notifier) begin IQ <= 1'bx; IQ_N <= 1'bx; end
+  assign Q = IQ;
+  assign Q_N = IQ_N;
+  // specify, ns, rounded to 1 ps: paths = Liberty cell_rise, cell_fall (one figure where the
+  // group has one edge) at input transition 0.05 ns, load 0.005 pF; timing checks = the
+  // constraint tables at transition 0.05 ns on the related and the constrained pin:
+  // $setuphold setup_rising / hold_rising, $recrem recovery_rising / removal_rising, $width
+  // min_pulse_width (posedge: high pulse, negedge: low pulse). Icarus parses the timing checks
+  // and ignores them (warning "Timing checks are not supported"); notifier then never moves.
+  specify
+    (posedge CLK => (Q +: D)) = (0.156, 0.337);
+    (posedge CLK => (Q_N -: D)) = (0.476, 0.425);
+    (RESET_B +=> Q) = (0.516, 0.567);
+    (RESET_B -=> Q_N) = (0.273, 0.358);
+    (SET_B -=> Q) = 0.439;
+    (SET_B +=> Q_N) = 0.282;
+    $recrem(posedge RESET_B, posedge CLK, 0.451, -0.127, notifier);
+    $recrem(posedge SET_B, posedge CLK, 0.038, -0.011, notifier);
+    $setuphold(posedge CLK, negedge D, 0.221, -0.153, notifier);
+    $setuphold(posedge CLK, posedge D, 0.429, -0.046, notifier);
+    $width(negedge CLK, 0.521, 0, notifier);
+    $width(negedge RESET_B, 0.279, 0, notifier);
+    $width(negedge SET_B, 0.355, 0, notifier);
+    $width(posedge CLK, 0.341, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine

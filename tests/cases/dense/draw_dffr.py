@@ -24,7 +24,7 @@ Columns 1-3 are the reset inverter and the master NOR (its p pull-up m2 - m1 - R
 m2, hence the p break), 4-7 the master's clocked inverters, 8-9 the CLK fingers around the CLK_N
 contacts, 10-13 the slave's clocked inverters, 14-15 the slave NOR ending at Q on the right edge.
 The master/slave core (m1, m2's wiring to the slave, the clocks and s1, columns 3-14) is drawn by
-ffcore.py, which case_dffsr and case_sdff share.
+dorow/draw_ff.py, which case_dffsr, case_sdff and dorow_dffsr_1 share.
 
 Clocks: the CLK fingers feed column 7's p gate by a poly bar under the p diffusion and column
 10's n gate by a poly bar over the n diffusion; column 7's n gate and column 10's p gate take
@@ -51,12 +51,10 @@ import sys
 from itertools import accumulate
 from pathlib import Path
 
-from dorow import draw
+from dorow import draw, draw_ff
 from dorow.draw import Sketch, compose, pin
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))   # ffcore beside this file, however it is run
-import ffcore                                                # noqa: E402
-from ffcore import HI, LO, NC, NCU, PC, RLO                  # noqa: E402
+from dorow.draw_ff import HI, LO, NC, NCU, PC, RLO
 
 L = 150                              # gate length
 ND = (235, 655)                      # n diffusion (W 0.42)
@@ -107,7 +105,7 @@ def case_dffr(tpl):
     # ---- poly columns ---------------------------------------------------------------------
     for i in (1, 2, 3, 4, 6, 8, 9, 11, 13, 14, 15):
         sk.col(X[i])
-    ffcore.split_columns(sk, X)                              # 5, 7, 10, 12 and the CLK bars
+    draw_ff.split_columns(sk, X)                              # 5, 7, 10, 12 and the CLK bars
 
     # ---- diffusion and gates --------------------------------------------------------------------
     xb = X[3] + 410                                         # end of the first p strip
@@ -150,13 +148,13 @@ def case_dffr(tpl):
     sk.li(p1[0] - 80, RBL[0], RB_PIN[0] + 85, RBL[1])
 
     # ---- m2: n contact 2|3 in li to column 4 (offset left); p contact 3|b and column 11 in met1 ----
-    ffcore.master_out(sk, X, xn=X[2] + 200, xp=X[3] + 200)
+    draw_ff.master_out(sk, X, xn=X[2] + 200, xp=X[3] + 200)
 
     # ---- m1: contacts 5|6 escape left along both diffusions, vertical over column 4, column 3 -------
-    ffcore.m1_escape(sk, X)
+    draw_ff.m1_escape(sk, X)
 
     # ---- clocks, and the CLK pin's tab under the master's low CLK river -----------------------------
-    ffcore.clocks(sk, X)
+    draw_ff.clocks(sk, X)
     sk.li(CLK_PIN[0] - 85, CLK_PIN[1] - 85, CLK_PIN[0] + 85, RLO[0] + 20)
 
     # ---- D: column 6 ------------------------------------------------------------------------------------
@@ -164,7 +162,7 @@ def case_dffr(tpl):
     sk.li(p6[0] - 80, DL[0], p6[2] + 80, DL[1])
 
     # ---- s1: contacts 11|12 escape right along both diffusions to column 14, split in two pads ------
-    ffcore.s1_escape(sk, X, lo_dx=-20, hi_dx=0, lo_pad_li=True)
+    draw_ff.s1_escape(sk, X, lo_dx=-20, hi_dx=0, lo_pad_li=True)
 
     # ---- Q: n contact 14|15 up to QL, left to column 13, right over column 15 and up the edge to the
     #      p contact --------------------------------------------------------------------------------

@@ -41,7 +41,7 @@ column 9's pad. m2 leaves its column (drawn over the first break, li.3 clear of 
 at the high level to column 7. m1 runs from its n contact 8|9 along the n diffusion to a column
 over 7|8 and up to column 6's pad (1.00-1.17); an mcon there and one on its p contact 8|9 join a
 met1 line over the p contacts, which drops to column 14. The clocks, s1 and column 17's two pads
-run as in case_dffr (ffcore.py draws them, and the drop to column 14, for both). Q joins its
+run as in case_dffr (dorow.draw_ff draws them, and the drop to column 14, for both). Q joins its
 contacts 17|b by an li column and reaches columns 16 and 18 by one li wire at 1.265-1.435,
 passing between column 17's pads.
 
@@ -63,12 +63,10 @@ import sys
 from itertools import accumulate
 from pathlib import Path
 
-from dorow import draw
+from dorow import draw, draw_ff
 from dorow.draw import Sketch, compose, label
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))   # ffcore beside this file, however it is run
-import ffcore                                                # noqa: E402
-from ffcore import BAR, HI, LO, MLINE_T, NC, NCU, PC, PCC, TBAR  # noqa: E402
+from dorow.draw_ff import BAR, HI, LO, MLINE_T, NC, NCU, PC, PCC, TBAR
 
 L = 150                              # gate length
 ND = (235, 655)                      # n diffusion (W 0.42)
@@ -123,7 +121,7 @@ def case_sdff(tpl):
     """
     X, XE, W = columns()
     S1, A, D, SCD, B, S2, I = X[0:7]
-    CORE = X[3:]                                             # case_dffr's column numbers (ffcore)
+    CORE = X[3:]                                             # case_dffr's column numbers (dorow.draw_ff)
     sk = Sketch(poly=(POLY_BOT, POLY_TOP), gate_l=L)
 
     # ---- poly columns ---------------------------------------------------------------------------------
@@ -134,7 +132,7 @@ def case_sdff(tpl):
     sk.col(B, POLY_BOT, BAR[1]); sk.col(B, HI[0] - 80, POLY_TOP)
     sk.add("poly", S1, TBAR[0], A + L, TBAR[1])              # SCE to column 1's p gate
     sk.add("poly", B, BAR[0], S2 + L, BAR[1])                # SCE to column 4's n gate
-    ffcore.split_columns(sk, CORE)                           # 8, 10, 13, 15 and the CLK bars
+    draw_ff.split_columns(sk, CORE)                           # 8, 10, 13, 15 and the CLK bars
 
     # ---- diffusion and gates: three strips, the breaks 0.27 wide (difftap.3) ----------------------------
     for x1, x2 in ((135, S2 + 410), (I - 260, X[17] + 410), (X[18] - 260, XE)):
@@ -223,14 +221,14 @@ def case_sdff(tpl):
     sk.contact("pdiffc", xm1, PCS[0], xm1 + 170, PCS[1]); sk.via(xm1, PCS[0], xm1 + 170, PCS[1])
     sk.li(xm1 - 80, PCS[0], xm1 + 250, PCS[1])
     sk.m1(p6[0] - 30, ILV[0] - 60, p6[2] + 30, MLINE_T[1])
-    ffcore.slave_in(sk, CORE, x1=p6[0] - 30)
+    draw_ff.slave_in(sk, CORE, x1=p6[0] - 30)
 
     # ---- clocks (as case_dffr; column 12's pad widened over the CLK pin's track, the slave's high CLK river
     #      the CLK pin) --------------------------------------------------------------------------------------
-    clk_li = ffcore.clocks(sk, CORE, clk_pad_right=track(14) + 85)
+    clk_li = draw_ff.clocks(sk, CORE, clk_pad_right=track(14) + 85)
 
     # ---- s1: contacts 14|15 along both diffusions, over column 16, to column 17's two pads (as case_dffr) ----
-    _, p17h = ffcore.s1_escape(sk, CORE, lo_dx=-20, hi_dx=0, lo_pad_li=True)
+    _, p17h = draw_ff.s1_escape(sk, CORE, lo_dx=-20, hi_dx=0, lo_pad_li=True)
 
     # ---- Q: contacts 17|b joined by an li column (li.3 right of column 17's pads and left of the VGND strap
     #      after the break), one wire from column 16 to column 18 (li.3 left of the Q_N column) ------------------

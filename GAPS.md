@@ -24,7 +24,6 @@ when its evidence is in the project (a test marked as a gap shows nothing done).
 | template_407 | R1.5, R10 | 4.07 um rows as a second target template, every cell retargeted and signed off on it | file templates/hs407.yaml; test tests/test_05_target_cells.py::test_lvs_against_hand_cdl for hs407 (not collected, or marked as a gap) |
 | xor2_x2 | R4 | PTL xor2 / xnor2 x2, the second drive (dorow_xor2_2) | not started: no cell-table row, drawing, hand CDL, sign-off or view in hd272 or hs333 |
 | xor4_tree | R3.2, R4 | 4-input tree XOR of two layers of PTL cells, intermediate nodes reported (dorow_xor4_1) | not started: no cell-table row, drawing, hand CDL, sign-off or view in hd272 or hs333 |
-| dff_set_reset_x1 | R3.3, R4 | DFF with asynchronous set and reset x1, sequential Liberty arcs (dorow_dffsr_1) | not started: no cell-table row, drawing, hand CDL, sign-off or view in hd272 or hs333 |
 | dff_set_reset_x2 | R4 | DFF with asynchronous set and reset x2 (dorow_dffsr_2) | not started: no cell-table row, drawing, hand CDL, sign-off or view in hd272 or hs333 |
 | dff_reset_x1 | R4 | DFF with asynchronous reset x1 (dorow_dffr_1) | not started: no cell-table row, drawing, hand CDL, sign-off or view in hd272 or hs333 |
 | dff_reset_x2 | R4 | DFF with asynchronous reset x2 (dorow_dffr_2) | not started: no cell-table row, drawing, hand CDL, sign-off or view in hd272 or hs333 |
@@ -44,7 +43,6 @@ when its evidence is in the project (a test marked as a gap shows nothing done).
 | fill_8 | R4 | fill cell, 8 sites (dorow_fill_8) | not started: no cell-table row, drawing, hand CDL, sign-off or view in hd272 or hs333 |
 | cmos_xor2 | R4 | static CMOS xor2 for comparison (dorow_cmosxor2_1) | not started: no cell-table row, drawing, hand CDL, sign-off or view in hd272 or hs333 |
 | xor8_chain_tree | R4 | mixed chain-tree xor8 (dorow_xor8_1) | not started: no cell-table row, drawing, hand CDL, sign-off or view in hd272 or hs333 |
-| compare_dff | R5.2 | the DFF with set and reset beside sky130_fd_sc_hd__dfbbp_1 and the hs equivalent after extraction (clk-Q, setup, hold, energy, leakage, area) | file lib/reports/dorow_dffsr_1_vs_kit.md |
 | delay_models | R5.3 | RC and modified-chain delay estimates for log2 n series pass devices beside ngspice (report, no pass mark) | file lib/reports/delay_models.md |
 | secded_netlist | R6.1 | the registered (72,64) SEC-DED syndrome generator, Hsiao matrix in tests/cases/, netlist generated from it, PTL trees fed flop Q and Q_N | file tests/cases/secded_72_64.txt; test tests/test_12_secded_block.py::test_matrix_is_hsiao (not collected, or marked as a gap); test tests/test_12_secded_block.py::test_netlist_from_matrix (not collected, or marked as a gap) |
 | secded_routed | R6.2 | the SEC-DED block placed and routed on hs333 rows with our SITE, tap, fill and tie cells; merged GDS clean in Magic DRC, the kit's KLayout deck and netgen LVS | test tests/test_12_secded_block.py::test_block_signs_off (not collected, or marked as a gap) |
@@ -55,10 +53,6 @@ when its evidence is in the project (a test marked as a gap shows nothing done).
 | corner_sf | R7 | Liberty at sf_025C_1v80 for every cell in both templates (make corners), checked against its regeneration when that target runs | lib/hd272/dorow_hd272__sf_025C_1v80.lib; lib/hs333/dorow_hs333__sf_025C_1v80.lib |
 | corner_fs | R7 | Liberty at fs_025C_1v80 for every cell in both templates (make corners), checked against its regeneration when that target runs | lib/hd272/dorow_hd272__fs_025C_1v80.lib; lib/hs333/dorow_hs333__fs_025C_1v80.lib |
 | fault_xor4_pullup_deleted | R8 | planted fault: one pull-up PMOS deleted in the xor4 tree fails the swing check | test tests/test_06_characterize.py::test_planted_missing_pullup_fails_swing for dorow_xor4_1 (not collected, or marked as a gap) |
-| fault_set_reset_swapped | R8 | planted fault: SET_B and RESET_B swapped fails the function check | test tests/test_06_characterize.py::test_planted_set_reset_swapped_fails_function for dorow_dffsr_1 (not collected, or marked as a gap) |
-| fault_master_slave_cut | R8 | planted fault: the master-to-slave node cut fails the function check and LVS | test tests/test_06_characterize.py::test_planted_master_slave_cut_fails_function for dorow_dffsr_1 (not collected, or marked as a gap); test tests/test_03_source_cells.py::test_planted_master_slave_cut_fails_lvs (not collected, or marked as a gap) |
-| fault_clk_to_q_halved | R8 | planted fault: the Liberty clk-to-Q halved is caught by re-simulation | test tests/test_06_characterize.py::test_planted_halved_delay_is_caught for dorow_dffsr_1 (not collected, or marked as a gap) |
-| ci_damaged_inner_node | R9 | damaged copy caught: an inner node of a cell cut | test tests/test_03_source_cells.py::test_planted_inner_node_cut_fails_lvs (not collected, or marked as a gap) |
 | scan_dff_set_reset | R10 | scan DFF with set and reset (dorow_sdffsr_1) | not started: no cell-table row, drawing, hand CDL, sign-off or view in hd272 or hs333 |
 | xor16_tree | R10 | xor16 tree (dorow_xor16_1; the xor8 is an R4 cell) | not started: no cell-table row, drawing, hand CDL, sign-off or view in hd272 or hs333 |
 | ring_oscillator | R10 | a ring-oscillator delay structure after the thesis's oscillation test (the multiple-input PTL XOR thesis, section IV-5) | file lib/reports/ring_oscillator.md |
@@ -69,4 +63,4 @@ Planted-case slots (R11.1) of the checks in docs/checks.md that no test fills:
 |---|---|---|
 | path_check: halved arc, past | R3.1, R9, R11.1 | no planted case shown caught: its tests are marked as known gap G1 |
 
-Rows: 43 (1 figures not met, 41 deliverables not yet built, 1 planted-case slots empty).
+Rows: 37 (1 figures not met, 35 deliverables not yet built, 1 planted-case slots empty).

@@ -99,6 +99,7 @@ of the tests with an error naming it (`nokit: ...`); nothing is silently left ou
 | `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef` | metal stack of our technology LEF |
 | `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds` | kit-XOR: the kit's hd cells |
 | `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` | kit comparison: hd Liberty |
+| `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib` | kit comparison: hd Liberty at ss (flip-flop) |
 | `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` | kit comparison: hd cell areas |
 | `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` | kit comparison: hd SPICE netlists |
 | `$PDK_ROOT/$PDK` (default /opt/pdk, sky130A) | `libs.ref/sky130_fd_sc_hd/mag` | kit comparison: hd layouts extracted by Magic |
@@ -115,6 +116,17 @@ Tools on PATH: `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `sta`, `iver
 | `dorow_inv_1` | inverter x1 (nfet_01v8 0.65, pfet_01v8 1.0) | 3 sites | 3 sites |
 | `dorow_xor2_1` | differential pass-transistor XOR2/XNOR2 (the multiple-input PTL XOR thesis, sections 2-4-5 and III-3, Figures 2.14 and 3.6a): A, A_N gate four nfet_01v8 W 0.42 pass devices, B, B_N drive their diffusions, two cross-coupled pfet_01v8_hvt W 0.42 pull-ups restore X and X_N; every pair must be complementary | 6 sites | 6 sites |
 | `dorow_tap_1` | well tap | 1 site | 1 site |
+| `dorow_dffsr_1` | positive-edge D flip-flop, asynchronous active-low SET_B and RESET_B (reset wins when both are low: Q = 0, Q_N = 1), Q and Q_N buffered from the storage nodes; 38 devices (clocked-inverter master and slave with AOI21 storage gates, storage W 0.42, output inverters as `dorow_inv_1`) | 26 sites | 25 sites |
+
+The flip-flop is the first sequential cell (SPEC R3.3): its ff group (the Liberty's) is in the
+cell table, and from it come the timing arcs (CLK -> Q / Q_N rising_edge, RESET_B and SET_B clear
+and preset arcs), the timing checks (setup and hold of D, recovery and removal of RESET_B and
+SET_B, minimum pulse widths of CLK high and low and of each asynchronous pin low, each by
+bisection with the characterization plan's criterion: CLK -> Q pushed out 10 % or the wrong value
+stored), the Verilog model (with $setuphold, $recrem and $width from the Liberty) and the
+sequence of its function check (priority, release near a clock edge at the Liberty's recovery and
+removal plus a margin, clock edges loading 0 and 1). Its figures beside the kit's
+sky130_fd_sc_hd__dfbbp_1 are in `lib/reports/dorow_dffsr_1_vs_kit.md`.
 
 The retargeter's dense test cells (`tests/cases/dense/`, drawn by the project with hand CDLs; test
 inputs, not library cells), each (but the tie cell) with no straight free line across its n half,
@@ -153,17 +165,18 @@ sizing sweep and the comparison with the kit's xor2_1 / xnor2_1 are in `lib/repo
 |---|---|
 | `templates/hd272.yaml`, `templates/hs333.yaml` | the row templates (rule tables), every value with the kit's rule name; side by side in `docs/templates.md` |
 | `cells/cells.yaml` | the cell table: one row per cell drives every per-cell check |
-| `cells/hd272/*.mag` | the source drawings (drawn by `cells/draw_cells.py`) |
+| `cells/hd272/*.mag` | the source drawings (drawn by `cells/draw_cells.py`; the flip-flop by `cells/draw_dffsr.py` on the flip-flop core shared with the dense cases, `dorow/draw_ff.py`) |
 | `cells/cdl/*.cdl` | hand-written schematics (LVS reference for both templates) |
 | `dorow/retarget/` | the compactor: `read` (every layer of Magic's sky130A technology, by name or alias; a layer the template table has no entry for is refused with the reason and line; tiles of each layer merged into maximal strips; shapes outside the cell boundary and labels on no li1 refused) -> `stretch` (the y stage: every y edge a variable of one system of difference constraints, anchors fixed at the target row, every y distance kept or grown, so a row stretches along a staircase where no straight line is free) -> `constrain` (the x stage: per-layer constraint graphs, networkx; tiles of one polygon never neck) -> `solve` (CP-SAT minimum width with each pin's landing spot on a track; z3 proof in difference logic under an rlimit count: width - 1 on the graph projected onto the width and the landing spots, CP-SAT's placement on the whole graph) -> `write` (.mag, LEF); `benchmark.py` times it (`make benchmark`) |
 | `dorow/pins.py` | what a pin is (R2.5): the li1 shape its labels lie on, of any size and number; a landing spot is an mcon inside it on an li1 x track, its met1 pad clear of the cell's met1. The reader, the compactor, the LEF writer and the checks read this one definition |
 | `dorow/magtech.py` | the layer names (and aliases) of Magic's sky130A technology, read from the kit's tech file |
 | `dorow/tools/` | one module per tool and task: magic (DRC, extraction, GDS), klayout_drc, netgen, ngspice, openroad |
-| `dorow/charz/` | NLDM characterization, one module per kind of work: events (input states, arcs), bench (ngspice deck), measure, tables, leakage (per state, extrapolated to gmin = 0), limits (each corner's max_transition / max_capacitance from its own tables by the plan's rule), resim; numbers in `dorow/charz_plan.yaml` |
-| `dorow/bench/` | the central cells' own benches, sharing no measurement code with `dorow/charz`: sizing (R5.1), kitcompare (R5.2, and our Liberty against it), pathcheck (OpenSTA against ngspice), libcheck (every Liberty entry type of every logic cell against our own simulation at a point between table indices, SPEC R11.2); numbers in `dorow/bench/bench_plan.yaml` |
+| `dorow/charz/` | NLDM characterization, one module per kind of work: events (input states, arcs), bench (ngspice deck), measure, tables, leakage (per state, extrapolated to gmin = 0), limits (each corner's max_transition / max_capacitance from its own tables by the plan's rule), resim; `sequential/` the same for flip-flops in one interactive ngspice session per cell and corner (stimulus, scenes, searches: the bisections of the timing checks, measure, tables, resim); numbers in `dorow/charz_plan.yaml` |
+| `dorow/sequences.py` | the function check of a sequential cell (R8, R9): one clock-edge sequence on the extracted netlist in ngspice and in the Verilog model in Icarus |
+| `dorow/bench/` | the central cells' own benches, sharing no measurement code with `dorow/charz`: sizing (R5.1), kitcompare (R5.2, and our Liberty against it), pathcheck (OpenSTA against ngspice), libcheck (every Liberty entry type of every combinational cell against our own simulation at a point between table indices, SPEC R11.2), seqcheck (the same for the sequential cells, with its own bisections), entries (what those two share: an entry against the bench, its gate, a cell's verdict), kitdff (the flip-flop beside the kit's dfbbp_1, R5.2); numbers in `dorow/bench/bench_plan.yaml` |
 | `dorow/kitxor.py`, `dorow/kitxor_plan.yaml` | the XOR against every kit hd and hs cell: each cell normalised to its boundary, ours in the four orientations, per-layer similarity 1 - area(A xor B) / area(A or B); equal to a kit cell when every layer is at or above the plan's limit (0.90, reason in the plan) |
 | `dorow/views/` | LEF (pins, OBS, ANTENNAGATEAREA / ANTENNADIFFAREA traced from the layout), technology LEF (`build/lib/<T>/dorow_<T>_tech.tlef`: its own file stem, so OpenROAD reads it beside the cell LEF), Liberty, Verilog, datasheet writers |
-| `block/` | the routed block (spine: two PTL XOR2 layers fed complementary pairs, and inverters): pnr.tcl (place and route), antenna.tcl (the router's antenna check), sta.tcl (OpenRCX extraction of the routed block and STA at SPEC R6.3's corner-RC pairs), spine.sdc (R6.3's values exactly), signoff.yaml (the pairs and what each signs off) |
+| `block/` | the routed block (spine: registered by the flip-flop at its inputs and outputs, clk, rst_n and set_n; two PTL XOR2 layers fed the capture flops' Q and Q_N, and inverters): pnr.tcl (place and route), antenna.tcl (the router's antenna check), sta.tcl (OpenRCX extraction of the routed block and STA at SPEC R6.3's corner-RC pairs), spine.sdc (R6.3's values exactly), signoff.yaml (the pairs and what each signs off) |
 | `lib/<template>/` | committed views, all a block flow reads: technology LEF with our SITE, cell LEF, Liberty (tt, ss), Verilog; datasheets, retarget report |
 | `lib/reports/` | committed reports: the PTL XOR2 sizing sweep, the comparison with the kit (incl. the path check), and per logic cell its Liberty against the independent bench (`<cell>_vs_liberty.md`) |
 | `tests/` | the ladder: kit, templates, .mag input, source cells, retarget, target cells, dense cases, characterization, views, block, kit XOR, PTL benches, planted faults |

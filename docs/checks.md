@@ -26,10 +26,10 @@ Applied by: `tests/test_03_source_cells.py::test_lvs_against_hand_cdl`, `tests/t
 
 | term | side | planted tests |
 |---|---|---|
-| match | past | `tests/test_03_source_cells.py::test_planted_lvs_fault_polycont_removed`<br>`tests/test_03_source_cells.py::test_planted_lvs_fault_xor_pins_a_b_swapped`<br>`tests/test_03_source_cells.py::test_planted_lvs_fault_xor_cdl_gate_moved`<br>`tests/test_03_source_cells.py::test_lvs_verdict_reads_every_final_result` [one-subcell-fails, no-final-result]<br>`tests/test_05_target_cells.py::test_planted_lvs_fault_xor_pins_a_b_swapped`<br>`tests/test_05_target_cells.py::test_xor_cdl_fault_fails_on_hs333_too`<br>`tests/test_08_block.py::test_planted_open_fails_lvs` |
+| match | past | `tests/test_03_source_cells.py::test_planted_lvs_fault_polycont_removed`<br>`tests/test_03_source_cells.py::test_planted_lvs_fault_xor_pins_a_b_swapped`<br>`tests/test_03_source_cells.py::test_planted_lvs_fault_xor_cdl_gate_moved`<br>`tests/test_03_source_cells.py::test_lvs_verdict_reads_every_final_result` [one-subcell-fails, no-final-result]<br>`tests/test_03_source_cells.py::test_planted_master_slave_cut_fails_lvs` [dorow_dffsr_1-hd272, dorow_dffsr_1-hs333]<br>`tests/test_03_source_cells.py::test_planted_inner_node_cut_fails_lvs` [dorow_dffsr_1-hd272, dorow_dffsr_1-hs333]<br>`tests/test_05_target_cells.py::test_planted_lvs_fault_xor_pins_a_b_swapped`<br>`tests/test_05_target_cells.py::test_xor_cdl_fault_fails_on_hs333_too`<br>`tests/test_08_block.py::test_planted_open_fails_lvs` |
 | match | inside | `tests/test_03_source_cells.py::test_lvs_verdict_reads_every_final_result` [unique] |
-| no property errors | past | `tests/test_03_source_cells.py::test_lvs_gate_device_width` [dorow_inv_1-wider, dorow_inv_1-narrower, dorow_xor2_1-wider, dorow_xor2_1-narrower]<br>`tests/test_03_source_cells.py::test_lvs_verdict_reads_every_final_result` [property-errors]<br>`tests/test_05_target_cells.py::test_lvs_gate_device_width` [dorow_inv_1-wider, dorow_inv_1-narrower, dorow_xor2_1-wider, dorow_xor2_1-narrower] |
-| no property errors | inside | `tests/test_03_source_cells.py::test_lvs_gate_device_width` [dorow_inv_1-wider, dorow_inv_1-narrower, dorow_xor2_1-wider, dorow_xor2_1-narrower]<br>`tests/test_03_source_cells.py::test_lvs_verdict_reads_every_final_result` [unique]<br>`tests/test_05_target_cells.py::test_lvs_gate_device_width` [dorow_inv_1-wider, dorow_inv_1-narrower, dorow_xor2_1-wider, dorow_xor2_1-narrower] |
+| no property errors | past | `tests/test_03_source_cells.py::test_lvs_gate_device_width` [dorow_inv_1-wider, dorow_inv_1-narrower, dorow_xor2_1-wider, dorow_xor2_1-narrower, dorow_dffsr_1-wider, dorow_dffsr_1-narrower]<br>`tests/test_03_source_cells.py::test_lvs_verdict_reads_every_final_result` [property-errors]<br>`tests/test_05_target_cells.py::test_lvs_gate_device_width` [dorow_inv_1-wider, dorow_inv_1-narrower, dorow_xor2_1-wider, dorow_xor2_1-narrower, dorow_dffsr_1-wider, dorow_dffsr_1-narrower] |
+| no property errors | inside | `tests/test_03_source_cells.py::test_lvs_gate_device_width` [dorow_inv_1-wider, dorow_inv_1-narrower, dorow_xor2_1-wider, dorow_xor2_1-narrower, dorow_dffsr_1-wider, dorow_dffsr_1-narrower]<br>`tests/test_03_source_cells.py::test_lvs_verdict_reads_every_final_result` [unique]<br>`tests/test_05_target_cells.py::test_lvs_gate_device_width` [dorow_inv_1-wider, dorow_inv_1-narrower, dorow_xor2_1-wider, dorow_xor2_1-narrower, dorow_dffsr_1-wider, dorow_dffsr_1-narrower] |
 
 ## liberty_regeneration
 
@@ -61,15 +61,18 @@ Applied by: `tests/test_07_views.py::test_committed_liberty_within_1_percent`
 
 the committed Verilog equals the regenerated file, each specify delay the committed Liberty's as the writer rounds it (R9). SPEC R4, R9, R11.1. Over: templates, cells, specify paths.
 
-Applied by: `tests/test_07_views.py::test_committed_verilog_matches`
+Applied by: `tests/test_07_views.py::test_committed_verilog_matches`, `tests/test_06b_sequential_function.py::test_verilog_specify_from_liberty`
 
 | term | side | planted tests |
 |---|---|---|
 | text | past | `tests/test_07_views.py::test_planted_verilog_specify_delay_is_caught` [hd272, hs333] |
 | text | inside | `tests/test_07_views.py::test_planted_verilog_specify_delay_is_caught` [hd272, hs333] |
-| specify delay | past above | `tests/test_07_views.py::test_planted_verilog_specify_delay_is_caught` [hd272, hs333] |
-| specify delay | past below | `tests/test_07_views.py::test_planted_verilog_specify_delay_is_caught` [hd272, hs333] |
-| specify delay | inside | `tests/test_07_views.py::test_planted_verilog_specify_delay_is_caught` [hd272, hs333] |
+| specify delay | past above | `tests/test_06b_sequential_function.py::test_planted_liberty_figure_off_verilog` [hd272-dorow_dffsr_1-specify-delay, hs333-dorow_dffsr_1-specify-delay]<br>`tests/test_07_views.py::test_planted_verilog_specify_delay_is_caught` [hd272, hs333] |
+| specify delay | past below | `tests/test_06b_sequential_function.py::test_planted_liberty_figure_off_verilog` [hd272-dorow_dffsr_1-specify-delay, hs333-dorow_dffsr_1-specify-delay]<br>`tests/test_07_views.py::test_planted_verilog_specify_delay_is_caught` [hd272, hs333] |
+| specify delay | inside | `tests/test_06b_sequential_function.py::test_planted_liberty_figure_off_verilog` [hd272-dorow_dffsr_1-specify-delay, hs333-dorow_dffsr_1-specify-delay]<br>`tests/test_07_views.py::test_planted_verilog_specify_delay_is_caught` [hd272, hs333] |
+| timing check | past above | `tests/test_06b_sequential_function.py::test_planted_liberty_figure_off_verilog` [hd272-dorow_dffsr_1-timing-check, hs333-dorow_dffsr_1-timing-check] |
+| timing check | past below | `tests/test_06b_sequential_function.py::test_planted_liberty_figure_off_verilog` [hd272-dorow_dffsr_1-timing-check, hs333-dorow_dffsr_1-timing-check] |
+| timing check | inside | `tests/test_06b_sequential_function.py::test_planted_liberty_figure_off_verilog` [hd272-dorow_dffsr_1-timing-check, hs333-dorow_dffsr_1-timing-check] |
 
 ## datasheet_regeneration
 
@@ -79,11 +82,11 @@ Applied by: `tests/test_07_views.py::test_committed_datasheet_matches`
 
 | term | side | planted tests |
 |---|---|---|
-| figure | past above | `tests/test_07_views.py::test_planted_datasheet_figure_and_word` [hd272-dorow_inv_1, hd272-dorow_xor2_1, hd272-dorow_tap_1, hs333-dorow_inv_1, hs333-dorow_xor2_1, hs333-dorow_tap_1] |
-| figure | past below | `tests/test_07_views.py::test_planted_datasheet_figure_and_word` [hd272-dorow_inv_1, hd272-dorow_xor2_1, hd272-dorow_tap_1, hs333-dorow_inv_1, hs333-dorow_xor2_1, hs333-dorow_tap_1] |
-| figure | inside | `tests/test_07_views.py::test_planted_datasheet_figure_and_word` [hd272-dorow_inv_1, hd272-dorow_xor2_1, hd272-dorow_tap_1, hs333-dorow_inv_1, hs333-dorow_xor2_1, hs333-dorow_tap_1] |
-| text | past | `tests/test_07_views.py::test_planted_datasheet_figure_and_word` [hd272-dorow_inv_1, hd272-dorow_xor2_1, hd272-dorow_tap_1, hs333-dorow_inv_1, hs333-dorow_xor2_1, hs333-dorow_tap_1] |
-| text | inside | `tests/test_07_views.py::test_planted_datasheet_figure_and_word` [hd272-dorow_inv_1, hd272-dorow_xor2_1, hd272-dorow_tap_1, hs333-dorow_inv_1, hs333-dorow_xor2_1, hs333-dorow_tap_1] |
+| figure | past above | `tests/test_07_views.py::test_planted_datasheet_figure_and_word` [8 cases] |
+| figure | past below | `tests/test_07_views.py::test_planted_datasheet_figure_and_word` [8 cases] |
+| figure | inside | `tests/test_07_views.py::test_planted_datasheet_figure_and_word` [8 cases] |
+| text | past | `tests/test_07_views.py::test_planted_datasheet_figure_and_word` [8 cases] |
+| text | inside | `tests/test_07_views.py::test_planted_datasheet_figure_and_word` [8 cases] |
 
 ## lef_regeneration
 
@@ -93,8 +96,8 @@ Applied by: `tests/test_07_views.py::test_committed_lef_equals_regenerated`
 
 | term | side | planted tests |
 |---|---|---|
-| text | past | `tests/test_07_views.py::test_planted_lef_coordinate_is_caught` [hd272-dorow_inv_1, hd272-dorow_xor2_1, hd272-dorow_tap_1, hs333-dorow_inv_1, hs333-dorow_xor2_1, hs333-dorow_tap_1] |
-| text | inside | `tests/test_07_views.py::test_planted_lef_coordinate_is_caught` [hd272-dorow_inv_1, hd272-dorow_xor2_1, hd272-dorow_tap_1, hs333-dorow_inv_1, hs333-dorow_xor2_1, hs333-dorow_tap_1] |
+| text | past | `tests/test_07_views.py::test_planted_lef_coordinate_is_caught` [8 cases] |
+| text | inside | `tests/test_07_views.py::test_planted_lef_coordinate_is_caught` [8 cases] |
 
 ## lef_pins
 
@@ -104,8 +107,8 @@ Applied by: `tests/test_07_views.py::test_lef_pins_on_li1_shapes`
 
 | term | side | planted tests |
 |---|---|---|
-| pin on its shape | past | `tests/test_07_views.py::test_planted_lef_pin_moved_off_its_shape` [hd272-dorow_inv_1, hd272-dorow_xor2_1, hs333-dorow_inv_1, hs333-dorow_xor2_1] |
-| pin on its shape | inside | `tests/test_07_views.py::test_planted_lef_pin_moved_off_its_shape` [hd272-dorow_inv_1, hd272-dorow_xor2_1, hs333-dorow_inv_1, hs333-dorow_xor2_1] |
+| pin on its shape | past | `tests/test_07_views.py::test_planted_lef_pin_moved_off_its_shape` [hd272-dorow_inv_1, hd272-dorow_xor2_1, hd272-dorow_dffsr_1, hs333-dorow_inv_1, hs333-dorow_xor2_1, hs333-dorow_dffsr_1] |
+| pin on its shape | inside | `tests/test_07_views.py::test_planted_lef_pin_moved_off_its_shape` [hd272-dorow_inv_1, hd272-dorow_xor2_1, hd272-dorow_dffsr_1, hs333-dorow_inv_1, hs333-dorow_xor2_1, hs333-dorow_dffsr_1] |
 
 ## swing
 
@@ -115,23 +118,23 @@ Applied by: `tests/test_06_characterize.py::test_output_swing_within_limit`
 
 | term | side | planted tests |
 |---|---|---|
-| high level | past | `tests/test_06_characterize.py::test_swing_gate_limits` [1.8-high, 1.6-high]<br>`tests/test_06_characterize.py::test_planted_missing_pullup_fails_swing` [hd272-dorow_xor2_1-tt_025C_1v80, hd272-dorow_xor2_1-ss_100C_1v60, hs333-dorow_xor2_1-tt_025C_1v80, hs333-dorow_xor2_1-ss_100C_1v60]<br>`tests/test_06_characterize.py::test_planted_one_sample_fails_swing` [8 cases] |
-| high level | inside | `tests/test_06_characterize.py::test_swing_gate_limits` [1.8-high, 1.6-high]<br>`tests/test_06_characterize.py::test_planted_one_sample_fails_swing` [8 cases] |
-| low level | past | `tests/test_06_characterize.py::test_swing_gate_limits` [1.8-low, 1.6-low]<br>`tests/test_06_characterize.py::test_planted_one_sample_fails_swing` [8 cases] |
-| low level | inside | `tests/test_06_characterize.py::test_swing_gate_limits` [1.8-low, 1.6-low]<br>`tests/test_06_characterize.py::test_planted_one_sample_fails_swing` [8 cases] |
+| high level | past | `tests/test_06_characterize.py::test_swing_gate_limits` [1.8-high, 1.6-high]<br>`tests/test_06_characterize.py::test_planted_missing_pullup_fails_swing` [hd272-dorow_xor2_1-tt_025C_1v80, hd272-dorow_xor2_1-ss_100C_1v60, hs333-dorow_xor2_1-tt_025C_1v80, hs333-dorow_xor2_1-ss_100C_1v60]<br>`tests/test_06_characterize.py::test_planted_one_sample_fails_swing` [12 cases] |
+| high level | inside | `tests/test_06_characterize.py::test_swing_gate_limits` [1.8-high, 1.6-high]<br>`tests/test_06_characterize.py::test_planted_one_sample_fails_swing` [12 cases] |
+| low level | past | `tests/test_06_characterize.py::test_swing_gate_limits` [1.8-low, 1.6-low]<br>`tests/test_06_characterize.py::test_planted_one_sample_fails_swing` [12 cases] |
+| low level | inside | `tests/test_06_characterize.py::test_swing_gate_limits` [1.8-low, 1.6-low]<br>`tests/test_06_characterize.py::test_planted_one_sample_fails_swing` [12 cases] |
 
 ## function
 
 ngspice logic levels on the extracted netlist equal the Verilog model in every valid state (R8, R9). SPEC R8, R9, R11.1. Over: templates, cells, corners, outputs, states.
 
-Applied by: `tests/test_06_characterize.py::test_function_matches_verilog`
+Applied by: `tests/test_06_characterize.py::test_function_matches_verilog`, `tests/test_06b_sequential_function.py::test_function_matches_verilog`
 
 | term | side | planted tests |
 |---|---|---|
-| logic 1 | past | `tests/test_06_characterize.py::test_planted_one_sample_fails_function` [8 cases] |
-| logic 1 | inside | `tests/test_06_characterize.py::test_planted_one_sample_fails_function` [8 cases] |
-| logic 0 | past | `tests/test_06_characterize.py::test_planted_one_sample_fails_function` [8 cases] |
-| logic 0 | inside | `tests/test_06_characterize.py::test_planted_one_sample_fails_function` [8 cases] |
+| logic 1 | past | `tests/test_06_characterize.py::test_planted_one_sample_fails_function` [12 cases]<br>`tests/test_06b_sequential_function.py::test_planted_set_reset_swapped_fails_function` [hd272-dorow_dffsr_1-tt_025C_1v80, hd272-dorow_dffsr_1-ss_100C_1v60, hs333-dorow_dffsr_1-tt_025C_1v80, hs333-dorow_dffsr_1-ss_100C_1v60]<br>`tests/test_06b_sequential_function.py::test_planted_master_slave_cut_fails_function` [hd272-dorow_dffsr_1-tt_025C_1v80, hd272-dorow_dffsr_1-ss_100C_1v60, hs333-dorow_dffsr_1-tt_025C_1v80, hs333-dorow_dffsr_1-ss_100C_1v60] |
+| logic 1 | inside | `tests/test_06_characterize.py::test_planted_one_sample_fails_function` [12 cases] |
+| logic 0 | past | `tests/test_06_characterize.py::test_planted_one_sample_fails_function` [12 cases]<br>`tests/test_06b_sequential_function.py::test_planted_set_reset_swapped_fails_function` [hd272-dorow_dffsr_1-tt_025C_1v80, hd272-dorow_dffsr_1-ss_100C_1v60, hs333-dorow_dffsr_1-tt_025C_1v80, hs333-dorow_dffsr_1-ss_100C_1v60] |
+| logic 0 | inside | `tests/test_06_characterize.py::test_planted_one_sample_fails_function` [12 cases] |
 
 ## tap_dc
 
@@ -156,9 +159,9 @@ Applied by: `tests/test_06_characterize.py::test_resimulated_arc_within_toleranc
 
 | term | side | planted tests |
 |---|---|---|
-| 5 % part | past above | `tests/test_06_characterize.py::test_resimulated_arc_within_tolerance` [8 cases]<br>`tests/test_06_characterize.py::test_resim_gate_both_parts` |
-| 5 % part | past below | `tests/test_06_characterize.py::test_resimulated_arc_within_tolerance` [8 cases]<br>`tests/test_06_characterize.py::test_resim_gate_both_parts`<br>`tests/test_06_characterize.py::test_planted_halved_delay_is_caught` [8 cases] |
-| 5 % part | inside | `tests/test_06_characterize.py::test_resimulated_arc_within_tolerance` [8 cases]<br>`tests/test_06_characterize.py::test_resim_gate_both_parts` |
+| 5 % part | past above | `tests/test_06_characterize.py::test_resimulated_arc_within_tolerance` [12 cases]<br>`tests/test_06_characterize.py::test_resim_gate_both_parts` |
+| 5 % part | past below | `tests/test_06_characterize.py::test_resimulated_arc_within_tolerance` [12 cases]<br>`tests/test_06_characterize.py::test_resim_gate_both_parts`<br>`tests/test_06_characterize.py::test_planted_halved_delay_is_caught` [12 cases] |
+| 5 % part | inside | `tests/test_06_characterize.py::test_resimulated_arc_within_tolerance` [12 cases]<br>`tests/test_06_characterize.py::test_resim_gate_both_parts` |
 | 2 ps part | past above | `tests/test_06_characterize.py::test_resim_gate_both_parts` |
 | 2 ps part | past below | `tests/test_06_characterize.py::test_resim_gate_both_parts` |
 | 2 ps part | inside | `tests/test_06_characterize.py::test_resim_gate_both_parts` |
@@ -183,10 +186,10 @@ Applied by: `tests/test_06_characterize.py::test_limits_from_own_tables`
 
 | term | side | planted tests |
 |---|---|---|
-| max_transition | past | `tests/test_06_characterize.py::test_planted_limits_are_caught` [8 cases] |
-| max_transition | inside | `tests/test_06_characterize.py::test_planted_limits_are_caught` [8 cases] |
-| max_capacitance | past | `tests/test_06_characterize.py::test_planted_limits_are_caught` [8 cases] |
-| max_capacitance | inside | `tests/test_06_characterize.py::test_planted_limits_are_caught` [8 cases] |
+| max_transition | past | `tests/test_06_characterize.py::test_planted_limits_are_caught` [12 cases] |
+| max_transition | inside | `tests/test_06_characterize.py::test_planted_limits_are_caught` [12 cases] |
+| max_capacitance | past | `tests/test_06_characterize.py::test_planted_limits_are_caught` [12 cases] |
+| max_capacitance | inside | `tests/test_06_characterize.py::test_planted_limits_are_caught` [12 cases] |
 
 ## sta_when
 
@@ -317,8 +320,8 @@ Applied by: `tests/test_04_retarget.py::test_pins_on_li1_tracks`
 
 | term | side | planted tests |
 |---|---|---|
-| on a track | past | `tests/test_04_retarget.py::test_planted_pin_off_track_is_caught` [dorow_inv_1, dorow_xor2_1] |
-| on a track | inside | `tests/test_04_retarget.py::test_planted_pin_off_track_is_caught` [dorow_inv_1, dorow_xor2_1] |
+| on a track | past | `tests/test_04_retarget.py::test_planted_pin_off_track_is_caught` [dorow_inv_1, dorow_xor2_1, dorow_dffsr_1] |
+| on a track | inside | `tests/test_04_retarget.py::test_planted_pin_off_track_is_caught` [dorow_inv_1, dorow_xor2_1, dorow_dffsr_1] |
 
 ## pin_landing
 
@@ -438,6 +441,25 @@ Applied by: `tests/test_10_ptl_benches.py::test_sizing_levels`, `tests/test_10_p
 | level | past | `tests/test_10_ptl_benches.py::test_gate_level` |
 | level | inside | `tests/test_10_ptl_benches.py::test_gate_level` |
 
+## bench_sequential
+
+every Liberty entry type of every sequential cell against our own bench at a point between table indices, and the bench's own constraint criterion (push-out, removal glitch) (R11.2). SPEC R11.1, R11.2. Over: templates, corners, cells, entry types, constraint probes.
+
+Applied by: `tests/test_10b_sequential_entries.py::test_sequential_entries`
+
+| term | side | planted tests |
+|---|---|---|
+| entry | past above | `tests/test_10b_sequential_entries.py::test_gate_sequential_tolerances` |
+| entry | past below | `tests/test_10b_sequential_entries.py::test_gate_sequential_tolerances` |
+| entry | inside | `tests/test_10b_sequential_entries.py::test_gate_sequential_tolerances` |
+| limits | past | `tests/test_10b_sequential_entries.py::test_gate_sequential_tolerances` |
+| limits | inside | `tests/test_10b_sequential_entries.py::test_gate_sequential_tolerances` |
+| fault kind | past | `tests/test_10b_sequential_entries.py::test_planted_sequential_entry_faults` [18 cases] |
+| push-out | past | `tests/test_10b_sequential_entries.py::test_gate_constraint_criterion` |
+| push-out | inside | `tests/test_10b_sequential_entries.py::test_gate_constraint_criterion` |
+| glitch | past | `tests/test_10b_sequential_entries.py::test_gate_constraint_criterion` |
+| glitch | inside | `tests/test_10b_sequential_entries.py::test_gate_constraint_criterion` |
+
 ## path_check
 
 OpenSTA on our Liberty within 15 % of ngspice on the path inv_1 -> xor2 -> xor2 -> inv_1 (R9). SPEC R3.1, R9, R11.1. Over: templates, corners, edges.
@@ -505,4 +527,28 @@ Applied by: `tests/test_00_kit.py::test_no_file_cites_a_reference_file_or_an_iss
 | issue number | past | `tests/test_00_kit.py::test_planted_file_citation` [issue-number] |
 | reason given to a person | past | `tests/test_00_kit.py::test_planted_file_citation` [mended-after, wanted-by, put-by] |
 | clean tree | inside | `tests/test_00_kit.py::test_planted_file_citation` [clean-copy] |
+
+## kit_dff
+
+the flip-flop bench beside the kit holds its own gates (outputs settled, R8 levels in every leakage state, gmin independence, setup / hold searches bracketed, the pushout criterion, every figure measured) (R5.2). SPEC R5.2, R8, R11.1. Over: templates, corners, netlists, windows, states, searches.
+
+Applied by: `tests/test_10c_kit_dff.py::test_bench_gates`, `tests/test_10c_kit_dff.py::test_figures_measured_and_physical`
+
+| term | side | planted tests |
+|---|---|---|
+| settled | past above | `tests/test_10c_kit_dff.py::test_planted_settled` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
+| settled | past below | `tests/test_10c_kit_dff.py::test_planted_settled` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
+| settled | inside | `tests/test_10c_kit_dff.py::test_planted_settled` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
+| level | past above | `tests/test_10c_kit_dff.py::test_planted_level` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
+| level | past below | `tests/test_10c_kit_dff.py::test_planted_level` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
+| level | inside | `tests/test_10c_kit_dff.py::test_planted_level` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
+| gmin | past above | `tests/test_10c_kit_dff.py::test_planted_gmin` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
+| gmin | past below | `tests/test_10c_kit_dff.py::test_planted_gmin` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
+| gmin | inside | `tests/test_10c_kit_dff.py::test_planted_gmin` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
+| search bracket | past | `tests/test_10c_kit_dff.py::test_planted_search_bracket` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
+| search bracket | inside | `tests/test_10c_kit_dff.py::test_planted_search_bracket` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
+| pushout | past | `tests/test_10c_kit_dff.py::test_planted_pushout` |
+| pushout | inside | `tests/test_10c_kit_dff.py::test_planted_pushout` |
+| figure | past | `tests/test_10c_kit_dff.py::test_planted_figure` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
+| figure | inside | `tests/test_10c_kit_dff.py::test_planted_figure` [hd272-tt_025C_1v80, hd272-ss_100C_1v60, hs333-tt_025C_1v80, hs333-ss_100C_1v60] |
 

@@ -13,3 +13,4 @@ Widths (CP-SAT minimum, z3 proof of width - 1 site):
 | dorow_inv_1 | 3 | 3 | 2 | unsat | sat | 0 |
 | dorow_xor2_1 | 6 | 6 | 6 | unsat | sat | 0 |
 | dorow_tap_1 | 1 | 1 | 1 | unsat | sat | 0 |
+| dorow_dffsr_1 | 26 | 25 | 25 | unsat | sat | 0 |
