@@ -24,11 +24,11 @@ Verilog, datasheets, reports) into `lib/`, which is committed; the tests check t
 committed views equal the regenerated ones. `make corners` characterizes every remaining
 process corner (CI runs tt and ss).
 
-CI (`.ci/run` = `make test`) on a clean clone, on 2 cores (`taskset -c 0,1`): about 20 minutes
-in all, 18 of them the ladder (780 tests, measured 1079 s on 2026-12-17; the seven dense cases'
-retargeting and sign-off on both rows, the XOR's characterization, about a minute per corner
-and template on one core, the planted DRC/LVS gates and the benches dominate). `make library`
-takes about 8 minutes on 8 cores; `make corners`
+CI (`.ci/run` = `make test`) on a clean clone, on 2 cores (`taskset -c 0,1`): about 35 minutes
+in all, 34 of them the ladder (984 tests, measured 2044 s on 2026-12-17; the flip-flop's
+characterization, about 5 minutes per corner and template on one core, the seven dense cases'
+retargeting and sign-off on both rows, the XOR's characterization, the planted DRC/LVS gates and
+the benches dominate). `make library` takes about 14 minutes on 6 cores; `make corners`
 adds ff, sf and fs (then the block is also timed for hold at ff+min).
 
 `make benchmark` (R2.7, a benchmark, never a timed test) retargets every library cell and every
