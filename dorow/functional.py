@@ -317,12 +317,7 @@ def check_function(cell, pex_netlist, corner, verilog_path, run_dir, plan=None):
     head, vdd = header(corner, f"function check of {cell.name}")
     combos = valid_states(cell)
     ramp, hold = fc["ramp_ns"] * 1e-9, fc["hold_ns"] * 1e-9
-    nodes = supply_nodes()
-    nodes.update({p: f"in_{p}" for p in cell.inputs})
-    nodes.update({p: f"out_{p}" for p in cell.outputs})
-    xline, _ = instance_line(cell, pex_netlist, nodes)
-    lines = [head, f'.include "{Path(pex_netlist).resolve()}"',
-             f"Vvpwr vpwr 0 {vdd}", xline]
+    waves = {}
     for pin in cell.inputs:
         pts = []
         for k, combo in enumerate(combos):
@@ -330,27 +325,45 @@ def check_function(cell, pex_netlist, corner, verilog_path, run_dir, plan=None):
             start = k * hold
             pts += [f"{start + (ramp if k else 0):.6e}", f"{level}"]
             pts += [f"{start + hold:.6e}", f"{level}"]
-        lines.append(f"V{pin} in_{pin} 0 PWL({' '.join(pts)})")
-    for pin in cell.outputs:
-        lines.append(f"Cl_{pin} out_{pin} 0 {fc['output_load_pf']}p")
-    ctrl = [".control", "set num_threads=1",
-            f"tran {ramp / 10:.4e} {len(combos) * hold:.6e}"]
-    for k in range(len(combos)):
-        at = (k + 1) * hold - ramp / 2   # end of the hold, before the next ramp starts
-        for pin in cell.outputs:
-            m = f"v_{pin}_{k}"
-            ctrl += [f"meas tran {m} FIND v(out_{pin}) AT={at:.6e}", f"echo DOROW {m} $&{m}"]
-    ctrl += ["quit", ".endc", ".end"]
-    out = ngspice.results(ngspice.run("\n".join(lines + ctrl) + "\n", run_dir, f"func_{cell.name}_{corner}"))
+        waves[pin] = " ".join(pts)
+    # each sample at the end of its hold, before the next ramp starts
+    volts = sampled_outputs(cell, pex_netlist, head, vdd, waves, fc["output_load_pf"],
+                            f"tran {ramp / 10:.4e} {len(combos) * hold:.6e}",
+                            [(k + 1) * hold - ramp / 2 for k in range(len(combos))], run_dir,
+                            f"func_{cell.name}_{corner}")
 
     expected = run_verilog(cell, verilog_path, combos, fc["hold_ns"], run_dir)
     res = FunctionResult(cell.name, corner, vdd, fc["high_fraction"] * vdd, fc["low_fraction"] * vdd,
                          plan["swing"]["max_offset_v"])
     trees = {pin: parse_function(f) for pin, f in cell.outputs.items()}
-    rows = [{"inputs": combo, "volts": {pin: out.get(f"v_{pin}_{k}", math.nan) for pin in cell.outputs},
-             "verilog": expected[k], "expected": {pin: evaluate(t, combo) for pin, t in trees.items()}}
+    rows = [{"inputs": combo, "volts": volts[k], "verilog": expected[k],
+             "expected": {pin: evaluate(t, combo) for pin, t in trees.items()}}
             for k, combo in enumerate(combos)]
     return res.judged(rows)
+
+
+def sampled_outputs(cell, pex_netlist, head, vdd, waves, load_pf, tran, times_s, run_dir, name, options=(),
+                    pin_nodes=None):
+    """One transient of the extracted netlist, as the function checks run it: each input on its
+    PWL points (waves {pin: text}), each output loaded with load_pf, `options` lines after the
+    header, pin_nodes {port: node} replacing the bench's connections at the instance. Each output's
+    volts at every time of times_s: [{output: V}] (nan where not measured)."""
+    nodes = supply_nodes()
+    nodes.update({p: f"in_{p}" for p in cell.inputs})
+    nodes.update({p: f"out_{p}" for p in cell.outputs})
+    nodes.update(pin_nodes or {})
+    xline, _ = instance_line(cell, pex_netlist, nodes)
+    lines = [head, *options, f'.include "{Path(pex_netlist).resolve()}"', f"Vvpwr vpwr 0 {vdd}", xline]
+    lines += [f"V{pin} in_{pin} 0 PWL({waves[pin]})" for pin in cell.inputs]
+    lines += [f"Cl_{pin} out_{pin} 0 {load_pf}p" for pin in cell.outputs]
+    ctrl = [".control", "set num_threads=1", tran]
+    for k, at in enumerate(times_s):
+        for pin in cell.outputs:
+            m = f"v_{pin}_{k}"
+            ctrl += [f"meas tran {m} FIND v(out_{pin}) AT={at:.6e}", f"echo DOROW {m} $&{m}"]
+    ctrl += ["quit", ".endc", ".end"]
+    out = ngspice.results(ngspice.run("\n".join(lines + ctrl) + "\n", run_dir, name))
+    return [{pin: out.get(f"v_{pin}_{k}", math.nan) for pin in cell.outputs} for k in range(len(times_s))]
 
 
 def run_verilog(cell, verilog_path, combos, hold_ns, run_dir):

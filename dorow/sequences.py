@@ -18,8 +18,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .functional import FunctionResult, header, instance_line, load_plan, parse_function, run_icarus, supply_nodes
-from .tools import ngspice
+from .functional import FunctionResult, header, load_plan, parse_function, run_icarus, sampled_outputs
 from .views.liberty import read_liberty
 from .views.verilog import seq_checks
 
@@ -302,15 +301,7 @@ def check_sequence(cell, pex_netlist, corner, verilog_path, liberty_path, run_di
     initial, events, samples, times = build_sequence(cell, seq_checks(lib, cell, plan, rounded=False), plan)
     head, vdd = header(corner, f"sequence check of {cell.name}")
     ramp = full_ramp_ps(plan)
-    nodes = supply_nodes()
-    nodes.update({p: f"in_{p}" for p in cell.inputs})
-    nodes.update({p: f"out_{p}" for p in cell.outputs})
-    nodes.update(pin_nodes or {})
-    xline, _ = instance_line(cell, pex_netlist, nodes)
-    # rshunt: every node to ground through this, so a node the layout leaves floating (a cut) reads
-    # as a wrong level instead of stopping the run with a singular matrix
-    lines = [head, f".option rshunt={plan['sequence_check']['rshunt_ohm']:.3e}",
-             f'.include "{Path(pex_netlist).resolve()}"', f"Vvpwr vpwr 0 {vdd}", xline]
+    waves = {}
     for pin in cell.inputs:
         level = initial[pin]
         pts = [f"0 {vdd * level}"]
@@ -319,19 +310,16 @@ def check_sequence(cell, pex_netlist, corner, verilog_path, liberty_path, run_di
                 continue
             pts += [f"{(t - ramp / 2) * 1e-12:.6e} {vdd * level}", f"{(t + ramp / 2) * 1e-12:.6e} {vdd * new}"]
             level = new
-        lines.append(f"V{pin} in_{pin} 0 PWL({' '.join(pts)})")
-    for pin in cell.outputs:
-        lines.append(f"Cl_{pin} out_{pin} 0 {fc['output_load_pf']}p")
+        waves[pin] = " ".join(pts)
     stop = samples[-1][0]
-    # print step a tenth of a ramp; the internal step at most max_step_ns between the ramps
-    ctrl = [".control", "set num_threads=1",
-            f"tran {ramp / 10 * 1e-12:.4e} {stop * 1e-12:.6e} 0 {plan['sequence_check']['max_step_ns'] * 1e-9:.4e}"]
-    for k, (t, _) in enumerate(samples):
-        for pin in cell.outputs:
-            m = f"v_{pin}_{k}"
-            ctrl += [f"meas tran {m} FIND v(out_{pin}) AT={t * 1e-12:.6e}", f"echo DOROW {m} $&{m}"]
-    ctrl += ["quit", ".endc", ".end"]
-    out = ngspice.results(ngspice.run("\n".join(lines + ctrl) + "\n", run_dir, f"seq_{cell.name}_{corner}"))
+    # rshunt: every node to ground through this, so a node the layout leaves floating (a cut) reads
+    # as a wrong level instead of stopping the run with a singular matrix. Print step a tenth of a
+    # ramp; the internal step at most max_step_ns between the ramps.
+    volts = sampled_outputs(
+        cell, pex_netlist, head, vdd, waves, fc["output_load_pf"],
+        f"tran {ramp / 10 * 1e-12:.4e} {stop * 1e-12:.6e} 0 {plan['sequence_check']['max_step_ns'] * 1e-9:.4e}",
+        [t * 1e-12 for t, _ in samples], run_dir, f"seq_{cell.name}_{corner}",
+        options=[f".option rshunt={plan['sequence_check']['rshunt_ohm']:.3e}"], pin_nodes=pin_nodes)
 
     got = run_verilog_events(cell, verilog_path, initial, events, [t for t, _ in samples], run_dir)
     inputs, states, _ = reference(cell, initial, events, [t for t, _ in samples])
@@ -343,7 +331,7 @@ def check_sequence(cell, pex_netlist, corner, verilog_path, liberty_path, run_di
     for k, ((t, name), ins, st) in enumerate(zip(samples, inputs, states)):
         expected = {pin: st[state_of[_state_var(cell, pin)]] for pin in cell.outputs}
         rows.append({"step": name, "inputs": ins, "t_ns": t / PS,
-                     "volts": {pin: out.get(f"v_{pin}_{k}", math.nan) for pin in cell.outputs},
+                     "volts": volts[k],
                      "verilog": got[k], "expected": expected})
     return res.judged(rows)
 

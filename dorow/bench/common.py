@@ -79,6 +79,29 @@ class Netlist:
 SUPPLY_PORTS = {"VPWR": "pwr", "VPB": "pwr", "VGND": "gnd", "VNB": "gnd"}
 
 
+def subckt_nets(netlist):
+    """Every net of a subcircuit (a Netlist), ports first, then the others in the order its
+    element lines name them (ground left out); an element kind not read raises."""
+    text = re.sub(r"\n\+", " ", Path(netlist.path).read_text())
+    body = subckt_text(text, netlist.name).splitlines()[1:-1]
+    nets = list(netlist.ports)
+    for line in body:
+        tok = line.split()
+        if not tok or tok[0][0] in "*.":
+            continue
+        kind = tok[0][0].upper()
+        if kind == "X":           # the last plain token before the parameters is the subcircuit
+            nodes = [t for t in tok[1:] if "=" not in t][:-1]
+        elif kind == "M":
+            nodes = tok[1:5]
+        elif kind in "CRDVL":
+            nodes = tok[1:3]
+        else:
+            raise ValueError(f"{netlist.path}: element {tok[0]} not read")
+        nets += [n for n in nodes if n not in nets and n != "0"]
+    return nets
+
+
 @dataclass
 class Copy:
     """One device under test: instances, its own VPWR source, one source per driven input.

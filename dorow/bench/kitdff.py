@@ -30,7 +30,7 @@ from ..kitref import cell_text, kit_area
 from ..errors import NoKitError
 from ..paths import CORNERS, flow_platform_file, kit_file
 from ..tools import ngspice
-from . import common, kitcompare
+from . import common, entries, kitcompare
 
 INPUTS = ("CLK", "D", "SET_B", "RESET_B")
 OUTPUTS = ("Q", "Q_N")
@@ -271,35 +271,13 @@ def duts(tpl, lib_dir, run_dir, plan, netlist=None, cell=None):
             raise
         area = math.nan          # a netlist given by hand (before the layout) has no LEF
     kit = kd["kit_hd"]
-    kit_ff = liberty_cell(kit_liberty("hd", kd["corners"][0]), kit, run_dir)["ff"]
+    kit_ff = liberty_cell(kit_liberty("hd", kd["corners"][0]), kit)["ff"]
     raw = kitcompare.kit_raw_netlist([kit], run_dir)[kit]
     pex = kitcompare.kit_extracted_netlist(kit, run_dir)
     return [Dut("ours", f"{cell.name} ({tpl}, {how})", ours, _q_of(cell.ff["clear_preset_var1"]), area),
             Dut("kit_spice", f"kit {kit} (kit SPICE)", raw, _q_of(kit_ff["clear_preset_var1"]), kit_area("hd", kit)),
             Dut("kit_magic", f"kit {kit} (Magic-extracted kit layout)", pex, _q_of(kit_ff["clear_preset_var1"]),
                 kit_area("hd", kit))]
-
-
-def subckt_nets(netlist):
-    """Every net of a subcircuit (ports first), from its element lines."""
-    text = re.sub(r"\n\+", " ", Path(netlist.path).read_text())
-    body = common.subckt_text(text, netlist.name).splitlines()[1:-1]
-    nets = list(netlist.ports)
-    for line in body:
-        tok = line.split()
-        if not tok or tok[0][0] in "*.":
-            continue
-        kind = tok[0][0].upper()
-        if kind == "X":
-            nodes = [t for t in tok[1:] if "=" not in t][:-1]
-        elif kind == "M":
-            nodes = tok[1:5]
-        elif kind in "CRDVL":
-            nodes = tok[1:3]
-        else:
-            raise ValueError(f"{netlist.path}: element {tok[0]} not read")
-        nets += [n for n in nodes if n not in nets and n != "0"]
-    return nets
 
 
 # ---- decks ------------------------------------------------------------------------------------
@@ -469,7 +447,7 @@ def simulate_dut(dut, corner, run_dir, plan):
     run_a, run_b = delay_run(kd, dut.both_low_q), stream_run(kd, dut.both_low_q)
     copies = [new_copy(f"m{j}", dut.label) for j in range(len(loads))]
     body = [x for c, load in zip(copies, loads) for x in copy_lines(c, dut, run_a.drive, vdd, ramp, run_a.stop, load)]
-    inner = [n for n in subckt_nets(dut.netlist) if n not in dut.netlist.ports]
+    inner = [n for n in common.subckt_nets(dut.netlist) if n not in dut.netlist.ports]
     with ngspice.Session(circuit(corner, f"{dut.label} beside the kit: delays, energy", dut, body, lk["gmin"]),
                          run_dir, name) as s:
         # run A: delays, the asynchronous sequence, the state tour (every net of the first copy kept)
@@ -592,16 +570,13 @@ def kit_liberty(family, corner):
         return None
 
 
-def liberty_cell(path, cell, run_dir):
-    """One cell of a Liberty file (dorow.views.liberty.read_liberty form), through a copy of the
-    library header and that cell alone (the kit's files are large)."""
+def liberty_cell(path, cell):
+    """One cell of a Liberty file (dorow.views.liberty.read_liberty form), parsed from the library
+    header and that cell alone (the kit's files are large)."""
     from ..views.liberty import read_liberty
     text = Path(path).read_text()
     head = text[:text.index("cell (")] if "cell (" in text else text[:re.search(r"\bcell\s*\(", text).start()]
-    out = Path(run_dir) / f"{Path(path).stem}__{cell}.lib"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(head + cell_text(text, cell) + "\n}\n")
-    return read_liberty(out)["cells"][cell]
+    return read_liberty(path, text=head + cell_text(text, cell) + "\n}\n")["cells"][cell]
 
 
 def _table(t):
@@ -658,17 +633,17 @@ def liberty_row(c, label, corner, plan, area=None):
     return out
 
 
-def liberty_rows(tpl, lib_dir, corner, run_dir, plan, cell_name):
+def liberty_rows(tpl, lib_dir, corner, plan, cell_name):
     kd = section(plan)
-    rows = [liberty_row(liberty_cell(kit_liberty("hd", corner), kd["kit_hd"], run_dir),
+    rows = [liberty_row(liberty_cell(kit_liberty("hd", corner), kd["kit_hd"]),
                         f"kit {kd['kit_hd']} (Liberty {corner})", corner, plan)]
     hs = kit_liberty("hs", corner)
     if hs is not None:
-        rows.append(liberty_row(liberty_cell(hs, kd["kit_hs"], run_dir), f"kit {kd['kit_hs']} (Liberty {corner})",
+        rows.append(liberty_row(liberty_cell(hs, kd["kit_hs"]), f"kit {kd['kit_hs']} (Liberty {corner})",
                                 corner, plan))
-    ours = Path(lib_dir) / f"dorow_{tpl}__{corner}.lib"
+    ours = entries.liberty_path(lib_dir, tpl, corner)
     if ours.is_file() and re.search(rf'\bcell\s*\(\s*"?{re.escape(cell_name)}"?\s*\)', ours.read_text()):
-        rows.append(liberty_row(liberty_cell(ours, cell_name, run_dir), f"{cell_name} (our Liberty {corner})",
+        rows.append(liberty_row(liberty_cell(ours, cell_name), f"{cell_name} (our Liberty {corner})",
                                 corner, plan))
     return rows
 
@@ -691,7 +666,7 @@ def simulate(tpl, lib_dir, run_dir, plan=None, netlist=None, cell=None, corners=
     for corner in corners or kd["corners"]:
         rows = [simulate_dut(d, corner, run_dir / corner, plan) if d.key == "ours"
                 else simulate_kit(d, corner, run_dir / corner, plan) for d in ds]
-        rows += liberty_rows(tpl, lib_dir, corner, run_dir / corner, plan, cell.name)
+        rows += liberty_rows(tpl, lib_dir, corner, plan, cell.name)
         out["corners"][corner] = {"rows": rows}
     out["hs_corners"] = [k for k in kd["corners"] if kit_liberty("hs", k) is not None]
     out["seconds"] = time.perf_counter() - t0

@@ -47,7 +47,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import cells as cell_table
-from ..functional import evaluate, header, parse_function
+from ..functional import evaluate, header, parse_function, state_text
 from ..functional import load_plan as load_charz_plan
 from ..paths import CI_CORNERS
 from . import common, entries
@@ -239,10 +239,6 @@ class Model:
                     prev[n] = (s, p)
                     todo.append(n)
         raise ValueError(f"cell {self.cell.name}: no state reachable that the bench needs")
-
-
-def state_text(values):
-    return "&".join(k if v else f"!{k}" for k, v in values.items())
 
 
 # ---- copies, PWL sources and the deck ---------------------------------------------------------
@@ -482,27 +478,9 @@ def measure_walk(model, copy, steps, raw, vdd, plan, loads, unsettled=None):
 # ---- leakage: a copy per reachable state, the op started where the walk left it -------------
 
 def inner_nodes(netlist):
-    """Nodes of the subcircuit that are not its ports (element lines of its .subckt body)."""
-    import re
-    body = common.subckt_text(Path(netlist.path).read_text(), netlist.name)
-    body = re.sub(r"\n\+", " ", body)
-    nodes = set()
-    for line in body.splitlines()[1:]:
-        tok = line.split()
-        if not tok or tok[0][0] in "*." or tok[0].lower().startswith(".ends"):
-            continue
-        kind = tok[0][0].upper()
-        if kind == "X":
-            nodes.update(t for t in tok[1:-1] if "=" not in t)
-            # the last plain token before the parameters is the subcircuit name
-            plain = [t for t in tok[1:] if "=" not in t]
-            nodes.discard(plain[-1])
-        elif kind in "RCLV":
-            nodes.update(tok[1:3])
-        elif kind == "M":
-            nodes.update(tok[1:5])
+    """Nodes of the subcircuit that are not its ports, sorted."""
     ports = {q.lower() for q in netlist.ports}
-    return sorted(n for n in nodes if n.lower() not in ports and n != "0")
+    return sorted(n for n in common.subckt_nets(netlist) if n.lower() not in ports)
 
 
 def state_nodes(raw, copy, steps, states, nodes, outputs):

@@ -256,8 +256,9 @@ def _text(v):
     return v.value if hasattr(v, "value") else v
 
 
-def read_liberty(path):
-    """Liberty file -> plain dict (liberty-parser underneath), every group kept:
+def read_liberty(path, text=None):
+    """Liberty file (or its `text`, when given) -> plain dict (liberty-parser underneath), every
+    group kept:
 
     {"name", "attributes": {...}, "cells": {cell: {"area", "leakage": {when: nW},
      "cell_leakage_power", "pg_pins": {name: pg_type}, "pins": {pin: {"direction",
@@ -277,7 +278,7 @@ def read_liberty(path):
     Every entry of the file, each once, for comparing two files: liberty_entries().
     """
     from liberty.parser import parse_liberty
-    lib = parse_liberty(Path(path).read_text())
+    lib = parse_liberty(Path(path).read_text() if text is None else text)
 
     def tables(group, names):
         d = {}
