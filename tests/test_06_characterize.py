@@ -1108,7 +1108,10 @@ class _Scenes:
         return abs(volts - level * self.vdd) <= self.settled
 
 
-def test_sequential_check_criterion_limits():
+@pytest.mark.plant("timing_checks", "push-out", "past", "inside")
+@pytest.mark.plant("timing_checks", "end level", "past", "inside")
+@pytest.mark.plant("timing_checks", "glitch", "past", "inside")
+def test_sequential_check_criterion_limits(planted):
     """The failure criterion of every timing check (charz_plan.yaml sequential): a delay 1 % of the
     allowed push-out past (1 + degrade_pct / 100) x the reference fails, 1 % inside passes; Q 1 %
     past / inside the settled band of its rail at the end fails / passes; a removal trial whose Q
@@ -1119,22 +1122,29 @@ def test_sequential_check_criterion_limits():
     limit = (1 + sq["degrade_pct"] / 100) * ref
     trial = {"value": 1, "end": sc.vdd, "delay": ref, "excursion": math.nan}
     assert verdict(sc, trial, ref)
-    assert not verdict(sc, {**trial, "delay": limit * 1.01}, ref)
-    assert verdict(sc, {**trial, "delay": limit * 0.99}, ref)
-    assert not verdict(sc, {**trial, "delay": math.nan}, ref), "Q never got there"
+    check = "timing check criterion"
+    assert planted("delay 1 % past the push-out limit", check, not verdict(sc, {**trial, "delay": limit * 1.01}, ref))
+    assert not planted("delay 1 % inside the push-out limit", check,
+                       not verdict(sc, {**trial, "delay": limit * 0.99}, ref), must_catch=False)
+    assert planted("Q never got there", check, not verdict(sc, {**trial, "delay": math.nan}, ref))
     for level in (0, 1):
         inward = -1 if level else 1
         at = {**trial, "value": level}
-        assert not verdict(sc, {**at, "end": level * sc.vdd + inward * sc.settled * 1.01}, ref)
-        assert verdict(sc, {**at, "end": level * sc.vdd + inward * sc.settled * 0.99}, ref)
+        assert planted(f"Q 1 % past the settled band of {level}", check,
+                       not verdict(sc, {**at, "end": level * sc.vdd + inward * sc.settled * 1.01}, ref))
+        assert not planted(f"Q 1 % inside the settled band of {level}", check,
+                           not verdict(sc, {**at, "end": level * sc.vdd + inward * sc.settled * 0.99}, ref),
+                           must_catch=False)
     glitch = sq["glitch_fraction"] * sc.vdd
     removal = {"value": 0, "end": 0.0, "delay": math.nan}
-    assert not verdict(sc, {**removal, "excursion": glitch * 1.01}, None)
-    assert verdict(sc, {**removal, "excursion": glitch * 0.99}, None)
-    assert not verdict(sc, {**removal, "excursion": 0.0, "end": sc.vdd}, None), "the clock loaded D"
+    assert planted("removal Q 1 % past the glitch limit", check, not verdict(sc, {**removal, "excursion": glitch * 1.01}, None))
+    assert not planted("removal Q 1 % inside the glitch limit", check,
+                       not verdict(sc, {**removal, "excursion": glitch * 0.99}, None), must_catch=False)
+    assert planted("removal: the clock loaded D", check, not verdict(sc, {**removal, "excursion": 0.0, "end": sc.vdd}, None))
 
 
-def test_sequential_bisection_resolution_and_bracket():
+@pytest.mark.plant("timing_checks", "bracket", "past", "inside")
+def test_sequential_bisection_resolution_and_bracket(planted):
     """charz.sequential.searches.smallest_passing: a boundary inside the bracket is found within one
     resolution, on its passing side; a boundary outside the bracket (or within one resolution of
     an end) stops the characterization; a pulse's floor that passes is the answer."""
@@ -1145,9 +1155,19 @@ def test_sequential_bisection_resolution_and_bracket():
     for boundary in (-0.4321, 0.0, 0.2468):
         x, runs = smallest_passing(lambda v: v >= boundary, low, high, steps, "synthetic")
         assert boundary <= x < boundary + resolution and runs == steps + 1, (boundary, x, runs)
-    for boundary in (low - 0.1, low + 0.5 * resolution, high - 0.5 * resolution, high + 0.1):
-        with pytest.raises(RuntimeError, match="bracket"):
+
+    def stops(boundary):
+        try:
             smallest_passing(lambda v: v >= boundary, low, high, steps, "synthetic")
+        except RuntimeError as e:
+            return "bracket" in str(e)
+        return False
+    for boundary, where in ((low - 0.1, "below the bracket"), (low + 0.5 * resolution, "within a resolution of its low end"),
+                            (high - 0.5 * resolution, "within a resolution of its high end"), (high + 0.1, "above it")):
+        assert planted(f"boundary {where}", "timing check bracket", stops(boundary))
+    for boundary, where in ((low + 1.5 * resolution, "1.5 resolutions above the low end"),
+                            (high - 1.5 * resolution, "1.5 resolutions below the high end")):
+        assert not planted(f"boundary {where}", "timing check bracket", stops(boundary), must_catch=False)
     assert smallest_passing(lambda v: True, 0.5, 1.5, steps, "synthetic", floor=True) == (0.5, 2)
     x, _ = smallest_passing(lambda v: v >= 0.7, 0.5, 1.5, steps, "synthetic", floor=True)
     assert 0.7 <= x < 0.7 + 1.0 / 2 ** steps

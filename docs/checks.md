@@ -178,6 +178,23 @@ Applied by: `tests/test_06_characterize.py::test_leakage_does_not_move_with_gmin
 | relative | past below | `tests/test_06_characterize.py::test_leakage_does_not_move_with_gmin` [8 cases]<br>`tests/test_06_characterize.py::test_leakage_gate_limits` |
 | relative | inside | `tests/test_06_characterize.py::test_leakage_does_not_move_with_gmin` [8 cases]<br>`tests/test_06_characterize.py::test_leakage_gate_limits` |
 
+## timing_checks
+
+each timing check of a sequential cell (setup, hold, recovery, removal, minimum pulse width) by bisection in its bracket with the characterization plan's criterion, clock-to-output delay pushed out past degrade_pct or Q off its rail at the end, a removal's Q off its forced rail past glitch_fraction x VDD; a bracket that does not hold the boundary stops the run (R7). SPEC R7, R11.1. Over: templates, cells, corners, timing checks.
+
+Applied by: `tests/test_06_characterize.py::test_measured_figures`
+
+| term | side | planted tests |
+|---|---|---|
+| push-out | past | `tests/test_06_characterize.py::test_sequential_check_criterion_limits` |
+| push-out | inside | `tests/test_06_characterize.py::test_sequential_check_criterion_limits` |
+| end level | past | `tests/test_06_characterize.py::test_sequential_check_criterion_limits` |
+| end level | inside | `tests/test_06_characterize.py::test_sequential_check_criterion_limits` |
+| glitch | past | `tests/test_06_characterize.py::test_sequential_check_criterion_limits` |
+| glitch | inside | `tests/test_06_characterize.py::test_sequential_check_criterion_limits` |
+| bracket | past | `tests/test_06_characterize.py::test_sequential_bisection_resolution_and_bracket` |
+| bracket | inside | `tests/test_06_characterize.py::test_sequential_bisection_resolution_and_bracket` |
+
 ## pin_limits
 
 each pin's max_transition and max_capacitance follow the plan's rule from its corner's own tables (R11.2). SPEC R11.1, R11.2. Over: templates, cells, corners, pins.
